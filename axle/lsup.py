@@ -344,12 +344,12 @@ def build():
 
     # ---------------- wells, implants, VDDL strap ----------------------------
     cv.box("NWell", XL, T.NWELL_Y0, width + T.NWELL_EXT_X, T.NWELL_Y1)
-    for s in (bp1, bp2):
-        pass
+    # pSD runs out past the right edge as the kit cells' does, so that it
+    # merges with a neighbour's instead of leaving a pSD.b gap
     cv.box("pSD", X_V - R.PSD_ENC_ACT_NW, Y_BP - W_MPO - R.PSD_ENC_PGATE,
-           bp2.x1 + R.PSD_ENC_ACT_NW, Y_BP + R.PSD_ENC_PGATE)
+           width + T.TAP_PSD_EXT_X, Y_BP + R.PSD_ENC_PGATE)
     cv.box("pSD", tp1.x0 - R.PSD_ENC_ACT_NW, Y_TP - R.PSD_ENC_PGATE,
-           tp2.x1 + R.PSD_ENC_ACT_NW, Y_TP + WMIN + R.PSD_ENC_PGATE)
+           width + T.TAP_PSD_EXT_X, Y_TP + WMIN + R.PSD_ENC_PGATE)
     vt = (0, T.VDDL_TRACK_Y - T.VDDL_TRACK_WIDTH / 2, width, T.VDDL_TRACK_Y + T.VDDL_TRACK_WIDTH / 2)
     cv.box("Metal2", *vt)
     cv.box("Metal2.pin", *vt)

@@ -192,9 +192,10 @@ def make_wrapper(gds, cdl, cell, ports, out_dir):
 
 def run_lvs(gds, cdl, cell, run_dir, ports=None, deck=None, timeout_s=TIMEOUT_S):
     """LVS of `cell` (lone and wrapped).  ports: the expected positional port
-    order; None takes the order of the .SUBCKT line itself, which makes the
-    wrapper blind to a port swap (stated in the reasons is nothing: the caller
-    chooses)."""
+    order from a source other than the schematic under test (e.g. the
+    pristine hand schematic, the Verilog or Liberty pin order).  With None the
+    wrapper takes the order of the .SUBCKT line itself and so cannot see a
+    port swap in it; counts["_ports_from"] records which was used."""
     verdict = Verdict(ok=True)
     run_dir = Path(run_dir).resolve()
     deck = Path(deck) if deck else kit_lvs_script()
@@ -207,6 +208,7 @@ def run_lvs(gds, cdl, cell, run_dir, ports=None, deck=None, timeout_s=TIMEOUT_S)
     if not deck.is_file():
         verdict.fail(f"LVS script missing: {deck}")
         return verdict
+    verdict.counts["_ports_from"] = "caller" if ports else "subckt line under test"
     ports = [p.upper() for p in (ports or header)]
     if sorted(ports) != sorted(header):
         verdict.fail(f"expected ports {ports} are not the ports of .SUBCKT {cell}: {header}")
@@ -228,7 +230,9 @@ def main(argv=None):
     ap.add_argument("--cell", required=True)
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--ports", default=None,
-                    help="expected port order, comma separated (default: the .SUBCKT line's)")
+                    help="expected port order, comma separated, from a source other than the "
+                         "schematic under test (default: its own .SUBCKT line, which "
+                         "cannot reveal a port swap)")
     ap.add_argument("--deck", default=None, help="run_lvs.py to call (default: the kit's)")
     args = ap.parse_args(argv)
     ports = args.ports.split(",") if args.ports else None
