@@ -1,41 +1,79 @@
-# Axle: one entry point.  `make lib` builds every view of every cell;
-# `make test` runs the gates.  Outputs go to build/ (not committed).
+# Axle: one entry point.
+#   make lib    builds every view of every cell into build/ (the main job)
+#   make test   runs the gates in the order of the specification's CI paragraph
+#   make update copies the built LEF, Liberty and Verilog into lib/ to commit
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export PYTHONHASHSEED := 0
+export TMPDIR ?= /tmp
 
-VENV   ?= $(CURDIR)/build/venv
-PY     := $(VENV)/axle/bin/python
-LCLPY  := $(VENV)/lclayout/bin/python
-KPEX   := $(VENV)/kpex/bin/kpex
-BUILD  := $(CURDIR)/build
-CELLS  := axle_lsup_1
-NPROC  ?= $(shell nproc)
+VENV  ?= $(CURDIR)/build/venv
+PY    := $(VENV)/axle/bin/python
+BUILD := $(CURDIR)/build
+CELL  := axle_lsup_1
+VDDL  := 0.60
+PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+PY311 ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11) $(shell command -v python3.11) $(shell command -v python3))
 
-.PHONY: venv lib gds lef pex liberty verilog block test clean
+GDS     := $(BUILD)/gds/$(CELL).gds
+LEF     := $(BUILD)/lef/axle.lef
+PEX     := $(BUILD)/pex/$(CELL).spice
+LIBERTY := $(BUILD)/lib/axle_typ_1p20V_25C.lib
+VERILOG := $(BUILD)/verilog/axle.v
+
+.PHONY: venv lib gds lef pex liberty verilog update block test clean
+
+lib: gds lef pex liberty verilog
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements/axle.txt requirements/lclayout.txt requirements/kpex.txt
 	mkdir -p $(VENV)
-	python3.11 -m venv $(VENV)/axle || /usr/bin/env python3 -m venv $(VENV)/axle
+	$(PY311) -m venv $(VENV)/axle
 	$(VENV)/axle/bin/pip install -q -r requirements/axle.txt
-	python3.11 -m venv $(VENV)/lclayout || /usr/bin/env python3 -m venv $(VENV)/lclayout
+	$(PY311) -m venv $(VENV)/lclayout
 	$(VENV)/lclayout/bin/pip install -q -r requirements/lclayout.txt
-	$(AXLE_PY312) -m venv $(VENV)/kpex
+	$(PY312) -m venv $(VENV)/kpex
 	$(VENV)/kpex/bin/pip install -q -r requirements/kpex.txt
 	touch $@
 
-AXLE_PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+gds: $(GDS)
+$(GDS): $(VENV)/.done axle/lsup.py axle/draw.py axle/template.py axle/rules.py
+	$(PY) -m axle.lsup --out $(BUILD)/gds
 
-lib: gds lef pex liberty verilog
+lef: $(LEF)
+$(LEF): $(GDS) axle/views/lef.py
+	mkdir -p $(dir $@)
+	$(PY) -m axle.views.lef --gds $(GDS) --cell $(CELL) --out $@
 
-gds: venv
-	$(PY) -m axle.lsup --out $(BUILD)/gds --lclayout-python $(LCLPY)
+pex: $(PEX)
+$(PEX): $(GDS) axle/signoff/pex.py
+	$(PY) -m axle.signoff.pex --gds $(GDS) --cell $(CELL) --out $@ \
+	  --kpex $(VENV)/kpex/bin/kpex --workdir $(BUILD)/pex/work
 
-test: venv
-	$(PY) -m pytest -q tests
+liberty: $(LIBERTY)
+$(LIBERTY): $(PEX) axle/char/lsup.py axle/char/ngspice.py axle/views/liberty.py
+	mkdir -p $(dir $@)
+	$(PY) -m axle.char.lsup --netlist $(PEX) --vddl $(VDDL) \
+	  --width $$($(PY) -m axle.lsup --print-width) --out $@ --workdir $(BUILD)/char/lib
+
+verilog: $(VERILOG)
+$(VERILOG): $(LIBERTY) axle/views/verilog.py
+	mkdir -p $(dir $@)
+	$(PY) -m axle.views.verilog --lib $(LIBERTY) --out $@
+
+update: lib
+	cp $(LEF) lib/axle.lef
+	cp $(LIBERTY) lib/axle_typ_1p20V_25C.lib
+	cp $(VERILOG) lib/axle.v
+
+block: lib
+	$(PY) -m axle.signoff.block --lef lib/axle.lef --lib lib/axle_typ_1p20V_25C.lib \
+	  --gds $(GDS) --run-dir $(BUILD)/block
+
+test: lib
+	bash tests/run_stages.sh
 
 clean:
-	rm -rf $(BUILD)/gds $(BUILD)/drc $(BUILD)/lvs $(BUILD)/pex $(BUILD)/lib $(BUILD)/block
+	rm -rf $(BUILD)/gds $(BUILD)/lef $(BUILD)/pex $(BUILD)/lib $(BUILD)/verilog $(BUILD)/char $(BUILD)/block

@@ -359,10 +359,17 @@ def build():
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", required=True, help="output folder for the GDS")
+    ap.add_argument("--out", help="output folder for the GDS")
+    ap.add_argument("--print-width", action="store_true",
+                    help="print the cell width in um (for the Liberty area)")
     ap.add_argument("--lclayout-python", default=None,
                     help="unused until lclayout draws a part of this cell")
     a = ap.parse_args(argv)
+    if a.print_width:
+        print(f"{SITES * T.SITE_WIDTH:.2f}")
+        return
+    if not a.out:
+        ap.error("--out is required")
     out = pathlib.Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
     cv = build()

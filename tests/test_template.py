@@ -1,0 +1,116 @@
+"""The template's geometry against the kit and against the generated cell.
+
+The rail width is re-measured from the kit's LEF and GDS (every CORE macro,
+not one cell); the cell's height, width grid, rails, NWell spacing and VDDL
+track are measured on the GDS that `make gds` wrote.
+"""
+
+import os
+import pathlib
+import re
+
+import klayout.db as db
+import pytest
+
+from axle import template as T
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+GDS = pathlib.Path(os.environ.get("AXLE_GDS", pathlib.Path(__file__).parents[1] / "build/gds/axle_lsup_1.gds"))
+
+
+def kit_lef_rail_widths(text):
+    """Widths of the full-width rail RECTs of VDD/VSS pins, per macro."""
+    widths = set()
+    for m in re.finditer(r"MACRO (\S+)(.*?)END \1", text, re.S):
+        body = m.group(2)
+        size = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", body)
+        if not size:
+            continue
+        w = float(size.group(1))
+        for pin in re.finditer(r"PIN (VDD|VSS)\b(.*?)END \1", body, re.S):
+            for r in re.finditer(r"RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+)", pin.group(2)):
+                x0, y0, x1, y1 = map(float, r.groups())
+                if abs(x0) < 1e-9 and abs(x1 - w) < 1e-9:
+                    widths.add(round(y1 - y0, 4))
+    return widths
+
+
+def test_rail_width_from_kit_lef():
+    text = (KIT / "lef/sg13g2_stdcell.lef").read_text()
+    widths = kit_lef_rail_widths(text)
+    assert widths, "no rail found in the kit LEF"
+    assert widths == {T.RAIL_WIDTH}, widths
+
+
+def test_rail_width_parser_sees_a_wrong_width():
+    text = (KIT / "lef/sg13g2_stdcell.lef").read_text()
+    bad = text.replace("RECT 0 3.56 1.44 4 ;", "RECT 0 3.57 1.44 4 ;", 1)
+    assert bad != text
+    assert kit_lef_rail_widths(bad) != {T.RAIL_WIDTH}
+
+
+def test_rail_width_from_kit_gds():
+    """Rail pin shapes (Metal1 pin purpose) that span a kit cell's full width."""
+    ly = db.Layout()
+    ly.read(str(KIT / "gds/sg13g2_stdcell.gds"))
+    pin = ly.layer(*T.LAYERS["Metal1.pin"])
+    bnd = ly.layer(*T.LAYERS["prBoundary"])
+    seen = {}
+    for c in ly.each_cell():
+        b = db.Region(c.begin_shapes_rec(bnd)).bbox()
+        if b.empty() or b.height() != T.dbu(T.KIT_ROW_HEIGHT):
+            continue
+        for s in c.shapes(pin).each():
+            bb = s.bbox()
+            if bb.left <= b.left and bb.right >= b.right:
+                seen.setdefault(round(bb.height() * ly.dbu, 4), c.name)
+    assert seen, "no kit cell rail measured"
+    assert set(seen) == {T.RAIL_WIDTH}, seen
+
+
+def cell_layout():
+    assert GDS.is_file(), f"missing {GDS}: run make gds"
+    ly = db.Layout()
+    ly.read(str(GDS))
+    return ly, ly.cell("axle_lsup_1")
+
+
+def test_cell_size_and_rails():
+    ly, c = cell_layout()
+    bnd = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["prBoundary"]))).bbox()
+    assert bnd.height() == T.dbu(T.CELL_HEIGHT)
+    assert bnd.width() % T.dbu(T.SITE_WIDTH) == 0
+    m1 = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["Metal1"]))).merged()
+    for net, yc in T.RAILS:
+        rail = db.Box(0, T.dbu(yc - T.RAIL_WIDTH / 2), bnd.width(), T.dbu(yc + T.RAIL_WIDTH / 2))
+        assert (db.Region(rail) - m1).is_empty(), f"{net} rail at {yc} not fully drawn"
+        # the rail is exactly RAIL_WIDTH: nothing of Metal1 spills past it along the full width
+        wider = db.Region(db.Box(0, rail.top, bnd.width(), rail.top + 1)) & m1
+        assert wider.area() < bnd.width(), f"{net} rail wider than the template"
+
+
+def test_vddl_island_spacing_and_track():
+    ly, c = cell_layout()
+    nw = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["NWell"]))).merged()
+    parts = list(nw.each())
+    assert len(parts) == 2, f"expected the VDDH NWell and the VDDL island, got {len(parts)}"
+    a, b = (db.Region(p) for p in parts)
+    # NW.b1: PWell between NWells on different nets
+    assert a.separation_check(b, T.dbu(T.NW_B1)).is_empty()
+    island = min(parts, key=lambda p: p.bbox().left).bbox()
+    assert island.left >= T.dbu(T.VDDL_ISLAND_MIN_EDGE)
+    m2 = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["Metal2"]))).merged()
+    w = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["prBoundary"]))).bbox().width()
+    track = db.Box(0, T.dbu(T.VDDL_TRACK_Y - T.VDDL_TRACK_WIDTH / 2),
+                   w, T.dbu(T.VDDL_TRACK_Y + T.VDDL_TRACK_WIDTH / 2))
+    assert (db.Region(track) - m2).is_empty(), "VDDL Metal2 track not drawn across the cell"
+
+
+def test_island_check_fails_when_too_close():
+    """The NW.b1 check above must see an island moved 5 nm too close."""
+    ly, c = cell_layout()
+    nw = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["NWell"]))).merged()
+    parts = sorted(nw.each(), key=lambda p: p.bbox().left)
+    island = db.Region(parts[0]).moved(T.dbu(0.005), 0)
+    main = db.Region(parts[1])
+    assert not island.separation_check(main, T.dbu(T.NW_B1)).is_empty()
