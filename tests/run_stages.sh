@@ -21,7 +21,8 @@ stage() {
     [ $rc -eq 0 ] || status=$rc
 }
 stage "axle_lsup_1 layout: template, DRC, LVS, XOR" \
-    tests/test_template.py tests/test_drc.py tests/test_lvs.py tests/test_xor.py tests/test_lclayout.py
+    tests/test_template.py tests/test_drc.py tests/test_lvs.py tests/test_gen_faults.py \
+    tests/test_xor.py tests/test_lclayout.py
 stage "axle_lsup_1 views: LEF, extraction, post-layout simulation, Liberty, Verilog" \
     tests/test_lef.py tests/test_pex.py tests/test_postlayout.py tests/test_char.py \
     tests/test_liberty.py tests/test_verilog.py

@@ -5,24 +5,27 @@
 
 gate: the A sequence STIMULUS, one value per half-period of a 1 MHz clock
 (at least 8 toggles, held values included), drives input A from 0 V to VDDL
-with EDGE_S ramps; X carries LOAD_F to ground.  ngspice runs the netlist
-(the extracted one from axle.signoff.pex; ports joined by name) at each corner
-of CORNERS.  X is sampled SAMPLE_BEFORE_S before the end of each half-period:
-'1' above 0.9 VDD, '0' below 0.1 VDD, otherwise 'X' (unknown, a failure).
-The expected samples come from Icarus Verilog running the Verilog model with
-the same sequence, sampled at the same times.  A corner passes when every
-sample equals the expected one; the gate passes when every corner passes.
-A missing netlist, model or tool, a crash or an unparsed output fails.
+with EDGE_S ramps from an ideal source (no driver cell); X carries LOAD_F to
+ground.  ngspice runs the netlist (the extracted one from axle.signoff.pex;
+ports joined by name, a substrate port sub! tied to VSS as a row's tap cells
+tie it) at each corner of CORNERS.  X is sampled SAMPLE_BEFORE_S before the
+end of each half-period: '1' above 0.9 VDD, '0' below 0.1 VDD, otherwise 'X'
+(unknown, a failure).  The expected samples come from Icarus Verilog running
+the Verilog model with the same sequence, sampled at the same times.  A
+corner passes when every sample equals the expected one; the gate passes when
+every corner passes.  A missing netlist, model or tool, a crash or an
+unparsed output fails.
 
-sweep: per corner, the minimum working VDDL at 1 MHz ("working": the gate's
-comparison passes at that VDDL) on a coarse grid from VDDL_LO to VDDL_HI,
-then every fine step just below the least coarse pass; the reported minimum is
-the least VDDL from which every tried VDDL up to VDDL_HI works.  At the
-gate's VDDL it also prints, per corner, the specification's Use case 1
-figures: A->X delay (rise, fall; 50% of VDDL to 50% of VDD; the greatest over
-the sequence's edges), energy per transition (VDD plus VDDL supply energy over
-each half-period after an edge, less the static power over that time; the
-mean over rises and falls; the input source's energy is not counted) and
+sweep: the gate at its VDDL, then per corner the minimum working VDDL at
+1 MHz ("working": the gate's comparison passes at that VDDL) on a coarse grid
+from VDDL_LO to VDDL_HI, then every fine step just below the least coarse
+pass; the reported minimum is the least VDDL from which every tried VDDL up
+to VDDL_HI works (at most MAX_SWEEP_RUNS runs).  At the gate's VDDL it also
+prints, per corner, the specification's Use case 1 figures: A->X delay (rise,
+fall; 50% of VDDL to 50% of VDD; the greatest over the sequence's edges),
+energy per transition (VDD plus VDDL supply energy over each half-period
+after an edge, less the static power over that time; the mean over rises and
+falls; the input source's energy is not counted) and
 static power (VDD plus VDDL supply power at the DC operating point, A low and
 A high, and their mean).
 """
