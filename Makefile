@@ -8,6 +8,7 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
+export AXLE_LCLAYOUT_PYTHON ?= $(CURDIR)/build/venv/lclayout/bin/python
 
 VENV  ?= $(CURDIR)/build/venv
 PY    := $(VENV)/axle/bin/python
@@ -39,8 +40,9 @@ $(VENV)/.done: requirements/axle.txt requirements/lclayout.txt requirements/kpex
 	touch $@
 
 gds: $(GDS)
-$(GDS): $(VENV)/.done axle/lsup.py axle/draw.py axle/template.py axle/rules.py
-	$(PY) -m axle.lsup --out $(BUILD)/gds
+$(GDS): $(VENV)/.done axle/lsup.py axle/draw.py axle/template.py axle/rules.py \
+  axle/lclayout_run.py axle/lclayout_tech.py cells/$(CELL)/$(CELL).cdl
+	$(PY) -m axle.lsup --out $(BUILD)/gds --lclayout-python $(VENV)/lclayout/bin/python
 
 lef: $(LEF)
 $(LEF): $(GDS) axle/views/lef.py

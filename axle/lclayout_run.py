@@ -16,10 +16,15 @@ draws minimum-length devices only.  The driver therefore renames the sub-cell's
 PMOS bulk net to VDD and its NMOS bulk net to VSS for lclayout, and renames the
 labels back afterwards (so a VDDL-domain inverter comes out with a VDDL rail).
 
+A device wider than the row allows (NMOS below the template's NWell edge,
+PMOS inside it; limits computed in the tech file) is split into equal parallel
+fingers; the kit's LVS combines them again.
+
 The driver also: switches lclayout's well-tap step off (the lead adds the ties
 under the rails), replaces lclayout's NWell with the template's band, adds the
 pSD over the PMOS row, drops lclayout's helper texts and shape properties, and
-writes the GDS without timestamps.
+writes the GDS without timestamps.  The router's effort is bounded by its
+iteration count (ROUTER_MAX_ITERATIONS), not by time.
 """
 
 import json
@@ -39,9 +44,11 @@ LCLAYOUT_GROUND = "VSS"
 # Minimum channel length, Gat.a1/Gat.a2 (SG13G2 Layout Rules, Section 5.8);
 # longer channels do not fit lclayout's fixed gate pitch.
 MIN_L_UM = 0.13
-# Placement is exhaustive over Euler tours; larger groups did not finish or
-# failed to route in measurements.
-MAX_DEVICES = 8
+# Largest group measured: the 14 VDD-domain minimum-length devices of
+# axle_lsup_1 (15 with one folded) drew in about 45 s; beyond that untested.
+MAX_DEVICES = 16
+# lclayout's command-line default.
+ROUTER_MAX_ITERATIONS = 1000
 
 
 class LclayoutError(RuntimeError):
@@ -143,7 +150,7 @@ def lclayout_netlist(netlist_text, cell_name, max_width_nm=None):
     return "\n".join(lines) + "\n", {v: k for k, v in to_lc.items()}
 
 
-def draw(netlist_text, cell_name, out_gds, lclayout_python, log_path=None, timeout_s=600):
+def draw(netlist_text, cell_name, out_gds, lclayout_python, log_path=None, timeout_s=None):
     """Draw `cell_name` from `netlist_text` with lclayout; write `out_gds`.
 
     Returns the GDS path.  Raises LclayoutError if lclayout fails, its own LVS
@@ -270,7 +277,7 @@ def _driver(netlist_path, cell_name, tech_path, out_gds, rename_json):
     rename = json.loads(rename_json)
 
     layout = db.Layout()
-    router = HVGraphRouter(PathFinderGraphRouter(DijkstraRouter(), max_iterations=int(os.environ.get("AXLE_LCLAYOUT_MAX_ITER", "1000"))),
+    router = HVGraphRouter(PathFinderGraphRouter(DijkstraRouter(), max_iterations=ROUTER_MAX_ITERATIONS),
                            orientation_change_penalty=tech.orientation_change_penalty)
     layouter = LcLayout(tech=tech, layout=layout, placer=meta_placer.MetaTransistorPlacer(), router=router)
     # Ties are the lead's: lclayout's tap search and tap implants are skipped.

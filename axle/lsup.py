@@ -7,33 +7,42 @@ the rails: VSS at y=0 and y=CELL_HEIGHT, VDD in the middle):
   top half:  MNI, the VDDL island |  MP3/MN3 column, auxiliary stage MP5-7/MN5-7
              (MPI + ntap1 tie)    |
   bottom:    empty                |  MP1 (long), MP2, MP4 / MN4, MN1, MN2,
-                                  |  output inverter MPO/MNO (pin X)
+                                  |  output inverter MPO/MNO (pin X, lclayout)
 
 The island keeps NW.b1 from the VDDH NWell and from a neighbour's NWell
 (template.VDDL_ISLAND_MIN_EDGE).  Routing: Metal1 horizontal tracks in the
 two channels between the NMOS and PMOS rows, Metal2 verticals between the
 halves; in the top half the N-row drains reach Metal2 only below the VDDL
-Metal2 track.  The whole cell is drawn with klayout.db (axle.draw); see
-the README for what LibreCell's lclayout drew and did not.
+Metal2 track.  LibreCell's lclayout draws the output inverter MPO/MNO from
+the hand schematic's lines (axle.lclayout_run); klayout.db draws the rest and
+stitches the inverter in.  The README says why lclayout draws no more.
 """
 
 import argparse
+import os
 import pathlib
+import re
+import tempfile
 
+import klayout.db as db
+
+from axle import lclayout_run
 from axle import rules as R
 from axle import template as T
 from axle.draw import Canvas, Strip, snap
 
 CELL = "axle_lsup_1"
-SITES = 21
+SITES = 23
+SCHEMATIC = pathlib.Path(__file__).resolve().parents[1] / "cells" / CELL / f"{CELL}.cdl"
+LCL_CELL = f"{CELL}_s_out"
+LCL_DEVICES = ("MPO", "MNO")
+X_LCL = 19 * T.SITE_WIDTH        # lclayout inverter origin: Act.b from the OUT drains
 
 # device sizes (um) from the hand schematic cells/axle_lsup_1/axle_lsup_1.cdl
 WMIN = 0.30
 LMIN = 0.13
 W_MP2 = 1.00
 W_MN2 = 0.90
-W_MPO = 1.12
-W_MNO = 0.74
 L_MP1 = 2.00
 
 # row geometry (um): device Activ edges in each half, from the rails inward
@@ -97,11 +106,69 @@ def pad_m1(cv, x, y):
     cv.box("Metal1", x - 0.105, y - 0.23, x + 0.105, y + 0.23)
 
 
+def lclayout_python():
+    """lclayout's own venv (klayout 0.29.12 pinned there)."""
+    return os.environ.get("AXLE_LCLAYOUT_PYTHON") or str(
+        pathlib.Path(__file__).resolve().parents[1] / "build/venv/lclayout/bin/python")
+
+
+def inverter_netlist():
+    """The output inverter's sub-circuit, its lines taken from the hand schematic."""
+    lines = SCHEMATIC.read_text().splitlines()
+    devs = [l for l in lines if l.split() and l.split()[0] in LCL_DEVICES]
+    if len(devs) != len(LCL_DEVICES):
+        raise ValueError(f"{SCHEMATIC}: expected devices {LCL_DEVICES}")
+    return "\n".join([f".SUBCKT {LCL_CELL} X OUT VDD VSS", *devs, ".ENDS", ""])
+
+
+def stitch_lclayout(cv, gds, x0):
+    """Copy lclayout's drawn shapes into the cell at x0, flat.
+
+    Its texts and pin shapes are left out: the cell labels its own pins, and
+    an internal OUT text would become a pin of the cell.  Returns the merged
+    Metal1 region of the sub-cell, moved, to find its pins.
+    """
+    ly = db.Layout()
+    ly.read(str(gds))
+    sub = ly.cell(LCL_CELL)
+    if sub is None:
+        raise ValueError(f"{gds}: no cell {LCL_CELL}")
+    shift = db.Trans(T.dbu(x0), 0)
+    skip = {T.LAYERS["Metal1.text"], T.LAYERS["Metal1.pin"], T.LAYERS["prBoundary"]}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        key = (info.layer, info.datatype)
+        if key in skip:
+            continue
+        name = next((k for k, v in T.LAYERS.items() if v == key), None)
+        if name is None:
+            raise ValueError(f"lclayout drew on an unexpected layer {key}")
+        for sh in sub.shapes(li).each():
+            if sh.is_text():
+                continue
+            cv.cell.shapes(cv.li[name]).insert(sh.polygon.transformed(shift))
+    texts = {}
+    for sh in sub.shapes(ly.layer(*T.LAYERS["Metal1.text"])).each():
+        if sh.is_text():
+            d = sh.text.trans.disp
+            texts[sh.text.string] = db.Point(d.x + T.dbu(x0), d.y)
+    m1 = db.Region(sub.shapes(ly.layer(*T.LAYERS["Metal1"]))).merged().transformed(shift)
+    return m1, texts
+
+
+def pin_shape(m1, point):
+    """The Metal1 polygon of the stitched sub-cell that holds a pin text."""
+    for p in m1.each():
+        if p.inside(point) or p.bbox().contains(point):
+            return p
+    raise ValueError(f"no Metal1 under pin text at {point}")
+
+
 def m2(cv, x, y0, y1):
     cv.vwire("Metal2", x, min(y0, y1), max(y0, y1), R.M2_W)
 
 
-def build():
+def build(lcl_python=None, workdir=None):
     width = SITES * T.SITE_WIDTH
     cv = Canvas(CELL)
     H = T.CELL_HEIGHT
@@ -113,24 +180,19 @@ def build():
         ("t", "QA"), ("g", "MP1", "QA", WMIN, L_MP1), ("t", "VDD"),
         ("g", "MP2", "QA", W_MP2, LMIN), ("t", "n2", {"cont": False, "len": 0.38}),
         ("g", "MP4", "QC", WMIN, LMIN), ("t", "OUT")]).draw(cv, "p")
-    bout = bp1.term("OUT")
-    bp2 = Strip(bout["x1"] + R.ACT_SPACE, Y_BP, "down", [
-        ("t", "VDD"), ("g", "MPO", "OUT", W_MPO, LMIN), ("t", "X")]).draw(cv, "p")
     bn1 = Strip(X_V, Y_BN, "up", [
         ("t", "QA"), ("g", "MN4", "QB", WMIN, LMIN), ("t", "n1", {"cont": False}),
         ("g", "MN1", "AN", WMIN, LMIN), ("t", "VSS")]).draw(cv, "n")
     mp4 = bp1.gates["MP4"]
     bn2 = Strip(mp4["x0"] - (R.CNT_ACT_ENC + R.CNT + R.CNT_ACT_TO_GAT), Y_BN, "up", [
         ("t", "VSS"), ("g", "MN2", "QC", W_MN2, LMIN), ("t", "OUT")]).draw(cv, "n")
-    bn3 = Strip(bp2.x0, Y_BN, "up", [
-        ("t", "VSS"), ("g", "MNO", "OUT", W_MNO, LMIN), ("t", "X")]).draw(cv, "n")
 
     # rails: VDD/VSS terminals
-    for s in (bp1, bp2):
+    for s in (bp1,):
         for t in s.terms:
             if t["net"] == "VDD":
                 bar_to(cv, t, T.KIT_ROW_HEIGHT)
-    for s in (bn1, bn2, bn3):
+    for s in (bn1, bn2):
         for t in s.terms:
             if t["net"] == "VSS":
                 bar_to(cv, t, 0.0)
@@ -187,28 +249,30 @@ def build():
     cv.via1(x_qc, y_qc, m1_dir="h")
     join(cv, x_qc, xqc, y_qc, 0.16)
 
-    # OUT: drains joined by a full Metal1 bar; MPO/MNO gate contact; Metal2 up
+    # OUT: drains joined by a full Metal1 bar, out to lclayout's inverter
     out_n, out_p = bn2.term("OUT"), bp1.term("OUT")
     bar_to(cv, out_n, out_p["cy"][-1])
     bar_to(cv, out_p, out_n["cy"][0])
-    mpo, mno = bp2.gates["MPO"], bn3.gates["MNO"]
-    cv.box("GatPoly", mpo["x0"], mno["y1"], mpo["x1"], mpo["y0"])
-    y_out_b = 1.70
-    x_xb = bp2.term("X")["xc"]
-    xo = x_xb - R.CNT / 2 - R.M1_SPACE - R.CNT / 2 - R.M1_ENDCAP_CNT
-    cv.box("GatPoly", xo - R.CNT / 2 - R.CNT_GAT_ENC, y_out_b - 0.15, mpo["x1"], y_out_b + 0.15)
-    cv.poly_contact(xo, y_out_b)
-    join(cv, out_n["xc"], xo, y_out_b, 0.16)
+    if out_p["x1"] + R.ACT_SPACE > X_LCL + 0.33 - 1e-9:
+        raise ValueError("lclayout inverter placed too close to the OUT drains")
+    with tempfile.TemporaryDirectory(dir=workdir) as tmp:
+        gds = pathlib.Path(tmp) / f"{LCL_CELL}.gds"
+        lclayout_run.draw(inverter_netlist(), LCL_CELL, str(gds),
+                          os.path.abspath(lcl_python or lclayout_python()))
+        lcl_m1, lcl_texts = stitch_lclayout(cv, gds, X_LCL)
+    for name in ("OUT", "X"):
+        if name not in lcl_texts:
+            raise ValueError(f"lclayout inverter has no {name} pin text")
+    out_pin = pin_shape(lcl_m1, lcl_texts["OUT"]).bbox()
+    y_out_b = snap((out_pin.center().y) * T.DBU_UM)
+    join(cv, out_n["xc"], out_pin.left * T.DBU_UM + 0.01, y_out_b, 0.16)
     x_out = snap(out_n["xc"] + 0.16)
     cv.via1(x_out, y_out_b, m1_dir="h")
 
-    # X: drains joined by a full Metal1 bar: the pin
-    x_n, x_p = bn3.term("X"), bp2.term("X")
-    bar_to(cv, x_n, x_p["cy"][-1])
-    bar_to(cv, x_p, x_n["cy"][0])
-    xb0, xb1 = x_n["cy"][0] - 0.13, x_p["cy"][-1] + 0.13
-    cv.box("Metal1.pin", x_n["xc"] - R.CNT / 2, xb0, x_n["xc"] + R.CNT / 2, xb1)
-    cv.label("Metal1.text", "X", x_n["xc"], (xb0 + xb1) / 2)
+    # X: lclayout's output shape is the pin
+    xp = pin_shape(lcl_m1, lcl_texts["X"])
+    cv.cell.shapes(cv.li["Metal1.pin"]).insert(xp)
+    cv.label("Metal1.text", "X", lcl_texts["X"].x * T.DBU_UM, lcl_texts["X"].y * T.DBU_UM)
 
     # ---------------- top half -------------------------------------------
     # tracks in the top channel (see module docstring)
@@ -346,7 +410,7 @@ def build():
     cv.box("NWell", XL, T.NWELL_Y0, width + T.NWELL_EXT_X, T.NWELL_Y1)
     # pSD runs out past the right edge as the kit cells' does, so that it
     # merges with a neighbour's instead of leaving a pSD.b gap
-    cv.box("pSD", X_V - R.PSD_ENC_ACT_NW, Y_BP - W_MPO - R.PSD_ENC_PGATE,
+    cv.box("pSD", X_V - R.PSD_ENC_ACT_NW, Y_BP - W_MP2 - R.PSD_ENC_PGATE,
            width + T.TAP_PSD_EXT_X, Y_BP + R.PSD_ENC_PGATE)
     cv.box("pSD", tp1.x0 - R.PSD_ENC_ACT_NW, Y_TP - R.PSD_ENC_PGATE,
            width + T.TAP_PSD_EXT_X, Y_TP + WMIN + R.PSD_ENC_PGATE)
@@ -363,7 +427,7 @@ def main(argv=None):
     ap.add_argument("--print-width", action="store_true",
                     help="print the cell width in um (for the Liberty area)")
     ap.add_argument("--lclayout-python", default=None,
-                    help="unused until lclayout draws a part of this cell")
+                    help="lclayout venv's python (default: $AXLE_LCLAYOUT_PYTHON or build/venv)")
     a = ap.parse_args(argv)
     if a.print_width:
         print(f"{SITES * T.SITE_WIDTH:.2f}")
@@ -372,7 +436,7 @@ def main(argv=None):
         ap.error("--out is required")
     out = pathlib.Path(a.out)
     out.mkdir(parents=True, exist_ok=True)
-    cv = build()
+    cv = build(a.lclayout_python, str(out))
     path = out / f"{CELL}.gds"
     cv.write(path)
     print(path)

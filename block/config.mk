@@ -21,6 +21,10 @@ export ADDITIONAL_TYP_LIBS = $(AXLE_LIB)
 export ADDITIONAL_GDS      = $(AXLE_GDS)
 export ADDITIONAL_SITES    = AxleSite2H
 
+# The one timing corner of the flow and its RC: the kit's typical Liberty
+# (TYP_LIB_FILES, 1.2 V 25 C) with the platform's layer RC.
+export LAYER_PARASITICS_FILE = $(PLATFORM_DIR)/setRC.tcl
+
 # The shifter's function is a buffer: keep synthesis and repair from using or
 # removing it.
 export DONT_USE_CELLS += axle_lsup_1

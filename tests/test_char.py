@@ -194,3 +194,17 @@ def test_sweep_point_each_side(tmp_path, vddl, works):
     deck, req, opt, expect = lsup.sweep_deck(name, ports, corner, vddl)
     m = ng.run_deck(tmp_path, "s", deck, req, opt)
     assert lsup.levels_ok([m[k] for k in req], expect, corner.vdd) is works
+
+
+def test_reordered_case_is_the_schematic_in_another_port_order():
+    """The case must follow the hand schematic, or the port-order test above
+    compares two different circuits."""
+    def devices(path):
+        return sorted(l.split("*")[0].strip() for l in path.read_text().splitlines()
+                      if l[:1] in "MX")
+    def ports(path):
+        line = next(l for l in path.read_text().splitlines() if l.upper().startswith(".SUBCKT"))
+        return line.split()[2:]
+    assert devices(REORDERED) == devices(SCHEMATIC)
+    assert sorted(ports(REORDERED)) == sorted(ports(SCHEMATIC))
+    assert ports(REORDERED) != ports(SCHEMATIC)

@@ -28,13 +28,16 @@ EXPECTED = {"gen_mn3_gate_to_out", "gen_mp1_mp2_lengths_swapped",
 def draw_copy(tmp, patch=None):
     src = tmp / "src"
     shutil.copytree(ROOT / "axle", src / "axle", ignore=shutil.ignore_patterns("__pycache__"))
+    # the generator reads the hand schematic next to the package
+    shutil.copytree(ROOT / "cells", src / "cells")
     if patch is not None:
         head = patch.read_text().splitlines()[0]
         assert "deliberate test bug" in head.lower(), f"{patch.name}: first line must say so"
         r = subprocess.run(["patch", "-p1", "-d", str(src), "-i", str(patch)],
                            capture_output=True, text=True)
         assert r.returncode == 0, f"{patch.name} does not apply: {r.stdout}{r.stderr}"
-    env = dict(os.environ, PYTHONPATH=str(src))
+    lcl = os.environ.get("AXLE_LCLAYOUT_PYTHON") or str(ROOT / "build/venv/lclayout/bin/python")
+    env = dict(os.environ, PYTHONPATH=str(src), AXLE_LCLAYOUT_PYTHON=lcl)
     r = subprocess.run([sys.executable, "-m", "axle.lsup", "--out", str(tmp / "gds")],
                        env=env, capture_output=True, text=True, cwd=tmp)
     assert r.returncode == 0, r.stderr

@@ -36,6 +36,7 @@ SUBCELLS = [
     ("lclayout_qb_out.sp", "axle_lsup_1_s_qb_out", "VDD", "VSS"),
     ("lclayout_aux.sp", "axle_lsup_1_s_aux", "VDD", "VSS"),
     ("lclayout_main.sp", "axle_lsup_1_s_main", "VDD", "VSS"),
+    ("lclayout_vdd_all.sp", "axle_lsup_1_s_vdd", "VDD", "VSS"),
 ]
 INV = SUBCELLS[0]
 
@@ -45,8 +46,20 @@ def _draw(case, cell, out):
 
 
 @pytest.fixture(scope="module")
-def inverter_gds(tmp_path_factory):
-    return _draw(INV[0], INV[1], tmp_path_factory.mktemp("inv") / "inv.gds")
+def drawn(tmp_path_factory):
+    """Each case drawn once per test run: {cell: gds path}."""
+    cache = {}
+
+    def get(case, cell):
+        if cell not in cache:
+            cache[cell] = _draw(case, cell, tmp_path_factory.mktemp(cell) / f"{cell}.gds")
+        return cache[cell]
+    return get
+
+
+@pytest.fixture(scope="module")
+def inverter_gds(drawn):
+    return drawn(INV[0], INV[1])
 
 
 def _layer_region(layout, cell, name):
@@ -83,8 +96,8 @@ def test_inverter_rails_and_height_match_template(inverter_gds):
         assert max(ys) + 1 == y + t.dbu(t.RAIL_WIDTH) // 2
 
 
-def test_vddl_inverter_has_vddl_rail_label(tmp_path):
-    gds = _draw(SUBCELLS[1][0], SUBCELLS[1][1], tmp_path / "in.gds")
+def test_vddl_inverter_has_vddl_rail_label(drawn):
+    gds = drawn(SUBCELLS[1][0], SUBCELLS[1][1])
     layout = kdb.Layout()
     layout.read(gds)
     top = layout.top_cell()
@@ -96,8 +109,8 @@ def test_vddl_inverter_has_vddl_rail_label(tmp_path):
 
 
 @pytest.mark.parametrize("case,cell,supply,ground", SUBCELLS[2:])
-def test_larger_groups_draw(tmp_path, case, cell, supply, ground):
-    gds = _draw(case, cell, tmp_path / f"{cell}.gds")
+def test_larger_groups_draw(drawn, case, cell, supply, ground):
+    gds = drawn(case, cell)
     info = run.check_gds(gds, cell, supply, ground)
     assert info["width_um"] > 0
 
@@ -383,8 +396,8 @@ def kit_lvs(gds, cdl, cell, run_dir):
 
 
 @pytest.mark.parametrize("case,cell,supply,ground", SUBCELLS)
-def test_kit_drc_clean_and_lvs_match(tmp_path, case, cell, supply, ground):
-    gds = _draw(case, cell, tmp_path / f"{cell}.gds")
+def test_kit_drc_clean_and_lvs_match(drawn, tmp_path, case, cell, supply, ground):
+    gds = drawn(case, cell)
     tied = tmp_path / f"{cell}_ties.gds"
     add_ties(gds, tied)
     assert dict(kit_drc(tied, cell, tmp_path / "drc")) == {}

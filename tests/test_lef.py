@@ -187,3 +187,15 @@ def test_cli_exit_codes(good, tmp_path):
     assert lef.main(["--gds", str(gds), "--cell", CELLS[0], "--check", str(out)]) == 0
     p = _write(tmp_path, damage.move_pin(out.read_text(), "X", 1.0))
     assert lef.main(["--gds", str(gds), "--cell", CELLS[0], "--check", str(p)]) == 1
+
+
+# --- the same faults on the committed LEF and the built layout ----------------
+@pytest.mark.parametrize("kind,tag", [("move_pin", "(ii)"), ("resize", "(iii)")])
+def test_committed_lef_damage_fails(tmp_path, kind, tag):
+    assert GDS.is_file() and COMMITTED.is_file(), "layout or committed LEF missing"
+    text = COMMITTED.read_text()
+    bad = damage.move_pin(text, "X", 1.0) if kind == "move_pin" else \
+        damage.resize(text, 1, T.SITE_WIDTH)
+    p = _write(tmp_path, bad)
+    fails = lef.check(p, GDS, CELLS)
+    assert any(f.startswith(tag) for f in fails), fails

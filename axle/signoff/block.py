@@ -41,8 +41,8 @@ N_SHIFTERS = 6                # lanes written in block/axle_chain.v
 DRC_CATEGORIES = 862          # categories the kit's deck reports with --no_density
 SUPPLY_NETS = ("VDD", "VSS", "VDDL")
 # Count limits, not seconds of any one machine: generous bounds so a hang fails.
-TIMEOUT_FLOW_S = 1500
-TIMEOUT_CHECK_S = 900
+TIMEOUT_FLOW_S = 900
+TIMEOUT_CHECK_S = 300
 
 
 def defaults():
@@ -141,7 +141,8 @@ def lvs_verdict(lvsdb, log_text):
     lvsdb = Path(lvsdb)
     if not lvsdb.is_file():
         return False, f"{lvsdb} missing"
-    if not re.search(r"netlists match", log_text, re.I) or re.search(r"don't match|do not match", log_text, re.I):
+    # the kit's LVS deck ends with one of these two lines
+    if "Congratulations! Netlists match." not in log_text or "Netlists don't match" in log_text:
         return False, "LVS log does not say the netlists match"
     lvs = kdb.LayoutVsSchematic()
     try:
@@ -428,7 +429,7 @@ def run(work, views, clean=True):
 def main(argv=None):
     d = defaults()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--work", default=str(REPO / "build" / "block"))
+    ap.add_argument("--work", "--run-dir", dest="work", default=str(REPO / "build" / "block"))
     for k in ("lef", "lib", "gds", "cdl"):
         ap.add_argument(f"--{k}", default=os.environ.get(f"AXLE_{k.upper()}", str(d[k])))
     ap.add_argument("--keep", action="store_true", help="reuse finished flow stages")

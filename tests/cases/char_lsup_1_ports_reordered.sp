@@ -26,7 +26,7 @@ MN4 QA QB n1 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP1 QA QA VDD VDD sg13_lv_pmos m=1 w=300.00n l=2.00u ng=1
 MP2 n2 QA VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MP4 OUT QC n2 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MN2 OUT QC VSS VSS sg13_lv_nmos m=1 w=1.00u l=130.00n ng=1
+MN2 OUT QC VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
 * MP3/MN3: gate of MN4; MN3 driven from the input
 MP3 QB OUT VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN3 QB AN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1

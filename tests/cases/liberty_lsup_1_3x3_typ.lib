@@ -58,13 +58,13 @@ library (liberty_lsup_1_3x3_typ) {
     level_shifter_type : LH;
     input_voltage_range (0.6, 0.6);
     output_voltage_range (1.2, 1.2);
-    cell_leakage_power : 227.682;
+    cell_leakage_power : 225.407;
     leakage_power () {
-      value : 188.278;
+      value : 181.824;
       when : "!A";
     }
     leakage_power () {
-      value : 227.682;
+      value : 225.407;
       when : "A";
     }
     pg_pin (VDD) {
@@ -95,36 +95,36 @@ library (liberty_lsup_1_3x3_typ) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.18");
           values ( \
-            "0.86003, 1.11255, 1.4296", \
-            "1.05567, 1.30812, 1.62517", \
-            "1.64063, 1.89305, 2.2101" \
+            "0.839508, 1.08196, 1.39857", \
+            "1.03518, 1.27756, 1.59416", \
+            "1.62025, 1.86261, 2.17921" \
           );
         }
         rise_transition (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.18");
           values ( \
-            "0.0609975, 0.293575, 0.737012", \
-            "0.0609367, 0.293585, 0.73701", \
-            "0.0610016, 0.293563, 0.73701" \
+            "0.0583436, 0.287795, 0.735638", \
+            "0.0583374, 0.287793, 0.73564", \
+            "0.058342, 0.28779, 0.735634" \
           );
         }
         cell_fall (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.18");
           values ( \
-            "1.41792, 1.62124, 1.88009", \
-            "1.60384, 1.80712, 2.06597", \
-            "2.18101, 2.38429, 2.64313" \
+            "1.41175, 1.61339, 1.87166", \
+            "1.59766, 1.79925, 2.05753", \
+            "2.17485, 2.37643, 2.6347" \
           );
         }
         fall_transition (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.18");
           values ( \
-            "0.0582828, 0.233626, 0.563389", \
-            "0.0582756, 0.2336, 0.563387", \
-            "0.0582353, 0.233604, 0.563385" \
+            "0.057574, 0.232606, 0.56277", \
+            "0.0575843, 0.232594, 0.562769", \
+            "0.0575638, 0.232587, 0.562766" \
           );
         }
       }
@@ -134,18 +134,18 @@ library (liberty_lsup_1_3x3_typ) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.18");
           values ( \
-            "0.0139204, 0.0136586, 0.0137759", \
-            "0.013899, 0.0136372, 0.0137549", \
-            "0.0138188, 0.0135573, 0.0136739" \
+            "0.0136221, 0.0134332, 0.0135515", \
+            "0.0136009, 0.0134118, 0.0135305", \
+            "0.0135228, 0.0133331, 0.0134507" \
           );
         }
         fall_power (POWER_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.18");
           values ( \
-            "0.0182136, 0.0179572, 0.0181058", \
-            "0.0181795, 0.0179231, 0.0180718", \
-            "0.0181588, 0.0179024, 0.0180511" \
+            "0.0179089, 0.0176741, 0.0178232", \
+            "0.0178745, 0.0176397, 0.017789", \
+            "0.0178541, 0.0176191, 0.0177683" \
           );
         }
       }
@@ -153,9 +153,9 @@ library (liberty_lsup_1_3x3_typ) {
     pin (A) {
       direction : input;
       max_transition : 1.263;
-      capacitance : 0.00180801;
-      rise_capacitance : 0.00183196;
-      fall_capacitance : 0.00178406;
+      capacitance : 0.00180812;
+      rise_capacitance : 0.00183221;
+      fall_capacitance : 0.00178403;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
       related_power_pin : VDDL;

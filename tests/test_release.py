@@ -1,0 +1,39 @@
+"""Committed views (lib/) against the ones `make lib` just built (build/).
+
+The LEF has its own gate in test_lef.py; here: the Liberty figures within
+the specification's 1% (or 0.5 ps) of the regenerated ones, one arc of each
+edge re-simulated independently on the extracted netlist within 5% or 2 ps,
+and the committed Verilog equal to the one generated from the Liberty.
+"""
+
+import pathlib
+
+import pytest
+
+from axle.char import check
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+LIB = ROOT / "lib/axle_typ_1p20V_25C.lib"
+BUILT_LIB = ROOT / "build/lib/axle_typ_1p20V_25C.lib"
+PEX = ROOT / "build/pex/axle_lsup_1.spice"
+VERILOG = ROOT / "lib/axle.v"
+BUILT_VERILOG = ROOT / "build/verilog/axle.v"
+
+
+def test_committed_liberty_within_one_percent_of_rebuilt():
+    assert LIB.is_file() and BUILT_LIB.is_file(), "run make lib"
+    res = check.regen_check(LIB, BUILT_LIB)
+    assert res.ok, res.lines
+
+
+@pytest.mark.parametrize("arc", ["cell_rise", "cell_fall"])
+def test_one_arc_resimulated_on_extracted_netlist(tmp_path, arc):
+    assert PEX.is_file(), "run make pex"
+    res = check.resim_check(LIB, PEX, tmp_path, arc=arc)
+    print(res)
+    assert res.ok, res
+
+
+def test_committed_verilog_equals_generated():
+    assert VERILOG.is_file() and BUILT_VERILOG.is_file(), "run make lib"
+    assert VERILOG.read_text() == BUILT_VERILOG.read_text()
