@@ -21,7 +21,7 @@ module axle_lsup_1 (
 `endif
 
 	specify
-		(A => X) = (1.32337, 2.34238);
+		(A => X) = (1.32387, 2.34203);
 	endspecify
 
 endmodule

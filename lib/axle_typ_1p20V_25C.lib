@@ -52,19 +52,19 @@ library (axle_typ_1p20V_25C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (axle_lsup_1) {
-    area : 76.2048;
+    area : 83.4624;
     cell_footprint : "lsup";
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (0.6, 0.6);
     output_voltage_range (1.2, 1.2);
-    cell_leakage_power : 225.406;
+    cell_leakage_power : 225.395;
     leakage_power () {
       value : 181.824;
       when : "!A";
     }
     leakage_power () {
-      value : 225.406;
+      value : 225.395;
       when : "A";
     }
     pg_pin (VDD) {
@@ -95,52 +95,52 @@ library (axle_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.15138, 1.27439, 1.3258, 1.40019, 1.51955, 1.71753, 2.04751", \
-            "1.20039, 1.32337, 1.37479, 1.44921, 1.56858, 1.76656, 2.09654", \
-            "1.24913, 1.37211, 1.42352, 1.49795, 1.61731, 1.81529, 2.14527", \
-            "1.34702, 1.47, 1.52141, 1.59584, 1.7152, 1.91318, 2.24316", \
-            "1.54282, 1.6658, 1.71721, 1.79164, 1.911, 2.10897, 2.43895", \
-            "1.93276, 2.05574, 2.10715, 2.18158, 2.30095, 2.49892, 2.8289", \
-            "2.71199, 2.83501, 2.88644, 2.96089, 3.08025, 3.27823, 3.6082" \
+            "1.15381, 1.27489, 1.32601, 1.40023, 1.51955, 1.71754, 2.04753", \
+            "1.20278, 1.32387, 1.37499, 1.44926, 1.56858, 1.76656, 2.09655", \
+            "1.25152, 1.3726, 1.42373, 1.49799, 1.61731, 1.81529, 2.14529", \
+            "1.34942, 1.4705, 1.52162, 1.59588, 1.7152, 1.91319, 2.24318", \
+            "1.54524, 1.66629, 1.71741, 1.79167, 1.911, 2.10898, 2.43897", \
+            "1.93518, 2.05624, 2.10736, 2.18162, 2.30095, 2.49892, 2.82892", \
+            "2.7144, 2.83552, 2.88666, 2.96094, 3.08027, 3.27825, 3.60824" \
           );
         }
         rise_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0642899, 0.150266, 0.199694, 0.289086, 0.45226, 0.735914, 1.21415", \
-            "0.0642097, 0.150282, 0.199687, 0.28908, 0.452255, 0.735914, 1.21415", \
-            "0.0642067, 0.150287, 0.199673, 0.289065, 0.452255, 0.735914, 1.21416", \
-            "0.0642555, 0.150248, 0.199676, 0.289075, 0.45225, 0.735912, 1.21415", \
-            "0.0642751, 0.150271, 0.199636, 0.289051, 0.45225, 0.73591, 1.21415", \
-            "0.0642786, 0.150276, 0.199639, 0.289061, 0.452256, 0.735911, 1.21416", \
-            "0.0642318, 0.150314, 0.199744, 0.289135, 0.452285, 0.735925, 1.21416" \
+            "0.0653969, 0.150426, 0.199871, 0.289465, 0.452853, 0.736656, 1.21495", \
+            "0.0654759, 0.150441, 0.199862, 0.289448, 0.452852, 0.736656, 1.21495", \
+            "0.0654723, 0.150435, 0.199839, 0.289435, 0.452855, 0.736653, 1.21495", \
+            "0.0654364, 0.150414, 0.19986, 0.289451, 0.452846, 0.736653, 1.21495", \
+            "0.0653917, 0.150409, 0.199814, 0.289431, 0.452849, 0.736648, 1.21495", \
+            "0.0653795, 0.15041, 0.19983, 0.289444, 0.452854, 0.736649, 1.21495", \
+            "0.0655001, 0.150478, 0.199926, 0.28951, 0.452877, 0.736665, 1.21495" \
           );
         }
         cell_fall (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "2.18812, 2.29758, 2.34382, 2.40966, 2.51034, 2.6716, 2.93628", \
-            "2.23292, 2.34238, 2.38862, 2.45446, 2.55514, 2.71639, 2.98108", \
-            "2.27762, 2.38707, 2.4333, 2.49914, 2.59982, 2.76108, 3.02576", \
-            "2.36861, 2.47806, 2.5243, 2.59014, 2.69081, 2.85207, 3.11675", \
-            "2.55461, 2.66405, 2.71029, 2.77612, 2.8768, 3.03806, 3.30274", \
-            "2.93384, 3.04327, 3.0895, 3.15534, 3.25602, 3.41728, 3.68196", \
-            "3.70428, 3.81372, 3.85996, 3.92579, 4.02647, 4.18772, 4.45241" \
+            "2.18935, 2.29724, 2.34332, 2.40905, 2.50966, 2.67087, 2.93552", \
+            "2.23414, 2.34203, 2.38812, 2.45385, 2.55446, 2.71566, 2.98031", \
+            "2.27883, 2.38672, 2.4328, 2.49853, 2.59914, 2.76035, 3.025", \
+            "2.36983, 2.47771, 2.52379, 2.58953, 2.69013, 2.85134, 3.11599", \
+            "2.55583, 2.6637, 2.70978, 2.77551, 2.87612, 3.03732, 3.30197", \
+            "2.93505, 3.04292, 3.089, 3.15473, 3.25534, 3.41654, 3.68119", \
+            "3.7055, 3.81337, 3.85945, 3.92518, 4.02579, 4.18699, 4.45165" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0676398, 0.135336, 0.175001, 0.24255, 0.361452, 0.56757, 0.918933", \
-            "0.0676278, 0.135339, 0.17498, 0.242536, 0.361451, 0.567572, 0.918934", \
-            "0.0676654, 0.135332, 0.174982, 0.242535, 0.361449, 0.567571, 0.918934", \
-            "0.0676247, 0.135285, 0.174986, 0.242538, 0.361437, 0.567572, 0.918932", \
-            "0.0676478, 0.135324, 0.174944, 0.242535, 0.361442, 0.567573, 0.918933", \
-            "0.0676535, 0.135325, 0.174958, 0.242529, 0.361444, 0.567572, 0.918934", \
-            "0.067627, 0.135275, 0.174976, 0.24253, 0.361433, 0.567572, 0.918932" \
+            "0.0683815, 0.135575, 0.175241, 0.242824, 0.361765, 0.567919, 0.919314", \
+            "0.0683687, 0.135572, 0.175214, 0.242818, 0.36176, 0.56792, 0.919314", \
+            "0.0683794, 0.135567, 0.175218, 0.242812, 0.36176, 0.567919, 0.919314", \
+            "0.0683584, 0.13553, 0.175233, 0.242818, 0.361754, 0.567918, 0.919313", \
+            "0.068392, 0.135551, 0.175203, 0.242811, 0.361752, 0.56792, 0.919313", \
+            "0.0683893, 0.135556, 0.17519, 0.242808, 0.361752, 0.567919, 0.919314", \
+            "0.0683579, 0.135515, 0.175224, 0.242811, 0.361748, 0.567917, 0.919314" \
           );
         }
       }
@@ -150,26 +150,26 @@ library (axle_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0189325, 0.0185502, 0.018581, 0.0186415, 0.0187158, 0.0187854, 0.0188358", \
-            "0.0189266, 0.0185435, 0.0185746, 0.0186348, 0.0187101, 0.0187785, 0.0188301", \
-            "0.0189199, 0.018537, 0.0185679, 0.0186284, 0.0187029, 0.0187713, 0.0188241", \
-            "0.0189068, 0.0185245, 0.0185551, 0.0186159, 0.0186905, 0.0187589, 0.0188117", \
-            "0.0188827, 0.0185003, 0.0185311, 0.0185918, 0.0186666, 0.018735, 0.0187866", \
-            "0.0188285, 0.0184463, 0.0184773, 0.0185382, 0.0186127, 0.0186811, 0.0187327", \
-            "0.0187457, 0.0183626, 0.0183931, 0.0184538, 0.0185286, 0.0185982, 0.0186486" \
+            "0.0190068, 0.0186596, 0.0186901, 0.0187496, 0.0188235, 0.0188907, 0.0189411", \
+            "0.0190006, 0.0186527, 0.0186836, 0.0187432, 0.0188165, 0.0188849, 0.0189353", \
+            "0.0189937, 0.0186462, 0.0186766, 0.0187365, 0.0188106, 0.0188778, 0.0189282", \
+            "0.0189805, 0.0186335, 0.0186641, 0.018724, 0.0187981, 0.0188653, 0.0189157", \
+            "0.0189566, 0.0186094, 0.0186401, 0.0186999, 0.018773, 0.0188414, 0.0188918", \
+            "0.0189027, 0.0185554, 0.0185862, 0.0186461, 0.0187191, 0.0187875, 0.0188379", \
+            "0.0188193, 0.0184715, 0.0185019, 0.0185619, 0.0186362, 0.0187034, 0.0187538" \
           );
         }
         fall_power (POWER_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0242382, 0.0236754, 0.0237067, 0.0237725, 0.0238528, 0.0239269, 0.0239846", \
-            "0.0242244, 0.0236619, 0.0236932, 0.023759, 0.0238393, 0.0239134, 0.0239712", \
-            "0.0242152, 0.0236527, 0.0236841, 0.0237497, 0.02383, 0.0239042, 0.0239619", \
-            "0.0242024, 0.0236396, 0.023671, 0.0237366, 0.0238169, 0.0238912, 0.0239488", \
-            "0.0241847, 0.0236219, 0.0236532, 0.023719, 0.0237991, 0.0238734, 0.0239311", \
-            "0.024165, 0.0236026, 0.0236339, 0.0236995, 0.0237798, 0.023854, 0.0239117", \
-            "0.0241485, 0.0235854, 0.0236167, 0.0236823, 0.0237626, 0.0238369, 0.0238945" \
+            "0.0243912, 0.0238772, 0.0239083, 0.0239729, 0.0240518, 0.0241249, 0.0241818", \
+            "0.0243774, 0.0238635, 0.0238946, 0.0239591, 0.0240381, 0.0241112, 0.024168", \
+            "0.024368, 0.0238541, 0.0238852, 0.0239497, 0.0240287, 0.0241018, 0.0241586", \
+            "0.0243548, 0.0238409, 0.0238719, 0.0239365, 0.0240155, 0.0240887, 0.0241455", \
+            "0.0243374, 0.0238231, 0.0238541, 0.0239187, 0.0239976, 0.0240707, 0.0241276", \
+            "0.024318, 0.0238036, 0.0238346, 0.0238992, 0.0239781, 0.0240513, 0.0241082", \
+            "0.0243006, 0.0237864, 0.0238174, 0.0238819, 0.0239609, 0.024034, 0.0240908" \
           );
         }
       }
@@ -177,9 +177,9 @@ library (axle_typ_1p20V_25C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00446369;
-      rise_capacitance : 0.00448806;
-      fall_capacitance : 0.00443932;
+      capacitance : 0.00446364;
+      rise_capacitance : 0.00448803;
+      fall_capacitance : 0.00443924;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
       related_power_pin : VDDL;
