@@ -15,6 +15,9 @@ PY    := $(VENV)/axle/bin/python
 BUILD := $(CURDIR)/build
 CELL  := axle_lsup_1
 VDDL  := 0.60
+# input_voltage_range of the Liberty: VDDL values at which the post-layout
+# gate passes at both corners; tests/test_release.py re-runs both ends.
+VDDL_RANGE := 0.35,0.80
 PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
 PY311 ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11) $(shell command -v python3.11) $(shell command -v python3))
 
@@ -58,7 +61,8 @@ liberty: $(LIBERTY)
 $(LIBERTY): $(PEX) axle/char/lsup.py axle/char/ngspice.py axle/views/liberty.py
 	mkdir -p $(dir $@)
 	$(PY) -m axle.char.lsup --netlist $(PEX) --vddl $(VDDL) \
-	  --width $$($(PY) -m axle.lsup --print-width) --out $@ --workdir $(BUILD)/char/lib
+	  --width $$($(PY) -m axle.lsup --print-width) --input-voltage-range $(VDDL_RANGE) \
+	  --out $@ --workdir $(BUILD)/char/lib
 
 verilog: $(VERILOG)
 $(VERILOG): $(LIBERTY) axle/views/verilog.py

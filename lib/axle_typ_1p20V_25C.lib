@@ -56,7 +56,7 @@ library (axle_typ_1p20V_25C) {
     cell_footprint : "lsup";
     is_level_shifter : true;
     level_shifter_type : LH;
-    input_voltage_range (0.6, 0.6);
+    input_voltage_range (0.35, 0.8);
     output_voltage_range (1.2, 1.2);
     cell_leakage_power : 225.395;
     leakage_power () {

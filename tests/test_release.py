@@ -37,3 +37,31 @@ def test_one_arc_resimulated_on_extracted_netlist(tmp_path, arc):
 def test_committed_verilog_equals_generated():
     assert VERILOG.is_file() and BUILT_VERILOG.is_file(), "run make lib"
     assert VERILOG.read_text() == BUILT_VERILOG.read_text()
+
+
+def liberty_input_range():
+    from liberty.parser import parse_liberty
+    lib = parse_liberty(LIB.read_text())
+    for c in lib.get_groups("cell"):
+        if c.args[0] == "axle_lsup_1":
+            grp = [a for a in c.attributes if a.name == "input_voltage_range"]
+            assert grp, "no input_voltage_range"
+            lo, hi = (float(x) for x in grp[0].value)
+            return lo, hi
+    raise AssertionError("axle_lsup_1 not in the Liberty")
+
+
+def test_input_voltage_range_is_a_range():
+    lo, hi = liberty_input_range()
+    assert lo < hi
+
+
+@pytest.mark.parametrize("end", ["lo", "hi"])
+def test_input_voltage_range_ends_work_after_extraction(tmp_path, end):
+    """Both ends of the Liberty's input_voltage_range pass the post-layout
+    gate at both corners (typical and slow-NMOS/fast-PMOS)."""
+    from axle.signoff import postlayout
+    lo, hi = liberty_input_range()
+    v = lo if end == "lo" else hi
+    ok, reasons, results, _ = postlayout.gate(PEX, VERILOG, tmp_path, vddl=v)
+    assert ok, reasons
