@@ -82,6 +82,14 @@ def bar_to(cv, t, y):
     cv.box("Metal1", t["xc"] - R.CNT / 2, min(lo, y), t["xc"] + R.CNT / 2, max(hi, y))
 
 
+def to_rail(cv, strips, net, y):
+    """Run every terminal of `net` in these strips up or down to its rail."""
+    for s in strips:
+        for t in s.terms:
+            if t["net"] == net:
+                bar_to(cv, t, y)
+
+
 def gate_poly_to(cv, g, y):
     """Extend a gate's GatPoly column from its Activ edge to y."""
     cv.box("GatPoly", g["x0"], min(g["y0"], y), g["x1"], max(g["y1"], y))
@@ -187,15 +195,8 @@ def build(lcl_python=None, workdir=None):
     bn2 = Strip(mp4["x0"] - (R.CNT_ACT_ENC + R.CNT + R.CNT_ACT_TO_GAT), Y_BN, "up", [
         ("t", "VSS"), ("g", "MN2", "QC", W_MN2, LMIN), ("t", "OUT")]).draw(cv, "n")
 
-    # rails: VDD/VSS terminals
-    for s in (bp1,):
-        for t in s.terms:
-            if t["net"] == "VDD":
-                bar_to(cv, t, T.KIT_ROW_HEIGHT)
-    for s in (bn1, bn2):
-        for t in s.terms:
-            if t["net"] == "VSS":
-                bar_to(cv, t, 0.0)
+    to_rail(cv, (bp1,), "VDD", T.KIT_ROW_HEIGHT)
+    to_rail(cv, (bn1, bn2), "VSS", 0.0)
 
     # QA: drains joined by a Metal1 bar at the left end; MP1 is diode-connected
     qa_n, qa_p = bn1.term("QA"), bp1.term("QA")
@@ -294,14 +295,8 @@ def build(lcl_python=None, workdir=None):
         ("t", "QC"), ("g", "MN5", "AN", WMIN, LMIN), ("t", "VSS"),
         ("g", "MN7", "A", WMIN, LMIN), ("t", "n3", {"cont": False, "len": 0.38}),
         ("g", "MN6", "OUT", WMIN, LMIN), ("t", "QD")]).draw(cv, "n")
-    for s in (tp1, tp2):
-        for t in s.terms:
-            if t["net"] == "VDD":
-                bar_to(cv, t, T.KIT_ROW_HEIGHT)
-    for s in (tn1, tn2):
-        for t in s.terms:
-            if t["net"] == "VSS":
-                bar_to(cv, t, H)
+    to_rail(cv, (tp1, tp2), "VDD", T.KIT_ROW_HEIGHT)
+    to_rail(cv, (tn1, tn2), "VSS", H)
 
     def p_to_n_m2(p_t, n_t, x, y_bottom):
         """P drain (stacked via) and N drain (bar down to a via) on one Metal2."""
@@ -394,7 +389,7 @@ def build(lcl_python=None, workdir=None):
     # MNI in the top NMOS row between the island and the VDDH NWell
     tni = Strip(3.45, Y_TN, "down", [
         ("t", "AN"), ("g", "MNI", "A", WMIN, LMIN), ("t", "VSS")]).draw(cv, "n")
-    bar_to(cv, tni.term("VSS"), H)
+    to_rail(cv, (tni,), "VSS", H)
     bar_to(cv, tni.term("AN"), y_an)
     mni = tni.gates["MNI"]
     gate_poly_to(cv, mni, y_a - 0.15)

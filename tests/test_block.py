@@ -6,7 +6,7 @@ AXLE_BLOCK_REUSE=1 an existing AXLE_BLOCK_WORK/summary.json and its files are
 read instead of running again.  Each verdict is then re-judged from the run's
 own files, and fed damaged copies and small made-up inputs that must fail.
 """
-import importlib.util
+import common
 import json
 import os
 import re
@@ -22,10 +22,7 @@ WORK = Path(os.environ.get("AXLE_BLOCK_WORK", REPO / "build" / "block"))
 
 
 def _load(name):
-    spec = importlib.util.spec_from_file_location(name, REPO / "tests" / "cases" / f"{name}.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return common.load(REPO / "tests" / "cases" / f"{name}.py")
 
 
 lvs_case = _load("block_lvs_case")

@@ -16,8 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from axle.signoff import drc  # noqa: E402
 
-GDS = Path(os.environ.get("AXLE_GDS", ROOT / "build/gds/axle_lsup_1.gds"))
-CELL = os.environ.get("AXLE_CELL", "axle_lsup_1")
+from common import CELL, GDS  # noqa: E402
 DAMAGE = ROOT / "tests/faults/gds_damage.py"
 STUB = ROOT / "tests/cases/drc_stub_deck.py"
 FORBIDDEN = ("--disable_extra_rules", "--precheck_drc", "--no_angle", "--no_offgrid",

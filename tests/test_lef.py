@@ -6,7 +6,7 @@ stripped), (ii) each LEF pin rect lies on the layout net of its name,
 stand-in layout (tests/cases/lef_stand_in_cell.py) and on damaged copies made
 by tests/faults/lef_damage.py.
 """
-import importlib.util
+import common
 import shutil
 from pathlib import Path
 
@@ -22,10 +22,7 @@ CELLS = ["axle_lsup_1"]
 
 
 def _load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return common.load(path)
 
 
 stand_in = _load(REPO / "tests" / "cases" / "lef_stand_in_cell.py", "lef_stand_in_cell")

@@ -6,7 +6,7 @@ committed full 7x7 library is checked by the same functions from the command
 line (python -m axle.char.check regen/resim).
 """
 
-import importlib.util
+import common
 import shutil
 import subprocess
 from pathlib import Path
@@ -26,10 +26,7 @@ SMALL_LOADS = (0.001, 0.0648, 0.18)
 WIDTH = 9.6
 INTERIOR = (1, 1)
 
-_spec = importlib.util.spec_from_file_location(
-    "liberty_damage", ROOT / "tests" / "faults" / "liberty_damage.py")
-damage = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(damage)
+damage = common.load(ROOT / "tests" / "faults" / "liberty_damage.py")
 
 
 def _lib(path=CASE):

@@ -17,8 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from axle.signoff import lvs  # noqa: E402
 
-GDS = Path(os.environ.get("AXLE_GDS", ROOT / "build/gds/axle_lsup_1.gds"))
-CELL = os.environ.get("AXLE_CELL", "axle_lsup_1")
+from common import CELL, GDS  # noqa: E402
 CDL = Path(os.environ.get("AXLE_CDL", ROOT / "cells/axle_lsup_1/axle_lsup_1.cdl"))
 GDS_DAMAGE = ROOT / "tests/faults/gds_damage.py"
 CDL_DAMAGE = ROOT / "tests/faults/cdl_damage.py"

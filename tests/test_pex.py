@@ -7,7 +7,7 @@ a missing GDS fails these tests.  A kit cell, read in place from the kit's
 GDS, checks the tool chain on its own.
 """
 
-import importlib.util
+import common
 import os
 import shutil
 from pathlib import Path
@@ -29,10 +29,7 @@ SCHEMATIC_MOS = 18
 
 
 def _load_case(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / ("%s.py" % name))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return common.load(CASES / ("%s.py" % name))
 
 
 damage = _load_case("pex_damage")

@@ -11,8 +11,8 @@ the gate; garbled, missing or crashing inputs fail.  The gate's logic
 values, and on the hand schematic with a test buffer model.
 """
 
+import common
 import contextlib
-import importlib.util
 import io
 import json
 import os
@@ -36,10 +36,7 @@ TT, SF = pl.CORNERS["tt"], pl.CORNERS["sf"]
 
 
 def _load_case(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / ("%s.py" % name))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return common.load(CASES / ("%s.py" % name))
 
 
 stuck = _load_case("post_fault_mno_gate_vss")

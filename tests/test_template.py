@@ -15,7 +15,7 @@ import pytest
 from axle import template as T
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-GDS = pathlib.Path(os.environ.get("AXLE_GDS", pathlib.Path(__file__).parents[1] / "build/gds/axle_lsup_1.gds"))
+from common import GDS
 
 
 def kit_lef_rail_widths(text):

@@ -1,6 +1,6 @@
 """Verilog model: specify delays equal the Liberty values; the model simulates."""
 
-import importlib.util
+import common
 import re
 import shutil
 import subprocess
@@ -14,10 +14,7 @@ from axle.views import verilog
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "liberty_lsup_1_3x3_typ.lib"
 
-_spec = importlib.util.spec_from_file_location(
-    "liberty_damage", ROOT / "tests" / "faults" / "liberty_damage.py")
-damage = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(damage)
+damage = common.load(ROOT / "tests" / "faults" / "liberty_damage.py")
 
 SPECIFY = re.compile(r"\(A => X\) = \(([^,]+), ([^)]+)\);")
 

@@ -18,8 +18,7 @@ sys.path.insert(0, str(ROOT))
 from axle import template  # noqa: E402
 from axle.signoff import kit_stdcell_gds, kit_stdcell_lef, xor  # noqa: E402
 
-GDS = Path(os.environ.get("AXLE_GDS", ROOT / "build/gds/axle_lsup_1.gds"))
-CELL = os.environ.get("AXLE_CELL", "axle_lsup_1")
+from common import CELL, GDS  # noqa: E402
 DAMAGE = ROOT / "tests/faults/gds_damage.py"
 KIT_CELL = "sg13g2_dfrbp_1"
 PLANTED = "xor_planted"
