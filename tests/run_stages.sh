@@ -25,7 +25,9 @@ stage "axle_lsup_1 layout: template, DRC, LVS, XOR" \
     tests/test_xor.py tests/test_lclayout.py
 stage "axle_lsup_1 views: LEF, extraction, post-layout simulation, Liberty, Verilog" \
     tests/test_lef.py tests/test_pex.py tests/test_postlayout.py tests/test_char.py \
-    tests/test_liberty.py tests/test_verilog.py
+    tests/test_liberty.py tests/test_verilog.py tests/test_release.py
+echo "=== Use case 1 figures (from the post-layout sweep in the stage above)"
+if [ -f build/postlayout/sweep.txt ]; then cat build/postlayout/sweep.txt; else echo "no sweep report"; fi
 stage "block: routed chain of axle_lsup_1 and kit flops, SDC" \
     tests/test_block.py tests/test_sdc.py
 stage "bookkeeping: UNMET.md lists every expected miss" tests/test_unmet.py

@@ -74,6 +74,10 @@ def swept(extracted, model, tmp_path_factory):
                       "--workdir", str(workdir)])
     text = buf.getvalue()
     print(text)
+    # kept for the CI log: the stage runner prints it after this stage
+    report = REPO / "build" / "postlayout" / "sweep.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(text)
     return rc, text, json.loads((workdir / "sweep.json").read_text())
 
 
