@@ -292,7 +292,7 @@ def _driver(netlist_path, cell_name, tech_path, out_gds, rename_json):
     cell, _pins, _debug = layouter.create_cell_layout(cell_name, netlist_path, None)
     shapes = layouter.shapes
     width = layouter._cell_width
-    height = layouter._cell_height
+
 
     # NWell: the template's band instead of lclayout's half-cell and boxes.
     shapes[L.l_nwell].clear()

@@ -21,7 +21,6 @@ stitches the inverter in.  The README says why lclayout draws no more.
 import argparse
 import os
 import pathlib
-import re
 import tempfile
 
 import klayout.db as db

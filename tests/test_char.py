@@ -47,9 +47,16 @@ def test_cdl_mos_become_subcircuit_instances():
 
 
 def test_reordered_case_differs_only_in_port_order():
+    """The case must follow the hand schematic, or the port-order test below
+    compares two different circuits."""
     a = ng.subckt_ports(SCHEMATIC.read_text(), "axle_lsup_1")
     b = ng.subckt_ports(REORDERED.read_text(), "axle_lsup_1")
     assert a != b and sorted(a) == sorted(b)
+
+    def devices(path):
+        return sorted(l.split("*")[0].strip() for l in path.read_text().splitlines()
+                      if l[:1] in "MX")
+    assert devices(REORDERED) == devices(SCHEMATIC)
 
 
 # --- measurement parsing ---------------------------------------------------------
@@ -132,17 +139,6 @@ def test_minimum_working_vddl_none_when_top_fails():
         lsup.minimum_working_vddl({})
 
 
-def test_levels_just_past_the_limits():
-    vdd = 1.2
-    assert lsup.levels_ok([0.1199, 1.0801], [False, True], vdd)
-    assert not lsup.levels_ok([0.1201, 1.0801], [False, True], vdd)   # low just above 0.1 VDD
-    assert not lsup.levels_ok([0.1199, 1.0799], [False, True], vdd)   # high just below 0.9 VDD
-    # one sample of several wrong
-    assert not lsup.levels_ok([0.0, 1.2, 0.0, 1.2, 0.5], [False, True, False, True, False], vdd)
-    with pytest.raises(ValueError):
-        lsup.levels_ok([0.0], [False, True], vdd)
-
-
 def test_grid_must_ascend():
     lsup.check_grid((0.1, 0.2), (0.001, 0.01))
     for slews, loads in [((0.2, 0.1), (0.001, 0.01)), ((0.1, 0.2), (0.01, 0.001)),
@@ -184,27 +180,3 @@ def test_run_limit_stops_characterisation(tmp_path):
     with pytest.raises(ng.NgspiceError):
         lsup.characterise(SCHEMATIC, TT, tmp_path, slews_ns=(0.3294,), loads_pf=(0.0648,),
                           max_runs=3)
-
-
-@pytest.mark.parametrize("vddl, works", [(0.6, True), (0.1, False)])
-def test_sweep_point_each_side(tmp_path, vddl, works):
-    corner = ng.CORNERS["tt"]
-    name = ng.prepare_workdir(tmp_path, SCHEMATIC)
-    ports = ng.subckt_ports((tmp_path / name).read_text(), "axle_lsup_1")
-    deck, req, opt, expect = lsup.sweep_deck(name, ports, corner, vddl)
-    m = ng.run_deck(tmp_path, "s", deck, req, opt)
-    assert lsup.levels_ok([m[k] for k in req], expect, corner.vdd) is works
-
-
-def test_reordered_case_is_the_schematic_in_another_port_order():
-    """The case must follow the hand schematic, or the port-order test above
-    compares two different circuits."""
-    def devices(path):
-        return sorted(l.split("*")[0].strip() for l in path.read_text().splitlines()
-                      if l[:1] in "MX")
-    def ports(path):
-        line = next(l for l in path.read_text().splitlines() if l.upper().startswith(".SUBCKT"))
-        return line.split()[2:]
-    assert devices(REORDERED) == devices(SCHEMATIC)
-    assert sorted(ports(REORDERED)) == sorted(ports(SCHEMATIC))
-    assert ports(REORDERED) != ports(SCHEMATIC)

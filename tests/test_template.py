@@ -10,7 +10,6 @@ import pathlib
 import re
 
 import klayout.db as db
-import pytest
 
 from axle import template as T
 

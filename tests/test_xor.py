@@ -6,7 +6,6 @@ Cell under test: AXLE_GDS (default build/gds/axle_lsup_1.gds), AXLE_CELL
 (default axle_lsup_1).  A missing GDS fails these tests; it is never skipped.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path

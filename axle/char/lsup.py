@@ -2,8 +2,8 @@
 
 Liberty:
     python -m axle.char.lsup --netlist N --vddl 0.6 --width W --out L.lib
-Minimum working VDDL at 1 MHz (tt and sf corners):
-    python -m axle.char.lsup --netlist N --sweep
+The minimum working VDDL at 1 MHz is found on the extracted netlist by
+axle.signoff.postlayout (its sweep), which uses minimum_working_vddl below.
 
 The netlist is a path (the hand schematic, or the extracted netlist later);
 the cell is instantiated by port name from its .subckt line.
@@ -144,7 +144,7 @@ def timing_deck(netlist_file, ports, cond: Conditions, slew_ns, load_pf, edge, c
 
 def leakage_deck(netlist_file, ports, cond: Conditions, a_high: bool, cell=CELL):
     """A held at one level: the run starts from the DC operating point."""
-    vdd, vddl = cond.corner.vdd, cond.vddl
+    vddl = cond.vddl
     deck = ng.header(cond.corner, netlist_file, f"{cell} static A={int(a_high)}")
     deck += _supplies(cond)
     deck += f"VA a 0 {vddl if a_high else 0:g}\n"
@@ -221,65 +221,7 @@ def characterise(netlist: Path, cond: Conditions, workdir: Path, cell: str = CEL
 
 
 # --------------------------------------------------------------------------
-# minimum working VDDL at 1 MHz
-
-SWEEP_FREQ_HZ = 1e6
-SWEEP_SLEW_NS = 0.0966     # input 20-80% transition (a kit table index)
-SWEEP_LOAD_PF = 0.002      # 2 fF
-SWEEP_COARSE = tuple(round(0.60 - 0.05 * k, 3) for k in range(10))   # 0.60 .. 0.15 V
-SWEEP_FINE_STEP = 0.01
-SWEEP_MAX_RUNS = 20        # per corner, coarse + fine + two static runs
-SAMPLE_BEFORE_EDGE = 0.02  # fraction of the period: sample 20 ns before each edge
-
-
-def sweep_deck(netlist_file, ports, corner: ng.Corner, vddl: float, cell=CELL):
-    """Two and a half periods at 1 MHz, A starting low; X sampled late in each half period."""
-    period = 1.0 / SWEEP_FREQ_HZ
-    half = period / 2
-    ramp = ramp_ns(SWEEP_SLEW_NS) * 1e-9
-    pts = [(0, 0)]
-    level = 0.0
-    for k in range(1, 5):          # edges at 0.5, 1.0, 1.5, 2.0 periods
-        t = k * half
-        nxt = vddl if level == 0 else 0.0
-        pts += [(t, level), (t + ramp, nxt)]
-        level = nxt
-    t_stop = 5 * half
-    samples = [(k + 1) * half - SAMPLE_BEFORE_EDGE * period for k in range(5)]
-    expect = [False, True, False, True, False]
-    vin, vout = INPUT_THRESHOLD * vddl, OUTPUT_THRESHOLD * corner.vdd
-    e_from, e_to = 2 * half - SAMPLE_BEFORE_EDGE * period, 4 * half - SAMPLE_BEFORE_EDGE * period
-    cond = Conditions(corner, vddl)
-    deck = ng.header(corner, netlist_file, f"{cell} 1 MHz VDDL {vddl:g}")
-    deck += _supplies(cond)
-    deck += f"VA a 0 {ng.pwl(pts)}\n"
-    deck += ng.instance("XDUT", cell, ports,
-                        {"X": "x", "A": "a", "VDD": "vdd", "VDDL": "vddl", "VSS": "vss"}) + "\n"
-    deck += f"CLOAD x 0 {SWEEP_LOAD_PF:g}p\n"
-    deck += f".tran 10p {t_stop:.6e} 0 2n\n"
-    lines = [f".meas tran x_{k} find v(x) at={t:.6e}" for k, t in enumerate(samples)]
-    lines += [
-        f".meas tran d_rise trig v(a) val={vin:g} rise=2 targ v(x) val={vout:g} rise=2",
-        f".meas tran d_fall trig v(a) val={vin:g} fall=2 targ v(x) val={vout:g} fall=2",
-        f".meas tran q_vdd integ i(vvdd) from={e_from:.6e} to={e_to:.6e}",
-        f".meas tran q_vddl integ i(vvddl) from={e_from:.6e} to={e_to:.6e}",
-    ]
-    deck += "\n".join(lines) + "\n.end\n"
-    required = [f"x_{k}" for k in range(5)]
-    optional = ["d_rise", "d_fall", "q_vdd", "q_vddl"]
-    return deck, required, optional, expect
-
-
-def levels_ok(samples, expect, vdd) -> bool:
-    """Every sample at its expected logic level: high > 0.9 VDD, low < 0.1 VDD."""
-    if len(samples) != len(expect) or not samples:
-        raise ValueError("samples and expectations differ in count")
-    for v, high in zip(samples, expect):
-        if high and not v > HIGH_FRACTION * vdd:
-            return False
-        if not high and not v < LOW_FRACTION * vdd:
-            return False
-    return True
+# reductions shared with the post-layout sweep
 
 
 def minimum_working_vddl(results: dict):
@@ -317,82 +259,6 @@ class SweepResult:
     runs: int = 0
 
 
-def sweep_corner(netlist: Path, corner: ng.Corner, workdir: Path, cell: str = CELL,
-                 coarse=SWEEP_COARSE, fine_step=SWEEP_FINE_STEP,
-                 max_runs: int = SWEEP_MAX_RUNS) -> SweepResult:
-    workdir = Path(workdir)
-    netlist_file = ng.prepare_workdir(workdir, netlist)
-    ports = ng.subckt_ports((workdir / netlist_file).read_text(), cell)
-    budget = ng.RunBudget(max_runs)
-    measured = {}
-
-    def run(vddls):
-        jobs, expects = [], []
-        for v in vddls:
-            deck, req, opt, expect = sweep_deck(netlist_file, ports, corner, v, cell)
-            jobs.append((f"sweep_{corner.name}_{v:.3f}", deck, req, opt))
-            expects.append(expect)
-        for v, m, expect in zip(vddls, ng.run_decks(workdir, jobs, budget=budget), expects):
-            m["ok"] = levels_ok([m[f"x_{k}"] for k in range(5)], expect, corner.vdd)
-            measured[v] = m
-
-    run(list(coarse))
-    least = minimum_working_vddl({v: m["ok"] for v, m in measured.items()})
-    if least is not None:
-        below = [v for v in coarse if v < least]
-        if below:
-            lower = max(below)
-            n = int(round((least - lower) / fine_step))
-            run([round(lower + fine_step * k, 4) for k in range(1, n)])
-            least = minimum_working_vddl({v: m["ok"] for v, m in measured.items()})
-    res = SweepResult(corner, {v: m["ok"] for v, m in sorted(measured.items())}, least)
-    if least is None:
-        res.runs = budget.used
-        return res
-    m = measured[least]
-    for name in ("d_rise", "d_fall", "q_vdd", "q_vddl"):
-        if m[name] is None:
-            raise ng.NgspiceError(f"{corner.name} VDDL {least}: working run lacks {name}")
-    res.delay_rise_s, res.delay_fall_s = m["d_rise"], m["d_fall"]
-    # one full period holds two transitions; the static power in it is included
-    res.energy_per_transition_j = -(corner.vdd * m["q_vdd"] + least * m["q_vddl"]) / 2
-    cond = Conditions(corner, least)
-    jobs = []
-    for a_high in (False, True):
-        deck, req = leakage_deck(netlist_file, ports, cond, a_high, cell)
-        jobs.append((f"sweep_static_{corner.name}_a{int(a_high)}", deck, req))
-    stat = ng.run_decks(workdir, jobs, budget=budget)
-    res.static_w = {"!A": static_power_w(stat[0], cond, False),
-                    "A": static_power_w(stat[1], cond, True)}
-    res.runs = budget.used
-    return res
-
-
-def sweep_table(results) -> str:
-    head = (f"{'corner':6} {'models':7} {'VDD/V':>6} {'T/C':>5} {'min VDDL/V':>10} "
-            f"{'delay/ps':>9} {'(rise':>8} {'fall)':>8} {'E/trans/fJ':>10} {'static/pW':>10}")
-    lines = [head]
-    for r in results:
-        c = r.corner
-        if r.min_vddl is None:
-            lines.append(f"{c.name:6} {c.models:7} {c.vdd:6.2f} {c.temp_c:5.0f} "
-                         f"{'none':>10}  (fails at every sampled VDDL)")
-            continue
-        lines.append(
-            f"{c.name:6} {c.models:7} {c.vdd:6.2f} {c.temp_c:5.0f} {r.min_vddl:10.3f} "
-            f"{worst([r.delay_rise_s, r.delay_fall_s]) * 1e12:9.1f} "
-            f"{r.delay_rise_s * 1e12:8.1f} {r.delay_fall_s * 1e12:8.1f} "
-            f"{r.energy_per_transition_j * 1e15:10.2f} {worst(r.static_w.values()) * 1e12:10.1f}")
-    lines.append(f"1 MHz, input 20-80% {SWEEP_SLEW_NS} ns, load {SWEEP_LOAD_PF * 1e3:g} fF; "
-                 f"working = every late-half-period sample of X > {HIGH_FRACTION} VDD or "
-                 f"< {LOW_FRACTION} VDD as A; figures at the minimum VDDL; delay = worst of "
-                 "rise and fall; energy = supplies' energy over one period / 2 (static "
-                 "included); static = worst input state (DC)")
-    return "\n".join(lines)
-
-
-# --------------------------------------------------------------------------
-
 def _floats(text):
     return tuple(float(x) for x in text.split(","))
 
@@ -411,22 +277,7 @@ def main(argv=None):
     p.add_argument("--max-runs", type=int)
     p.add_argument("--input-voltage-range", type=_floats,
                    help="lo,hi V for the level-shifter attribute (default: VDDL,VDDL)")
-    p.add_argument("--sweep", action="store_true", help="minimum working VDDL at tt and sf")
-    p.add_argument("--sweep-corners", default="tt,sf")
     args = p.parse_args(argv)
-
-    if args.sweep:
-        workdir = args.workdir or Path("build/char/sweep")
-        results = []
-        for name in args.sweep_corners.split(","):
-            corner = ng.CORNERS[name]
-            results.append(sweep_corner(args.netlist, corner, workdir / name, args.cell))
-        print(sweep_table(results))
-        for r in results:
-            print(f"{r.corner.name}: tried " + ", ".join(
-                f"{v:.3f}:{'ok' if ok else 'FAIL'}" for v, ok in r.tried.items())
-                  + f" ({r.runs} runs)")
-        return 0 if all(r.min_vddl is not None for r in results) else 1
 
     from axle.views import liberty
     if args.out is None or args.width is None:

@@ -24,7 +24,6 @@ Rectangles are the horizontal-slab decomposition of each merged polygon.
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 import tempfile
