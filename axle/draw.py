@@ -74,8 +74,8 @@ class Canvas:
         """
         h = R.V1 / 2
         self.box("Via1", x - h, y - h, x + h, y + h)
-        for layer, d, side in (("Metal1", m1_dir, 0.01), ("Metal2", m2_dir, 0.005)):
-            end = 0.05
+        for layer, d, side, end in (("Metal1", m1_dir, R.V1_M1_SIDE, R.V1_M1_ENDCAP),
+                                    ("Metal2", m2_dir, R.V1_M2_SIDE, R.M2_ENDCAP_V1)):
             if d == "v":
                 ex, ey = side, end
             elif d == "h":
@@ -160,7 +160,7 @@ class Strip:
         found = [t for t in self.terms if t["net"] == net]
         return found[nth]
 
-    def draw(self, cv, ptype):
+    def draw(self, cv):
         """Activ, GatPoly over the channel with end caps, contacts and M1 bars."""
         for g in self.gates.values():
             cv.box("Activ", g["x0"], g["y0"], g["x1"], g["y1"])
@@ -186,10 +186,6 @@ class Strip:
                 cv.box("Metal1", t["xc"] - R.CNT / 2, ys[0] - R.CNT / 2 - R.M1_ENDCAP_CNT,
                        t["xc"] + R.CNT / 2, ys[-1] + R.CNT / 2 + R.M1_ENDCAP_CNT)
         return self
-
-    def bbox(self):
-        ys = [g["y0"] for g in self.gates.values()] + [g["y1"] for g in self.gates.values()]
-        return self.x0, min(ys), self.x1, max(ys)
 
 
 def contact_column(y0, y1):

@@ -1,9 +1,9 @@
 """LibreCell lclayout (0.0.18) technology file for IHP SG13G2 sub-cells.
 
 lclayout loads this file as a module (tech_util.load_tech_file) and reads the
-attributes below.  Rule values are the kit's, each with its rule name from the
-SG13G2 Layout Rules, Rev. 0.4 (section given per entry); tests/test_lclayout.py
-compares every entry of RULES_UM with the kit's DRC deck values.  Row geometry
+attributes below.  Rule values come from axle/rules.py, the project's one
+table of kit rule values (each with its rule name and section);
+tests/test_lclayout.py compares every entry with the kit's DRC deck values.  Row geometry
 (height, rail width, site, layers, tie sizes) is read from axle/template.py.
 
 All lengths handed to lclayout are integer nanometres (db_unit = 1 nm).
@@ -17,52 +17,21 @@ from lclayout.layout.layers import *  # noqa: F401,F403  (l_* names, via_layers,
 from lclayout.writer.gds_writer import GdsWriter
 
 
-def _load_template():
+def _load_sibling(name):
     # Loaded by path: lclayout runs this file outside the axle package.  The
     # loader in axle/lclayout_run.py sets __file__ (lclayout's own does not).
     if "__file__" not in globals():
         raise RuntimeError("load this file with axle.lclayout_run.load_tech (needs __file__)")
-    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "template.py")
-    loader = importlib.machinery.SourceFileLoader("axle_template_for_lclayout", path)
+    path = os.path.join(os.path.dirname(os.path.abspath(__file__)), f"{name}.py")
+    loader = importlib.machinery.SourceFileLoader(f"axle_{name}_for_lclayout", path)
     module = types.ModuleType(loader.name)
     loader.exec_module(module)
     return module
 
 
-template = _load_template()
-
-# --- kit rule values (micrometres; areas in um^2) ---------------------------
-RULES_UM = {
-    "NW_b": 0.62,    # NW.b  min. NWell space or notch, Section 5.1
-    "NW_c": 0.31,    # NW.c  min. NWell enclosure of P+Activ, Section 5.1
-    "NW_d": 0.31,    # NW.d  min. NWell space to external N+Activ, Section 5.1
-    "NW_e": 0.24,    # NW.e  min. NWell enclosure of NWell tie, Section 5.1
-    "Act_b": 0.21,   # Act.b min. Activ space or notch, Section 5.5
-    "Gat_a": 0.13,   # Gat.a min. GatPoly width, Section 5.8
-    "Gat_a1": 0.13,  # Gat.a1 min. GatPoly width for 1.2 V NFET channel, Section 5.8
-    "Gat_a2": 0.13,  # Gat.a2 min. GatPoly width for 1.2 V PFET channel, Section 5.8
-    "Gat_b": 0.18,   # Gat.b min. GatPoly space or notch, Section 5.8
-    "Gat_c": 0.18,   # Gat.c min. GatPoly extension over Activ (end cap), Section 5.8
-    "Gat_d": 0.07,   # Gat.d min. GatPoly space to Activ, Section 5.8
-    "Gat_e": 0.09,   # Gat.e min. GatPoly area, Section 5.8
-    "pSD_c": 0.18,   # pSD.c min. pSD enclosure of P+Activ in NWell, Section 5.10
-    "pSD_d": 0.18,   # pSD.d min. pSD space to unrelated N+Activ in PWell, Section 5.10
-    "pSD_d1": 0.03,  # pSD.d1 min. pSD space to N+Activ in NWell, Section 5.10
-    "pSD_i": 0.30,   # pSD.i min. pSD enclosure of PFET gate, Section 5.10
-    "pSD_j": 0.30,   # pSD.j min. pSD space to NFET gate, Section 5.10
-    "Cnt_a": 0.16,   # Cnt.a min. and max. Cont width, Section 5.14
-    "Cnt_b": 0.18,   # Cnt.b min. Cont space, Section 5.14
-    "Cnt_c": 0.07,   # Cnt.c min. Activ enclosure of Cont, Section 5.14
-    "Cnt_d": 0.07,   # Cnt.d min. GatPoly enclosure of Cont, Section 5.14
-    "Cnt_e": 0.14,   # Cnt.e min. Cont on GatPoly space to Activ, Section 5.14
-    "Cnt_f": 0.11,   # Cnt.f min. Cont on Activ space to GatPoly, Section 5.14
-    "M1_a": 0.16,    # M1.a min. Metal1 width, Section 5.16
-    "M1_b": 0.18,    # M1.b min. Metal1 space or notch, Section 5.16
-    "M1_c1": 0.05,   # M1.c1 min. Metal1 endcap enclosure of Cont, Section 5.16
-    "M1_d": 0.09,    # M1.d min. Metal1 area, Section 5.16
-    "V1_a": 0.19,    # V1.a min. and max. Via1 width, Section 5.19
-    "V1_c1": 0.05,   # V1.c1 min. Metal1 endcap enclosure of Via1, Section 5.19
-}
+template = _load_sibling("template")
+# the kit rule values, from the project's one table (axle/rules.py)
+RULES_UM = _load_sibling("rules").RULES_UM
 
 
 def nm(um):

@@ -166,7 +166,7 @@ def stitch_lclayout(cv, gds, x0):
 def pin_shape(m1, point):
     """The Metal1 polygon of the stitched sub-cell that holds a pin text."""
     for p in m1.each():
-        if p.inside(point) or p.bbox().contains(point):
+        if p.inside(point):
             return p
     raise ValueError(f"no Metal1 under pin text at {point}")
 
@@ -186,13 +186,13 @@ def build(lcl_python=None, workdir=None):
     bp1 = Strip(X_V, Y_BP, "down", [
         ("t", "QA"), ("g", "MP1", "QA", WMIN, L_MP1), ("t", "VDD"),
         ("g", "MP2", "QA", W_MP2, LMIN), ("t", "n2", {"cont": False, "len": 0.38}),
-        ("g", "MP4", "QC", WMIN, LMIN), ("t", "OUT")]).draw(cv, "p")
+        ("g", "MP4", "QC", WMIN, LMIN), ("t", "OUT")]).draw(cv)
     bn1 = Strip(X_V, Y_BN, "up", [
         ("t", "QA"), ("g", "MN4", "QB", WMIN, LMIN), ("t", "n1", {"cont": False}),
-        ("g", "MN1", "AN", WMIN, LMIN), ("t", "VSS")]).draw(cv, "n")
+        ("g", "MN1", "AN", WMIN, LMIN), ("t", "VSS")]).draw(cv)
     mp4 = bp1.gates["MP4"]
     bn2 = Strip(mp4["x0"] - (R.CNT_ACT_ENC + R.CNT + R.CNT_ACT_TO_GAT), Y_BN, "up", [
-        ("t", "VSS"), ("g", "MN2", "QC", W_MN2, LMIN), ("t", "OUT")]).draw(cv, "n")
+        ("t", "VSS"), ("g", "MN2", "QC", W_MN2, LMIN), ("t", "OUT")]).draw(cv)
 
     to_rail(cv, (bp1,), "VDD", T.KIT_ROW_HEIGHT)
     to_rail(cv, (bn1, bn2), "VSS", 0.0)
@@ -281,19 +281,19 @@ def build(lcl_python=None, workdir=None):
     # MP3/MN3 column above the QB Metal2
     tp1_x0 = x_qb - (R.CNT_ACT_ENC + R.CNT / 2)
     tp1 = Strip(tp1_x0, Y_TP, "up", [
-        ("t", "QB"), ("g", "MP3", "OUT", WMIN, LMIN), ("t", "VDD")]).draw(cv, "p")
+        ("t", "QB"), ("g", "MP3", "OUT", WMIN, LMIN), ("t", "VDD")]).draw(cv)
     tn1 = Strip(tp1_x0, Y_TN, "down", [
-        ("t", "QB"), ("g", "MN3", "AN", WMIN, LMIN), ("t", "VSS")]).draw(cv, "n")
+        ("t", "QB"), ("g", "MN3", "AN", WMIN, LMIN), ("t", "VSS")]).draw(cv)
     # auxiliary stage: QC column above the QC Metal2
     tp2_x0 = x_qc - (R.CNT_ACT_ENC + R.CNT / 2)
     tp2 = Strip(tp2_x0, Y_TP, "up", [
         ("t", "QC"), ("g", "MP5", "AN", WMIN, LMIN), ("t", "QE", {"cont": False, "len": 0.38}),
         ("g", "MP7", "QD", WMIN, LMIN), ("t", "VDD"), ("g", "MP6", "QD", WMIN, LMIN),
-        ("t", "QD")]).draw(cv, "p")
+        ("t", "QD")]).draw(cv)
     tn2 = Strip(tp2_x0, Y_TN, "down", [
         ("t", "QC"), ("g", "MN5", "AN", WMIN, LMIN), ("t", "VSS"),
         ("g", "MN7", "A", WMIN, LMIN), ("t", "n3", {"cont": False, "len": 0.38}),
-        ("g", "MN6", "OUT", WMIN, LMIN), ("t", "QD")]).draw(cv, "n")
+        ("g", "MN6", "OUT", WMIN, LMIN), ("t", "QD")]).draw(cv)
     to_rail(cv, (tp1, tp2), "VDD", T.KIT_ROW_HEIGHT)
     to_rail(cv, (tn1, tn2), "VSS", H)
 
@@ -387,7 +387,7 @@ def build(lcl_python=None, workdir=None):
     cv.poly_contact(xa_pin0, y_a)
     # MNI in the top NMOS row between the island and the VDDH NWell
     tni = Strip(3.45, Y_TN, "down", [
-        ("t", "AN"), ("g", "MNI", "A", WMIN, LMIN), ("t", "VSS")]).draw(cv, "n")
+        ("t", "AN"), ("g", "MNI", "A", WMIN, LMIN), ("t", "VSS")]).draw(cv)
     to_rail(cv, (tni,), "VSS", H)
     bar_to(cv, tni.term("AN"), y_an)
     mni = tni.gates["MNI"]

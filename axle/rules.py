@@ -1,55 +1,74 @@
-"""SG13G2 rule values used by the klayout.db drawing code (micrometres).
+"""SG13G2 rule values the generators draw to (micrometres; areas in um^2).
 
-Each value names its rule in SG13G2 Layout Rules (IHP, open source, Rev. 0.4);
-the section is given per group.  The kit's DRC deck is the judge: these are
-the values the generator draws to, never a substitute for the deck.
+The one table of kit rule values in the project: the klayout.db drawing code
+reads the names at the bottom, and lclayout's technology file
+(axle/lclayout_tech.py) loads this file by path.  Keys are the names of the
+kit's DRC deck table; tests/test_lclayout.py compares every entry with it.
+Rules from SG13G2 Layout Rules (IHP, open source, Rev. 0.4).  The kit's DRC
+deck is the judge: these are the values drawn to, never a substitute for it.
 """
 
-# Section 5.5 Activ
-ACT_SPACE = 0.21        # Act.b
-ACT_SD_EXT = 0.23       # Act.c
-ACT_AREA = 0.122        # Act.d
+RULES_UM = {
+    "NW_b": 0.62,    # NW.b  min. NWell space or notch, Section 5.1
+    "NW_c": 0.31,    # NW.c  min. NWell enclosure of P+Activ, Section 5.1
+    "NW_d": 0.31,    # NW.d  min. NWell space to external N+Activ, Section 5.1
+    "NW_e": 0.24,    # NW.e  min. NWell enclosure of NWell tie, Section 5.1
+    "Act_b": 0.21,   # Act.b min. Activ space or notch, Section 5.5
+    "Act_c": 0.23,   # Act.c min. Activ drain/source extension, Section 5.5
+    "Gat_a": 0.13,   # Gat.a min. GatPoly width, Section 5.8
+    "Gat_a1": 0.13,  # Gat.a1 min. GatPoly width for 1.2 V NFET channel, Section 5.8
+    "Gat_a2": 0.13,  # Gat.a2 min. GatPoly width for 1.2 V PFET channel, Section 5.8
+    "Gat_b": 0.18,   # Gat.b min. GatPoly space or notch, Section 5.8
+    "Gat_c": 0.18,   # Gat.c min. GatPoly extension over Activ (end cap), Section 5.8
+    "Gat_d": 0.07,   # Gat.d min. GatPoly space to Activ, Section 5.8
+    "Gat_e": 0.09,   # Gat.e min. GatPoly area, Section 5.8
+    "pSD_c": 0.18,   # pSD.c min. pSD enclosure of P+Activ in NWell, Section 5.10
+    "pSD_d": 0.18,   # pSD.d min. pSD space to unrelated N+Activ in PWell, Section 5.10
+    "pSD_d1": 0.03,  # pSD.d1 min. pSD space to N+Activ in NWell, Section 5.10
+    "pSD_i": 0.30,   # pSD.i min. pSD enclosure of PFET gate, Section 5.10
+    "pSD_j": 0.30,   # pSD.j min. pSD space to NFET gate, Section 5.10
+    "Cnt_a": 0.16,   # Cnt.a min. and max. Cont width, Section 5.14
+    "Cnt_b": 0.18,   # Cnt.b min. Cont space, Section 5.14
+    "Cnt_c": 0.07,   # Cnt.c min. Activ enclosure of Cont, Section 5.14
+    "Cnt_d": 0.07,   # Cnt.d min. GatPoly enclosure of Cont, Section 5.14
+    "Cnt_e": 0.14,   # Cnt.e min. Cont on GatPoly space to Activ, Section 5.14
+    "Cnt_f": 0.11,   # Cnt.f min. Cont on Activ space to GatPoly, Section 5.14
+    "M1_a": 0.16,    # M1.a min. Metal1 width, Section 5.16
+    "M1_b": 0.18,    # M1.b min. Metal1 space or notch, Section 5.16
+    "M1_c1": 0.05,   # M1.c1 min. Metal1 endcap enclosure of Cont, Section 5.16
+    "M1_d": 0.09,    # M1.d min. Metal1 area, Section 5.16
+    "Mn_a": 0.20,    # Mn.a min. Metal(n) width, Section 5.17
+    "Mn_c": 0.005,   # Mn.c min. Metal(n) enclosure of Via(n-1), Section 5.17
+    "V1_a": 0.19,    # V1.a min. and max. Via1 width, Section 5.19
+    "V1_c": 0.01,    # V1.c min. Metal1 enclosure of Via1, Section 5.19
+    "V1_c1": 0.05,   # V1.c1 min. Metal1 endcap enclosure of Via1, Section 5.19
+}
 
-# Section 5.8 GatPoly
-GAT_SPACE = 0.18        # Gat.b
-GAT_ENDCAP = 0.18       # Gat.c
-GAT_TO_ACT = 0.07       # Gat.d
-GAT_AREA = 0.09         # Gat.e
+# Mn.c1 (min. Metal(n) endcap enclosure of Via(n-1), Section 5.17) is not in
+# the deck's table, so it stands outside RULES_UM.
+M2_ENDCAP_V1 = 0.05
 
-# Section 5.10 pSD
-PSD_ENC_ACT_NW = 0.18   # pSD.c
-PSD_TO_NACT_NW = 0.03   # pSD.d1
-PSD_TO_NACT = 0.18      # pSD.d
-PSD_ENC_PGATE = 0.30    # pSD.i
-PSD_TO_NGATE = 0.30     # pSD.j
-
-# Section 5.1 NWell
-NW_ENC_PACT = 0.31      # NW.c
-NW_TO_NACT = 0.31       # NW.d
-NW_ENC_NTAP = 0.24      # NW.e
-NW_TO_PTAP = 0.24       # NW.f
-
-# Section 5.14 Cont
-CNT = 0.16              # Cnt.a
-CNT_SPACE = 0.18        # Cnt.b
-CNT_ACT_ENC = 0.07      # Cnt.c
-CNT_GAT_ENC = 0.07      # Cnt.d
-CNT_GAT_TO_ACT = 0.14   # Cnt.e
-CNT_ACT_TO_GAT = 0.11   # Cnt.f
-
-# Section 5.16 Metal1
-M1_W = 0.16             # M1.a
-M1_SPACE = 0.18         # M1.b
-M1_ENDCAP_CNT = 0.05    # M1.c1
-M1_AREA = 0.09          # M1.d
-
-# Section 5.17 Metal(n)
-M2_W = 0.20             # Mn.a
-M2_SPACE = 0.21         # Mn.b
-M2_AREA = 0.144         # Mn.d
-
-# Section 5.19 Via1
-V1 = 0.19               # V1.a
-V1_SPACE = 0.22         # V1.b
-V1_M1_ENDCAP = 0.05     # V1.c1
-V1_M2_ENDCAP = 0.05     # Mn.c1 (Metal2 endcap enclosure of Via1)
+# names the klayout.db drawing code uses
+ACT_SPACE = RULES_UM["Act_b"]
+ACT_SD_EXT = RULES_UM["Act_c"]
+GAT_SPACE = RULES_UM["Gat_b"]
+GAT_ENDCAP = RULES_UM["Gat_c"]
+GAT_TO_ACT = RULES_UM["Gat_d"]
+PSD_ENC_ACT_NW = RULES_UM["pSD_c"]
+PSD_ENC_PGATE = RULES_UM["pSD_i"]
+NW_ENC_PACT = RULES_UM["NW_c"]
+NW_ENC_NTAP = RULES_UM["NW_e"]
+CNT = RULES_UM["Cnt_a"]
+CNT_SPACE = RULES_UM["Cnt_b"]
+CNT_ACT_ENC = RULES_UM["Cnt_c"]
+CNT_GAT_ENC = RULES_UM["Cnt_d"]
+CNT_GAT_TO_ACT = RULES_UM["Cnt_e"]
+CNT_ACT_TO_GAT = RULES_UM["Cnt_f"]
+M1_W = RULES_UM["M1_a"]
+M1_SPACE = RULES_UM["M1_b"]
+M1_ENDCAP_CNT = RULES_UM["M1_c1"]
+M2_W = RULES_UM["Mn_a"]
+V1 = RULES_UM["V1_a"]
+V1_M1_SIDE = RULES_UM["V1_c"]
+V1_M1_ENDCAP = RULES_UM["V1_c1"]
+V1_M2_SIDE = RULES_UM["Mn_c"]
