@@ -3,7 +3,12 @@
 #   make test   runs the gates in the order of the specification's CI paragraph
 #   make update copies the built LEF, Liberty and Verilog into lib/ to commit
 SHELL := /bin/bash
-export PDK_ROOT ?= /opt/pdk
+# PDK_ROOT (the folder holding ihp-sg13g2) and FLOW_HOME come from the
+# machine's environment; there is no built-in path.
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
+endif
+export PDK_ROOT
 export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 export PYTHONHASHSEED := 0
@@ -18,8 +23,10 @@ VDDL  := 0.60
 # input_voltage_range of the Liberty: VDDL values at which the post-layout
 # gate passes at both corners; tests/test_release.py re-runs both ends.
 VDDL_RANGE := 0.35,0.80
-PY312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
-PY311 ?= $(firstword $(wildcard /root/.pyenv/versions/3.11*/bin/python3.11) $(shell command -v python3.11) $(shell command -v python3))
+# klayout-pex needs Python 3.12: the one on PATH, else pyenv's (PYENV_ROOT)
+PY312 ?= $(firstword $(shell python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null) \
+                     $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12))
+PY311 ?= $(shell command -v python3.11)
 
 GDS     := $(BUILD)/gds/$(CELL).gds
 LEF     := $(BUILD)/lef/axle.lef

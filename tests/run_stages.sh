@@ -2,7 +2,7 @@
 # The gates in the order of the specification's CI paragraph: the central
 # cell first, then the routed block, then sequential cells (none built yet,
 # see UNMET.md).  A stage runs only when the one before it passed.  Each
-# stage prints its time; UNMET.md is printed at the end whatever happened.
+# stage prints its time; .ci/run prints UNMET.md at the end.
 set -u
 cd "$(dirname "$0")/.."
 PY=${PY:-build/venv/axle/bin/python}
@@ -32,7 +32,5 @@ stage "block: routed chain of axle_lsup_1 and kit flops, SDC" \
     tests/test_block.py tests/test_sdc.py
 stage "bookkeeping: UNMET.md lists every expected miss" tests/test_unmet.py
 echo "=== sequential cells: none built yet (see UNMET.md)"
-echo "=== UNMET.md"
-if [ -f UNMET.md ]; then cat UNMET.md; else echo "UNMET.md is missing"; status=1; fi
 echo "=== total time $SECONDS s"
 exit $status

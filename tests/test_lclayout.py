@@ -4,12 +4,9 @@ Run: build/venv/axle/bin/python -m pytest tests/test_lclayout.py
 The kit DRC/LVS tests take about 20 s per cell (one thread each).
 """
 
-import collections
 import json
-import os
 import subprocess
 import sys
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import klayout.db as kdb
@@ -19,15 +16,14 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from axle import lclayout_run as run  # noqa: E402
+from axle import kit  # noqa: E402
 from axle import template as t  # noqa: E402
+from axle.lsup import lclayout_python  # noqa: E402
+from axle.signoff import drc, lvs  # noqa: E402
 
-LCLAYOUT_PYTHON = str(REPO / "build" / "venv" / "lclayout" / "bin" / "python")
+LCLAYOUT_PYTHON = lclayout_python()
 CASES = REPO / "tests" / "cases"
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
-KIT = Path(PDK_ROOT) / "ihp-sg13g2"
-DECK_JSON = KIT / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-RUN_DRC = KIT / "libs.tech/klayout/tech/drc/run_drc.py"
-RUN_LVS = KIT / "libs.tech/klayout/tech/lvs/run_lvs.py"
+DECK_JSON = kit.kit_root() / "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 # (case file, cell, supply net, ground net)
 SUBCELLS = [
@@ -347,52 +343,13 @@ def add_ties(src, dst):
 
 
 def kit_drc(gds, cell, run_dir):
-    """Violation count per rule from every .lyrdb of the kit DRC run."""
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    subprocess.run([sys.executable, str(RUN_DRC), f"--path={gds}", f"--topcell={cell}", f"--run_dir={run_dir}",
-                    "--no_density", "--mp=1", "--density_thr=2"], cwd=run_dir.parent, env=env,
-                   capture_output=True, text=True, timeout=900)
-    rdbs = sorted(run_dir.glob("*.lyrdb"))
-    assert rdbs, "kit DRC wrote no .lyrdb"
-    counts = collections.Counter()
-    for f in rdbs:
-        for item in ET.parse(f).getroot().iter("item"):
-            counts[item.findtext("category").strip("'")] += 1
-    return counts
+    """The project's DRC gate (axle.signoff.drc) on one sub-cell."""
+    return drc.run_drc(gds, cell, run_dir)
 
 
 def kit_lvs(gds, cdl, cell, run_dir):
-    """True if the cross-reference matches every circuit, net, device and pin.
-
-    A schematic pin with no layout pin is reported as a match when its net is
-    matched by topology; such pairs, and pin nets whose layout name differs,
-    count as mismatches here.
-    """
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    subprocess.run([sys.executable, str(RUN_LVS), f"--layout={gds}", f"--netlist={cdl}", f"--topcell={cell}",
-                    f"--run_dir={run_dir}", "--run_mode=deep"], cwd=run_dir.parent, env=env,
-                   capture_output=True, text=True, timeout=900)
-    dbs = sorted(run_dir.glob("*.lvsdb"))
-    assert dbs, "kit LVS wrote no .lvsdb"
-    lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(dbs[0]))
-    xref = lvs.xref()
-    pairs = list(xref.each_circuit_pair())
-    if not pairs:
-        return False
-    M = kdb.NetlistCrossReference.Match
-    for cp in pairs:
-        if cp.status() != M:
-            return False
-        for each in (xref.each_net_pair, xref.each_device_pair, xref.each_pin_pair):
-            if any(x.status() != M for x in each(cp)):
-                return False
-        for pin in xref.each_pin_pair(cp):
-            if pin.first() is None or pin.second() is None:
-                return False
-            if pin.first().name().upper() != pin.second().name().upper():
-                return False
-    return True
+    """The project's LVS gate (axle.signoff.lvs) on one sub-cell."""
+    return lvs.run_lvs(gds, cdl, cell, run_dir)
 
 
 @pytest.mark.parametrize("case,cell,supply,ground", SUBCELLS)
@@ -400,8 +357,10 @@ def test_kit_drc_clean_and_lvs_match(drawn, tmp_path, case, cell, supply, ground
     gds = drawn(case, cell)
     tied = tmp_path / f"{cell}_ties.gds"
     add_ties(gds, tied)
-    assert dict(kit_drc(tied, cell, tmp_path / "drc")) == {}
-    assert kit_lvs(tied, CASES / case, cell, tmp_path / "lvs")
+    v = kit_drc(tied, cell, tmp_path / "drc")
+    assert v.ok, v.summary()
+    v = kit_lvs(tied, CASES / case, cell, tmp_path / "lvs")
+    assert v.ok, v.summary()
 
 
 def test_kit_drc_reader_sees_one_planted_violation(inverter_gds, tmp_path):
@@ -413,8 +372,8 @@ def test_kit_drc_reader_sees_one_planted_violation(inverter_gds, tmp_path):
         top.shapes(layout.layer(*t.LAYERS["Metal1"])).insert(kdb.Box(1700, 1500, 1750, 1900))
     bad = tmp_path / "bad.gds"
     _copy_with(str(tied), bad, damage)
-    counts = kit_drc(bad, INV[1], tmp_path / "drc")
-    assert counts.get("M1.a", 0) >= 1
+    v = kit_drc(bad, INV[1], tmp_path / "drc")
+    assert not v.ok and v.counts.get("M1.a", 0) >= 1
 
 
 def test_kit_lvs_reader_sees_a_missing_contact(inverter_gds, tmp_path):
@@ -430,11 +389,10 @@ def test_kit_lvs_reader_sees_a_missing_contact(inverter_gds, tmp_path):
                 top.shapes(li).erase(s)
     bad = tmp_path / "bad.gds"
     _copy_with(str(tied), bad, damage)
-    assert not kit_lvs(bad, CASES / INV[0], INV[1], tmp_path / "lvs")
+    assert not kit_lvs(bad, CASES / INV[0], INV[1], tmp_path / "lvs").ok
 
 
 def test_kit_drc_reader_fails_without_report(tmp_path):
     empty = tmp_path / "drc"
     empty.mkdir()
-    with pytest.raises((AssertionError, subprocess.SubprocessError, OSError)):
-        kit_drc(tmp_path / "missing.gds", "nokit", empty)
+    assert not kit_drc(tmp_path / "missing.gds", "nokit", empty).ok

@@ -14,6 +14,7 @@ from pathlib import Path
 
 import pytest
 
+from axle import kit
 from axle.signoff import pex
 
 REPO = Path(__file__).resolve().parents[1]
@@ -21,7 +22,7 @@ CASES = REPO / "tests" / "cases"
 CELL = "axle_lsup_1"
 SCHEMATIC = REPO / "cells" / CELL / ("%s.cdl" % CELL)
 GDS = Path(os.environ.get("AXLE_GDS", REPO / "build" / "gds" / ("%s.gds" % CELL)))
-KIT_STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+KIT_STDCELL = kit.stdcell()
 KIT_GDS = KIT_STDCELL / "gds" / "sg13g2_stdcell.gds"
 KIT_CDL = KIT_STDCELL / "cdl" / "sg13g2_stdcell.cdl"
 KIT_CELL = "sg13g2_inv_1"

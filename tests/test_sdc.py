@@ -15,7 +15,6 @@ Sources of each compared value:
     stated, so every derate is 1.0.
 Every compared value has damaged copies just past it on each side.
 """
-import os
 import re
 import subprocess
 import tkinter
@@ -23,6 +22,7 @@ from pathlib import Path
 
 import pytest
 
+from axle import kit
 from axle import template as T
 from axle.signoff import block as B
 
@@ -30,7 +30,7 @@ REPO = Path(__file__).resolve().parents[1]
 SDC = REPO / "block" / "constraint.sdc"
 CONFIG = REPO / "block" / "config.mk"
 PDN = REPO / "block" / "pdn.tcl"
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+FLOW_HOME = kit.flow_home()
 KIT_LIB = B.KIT_TYP_LIB
 
 SPEC_TYPICAL = (1.2, 25.0)          # V, C  (specification, Use case 1)

@@ -5,15 +5,14 @@ not one cell); the cell's height, width grid, rails, NWell spacing and VDDL
 track are measured on the GDS that `make gds` wrote.
 """
 
-import os
-import pathlib
 import re
 
 import klayout.db as db
 
+from axle import kit
 from axle import template as T
 
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+KIT = kit.stdcell()
 from common import GDS
 
 

@@ -7,7 +7,6 @@ an error (NgspiceError), never a zero.
 
 from __future__ import annotations
 
-import os
 import re
 import shutil
 import subprocess
@@ -16,9 +15,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-PDK = "ihp-sg13g2"
-KIT_NGSPICE = PDK_ROOT / PDK / "libs.tech" / "ngspice"
+from axle import kit
+
+KIT_NGSPICE = kit.kit_root() / "libs.tech" / "ngspice"
 MOS_LIB = "cornerMOSlv.lib"
 
 # Default tolerances gave delays wrong by tens of times on the slow shifter
@@ -181,7 +180,7 @@ def run_deck(workdir: Path, name: str, deck: str, required, optional=(),
     workdir = Path(workdir)
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1")
+    env = kit.tool_env()
     exe = shutil.which("ngspice")
     if exe is None:
         raise NgspiceError("ngspice not found")

@@ -11,6 +11,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from axle import kit
+
 
 @dataclass
 class Verdict:
@@ -30,24 +32,12 @@ class Verdict:
         return "\n".join(lines)
 
 
-KIT = "ihp-sg13g2"
-
-
-def kit_root():
-    """The kit directory; a missing PDK_ROOT or kit is an error, never a skip."""
-    # the project's one kit; PDK in the caller's environment is not trusted
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
-    if not root.is_dir():
-        raise FileNotFoundError(f"kit not found at {root}")
-    return root
-
-
 def kit_stdcell_gds():
-    return kit_root() / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+    return kit.stdcell() / "gds" / "sg13g2_stdcell.gds"
 
 
 def kit_stdcell_lef():
-    return kit_root() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+    return kit.stdcell() / "lef" / "sg13g2_stdcell.lef"
 
 
 def read_layout(path, cell):
@@ -74,8 +64,7 @@ def run_tool(cmd, log_path, timeout_s, env=None):
     """Run one tool, stdout+stderr to log_path.  Returns (returncode or None on
     time-out, text of the log)."""
     env = dict(os.environ if env is None else env)
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    env["PDK"] = KIT
+    env.update(PDK_ROOT=str(kit.pdk_root()), PDK=kit.KIT)
     # the kit's scripts call `klayout -b`; keep this interpreter's bin first
     env["PATH"] = str(Path(sys.executable).parent) + os.pathsep + env.get("PATH", "")
     with open(log_path, "w") as log:

@@ -25,11 +25,12 @@ import sys
 import time
 from pathlib import Path
 
+from axle import kit
+
 REPO = Path(__file__).resolve().parents[2]
 BLOCK = REPO / "block"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+KIT = kit.kit_root()
+FLOW_HOME = kit.flow_home()
 KIT_CDL = KIT / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
 KIT_TYP_LIB = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 RUN_DRC = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
@@ -244,7 +245,7 @@ def step_flow(work, views, clean=True):
     if clean and (Path(work) / "flow").exists():
         shutil.rmtree(Path(work) / "flow")
     (Path(work) / "flow").mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), FLOW_HOME=str(FLOW_HOME))
+    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), FLOW_HOME=str(FLOW_HOME))
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"),
            f"DESIGN_CONFIG={BLOCK / 'config.mk'}", f"WORK_HOME={Path(work) / 'flow'}",
            "NUM_CORES=2", f"AXLE_LEF={views['lef']}", f"AXLE_LIB={views['lib']}",

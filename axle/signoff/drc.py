@@ -17,7 +17,8 @@ import sys
 from pathlib import Path
 
 from axle import template
-from axle.signoff import Verdict, kit_root, kit_stdcell_gds, read_layout, run_tool
+from axle.kit import kit_root
+from axle.signoff import Verdict, kit_stdcell_gds, read_layout, run_tool
 
 # Rule categories in a full run (main deck + maximal deck, density off) of
 # the installed kit version, counted from its .lyrdb.

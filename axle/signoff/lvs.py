@@ -21,7 +21,8 @@ import sys
 from pathlib import Path
 
 from axle import template
-from axle.signoff import Verdict, kit_root, read_layout, run_tool
+from axle.kit import kit_root
+from axle.signoff import Verdict, read_layout, run_tool
 
 TIMEOUT_S = 900
 MATCH_TEXT = "Congratulations! Netlists match."

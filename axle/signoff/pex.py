@@ -32,7 +32,6 @@ order, which differs from the schematic's: users connect by port name.
 
 import argparse
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -40,6 +39,8 @@ import time
 from pathlib import Path
 
 import klayout.db as kdb
+
+from axle import kit
 
 REPO = Path(__file__).resolve().parents[2]
 DEFAULT_KPEX = REPO / "build" / "venv" / "kpex" / "bin" / "kpex"
@@ -180,8 +181,7 @@ def run_kpex(gds, cell, workdir, kpex=DEFAULT_KPEX):
     raw = workdir / ("%s_kpex.spice" % cell)
     if raw.exists():
         raw.unlink()
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"),
-               PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    env = kit.tool_env()
     cmd = [exe, "extract", "--pdk", "ihp_sg13g2", "--2.5D", "--mode", "CC",
            "--gds", str(gds.resolve()), "--cell", cell,
            "--out-dir", str(workdir / "kpex"), "--out-netlist", str(raw),

@@ -32,7 +32,6 @@ A high, and their mean).
 
 import argparse
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -43,6 +42,7 @@ from pathlib import Path
 
 import numpy as np
 
+from axle import kit
 from axle.char import ngspice as ng
 from axle.char.lsup import minimum_working_vddl
 from axle.signoff.pex import PexError, find_circuit, read_netlist
@@ -208,7 +208,7 @@ def run_ngspice(rundir, netlist, make_deck):
     except ng.NgspiceError as exc:
         raise GateError(str(exc)) from exc
     (rundir / "deck.sp").write_text(text)
-    env = dict(os.environ, PDK_ROOT=str(ng.PDK_ROOT), PDK=ng.PDK, OMP_NUM_THREADS="1")
+    env = kit.tool_env()
     try:
         proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env,
                               capture_output=True, text=True, timeout=TOOL_TIMEOUT_S)

@@ -31,6 +31,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from axle import kit
 from axle import template as T
 
 REPO = Path(__file__).resolve().parents[2]
@@ -316,8 +317,7 @@ print("ODBJSON " + json.dumps(out))
 
 
 def tech_lef():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / \
-        "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+    return kit.stdcell() / "lef" / "sg13g2_tech.lef"
 
 
 def read_lef_odb(lef, openroad="openroad"):

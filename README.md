@@ -19,8 +19,8 @@ Build the library (Python venvs, then every view of every cell into `build/`):
 
     make lib
 
-Run the tests (the gates, in the order of the specification's CI paragraph,
-then UNMET.md is printed):
+Run the tests (the gates, in the order of the specification's CI paragraph;
+`.ci/run` prints UNMET.md after them):
 
     make test
 
