@@ -29,9 +29,10 @@ module axle_chain #(parameter N = 6) (
     sg13g2_dfrbp_1 u_cap_5 (.CLK(clk), .D(d_h[5]), .RESET_B(rst_n), .Q(cap[5]), .Q_N(cap_n[5]));
 
     // second stage: each lane takes its own capture XOR its neighbour's
+    // inverted capture; every flop's Q_N is used, so LVS sees each kit pin
     always @(posedge clk or negedge rst_n)
         if (!rst_n) stage <= {N{1'b0}};
-        else        stage <= cap ^ {cap[N-2:0], cap[N-1]};
+        else        stage <= cap ^ {cap_n[N-2:0], cap_n[N-1]};
 
     assign q = stage;
     assign parity = ^stage;

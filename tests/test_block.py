@@ -170,27 +170,34 @@ def test_drc_verdict_missing_or_garbled(tmp_path):
 MATCH_LOG = "INFO : Congratulations! Netlists match.\n"
 
 
+CASE_CELL = "TOP"   # the circuit in tests/cases/block_lvs_case.py
+
+
 def test_lvs_verdict_case_match(tmp_path):
-    assert B.lvs_verdict(lvs_case.write(tmp_path / "good.lvsdb"), MATCH_LOG)[0]
+    assert B.lvs_verdict(lvs_case.write(tmp_path / "good.lvsdb"), MATCH_LOG, CASE_CELL)[0]
+
+
+def test_lvs_verdict_wrong_cell_fails(tmp_path):
+    assert not B.lvs_verdict(lvs_case.write(tmp_path / "good.lvsdb"), MATCH_LOG)[0]
 
 
 def test_lvs_verdict_one_net_fails(tmp_path):
     p = lvs_case.write(tmp_path / "short.lvsdb", short=True)
-    ok, msg = B.lvs_verdict(p, MATCH_LOG)
-    assert not ok and "not Match" in msg
+    ok, msg = B.lvs_verdict(p, MATCH_LOG, CASE_CELL)
+    assert not ok and " net " in msg
 
 
 @pytest.mark.parametrize("log", ["", "ERROR : Netlists don't match\n",
                                  MATCH_LOG + "ERROR : Netlists don't match\n"])
 def test_lvs_verdict_log_fails(tmp_path, log):
-    assert not B.lvs_verdict(lvs_case.write(tmp_path / "good.lvsdb"), log)[0]
+    assert not B.lvs_verdict(lvs_case.write(tmp_path / "good.lvsdb"), log, CASE_CELL)[0]
 
 
 def test_lvs_verdict_missing_or_garbled(tmp_path):
-    assert not B.lvs_verdict(tmp_path / "absent.lvsdb", MATCH_LOG)[0]
+    assert not B.lvs_verdict(tmp_path / "absent.lvsdb", MATCH_LOG, CASE_CELL)[0]
     p = tmp_path / "garbled.lvsdb"
     p.write_text("#%lvsdb-klayout\nZ(((\n")
-    assert not B.lvs_verdict(p, MATCH_LOG)[0]
+    assert not B.lvs_verdict(p, MATCH_LOG, CASE_CELL)[0]
 
 
 def test_pin_texts_copied_to_25(tmp_path):

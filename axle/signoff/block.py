@@ -26,6 +26,9 @@ import time
 from pathlib import Path
 
 from axle import kit
+from axle.signoff import Verdict
+from axle.signoff import drc as drc_gate
+from axle.signoff import lvs as lvs_gate
 
 REPO = Path(__file__).resolve().parents[2]
 BLOCK = REPO / "block"
@@ -39,7 +42,7 @@ RUN_LVS = KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 DESIGN = "axle_chain"
 SHIFTER = "axle_lsup_1"
 N_SHIFTERS = 6                # lanes written in block/axle_chain.v
-DRC_CATEGORIES = 862          # categories the kit's deck reports with --no_density
+DRC_CATEGORIES = drc_gate.FULL_CATEGORY_COUNT
 SUPPLY_NETS = ("VDD", "VSS", "VDDL")
 # Count limits, not seconds of any one machine: generous bounds so a hang fails.
 TIMEOUT_FLOW_S = 900
@@ -115,64 +118,28 @@ def cdl_verdict(cdl_text):
     return True, f"VDDL port and {len(inst)} shifters on VDD/VDDL/VSS"
 
 
-def drc_verdict(lyrdb, categories=DRC_CATEGORIES):
-    import klayout.rdb as rdb
+def drc_verdict(lyrdb, cell=DESIGN):
+    """The DRC gate's judgement (axle.signoff.drc) of the merged GDS's database."""
     lyrdb = Path(lyrdb)
     if not lyrdb.is_file():
         return False, f"{lyrdb} missing"
-    db = rdb.ReportDatabase("")
-    try:
-        db.load(str(lyrdb))
-    except Exception as exc:
-        return False, f"{lyrdb} unreadable: {exc}"
-
-    def count(cats):
-        return sum(1 + count(c.each_sub_category()) for c in cats)
-
-    ncat, nitems = count(db.each_category()), db.num_items()
-    if ncat != categories:
-        return False, f"{ncat} DRC categories, the kit's deck reports {categories}"
-    if nitems != 0:
-        return False, f"{nitems} DRC items"
-    return True, f"0 items in {ncat} categories"
+    v = Verdict(ok=True)
+    drc_gate.judge_lyrdb(lyrdb, cell, v)
+    if not v.ok:
+        return False, "; ".join(v.reasons)
+    return True, f"0 items in {v.counts['_categories']} categories"
 
 
-def lvs_verdict(lvsdb, log_text):
-    import klayout.db as kdb
+def lvs_verdict(lvsdb, log_text, cell=DESIGN):
+    """The LVS gate's judgement (axle.signoff.lvs) of the block's run."""
     lvsdb = Path(lvsdb)
     if not lvsdb.is_file():
         return False, f"{lvsdb} missing"
-    # the kit's LVS deck ends with one of these two lines
-    if "Congratulations! Netlists match." not in log_text or "Netlists don't match" in log_text:
-        return False, "LVS log does not say the netlists match"
-    lvs = kdb.LayoutVsSchematic()
-    try:
-        lvs.read(str(lvsdb))
-    except Exception as exc:
-        return False, f"{lvsdb} unreadable: {exc}"
-    xref = lvs.xref()
-    if xref is None:
-        return False, "no cross-reference in the LVS database"
-    match = kdb.NetlistCrossReference.Match
-    bad, pairs = [], 0
-    for cp in xref.each_circuit_pair():
-        pairs += 1
-        a, b = cp.first(), cp.second()
-        if cp.status() != match or a is None or b is None:
-            bad.append(f"circuit {a.name if a else None}/{b.name if b else None}: {cp.status()}")
-        for each in (xref.each_net_pair, xref.each_device_pair, xref.each_pin_pair,
-                     xref.each_subcircuit_pair):
-            for p in each(cp):
-                pairs += 1
-                if p.status() != match:
-                    f, s = p.first(), p.second()
-                    bad.append(f"{f.expanded_name() if f else None}/"
-                               f"{s.expanded_name() if s else None}: {p.status()}")
-    if pairs == 0:
-        return False, "empty cross-reference"
-    if bad:
-        return False, f"{len(bad)} cross-reference pairs not Match: {bad[:5]}"
-    return True, f"{pairs} cross-reference pairs, all Match"
+    v = Verdict(ok=True)
+    lvs_gate.check_lvsdb(lvsdb, log_text, cell, v, "block")
+    if not v.ok:
+        return False, "; ".join(v.reasons)
+    return True, "every cross-reference pair Match; the log says the netlists match"
 
 
 def _attr(group, name):
@@ -327,8 +294,9 @@ def start_drc(work):
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
+    # one deck thread: LVS runs beside it on the other core
     cmd = [sys.executable, str(RUN_DRC), f"--path={gds}", f"--topcell={DESIGN}",
-           "--no_density", "--mp=1", f"--run_dir={out}"]
+           "--no_density", "--mp=1", "--density_thr=1", f"--run_dir={out}"]
     return subprocess.Popen(cmd, stdout=open(Path(work) / "drc.log", "w"),
                             stderr=subprocess.STDOUT), time.time()
 

@@ -110,17 +110,24 @@ def run_drc(gds, cell, run_dir, threads=2, deck=None, timeout_s=TIMEOUT_S):
     if len(reports) > 1:
         verdict.fail(f"{len(reports)} result databases, expected one merged: "
                      + ", ".join(r.name for r in reports))
-    n_categories = read_lyrdb(reports[0], verdict)
+    judge_lyrdb(reports[0], cell, verdict)
+    return verdict
+
+
+def judge_lyrdb(report, cell, verdict):
+    """The verdict on one result database: it is for `cell`, holds every rule
+    category of a full run, and no item."""
+    report = Path(report)
+    n_categories = read_lyrdb(report, verdict)
     verdict.counts["_categories"] = n_categories
     if verdict.counts.get("_top_cell") != cell:
-        verdict.fail(f"{reports[0].name} is for cell {verdict.counts.get('_top_cell')!r}, not {cell}")
+        verdict.fail(f"{report.name} is for cell {verdict.counts.get('_top_cell')!r}, not {cell}")
     if n_categories != FULL_CATEGORY_COUNT:
-        verdict.fail(f"{n_categories} rule categories in {reports[0].name}, a full run has "
+        verdict.fail(f"{n_categories} rule categories in {report.name}, a full run has "
                      f"{FULL_CATEGORY_COUNT}")
     violations = {k: v for k, v in verdict.counts.items() if not k.startswith("_")}
     if violations:
         verdict.fail("violations: " + ", ".join(f"{k} x{v}" for k, v in sorted(violations.items())))
-    return verdict
 
 
 # --- abutment array -------------------------------------------------------

@@ -42,7 +42,6 @@ from pathlib import Path
 
 import numpy as np
 
-from axle import kit
 from axle.char import ngspice as ng
 from axle.char.lsup import minimum_working_vddl
 from axle.signoff.pex import PexError, find_circuit, read_netlist
@@ -194,34 +193,20 @@ def deck(netlist_file, ports, corner, vddl, source_a, analysis, cell=CELL):
 
 
 def run_ngspice(rundir, netlist, make_deck):
-    """Prepares rundir, runs make_deck(netlist_file); returns out.txt's columns."""
+    """Prepares rundir, runs make_deck(netlist_file) with the shared runner
+    (axle.char.ngspice.run_deck); returns out.txt's columns."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    for stale in ("out.txt", "ngspice.log"):
+    for stale in ("out.txt", "deck.log"):
         if (rundir / stale).exists():
             (rundir / stale).unlink()
-    if shutil.which("ngspice") is None:
-        raise GateError("ngspice not found")
     try:
         netlist_file = ng.prepare_workdir(rundir, Path(netlist))
-        text = make_deck(netlist_file)
-    except ng.NgspiceError as exc:
-        raise GateError(str(exc)) from exc
-    (rundir / "deck.sp").write_text(text)
-    env = kit.tool_env()
-    try:
-        proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env,
-                              capture_output=True, text=True, timeout=TOOL_TIMEOUT_S)
-    except subprocess.TimeoutExpired as exc:
-        raise GateError("ngspice timed out in %s" % rundir) from exc
-    log = proc.stdout + proc.stderr
-    (rundir / "ngspice.log").write_text(log)
-    if proc.returncode != 0:
-        raise GateError("ngspice exited %d in %s" % (proc.returncode, rundir))
-    try:
-        ng.parse_measurements(log, required=())   # the shared list of fatal messages
+        ng.run_deck(rundir, "deck", make_deck(netlist_file), required=())
     except ng.NgspiceError as exc:
         raise GateError("%s in %s" % (exc, rundir)) from exc
+    # these decks have no .meas, so any error line at all is a failure
+    log = (rundir / "deck.log").read_text()
     bad = [l for l in log.splitlines() if l.lower().startswith(("error", "fatal"))]
     if bad:
         raise GateError("ngspice reported %r in %s" % (bad[0], rundir))

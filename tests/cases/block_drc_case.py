@@ -6,6 +6,7 @@ import klayout.rdb as rdb
 
 def write(path, categories, items=0):
     db = rdb.ReportDatabase("block_drc_case")
+    db.top_cell_name = "axle_chain"
     cell = db.create_cell("axle_chain")
     cats = [db.create_category(f"rule_{i}") for i in range(categories)]
     for i in range(items):

@@ -33,5 +33,5 @@ def write(path, short=False):
         c.connect_pin(c.create_pin(p), c.create_net(p))
     lvs.reference = sch
     lvs.compare(kdb.NetlistComparer())
-    lvs.write(str(path))
+    lvs.write(str(path), True)   # the short form, as the kit's deck writes it
     return path
