@@ -33,7 +33,8 @@ def draw_copy(tmp, patch=None):
     if patch is not None:
         head = patch.read_text().splitlines()[0]
         assert "deliberate test bug" in head.lower(), f"{patch.name}: first line must say so"
-        r = subprocess.run(["patch", "-p1", "-d", str(src), "-i", str(patch)],
+        # --fuzz=0: a patch whose context no longer matches the generator fails
+        r = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(src), "-i", str(patch)],
                            capture_output=True, text=True)
         assert r.returncode == 0, f"{patch.name} does not apply: {r.stdout}{r.stderr}"
     lcl = os.environ.get("AXLE_LCLAYOUT_PYTHON") or str(ROOT / "build/venv/lclayout/bin/python")
