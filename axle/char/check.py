@@ -16,10 +16,7 @@ garbled file, failed run, missing measurement) is a failure.
 from __future__ import annotations
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -344,20 +341,13 @@ def resim_check(lib_path, netlist, workdir, corner="tt", cell="axle_lsup_1",
 
 
 def _run_resim(workdir: Path, deck: str) -> float:
-    (workdir / "resim.sp").write_text(deck)
-    exe = shutil.which("ngspice")
-    if exe is None:
-        raise CheckError("ngspice not found")
-    env = dict(os.environ, PDK_ROOT=str(ng.PDK_ROOT), PDK=ng.PDK, OMP_NUM_THREADS="1")
+    """Runs the bench with the shared runner; the delay is read from the
+    bench's own printout, not from the characteriser's measurements."""
     try:
-        proc = subprocess.run([exe, "-b", "resim.sp"], cwd=workdir, env=env,
-                              capture_output=True, text=True, timeout=ng.HANG_GUARD_S)
-    except subprocess.TimeoutExpired:
-        raise CheckError("ngspice hung") from None
-    log = proc.stdout + proc.stderr
-    (workdir / "resim.log").write_text(log)
-    if proc.returncode != 0:
-        raise CheckError(f"ngspice exit {proc.returncode}")
+        ng.run_deck(Path(workdir), "resim", deck, required=())
+    except ng.NgspiceError as exc:
+        raise CheckError(str(exc)) from None
+    log = (Path(workdir) / "resim.log").read_text()
     if re.search(r"timestep too small|aborted|singular matrix", log, re.I):
         raise CheckError("re-simulation did not converge")
     found = re.findall(r"^RESIM_DELAY\s+(\S+)\s*$", log, re.M)
