@@ -1,13 +1,37 @@
-"""Shared by the tests: repository paths, the cell under test, and loading a
-test helper (a damage script or case generator) from its file."""
+"""Shared by the tests: repository and build paths, the views of a cell, and
+loading a test helper (a damage script or case generator) from its file."""
 
 import importlib.util
 import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CELL = os.environ.get("AXLE_CELL", "axle_lsup_1")
-GDS = Path(os.environ.get("AXLE_GDS", ROOT / "build" / "gds" / f"{CELL}.gds"))
+# the build folder `make lib` wrote (AXLE_BUILD: another worker's run folder)
+BUILD = Path(os.environ.get("AXLE_BUILD", ROOT / "build"))
+LIB = ROOT / "lib"
+FAULTS = ROOT / "tests" / "faults"
+CASES = ROOT / "tests" / "cases"
+
+
+def gds(cell):
+    """The cell's built layout (build/gds/<cell>.gds)."""
+    return BUILD / "gds" / f"{_name(cell)}.gds"
+
+
+def pex(cell):
+    """The cell's extracted netlist (build/pex/<cell>.spice)."""
+    return BUILD / "pex" / f"{_name(cell)}.spice"
+
+
+def need(path, what="input"):
+    """A missing input fails the test that needs it (never a skip)."""
+    path = Path(path)
+    assert path.is_file(), f"{what} missing: {path} (run make lib; a missing input fails)"
+    return path
+
+
+def _name(cell):
+    return cell if isinstance(cell, str) else cell.name
 
 
 def load(path):
