@@ -16,9 +16,12 @@ draws minimum-length devices only.  The driver therefore renames the sub-cell's
 PMOS bulk net to VDD and its NMOS bulk net to VSS for lclayout, and renames the
 labels back afterwards (so a VDDL-domain inverter comes out with a VDDL rail).
 
-A device wider than the row allows (NMOS below the template's NWell edge,
-PMOS inside it; limits computed in the tech file) is split into equal parallel
-fingers; the kit's LVS combines them again.
+A device with ng=N in the schematic (W is the total width, the kit's CDL
+convention) is drawn as N equal parallel fingers, so that the extracted
+finger count equals the schematic's.  A one-finger device wider than the row
+allows (NMOS below the template's NWell edge, PMOS inside it; limits computed
+in the tech file) is split into equal parallel fingers; the kit's LVS
+combines them again.
 
 The driver also: switches lclayout's well-tap step off (the lead adds the ties
 under the rails), replaces lclayout's NWell with the template's band, adds the
@@ -91,6 +94,31 @@ def fold(width_nm, max_width_nm):
     raise LclayoutError(f"W={width_nm} nm: no equal split on the {GRID_NM} nm grid within {max_width_nm} nm")
 
 
+def fingers_of(netlist_text, cell_name):
+    """{device name as klayout names it (no M): ng} of one sub-circuit's lines."""
+    out, inside = {}, False
+    for line in netlist_text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].upper() == ".SUBCKT":
+            inside = words[1] == cell_name
+        elif words and words[0].upper() == ".ENDS":
+            inside = False
+        elif inside and words and words[0][:1] in "Mm":
+            ng = [w.split("=", 1)[1] for w in words if w.lower().startswith("ng=")]
+            out[words[0][1:].upper()] = int(float(ng[0])) if ng else 1
+    return out
+
+
+def split_fingers(width_nm, ng, max_width_nm):
+    """ng equal fingers (nm) adding up to the width; an error if they do not fit."""
+    if ng < 1 or width_nm % (ng * GRID_NM):
+        raise LclayoutError(f"W={width_nm} nm: no {ng} equal fingers on the {GRID_NM} nm grid")
+    if width_nm // ng > max_width_nm:
+        raise LclayoutError(f"W={width_nm} nm in {ng} fingers: {width_nm // ng} nm each exceeds "
+                            f"the row's {max_width_nm} nm")
+    return [width_nm // ng] * ng
+
+
 def lclayout_netlist(netlist_text, cell_name, max_width_nm=None):
     """Rewrite one sub-circuit as lclayout input.
 
@@ -102,6 +130,7 @@ def lclayout_netlist(netlist_text, cell_name, max_width_nm=None):
     import klayout.db as kdb
     _netlist, circuit = _read_subckt(netlist_text, cell_name)
     ports = [p.name() for p in circuit.each_pin()]
+    ngs = fingers_of(netlist_text, cell_name)
     devices = []
     for d in circuit.each_device():
         cls = d.device_class()
@@ -141,7 +170,11 @@ def lclayout_netlist(netlist_text, cell_name, max_width_nm=None):
     lines = [f".SUBCKT {cell_name} " + " ".join(name(p) for p in ports)]
     for dev, model, nets, w_um, l_um in devices:
         w_nm = int(round(w_um * 1000))
-        fingers = fold(w_nm, max_width_nm[model]) if max_width_nm else [w_nm]
+        ng = ngs.get(dev.upper(), 1)
+        if ng > 1:
+            fingers = split_fingers(w_nm, ng, max_width_nm[model] if max_width_nm else w_nm)
+        else:
+            fingers = fold(w_nm, max_width_nm[model]) if max_width_nm else [w_nm]
         for i, w_f in enumerate(fingers, 1):
             label = f"M{dev}" if len(fingers) == 1 else f"M{dev}_F{i}"
             lines.append(f"{label} {name(nets['D'])} {name(nets['G'])} {name(nets['S'])} {name(nets['B'])} "

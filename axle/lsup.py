@@ -1,48 +1,42 @@
 """Level-up shifter family (axle_lsup_*): layout of the double-height cell.
 
-Floorplan of axle_lsup_1 (x grows to the right, y up; the template gives
-the rails: VSS at y=0 and y=CELL_HEIGHT, VDD in the middle):
+Every cell of the family shares this floorplan; its description
+(cells/<cell>/cell.yaml, layout: sites, output_stage_site) places the output
+stage and sets the width, and every device's W and L is read from its hand
+schematic (cells/<cell>/<cell>.cdl).  The output stage is the group of
+schematic devices the description names (layout.output_stage) between the
+core's node OUT and the pin X: one inverter for drive 1, an inverter chain
+for higher drives.  Floorplan (x grows to the right, y up;
+the template gives the rails: VSS at y=0 and y=CELL_HEIGHT, VDD in the middle):
 
   left zone (no VDDH NWell)       | VDDH zone (NWell band round the VDD rail)
   top half:  MNI, the VDDL island |  MP3/MN3 column, auxiliary stage MP5-7/MN5-7
              (MPI + ntap1 tie)    |
   bottom:    empty                |  MP1 (long), MP2, MP4 / MN4, MN1, MN2,
-                                  |  output inverter MPO/MNO (pin X, lclayout)
+                                  |  output stage OUT -> X (lclayout)
 
 The island keeps NW.b1 from the VDDH NWell and from a neighbour's NWell
 (template.VDDL_ISLAND_MIN_EDGE).  Routing: Metal1 horizontal tracks in the
 two channels between the NMOS and PMOS rows, Metal2 verticals between the
 halves; in the top half the N-row drains reach Metal2 only below the VDDL
-Metal2 track.  LibreCell's lclayout draws the output inverter MPO/MNO from
-the hand schematic's lines (axle.lclayout_run); klayout.db draws the rest and
-stitches the inverter in.  The README says why lclayout draws no more.
+Metal2 track.  LibreCell's lclayout draws the output stage from the hand
+schematic's lines (axle.lclayout_run; ng fingers drawn as ng parallel
+devices); klayout.db draws the rest, one finger per device, and stitches the
+output stage in.  The README says why lclayout draws no more.
+The cell's only net names are on its pin shapes: A and X on Metal1, VDDL on
+the Metal2 track, VDD and VSS on the rails.
 """
 
-import argparse
-import os
 import pathlib
 import tempfile
 
 import klayout.db as db
 
+from axle import cells
 from axle import lclayout_run
 from axle import rules as R
 from axle import template as T
 from axle.draw import Canvas, Strip, snap
-
-CELL = "axle_lsup_1"
-SITES = 23
-SCHEMATIC = pathlib.Path(__file__).resolve().parents[1] / "cells" / CELL / f"{CELL}.cdl"
-LCL_CELL = f"{CELL}_s_out"
-LCL_DEVICES = ("MPO", "MNO")
-X_LCL = 19 * T.SITE_WIDTH        # lclayout inverter origin: Act.b from the OUT drains
-
-# device sizes (um) from the hand schematic cells/axle_lsup_1/axle_lsup_1.cdl
-WMIN = 0.30
-LMIN = 0.13
-W_MP2 = 1.00
-W_MN2 = 0.90
-L_MP1 = 2.00
 
 # row geometry (um): device Activ edges in each half, from the rails inward
 Y_BN = 0.50                      # bottom NMOS Activ bottom (pSD.j from the ptap pSD)
@@ -52,6 +46,29 @@ Y_TN = T.CELL_HEIGHT - Y_BN      # top NMOS Activ top (mirror)
 
 XL = 4.76                        # VDDH NWell left edge: island right + NW.b1
 X_V = XL + R.NW_ENC_PACT         # first VDDH PMOS Activ
+
+
+class Sizes:
+    """W and L (um) of the hand schematic's devices; klayout.db draws each as one finger."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.dev = cells.device_sizes(cell)
+        self.output_stage = output_stage(cell)
+
+    def __call__(self, name):
+        if name not in self.dev:
+            raise ValueError(f"{self.cell.cdl}: no device {name}")
+        w, l, ng = self.dev[name]
+        if ng != 1 and name not in self.output_stage:
+            raise ValueError(f"{self.cell.cdl}: {name} has ng={ng}; this floorplan draws it as one finger")
+        return w, l
+
+    def w(self, name):
+        return self(name)[0]
+
+    def l(self, name):
+        return self(name)[1]
 
 
 def tap_rows(cv, width):
@@ -113,22 +130,26 @@ def pad_m1(cv, x, y):
     cv.box("Metal1", x - 0.105, y - 0.23, x + 0.105, y + 0.23)
 
 
-def lclayout_python():
-    """lclayout's own venv (klayout 0.29.12 pinned there)."""
-    return os.environ.get("AXLE_LCLAYOUT_PYTHON") or str(
-        pathlib.Path(__file__).resolve().parents[1] / "build/venv/lclayout/bin/python")
+def output_stage(cell):
+    """The schematic devices lclayout draws, from the description (layout.output_stage)."""
+    names = cell.layout.get("output_stage")
+    if not names or not all(isinstance(n, str) for n in names):
+        raise ValueError(f"{cell.name}: layout.output_stage must list the output stage's devices")
+    return tuple(n.upper() for n in names)
 
 
-def inverter_netlist():
-    """The output inverter's sub-circuit, its lines taken from the hand schematic."""
-    lines = SCHEMATIC.read_text().splitlines()
-    devs = [l for l in lines if l.split() and l.split()[0] in LCL_DEVICES]
-    if len(devs) != len(LCL_DEVICES):
-        raise ValueError(f"{SCHEMATIC}: expected devices {LCL_DEVICES}")
-    return "\n".join([f".SUBCKT {LCL_CELL} X OUT VDD VSS", *devs, ".ENDS", ""])
+def output_stage_netlist(cell, sub):
+    """The output stage's sub-circuit `sub` (ports X OUT VDD VSS), its lines
+    taken from the hand schematic."""
+    names = output_stage(cell)
+    lines = cell.cdl.read_text().splitlines()
+    devs = [l for l in lines if l.split() and l.split()[0].upper() in names]
+    if len(devs) != len(names):
+        raise ValueError(f"{cell.cdl}: expected devices {names}")
+    return "\n".join([f".SUBCKT {sub} X OUT VDD VSS", *devs, ".ENDS", ""])
 
 
-def stitch_lclayout(cv, gds, x0):
+def stitch_lclayout(cv, gds, sub_name, x0):
     """Copy lclayout's drawn shapes into the cell at x0, flat.
 
     Its texts and pin shapes are left out: the cell labels its own pins, and
@@ -137,9 +158,9 @@ def stitch_lclayout(cv, gds, x0):
     """
     ly = db.Layout()
     ly.read(str(gds))
-    sub = ly.cell(LCL_CELL)
+    sub = ly.cell(sub_name)
     if sub is None:
-        raise ValueError(f"{gds}: no cell {LCL_CELL}")
+        raise ValueError(f"{gds}: no cell {sub_name}")
     shift = db.Trans(T.dbu(x0), 0)
     skip = {T.LAYERS["Metal1.text"], T.LAYERS["Metal1.pin"], T.LAYERS["prBoundary"]}
     for li in ly.layer_indexes():
@@ -171,28 +192,55 @@ def pin_shape(m1, point):
     raise ValueError(f"no Metal1 under pin text at {point}")
 
 
+def via_on_bar(bar, others, y):
+    """Leftmost x on a horizontal Metal1 bar where a Via1 and its Metal1 pad
+    keep M1.b from every other Metal1 shape."""
+    hw = R.V1 / 2 + R.V1_M1_ENDCAP
+    hh = R.V1 / 2 + R.V1_M1_SIDE
+    box = bar.bbox()
+    x = box.left * T.DBU_UM + hw
+    while x + hw <= box.right * T.DBU_UM:
+        pad = db.Region(db.Box(T.dbu(x - hw), T.dbu(y - hh), T.dbu(x + hw), T.dbu(y + hh)))
+        if others.interacting(pad.sized(T.dbu(R.M1_SPACE) - 1)).is_empty():
+            return snap(x)
+        x += 0.005
+    raise ValueError("no room for a Via1 on the output stage's OUT bar")
+
+
 def m2(cv, x, y0, y1):
     cv.vwire("Metal2", x, min(y0, y1), max(y0, y1), R.M2_W)
 
 
-def build(lcl_python=None, workdir=None):
-    width = SITES * T.SITE_WIDTH
-    cv = Canvas(CELL)
+def recipe(cell):
+    """(sites, output stage x in um) from the cell's description."""
+    lay = cell.layout
+    for key in ("sites", "output_stage_site"):
+        if not isinstance(lay.get(key), int) or lay[key] <= 0:
+            raise ValueError(f"{cell.name}: layout.{key} must be a positive number of sites")
+    return lay["sites"], lay["output_stage_site"] * T.SITE_WIDTH
+
+
+def build(cell, lcl_python, workdir=None):
+    """Draw `cell` (an axle.cells.Cell of this family); returns the Canvas."""
+    sites, x_lcl = recipe(cell)
+    sz = Sizes(cell)
+    width = sites * T.SITE_WIDTH
+    cv = Canvas(cell.name)
     H = T.CELL_HEIGHT
     tap_rows(cv, width)
     cv.box("prBoundary", 0, 0, width, H)
 
     # ---------------- bottom half --------------------------------------
     bp1 = Strip(X_V, Y_BP, "down", [
-        ("t", "QA"), ("g", "MP1", "QA", WMIN, L_MP1), ("t", "VDD"),
-        ("g", "MP2", "QA", W_MP2, LMIN), ("t", "n2", {"cont": False, "len": 0.38}),
-        ("g", "MP4", "QC", WMIN, LMIN), ("t", "OUT")]).draw(cv)
+        ("t", "QA"), ("g", "MP1", "QA", *sz("MP1")), ("t", "VDD"),
+        ("g", "MP2", "QA", *sz("MP2")), ("t", "n2", {"cont": False, "len": 0.38}),
+        ("g", "MP4", "QC", *sz("MP4")), ("t", "OUT")]).draw(cv)
     bn1 = Strip(X_V, Y_BN, "up", [
-        ("t", "QA"), ("g", "MN4", "QB", WMIN, LMIN), ("t", "n1", {"cont": False}),
-        ("g", "MN1", "AN", WMIN, LMIN), ("t", "VSS")]).draw(cv)
+        ("t", "QA"), ("g", "MN4", "QB", *sz("MN4")), ("t", "n1", {"cont": False}),
+        ("g", "MN1", "AN", *sz("MN1")), ("t", "VSS")]).draw(cv)
     mp4 = bp1.gates["MP4"]
     bn2 = Strip(mp4["x0"] - (R.CNT_ACT_ENC + R.CNT + R.CNT_ACT_TO_GAT), Y_BN, "up", [
-        ("t", "VSS"), ("g", "MN2", "QC", W_MN2, LMIN), ("t", "OUT")]).draw(cv)
+        ("t", "VSS"), ("g", "MN2", "QC", *sz("MN2")), ("t", "OUT")]).draw(cv)
 
     to_rail(cv, (bp1,), "VDD", T.KIT_ROW_HEIGHT)
     to_rail(cv, (bn1, bn2), "VSS", 0.0)
@@ -249,24 +297,41 @@ def build(lcl_python=None, workdir=None):
     cv.via1(x_qc, y_qc, m1_dir="h")
     join(cv, x_qc, xqc, y_qc, 0.16)
 
-    # OUT: drains joined by a full Metal1 bar, out to lclayout's inverter
+    # OUT: drains joined by a full Metal1 bar, out to lclayout's output stage
     out_n, out_p = bn2.term("OUT"), bp1.term("OUT")
     bar_to(cv, out_n, out_p["cy"][-1])
     bar_to(cv, out_p, out_n["cy"][0])
-    if out_p["x1"] + R.ACT_SPACE > X_LCL + 0.33 - 1e-9:
-        raise ValueError("lclayout inverter placed too close to the OUT drains")
+    if out_p["x1"] + R.ACT_SPACE > x_lcl + 0.33 - 1e-9:
+        raise ValueError("lclayout output stage placed too close to the OUT drains")
+    sub = f"{cell.name}_s_out"
     with tempfile.TemporaryDirectory(dir=workdir) as tmp:
-        gds = pathlib.Path(tmp) / f"{LCL_CELL}.gds"
-        lclayout_run.draw(inverter_netlist(), LCL_CELL, str(gds),
-                          os.path.abspath(lcl_python or lclayout_python()))
-        lcl_m1, lcl_texts = stitch_lclayout(cv, gds, X_LCL)
+        gds = pathlib.Path(tmp) / f"{sub}.gds"
+        lclayout_run.draw(output_stage_netlist(cell, sub), sub, str(gds), lcl_python)
+        lcl_m1, lcl_texts = stitch_lclayout(cv, gds, sub, x_lcl)
+    if lcl_m1.bbox().right > T.dbu(width):
+        raise ValueError(f"{cell.name}: the output stage ends at "
+                         f"{lcl_m1.bbox().right * T.DBU_UM:.2f} um, past the cell's {width:.2f} um "
+                         f"(layout.sites)")
     for name in ("OUT", "X"):
         if name not in lcl_texts:
-            raise ValueError(f"lclayout inverter has no {name} pin text")
-    out_pin = pin_shape(lcl_m1, lcl_texts["OUT"]).bbox()
+            raise ValueError(f"lclayout output stage has no {name} pin text")
+    out_poly = pin_shape(lcl_m1, lcl_texts["OUT"])
+    out_pin = out_poly.bbox()
     y_out_b = snap((out_pin.center().y) * T.DBU_UM)
-    join(cv, out_n["xc"], out_pin.left * T.DBU_UM + 0.01, y_out_b, 0.16)
     x_out = snap(out_n["xc"] + 0.16)
+    x_pin = out_pin.left * T.DBU_UM + 0.01
+    others = lcl_m1 - db.Region(out_poly)
+    straight = db.Region(db.Box(T.dbu(out_n["xc"]), T.dbu(y_out_b - 0.08), T.dbu(x_pin),
+                                T.dbu(y_out_b + 0.08)))
+    if others.interacting(straight.sized(T.dbu(R.M1_SPACE) - 1)).is_empty():
+        # the OUT gate bar is the output stage's leftmost Metal1: join it on Metal1
+        join(cv, out_n["xc"], x_pin, y_out_b, 0.16)
+    else:
+        # other nets of the output stage stand between: hop over them on Metal2
+        join(cv, out_n["xc"], x_out, y_out_b, 0.16)
+        x_hop = via_on_bar(out_poly, others, y_out_b)
+        cv.via1(x_hop, y_out_b, m1_dir="h", m2_dir="h")
+        cv.box("Metal2", x_out, y_out_b - R.M2_W / 2, x_hop, y_out_b + R.M2_W / 2)
     cv.via1(x_out, y_out_b, m1_dir="h")
 
     # X: lclayout's output shape is the pin
@@ -281,19 +346,19 @@ def build(lcl_python=None, workdir=None):
     # MP3/MN3 column above the QB Metal2
     tp1_x0 = x_qb - (R.CNT_ACT_ENC + R.CNT / 2)
     tp1 = Strip(tp1_x0, Y_TP, "up", [
-        ("t", "QB"), ("g", "MP3", "OUT", WMIN, LMIN), ("t", "VDD")]).draw(cv)
+        ("t", "QB"), ("g", "MP3", "OUT", *sz("MP3")), ("t", "VDD")]).draw(cv)
     tn1 = Strip(tp1_x0, Y_TN, "down", [
-        ("t", "QB"), ("g", "MN3", "AN", WMIN, LMIN), ("t", "VSS")]).draw(cv)
+        ("t", "QB"), ("g", "MN3", "AN", *sz("MN3")), ("t", "VSS")]).draw(cv)
     # auxiliary stage: QC column above the QC Metal2
     tp2_x0 = x_qc - (R.CNT_ACT_ENC + R.CNT / 2)
     tp2 = Strip(tp2_x0, Y_TP, "up", [
-        ("t", "QC"), ("g", "MP5", "AN", WMIN, LMIN), ("t", "QE", {"cont": False, "len": 0.38}),
-        ("g", "MP7", "QD", WMIN, LMIN), ("t", "VDD"), ("g", "MP6", "QD", WMIN, LMIN),
+        ("t", "QC"), ("g", "MP5", "AN", *sz("MP5")), ("t", "QE", {"cont": False, "len": 0.38}),
+        ("g", "MP7", "QD", *sz("MP7")), ("t", "VDD"), ("g", "MP6", "QD", *sz("MP6")),
         ("t", "QD")]).draw(cv)
     tn2 = Strip(tp2_x0, Y_TN, "down", [
-        ("t", "QC"), ("g", "MN5", "AN", WMIN, LMIN), ("t", "VSS"),
-        ("g", "MN7", "A", WMIN, LMIN), ("t", "n3", {"cont": False, "len": 0.38}),
-        ("g", "MN6", "OUT", WMIN, LMIN), ("t", "QD")]).draw(cv)
+        ("t", "QC"), ("g", "MN5", "AN", *sz("MN5")), ("t", "VSS"),
+        ("g", "MN7", "A", *sz("MN7")), ("t", "n3", {"cont": False, "len": 0.38}),
+        ("g", "MN6", "OUT", *sz("MN6")), ("t", "QD")]).draw(cv)
     to_rail(cv, (tp1, tp2), "VDD", T.KIT_ROW_HEIGHT)
     to_rail(cv, (tn1, tn2), "VSS", H)
 
@@ -312,13 +377,13 @@ def build(lcl_python=None, workdir=None):
 
     # MP6/MP7 gates (QD): a thin GatPoly bar above the PMOS, contact right of QD
     mp6, mp7 = tp2.gates["MP6"], tp2.gates["MP7"]
-    yq0 = Y_TP + WMIN + R.GAT_TO_ACT
+    yq0 = Y_TP + max(sz.w("MP6"), sz.w("MP7")) + R.GAT_TO_ACT
     yq1 = yq0 + 0.20
     xqd = qd_p["x1"] + 0.20
     cv.box("GatPoly", mp7["x0"], yq0, xqd, yq1)
     gate_poly_to(cv, mp7, yq1)
     gate_poly_to(cv, mp6, yq1)
-    ycq = Y_TP + WMIN + R.CNT_GAT_TO_ACT + R.CNT / 2 + 0.01
+    ycq = Y_TP + max(sz.w("MP6"), sz.w("MP7")) + R.CNT_GAT_TO_ACT + R.CNT / 2 + 0.01
     cv.box("GatPoly", xqd - 0.15, yq0, xqd + 0.15, ycq + 0.15)
     cv.poly_contact(xqd, ycq)
     m1(cv, qd_p["xc"] - R.CNT / 2, ycq - R.CNT / 2, xqd, ycq + R.CNT / 2)
@@ -353,11 +418,11 @@ def build(lcl_python=None, workdir=None):
     isl_x0 = T.VDDL_ISLAND_MIN_EDGE
     isl_x1 = XL - T.NW_B1
     xi = (isl_x0 + isl_x1) / 2
-    act = WMIN
+    act, l_mpi = sz("MPI")
     # MPI drawn vertically: VDDL terminal below, gate, AN terminal on the AN track
     yi_an = y_an
     yi_g1 = yi_an - (R.CNT / 2 + R.CNT_ACT_TO_GAT)
-    yi_g0 = yi_g1 - LMIN
+    yi_g0 = yi_g1 - l_mpi
     yi_v0 = yi_g0 - (R.CNT_ACT_TO_GAT + R.CNT + R.CNT_ACT_ENC)
     yi_a1 = yi_an + R.CNT / 2 + R.CNT_ACT_ENC
     cv.box("Activ", xi - act / 2, yi_v0, xi + act / 2, yi_a1)
@@ -380,14 +445,13 @@ def build(lcl_python=None, workdir=None):
     m1(cv, x_vl - R.CNT / 2, y_tc - R.CNT / 2, xi, y_tc + R.CNT / 2)
     m1(cv, x_vl - R.CNT / 2, y_tc - R.CNT / 2, x_vl + R.CNT / 2, T.VDDL_TRACK_Y)
     cv.via1(x_vl, T.VDDL_TRACK_Y)
-    cv.label("Metal1.text", "VDDL", x_vl, (y_tc + T.VDDL_TRACK_Y) / 2)
     # A: gate contact right of the island on the A track
     xa_pin0 = 3.10
     cv.box("GatPoly", xa_pin0 - 0.15, y_a - 0.15, xa_pin0 + 0.15, yi_g1)
     cv.poly_contact(xa_pin0, y_a)
     # MNI in the top NMOS row between the island and the VDDH NWell
     tni = Strip(3.45, Y_TN, "down", [
-        ("t", "AN"), ("g", "MNI", "A", WMIN, LMIN), ("t", "VSS")]).draw(cv)
+        ("t", "AN"), ("g", "MNI", "A", *sz("MNI")), ("t", "VSS")]).draw(cv)
     to_rail(cv, (tni,), "VSS", H)
     bar_to(cv, tni.term("AN"), y_an)
     mni = tni.gates["MNI"]
@@ -404,37 +468,12 @@ def build(lcl_python=None, workdir=None):
     cv.box("NWell", XL, T.NWELL_Y0, width + T.NWELL_EXT_X, T.NWELL_Y1)
     # pSD runs out past the right edge as the kit cells' does, so that it
     # merges with a neighbour's instead of leaving a pSD.b gap
-    cv.box("pSD", X_V - R.PSD_ENC_ACT_NW, Y_BP - W_MP2 - R.PSD_ENC_PGATE,
+    cv.box("pSD", X_V - R.PSD_ENC_ACT_NW, Y_BP - max(map(sz.w, ("MP1", "MP2", "MP4"))) - R.PSD_ENC_PGATE,
            width + T.TAP_PSD_EXT_X, Y_BP + R.PSD_ENC_PGATE)
     cv.box("pSD", tp1.x0 - R.PSD_ENC_ACT_NW, Y_TP - R.PSD_ENC_PGATE,
-           width + T.TAP_PSD_EXT_X, Y_TP + WMIN + R.PSD_ENC_PGATE)
+           width + T.TAP_PSD_EXT_X, Y_TP + max(map(sz.w, ("MP3", "MP5", "MP6", "MP7"))) + R.PSD_ENC_PGATE)
     vt = (0, T.VDDL_TRACK_Y - T.VDDL_TRACK_WIDTH / 2, width, T.VDDL_TRACK_Y + T.VDDL_TRACK_WIDTH / 2)
     cv.box("Metal2", *vt)
     cv.box("Metal2.pin", *vt)
     cv.label("Metal2.text", "VDDL", width / 2, T.VDDL_TRACK_Y)
     return cv
-
-
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", help="output folder for the GDS")
-    ap.add_argument("--print-width", action="store_true",
-                    help="print the cell width in um (for the Liberty area)")
-    ap.add_argument("--lclayout-python", default=None,
-                    help="lclayout venv's python (default: $AXLE_LCLAYOUT_PYTHON or build/venv)")
-    a = ap.parse_args(argv)
-    if a.print_width:
-        print(f"{SITES * T.SITE_WIDTH:.2f}")
-        return
-    if not a.out:
-        ap.error("--out is required")
-    out = pathlib.Path(a.out)
-    out.mkdir(parents=True, exist_ok=True)
-    cv = build(a.lclayout_python, str(out))
-    path = out / f"{CELL}.gds"
-    cv.write(path)
-    print(path)
-
-
-if __name__ == "__main__":
-    main()

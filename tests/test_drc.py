@@ -1,73 +1,65 @@
-"""DRC gate: the kit's run_drc.py (density off) on the cell, on an abutment
-array, on damaged copies, and with a stand-in script that breaks one output.
+"""DRC gate: the kit's run_drc.py (density off) on each cell, on an abutment
+array of each cell, on damaged copies, and with a stand-in script that breaks
+one output.
 
-Cell under test: AXLE_GDS (default build/gds/axle_lsup_1.gds), AXLE_CELL
-(default axle_lsup_1).  A missing GDS fails these tests; it is never skipped.
+Cells under test: the `cell` fixture (every cell, or --cell); each cell's GDS
+is build/gds/<cell>.gds.  A missing GDS fails these tests; it is never skipped.
 """
 
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from axle.signoff import drc  # noqa: E402
+from axle.signoff import drc
+from common import CASES, FAULTS, gds, need
 
-from common import CELL, GDS  # noqa: E402
-DAMAGE = ROOT / "tests/faults/gds_damage.py"
-STUB = ROOT / "tests/cases/drc_stub_deck.py"
+DAMAGE = FAULTS / "gds_damage.py"
+STUB = CASES / "drc_stub_deck.py"
 FORBIDDEN = ("--disable_extra_rules", "--precheck_drc", "--no_angle", "--no_offgrid",
              "--no_feol", "--no_beol", "--no_recommended", "--table", "--drc_json",
              "--density_only", "--antenna_only")
 
 
-def damage(kind, src, dst, *extra):
-    subprocess.run([sys.executable, str(DAMAGE), kind, str(src), str(dst), "--cell", CELL, *extra],
-                   check=True)
+def damage(cell, kind, src, dst, *extra):
+    subprocess.run([sys.executable, str(DAMAGE), kind, str(src), str(dst), "--cell", cell.name,
+                    *extra], check=True)
     return dst
 
 
-def need_gds():
-    """A missing cell GDS fails the test that needs it (never a skip)."""
-    assert GDS.is_file(), f"cell GDS missing: {GDS} (build it first; a missing input fails)"
-    return GDS
-
-
 @pytest.fixture(scope="module")
-def good_run(tmp_path_factory):
-    if not GDS.is_file():
+def good_run(cell, tmp_path_factory):
+    if not gds(cell).is_file():
         return None, None
     run_dir = tmp_path_factory.mktemp("drc_good")
-    return run_dir, drc.run_drc(GDS, CELL, run_dir)
+    return run_dir, drc.run_drc(gds(cell), cell.name, run_dir)
 
 
-def test_cell_passes(good_run):
-    need_gds()
+def test_cell_passes(cell, good_run):
+    need(gds(cell), "cell GDS")
     _, verdict = good_run
     assert verdict.ok, verdict.summary()
     assert verdict.counts["_categories"] == drc.FULL_CATEGORY_COUNT
 
 
-def test_abutment_array_passes(tmp_path):
-    cell_gds = need_gds()
+def test_abutment_array_passes(cell, tmp_path):
+    cell_gds = need(gds(cell), "cell GDS")
     out = tmp_path / "array.gds"
-    top = drc.make_abutment_array(cell_gds, CELL, out)
+    top = drc.make_abutment_array(cell_gds, cell.name, out)
     verdict = drc.run_drc(out, top, tmp_path / "run")
     assert verdict.ok, verdict.summary()
 
 
-def test_abutment_array_has_both_orientations_and_kit_cells(tmp_path):
-    cell_gds = need_gds()
+def test_abutment_array_has_both_orientations_and_kit_cells(cell, tmp_path):
+    cell_gds = need(gds(cell), "cell GDS")
     import klayout.db as db
 
     out = tmp_path / "array.gds"
-    top = drc.make_abutment_array(cell_gds, CELL, out)
+    top = drc.make_abutment_array(cell_gds, cell.name, out)
     layout = db.Layout()
     layout.read(str(out))
     insts = list(layout.cell(top).each_inst())
-    ours = [i for i in insts if i.cell.name == CELL]
+    ours = [i for i in insts if i.cell.name == cell.name]
     kit = [i for i in insts if i.cell.name.startswith("sg13g2_")]
     assert len(ours) >= 6
     assert {i.trans.is_mirror() for i in ours} == {False, True}
@@ -75,50 +67,50 @@ def test_abutment_array_has_both_orientations_and_kit_cells(tmp_path):
     assert {i.trans.is_mirror() for i in kit} == {False, True}
 
 
-def test_metal1_space_below_rule_fails(tmp_path):
-    cell_gds = need_gds()
-    bad = damage("metal1_space", cell_gds, tmp_path / "m1.gds")
-    verdict = drc.run_drc(bad, CELL, tmp_path / "run")
+def test_metal1_space_below_rule_fails(cell, tmp_path):
+    cell_gds = need(gds(cell), "cell GDS")
+    bad = damage(cell, "metal1_space", cell_gds, tmp_path / "m1.gds")
+    verdict = drc.run_drc(bad, cell.name, tmp_path / "run")
     assert not verdict.ok
     assert verdict.counts.get("M1.b", 0) >= 1, verdict.summary()
 
 
-def test_metal1_space_at_rule_passes(tmp_path):
-    cell_gds = need_gds()
-    edge = damage("metal1_space", cell_gds, tmp_path / "m1.gds", "--at-rule")
-    verdict = drc.run_drc(edge, CELL, tmp_path / "run")
+def test_metal1_space_at_rule_passes(cell, tmp_path):
+    cell_gds = need(gds(cell), "cell GDS")
+    edge = damage(cell, "metal1_space", cell_gds, tmp_path / "m1.gds", "--at-rule")
+    verdict = drc.run_drc(edge, cell.name, tmp_path / "run")
     assert verdict.ok, verdict.summary()
 
 
 @pytest.mark.parametrize("kind", ["truncate", "empty"])
-def test_garbled_gds_fails(tmp_path, kind):
-    cell_gds = need_gds()
-    bad = damage(kind, cell_gds, tmp_path / "bad.gds")
-    verdict = drc.run_drc(bad, CELL, tmp_path / "run")
+def test_garbled_gds_fails(cell, tmp_path, kind):
+    cell_gds = need(gds(cell), "cell GDS")
+    bad = damage(cell, kind, cell_gds, tmp_path / "bad.gds")
+    verdict = drc.run_drc(bad, cell.name, tmp_path / "run")
     assert not verdict.ok
 
 
 def test_missing_gds_fails(tmp_path):
-    verdict = drc.run_drc(tmp_path / "absent.gds", CELL, tmp_path / "run")
+    verdict = drc.run_drc(tmp_path / "absent.gds", "nokit_cell", tmp_path / "run")
     assert not verdict.ok
 
 
-def test_wrong_cell_name_fails(tmp_path):
-    cell_gds = need_gds()
+def test_wrong_cell_name_fails(cell, tmp_path):
+    cell_gds = need(gds(cell), "cell GDS")
     verdict = drc.run_drc(cell_gds, "nokit_cell", tmp_path / "run")
     assert not verdict.ok
 
 
-def stub_run(good_run, tmp_path, monkeypatch, mode):
-    need_gds()
+def stub_run(cell, good_run, tmp_path, monkeypatch, mode):
+    need(gds(cell), "cell GDS")
     source, _ = good_run
     monkeypatch.setenv("AXLE_STUB_SOURCE", str(source))
     monkeypatch.setenv("AXLE_STUB_MODE", mode)
-    return drc.run_drc(GDS, CELL, tmp_path / "run", deck=STUB)
+    return drc.run_drc(gds(cell), cell.name, tmp_path / "run", deck=STUB)
 
 
-def test_stub_copy_passes_and_command_has_no_rule_skipping(good_run, tmp_path, monkeypatch):
-    verdict = stub_run(good_run, tmp_path, monkeypatch, "copy")
+def test_stub_copy_passes_and_command_has_no_rule_skipping(cell, good_run, tmp_path, monkeypatch):
+    verdict = stub_run(cell, good_run, tmp_path, monkeypatch, "copy")
     assert verdict.ok, verdict.summary()
     argv = (tmp_path / "run/stub_argv.txt").read_text().split()
     assert "--no_density" in argv and "--mp=1" in argv and "--density_thr=2" in argv
@@ -132,24 +124,24 @@ def test_stub_copy_passes_and_command_has_no_rule_skipping(good_run, tmp_path, m
     ("short", f"{drc.FULL_CATEGORY_COUNT - 1} rule categories"),
     ("log_error", "shows an error"),
 ])
-def test_stub_breaks_one_term_fails(good_run, tmp_path, monkeypatch, mode, term):
-    verdict = stub_run(good_run, tmp_path, monkeypatch, mode)
+def test_stub_breaks_one_term_fails(cell, good_run, tmp_path, monkeypatch, mode, term):
+    verdict = stub_run(cell, good_run, tmp_path, monkeypatch, mode)
     assert not verdict.ok
     assert any(term in r for r in verdict.reasons), verdict.summary()
 
 
-def test_missing_deck_fails(tmp_path):
-    cell_gds = need_gds()
-    verdict = drc.run_drc(cell_gds, CELL, tmp_path / "run", deck=tmp_path / "absent.py")
+def test_missing_deck_fails(cell, tmp_path):
+    cell_gds = need(gds(cell), "cell GDS")
+    verdict = drc.run_drc(cell_gds, cell.name, tmp_path / "run", deck=tmp_path / "absent.py")
     assert not verdict.ok
 
 
-def test_time_out_fails(good_run, tmp_path, monkeypatch):
-    need_gds()
+def test_time_out_fails(cell, good_run, tmp_path, monkeypatch):
+    need(gds(cell), "cell GDS")
     source, _ = good_run
     monkeypatch.setenv("AXLE_STUB_SOURCE", str(source))
     monkeypatch.setenv("AXLE_STUB_MODE", "copy")
-    verdict = drc.run_drc(GDS, CELL, tmp_path / "run", deck=STUB, timeout_s=0.01)
+    verdict = drc.run_drc(gds(cell), cell.name, tmp_path / "run", deck=STUB, timeout_s=0.01)
     assert not verdict.ok
     assert any("timed out" in r for r in verdict.reasons), verdict.summary()
 

@@ -18,7 +18,7 @@ sys.path.insert(0, str(REPO))
 from axle import lclayout_run as run  # noqa: E402
 from axle import kit  # noqa: E402
 from axle import template as t  # noqa: E402
-from axle.lsup import lclayout_python  # noqa: E402
+from axle.layout import lclayout_python  # noqa: E402
 from axle.signoff import drc, lvs  # noqa: E402
 
 LCLAYOUT_PYTHON = lclayout_python()
@@ -33,6 +33,7 @@ SUBCELLS = [
     ("lclayout_aux.sp", "axle_lsup_1_s_aux", "VDD", "VSS"),
     ("lclayout_main.sp", "axle_lsup_1_s_main", "VDD", "VSS"),
     ("lclayout_vdd_all.sp", "axle_lsup_1_s_vdd", "VDD", "VSS"),
+    ("lclayout_out_inv4.sp", "axle_lsup_4_s_out", "VDD", "VSS"),
 ]
 INV = SUBCELLS[0]
 
@@ -321,8 +322,12 @@ def test_compare_rules_catches_one_wrong_value_and_a_missing_name():
 
 # --- kit DRC and LVS with ties added in the test's copy -----------------------------
 
-def add_ties(src, dst):
-    """Copy with a ptap under VSS and an ntap under the supply rail (template sizes)."""
+def add_ties(src, dst, supply="VDD"):
+    """Copy with a ptap under VSS and an ntap under the supply rail (template sizes).
+
+    A VDDL rail also gets the template's way in: a Metal2 track over the rail,
+    joined by Via1s and labelled VDDL on Metal2, where the LEF (and so the LVS
+    gate, which names nets only on LEF pin shapes) looks for VDDL."""
     layout = kdb.Layout()
     layout.read(src)
     top = layout.top_cell()
@@ -338,6 +343,15 @@ def add_ties(src, dst):
             top.shapes(L["Cont"]).insert(kdb.Box(x, y - cut // 2, x + cut, y + cut // 2))
             x += t.dbu(t.TAP_CONT_PITCH)
     top.shapes(L["pSD"]).insert(kdb.Box(-ext, -p, w + ext, p))
+    if supply == "VDDL":
+        m2 = t.dbu(t.VDDL_TRACK_WIDTH) // 2
+        top.shapes(L["Metal2"]).insert(kdb.Box(0, h - m2, w, h + m2))
+        via, end = t.dbu(0.19), t.dbu(0.05)   # V1.a; V1.c1 / Mn.c1 endcaps
+        x = end
+        while x + via + end <= w:
+            top.shapes(L["Via1"]).insert(kdb.Box(x, h - via // 2, x + via, h + via // 2))
+            x += t.dbu(t.TAP_CONT_PITCH)
+        top.shapes(L["Metal2.text"]).insert(kdb.Text("VDDL", kdb.Trans(w // 2, h)))
     layout.write(str(dst))
     return top.name
 
@@ -348,15 +362,16 @@ def kit_drc(gds, cell, run_dir):
 
 
 def kit_lvs(gds, cdl, cell, run_dir):
-    """The project's LVS gate (axle.signoff.lvs) on one sub-cell."""
-    return lvs.run_lvs(gds, cdl, cell, run_dir)
+    """The project's LVS gate (axle.signoff.lvs) on one sub-cell; the port order
+    is the case's own .SUBCKT line (these cases test lclayout, not port swaps)."""
+    return lvs.run_lvs(gds, cdl, cell, run_dir, lvs.subckt_ports(cdl, cell))
 
 
 @pytest.mark.parametrize("case,cell,supply,ground", SUBCELLS)
 def test_kit_drc_clean_and_lvs_match(drawn, tmp_path, case, cell, supply, ground):
     gds = drawn(case, cell)
     tied = tmp_path / f"{cell}_ties.gds"
-    add_ties(gds, tied)
+    add_ties(gds, tied, supply)
     v = kit_drc(tied, cell, tmp_path / "drc")
     assert v.ok, v.summary()
     v = kit_lvs(tied, CASES / case, cell, tmp_path / "lvs")
@@ -396,3 +411,25 @@ def test_kit_drc_reader_fails_without_report(tmp_path):
     empty = tmp_path / "drc"
     empty.mkdir()
     assert not kit_drc(tmp_path / "missing.gds", "nokit", empty).ok
+
+
+# --- ng fingers ---------------------------------------------------------------
+
+def test_ng_fingers_are_drawn_as_the_schematic_counts_them():
+    text = (CASES / "lclayout_out_inv4.sp").read_text()
+    # keyed as klayout names the devices (without the element letter M)
+    assert run.fingers_of(text, "axle_lsup_4_s_out") == {"PO": 4, "NO": 4}
+    out, _ = run.lclayout_netlist(text, "axle_lsup_4_s_out", {"nmos": 10000, "pmos": 10000})
+    widths = {}
+    for line in out.splitlines():
+        if line.startswith("M"):
+            widths.setdefault(line.split("_F")[0], []).append(line.split("W=")[1].split()[0])
+    assert widths == {"MPO": ["1.120u"] * 4, "MNO": ["0.740u"] * 4}
+    assert run.split_fingers(4480, 4, 1120) == [1120] * 4     # just inside the row
+
+
+@pytest.mark.parametrize("width,ng,limit", [(4480, 3, 10000), (4480, 4, 1115)])
+def test_ng_fingers_that_cannot_be_drawn_fail(width, ng, limit):
+    """4.48 um in 3 fingers is off the 5 nm grid; 1.12 um fingers past a 1.115 um row."""
+    with pytest.raises(run.LclayoutError):
+        run.split_fingers(width, ng, limit)

@@ -2,9 +2,11 @@
 
 Check (i) the committed LEF equals the regenerated one (header comments
 stripped), (ii) each LEF pin rect lies on the layout net of its name,
-(iii) SITE, SIZE and CLASS equal the template's.  The fault cases run on a
-stand-in layout (tests/cases/lef_stand_in_cell.py) and on damaged copies made
-by tests/faults/lef_damage.py.
+(iii) SITE, SIZE and CLASS equal the template's.  The committed LEF holds
+every cell of the list, each checked against its own built GDS; the fault
+cases run on a stand-in layout (tests/cases/lef_stand_in_cell.py) and on
+damaged copies made by tests/faults/lef_damage.py, one cell's macro damaged
+while the others stay whole.
 """
 import common
 import shutil
@@ -15,10 +17,19 @@ import pytest
 from axle import template as T
 from axle.views import lef
 
+from axle import cells as library
+from common import LIB, gds, need
+
 REPO = Path(__file__).resolve().parents[1]
-GDS = REPO / "build" / "gds" / "axle_lsup_1.gds"
-COMMITTED = REPO / "lib" / "axle.lef"
+COMMITTED = LIB / "axle.lef"
+# the stand-in layout's one cell
 CELLS = ["axle_lsup_1"]
+
+
+def library_sources():
+    """(GDS of each cell, cell names) of the whole list, every GDS present."""
+    names = library.names()
+    return [need(gds(n), "cell GDS") for n in names], names
 
 
 def _load(path, name):
@@ -36,10 +47,22 @@ def _items(fails, tag):
 # --- the product: committed LEF against the built layout --------------------
 def test_committed_lef_matches_layout():
     assert shutil.which("openroad"), "openroad (odb LEF reader) missing"
-    assert GDS.is_file(), f"{GDS} missing: build the layout first (make gds)"
     assert COMMITTED.is_file(), f"{COMMITTED} missing"
-    fails = lef.check(COMMITTED, GDS, CELLS)
+    fails = lef.check(COMMITTED, *library_sources())
     assert fails == []
+
+
+def test_committed_lef_lacking_a_cell_fails(cell, tmp_path):
+    """The library LEF with one cell's macro cut out fails (i) and (ii)/(iii)."""
+    need(COMMITTED, "committed LEF")
+    gds_list, names = library_sources()
+    text = COMMITTED.read_text()
+    start = text.index(f"MACRO {cell.name}\n")
+    end = text.index(f"END {cell.name}\n") + len(f"END {cell.name}\n")
+    p = _write(tmp_path, text[:start] + text[end:])
+    fails = lef.check(p, gds_list, names)
+    assert any(f.startswith("(i)") for f in fails), fails
+    assert f"(ii)/(iii) no MACRO {cell.name}" in fails, fails
 
 
 # --- the writer and the check on the stand-in layout ------------------------
@@ -188,11 +211,15 @@ def test_cli_exit_codes(good, tmp_path):
 
 # --- the same faults on the committed LEF and the built layout ----------------
 @pytest.mark.parametrize("kind,tag", [("move_pin", "(ii)"), ("resize", "(iii)")])
-def test_committed_lef_damage_fails(tmp_path, kind, tag):
-    assert GDS.is_file() and COMMITTED.is_file(), "layout or committed LEF missing"
+def test_committed_lef_damage_fails(cell, tmp_path, kind, tag):
+    """One cell's macro damaged, the others whole: only that cell fails (ii)/(iii)."""
+    need(COMMITTED, "committed LEF")
+    gds_list, names = library_sources()
     text = COMMITTED.read_text()
-    bad = damage.move_pin(text, "X", 1.0) if kind == "move_pin" else \
-        damage.resize(text, 1, T.SITE_WIDTH)
+    bad = damage.move_pin(text, "X", 1.0, macro=cell.name) if kind == "move_pin" else \
+        damage.resize(text, 1, T.SITE_WIDTH, macro=cell.name)
     p = _write(tmp_path, bad)
-    fails = lef.check(p, GDS, CELLS)
+    fails = lef.check(p, gds_list, names)
     assert any(f.startswith(tag) for f in fails), fails
+    hit = [f for f in fails if f.startswith(tag)]
+    assert all(cell.name in f for f in hit), fails

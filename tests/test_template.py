@@ -1,8 +1,8 @@
 """The template's geometry against the kit and against the generated cell.
 
 The rail width is re-measured from the kit's LEF and GDS (every CORE macro,
-not one cell); the cell's height, width grid, rails, NWell spacing and VDDL
-track are measured on the GDS that `make gds` wrote.
+not one cell); each cell's height, width (its description's sites), rails,
+NWell spacing and VDDL track are measured on the GDS that `make gds` wrote.
 """
 
 import re
@@ -12,8 +12,9 @@ import klayout.db as db
 from axle import kit
 from axle import template as T
 
+from common import gds, need
+
 KIT = kit.stdcell()
-from common import GDS
 
 
 def kit_lef_rail_widths(text):
@@ -66,18 +67,17 @@ def test_rail_width_from_kit_gds():
     assert set(seen) == {T.RAIL_WIDTH}, seen
 
 
-def cell_layout():
-    assert GDS.is_file(), f"missing {GDS}: run make gds"
+def cell_layout(cell):
     ly = db.Layout()
-    ly.read(str(GDS))
-    return ly, ly.cell("axle_lsup_1")
+    ly.read(str(need(gds(cell), "cell GDS")))
+    return ly, ly.cell(cell.name)
 
 
-def test_cell_size_and_rails():
-    ly, c = cell_layout()
+def test_cell_size_and_rails(cell):
+    ly, c = cell_layout(cell)
     bnd = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["prBoundary"]))).bbox()
     assert bnd.height() == T.dbu(T.CELL_HEIGHT)
-    assert bnd.width() % T.dbu(T.SITE_WIDTH) == 0
+    assert bnd.width() == T.dbu(cell.layout["sites"] * T.SITE_WIDTH)
     m1 = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["Metal1"]))).merged()
     for net, yc in T.RAILS:
         rail = db.Box(0, T.dbu(yc - T.RAIL_WIDTH / 2), bnd.width(), T.dbu(yc + T.RAIL_WIDTH / 2))
@@ -87,8 +87,8 @@ def test_cell_size_and_rails():
         assert wider.area() < bnd.width(), f"{net} rail wider than the template"
 
 
-def test_vddl_island_spacing_and_track():
-    ly, c = cell_layout()
+def test_vddl_island_spacing_and_track(cell):
+    ly, c = cell_layout(cell)
     nw = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["NWell"]))).merged()
     parts = list(nw.each())
     assert len(parts) == 2, f"expected the VDDH NWell and the VDDL island, got {len(parts)}"
@@ -104,9 +104,9 @@ def test_vddl_island_spacing_and_track():
     assert (db.Region(track) - m2).is_empty(), "VDDL Metal2 track not drawn across the cell"
 
 
-def test_island_check_fails_when_too_close():
+def test_island_check_fails_when_too_close(cell):
     """The NW.b1 check above must see an island moved 5 nm too close."""
-    ly, c = cell_layout()
+    ly, c = cell_layout(cell)
     nw = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["NWell"]))).merged()
     parts = sorted(nw.each(), key=lambda p: p.bbox().left)
     island = db.Region(parts[0]).moved(T.dbu(0.005), 0)

@@ -2,30 +2,26 @@
 Metal1.  Planted equal cells are built in a tmp dir from the kit's GDS at run
 time (moved and mirrored); they are test inputs, never project cells.
 
-Cell under test: AXLE_GDS (default build/gds/axle_lsup_1.gds), AXLE_CELL
-(default axle_lsup_1).  A missing GDS fails these tests; it is never skipped.
+Cells under test: the `cell` fixture (every cell, or --cell), each from
+build/gds/<cell>.gds.  A missing GDS fails these tests; it is never skipped.
 """
 
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from axle import template  # noqa: E402
-from axle.signoff import kit_stdcell_gds, kit_stdcell_lef, xor  # noqa: E402
+from axle import template
+from axle.signoff import kit_stdcell_gds, kit_stdcell_lef, xor
+from common import FAULTS, gds, need
 
-from common import CELL, GDS  # noqa: E402
-DAMAGE = ROOT / "tests/faults/gds_damage.py"
+DAMAGE = FAULTS / "gds_damage.py"
 KIT_CELL = "sg13g2_dfrbp_1"
 PLANTED = "xor_planted"
 
 
-def test_cell_differs_from_every_kit_cell():
-    assert GDS.is_file(), f"cell GDS missing: {GDS} (build it first; a missing input fails)"
-    verdict = xor.run_xor(GDS, CELL)
+def test_cell_differs_from_every_kit_cell(cell):
+    verdict = xor.run_xor(need(gds(cell), "cell GDS"), cell.name)
     assert verdict.ok, verdict.summary()
     assert verdict.counts["_kit_cells_compared"] == verdict.counts["_kit_cells"]
     assert verdict.counts["_kit_cells"] >= verdict.counts["_kit_macros"] > 0

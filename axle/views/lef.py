@@ -1,7 +1,10 @@
 """LEF view of a double-height cell, generated from its GDS.
 
-    python -m axle.views.lef --gds G --cell C [--cell C2 ...] --out L
-    python -m axle.views.lef --check L --gds G --cell C [--cell C2 ...]
+    python -m axle.views.lef --gds G1 --cell C1 [--gds G2 --cell C2 ...] --out L
+    python -m axle.views.lef --check L --gds G1 --cell C1 [--gds G2 --cell C2 ...]
+
+Each --cell is read from the --gds given with it (one GDS may also hold
+every cell: then give it once).  Macros follow in the order given.
 
 The macro follows the kit's sg13g2_stdcell LEF layout (CLASS, ORIGIN,
 FOREIGN, SIZE, SYMMETRY, SITE, PIN ... PORT, OBS); the SITE definition,
@@ -276,11 +279,22 @@ def macro_lines(geo, cdl=None):
     return lines
 
 
+def sources(gds, cells):
+    """[(gds, cell)]: one GDS per cell, or one GDS for every cell."""
+    gds_list = list(gds) if isinstance(gds, (list, tuple)) else [gds]
+    cells = list(cells)
+    if len(gds_list) == 1:
+        gds_list = gds_list * len(cells)
+    if len(gds_list) != len(cells) or not cells:
+        raise ValueError(f"{len(gds_list)} GDS files for {len(cells)} cells")
+    return list(zip(gds_list, cells))
+
+
 def build_lef(gds, cells, cdl=None):
     lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
     lines += site_lines() + [""]
-    for cell in cells:
-        lines += macro_lines(CellGeometry(gds, cell), cdl) + [""]
+    for path, cell in sources(gds, cells):
+        lines += macro_lines(CellGeometry(path, cell), cdl) + [""]
     lines.append("END LIBRARY")
     return HEADER + "\n".join(lines) + "\n"
 
@@ -346,9 +360,11 @@ def check(lef, gds, cells, cdl=None, openroad="openroad"):
     lef = Path(lef)
     if not lef.is_file():
         return [f"(i) {lef}: missing"]
+    pairs = sources(gds, cells)
     regenerated = build_lef(gds, cells, cdl)
     if strip_header(lef.read_text()) != strip_header(regenerated):
-        fails.append(f"(i) {lef} differs from the LEF regenerated from {gds}")
+        fails.append(f"(i) {lef} differs from the LEF regenerated from "
+                     f"{', '.join(sorted({str(g) for g, _ in pairs}))}")
     try:
         parsed = read_lef_odb(lef, openroad)
     except Exception as exc:       # an unreadable LEF is a failure, never a pass
@@ -363,12 +379,15 @@ def check(lef, gds, cells, cdl=None, openroad="openroad"):
             fails.append(f"(iii) SITE size {s['w']}x{s['h']} dbu, template {site_w}x{site_h}")
         if s["class"] != "CORE" or not s["symy"] or s["symx"]:
             fails.append(f"(iii) SITE class/symmetry {s['class']} X={s['symx']} Y={s['symy']}")
-    for cell in cells:
+    extra = sorted(set(parsed["masters"]) - {c for _, c in pairs})
+    if extra:
+        fails.append(f"(ii)/(iii) MACROs of no cell given: {extra}")
+    for path, cell in pairs:
         m = parsed["masters"].get(cell)
         if m is None:
             fails.append(f"(ii)/(iii) no MACRO {cell}")
             continue
-        geo = CellGeometry(gds, cell)
+        geo = CellGeometry(path, cell)
         if m["type"] != "CORE":
             fails.append(f"(iii) {cell} CLASS {m['type']}, template CORE")
         if m["site"] != T.SITE_NAME:
@@ -397,7 +416,7 @@ def check(lef, gds, cells, cdl=None, openroad="openroad"):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--gds", required=True)
+    ap.add_argument("--gds", action="append", required=True)
     ap.add_argument("--cell", action="append", required=True)
     ap.add_argument("--out", help="LEF to write")
     ap.add_argument("--check", metavar="LEF", help="check a LEF against the GDS")

@@ -5,6 +5,8 @@ never imports it.
     move_pin     shifts every PORT rect of one pin by dx um (off its layout shape)
     shrink_pin   pulls every PORT rect of one pin in by d um (stays on its shape)
     resize       changes the macro SIZE width by a number of sites
+With macro=NAME, move_pin and resize damage that MACRO alone (default: the
+first one in the file).
     site_height  changes the SITE height
     garble       replaces the text with something that is not LEF
     truncate     cuts the file in half
@@ -36,20 +38,34 @@ def _map_rects(text, pin, fn):
     return text[:m.start()] + block + text[m.end():]
 
 
-def move_pin(text, pin="X", dx=1.0, dy=0.0):
-    return _map_rects(text, pin, lambda a, b, c, d: (a + dx, b + dy, c + dx, d + dy))
+def _in_macro(text, macro, fn):
+    """fn applied to one MACRO's block (the whole text when macro is None)."""
+    if macro is None:
+        return fn(text)
+    m = re.search(rf"^MACRO {re.escape(macro)}\n.*?^END {re.escape(macro)}\n", text, re.S | re.M)
+    if not m:
+        raise ValueError(f"no MACRO {macro}")
+    return text[:m.start()] + fn(m.group(0)) + text[m.end():]
+
+
+def move_pin(text, pin="X", dx=1.0, dy=0.0, macro=None):
+    return _in_macro(text, macro, lambda t: _map_rects(
+        t, pin, lambda a, b, c, d: (a + dx, b + dy, c + dx, d + dy)))
 
 
 def shrink_pin(text, pin="X", d=0.001):
     return _map_rects(text, pin, lambda a, b, c, e: (a + d, b + d, c - d, e - d))
 
 
-def resize(text, sites=1, site_width=0.48):
+def resize(text, sites=1, site_width=0.48, macro=None):
     def sub(m):
         return f"  SIZE {_num(float(m.group(1)) + sites * site_width)} BY {m.group(2)} ;"
-    out, n = re.subn(r"^  SIZE ([\d.]+) BY ([\d.]+) ;", sub, text, count=1, flags=re.M)
-    assert n == 1
-    return out
+
+    def one(t):
+        out, n = re.subn(r"^  SIZE ([\d.]+) BY ([\d.]+) ;", sub, t, count=1, flags=re.M)
+        assert n == 1
+        return out
+    return _in_macro(text, macro, one)
 
 
 def site_height(text, delta=0.001):
