@@ -1,27 +1,23 @@
 """LVS gate: the kit's KLayout LVS deck (deep mode), lone cell and wrapper,
-against the hand schematic; damaged layouts and schematics must fail.
+on the pin-only LVS copy of each cell's GDS, against its hand schematic;
+damaged layouts and schematics must fail.
 
-Cell under test: AXLE_GDS (default build/gds/axle_lsup_1.gds), AXLE_CELL
-(default axle_lsup_1), AXLE_CDL (default cells/axle_lsup_1/axle_lsup_1.cdl).
-A missing GDS fails these tests; it is never skipped.
+Runs once per cell of the list (the `cell` fixture, tests/conftest.py).  The
+expected port order is the cell's description (cell.ports), never the
+schematic under test.  A missing GDS fails these tests; it is never skipped.
 """
 
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-from axle.signoff import lvs  # noqa: E402
+from axle.signoff import lvs
+from common import CASES, FAULTS, gds, need
 
-from common import CELL, GDS  # noqa: E402
-CDL = Path(os.environ.get("AXLE_CDL", ROOT / "cells/axle_lsup_1/axle_lsup_1.cdl"))
-GDS_DAMAGE = ROOT / "tests/faults/gds_damage.py"
-CDL_DAMAGE = ROOT / "tests/faults/cdl_damage.py"
-STUB = ROOT / "tests/cases/lvs_stub_deck.py"
+GDS_DAMAGE = FAULTS / "gds_damage.py"
+CDL_DAMAGE = FAULTS / "cdl_damage.py"
+STUB = CASES / "lvs_stub_deck.py"
 
 # The kit deck compares W and L within a relative 1e-6: measured with
 # sg13g2_inv_1 (W 740n: 740.00073n matches, 740.00075n does not; W 1.12u:
@@ -30,50 +26,121 @@ W_INSIDE = 0.97e-6
 W_PAST = 1.03e-6
 
 
-def damage_gds(kind, dst, *extra):
-    subprocess.run([sys.executable, str(GDS_DAMAGE), kind, str(GDS), str(dst), "--cell", CELL,
-                    *extra], check=True)
+def damage_gds(cell, kind, dst, *extra):
+    """Run a GDS damage on a copy; returns (dst, what the script printed)."""
+    r = subprocess.run([sys.executable, str(GDS_DAMAGE), kind, str(need(gds(cell))), str(dst),
+                        "--cell", cell.name, *extra], capture_output=True, text=True)
+    assert r.returncode == 0, f"{kind}: {r.stdout}{r.stderr}"
+    return dst, r.stdout
+
+
+def damage_cdl(cell, kind, dst, *extra):
+    subprocess.run([sys.executable, str(CDL_DAMAGE), kind, str(cell.cdl), str(dst),
+                    "--cell", cell.name, *extra], check=True)
     return dst
 
 
-def damage_cdl(kind, dst, *extra):
-    subprocess.run([sys.executable, str(CDL_DAMAGE), kind, str(CDL), str(dst), "--cell", CELL,
-                    *extra], check=True)
-    return dst
+def cell_terms(verdict):
+    return [k for k in verdict.counts if k.startswith("cell.")]
 
 
-def need_gds():
-    """A missing cell GDS fails the test that needs it (never a skip)."""
-    assert GDS.is_file(), f"cell GDS missing: {GDS} (build it first; a missing input fails)"
-    return GDS
-
-
-@pytest.fixture
-def ports():
-    """Expected port order: the hand schematic's .SUBCKT line, read before any damage."""
-    return lvs.subckt_ports(CDL, CELL)
+def wrapper_terms(verdict):
+    return [k for k in verdict.counts if k.startswith("wrapper.")]
 
 
 @pytest.fixture(scope="module")
-def good_run(tmp_path_factory):
-    if not GDS.is_file():
+def good_run(cell, tmp_path_factory):
+    if not gds(cell).is_file():
         return None, None
-    run_dir = tmp_path_factory.mktemp("lvs_good")
-    return run_dir, lvs.run_lvs(GDS, CDL, CELL, run_dir, ports=lvs.subckt_ports(CDL, CELL))
+    run_dir = tmp_path_factory.mktemp(f"lvs_good_{cell.name}")
+    return run_dir, lvs.run_lvs(gds(cell), cell.cdl, cell.name, run_dir, cell.ports)
 
 
-def test_cell_and_wrapper_pass(good_run):
-    need_gds()
+def test_cell_and_wrapper_pass(cell, good_run):
+    need(gds(cell))
     _, verdict = good_run
     assert verdict.ok, verdict.summary()
+    for port in cell.ports:
+        assert f"relabel.pin.{port}" in verdict.counts, verdict.summary()
+    assert verdict.counts["relabel.placed_texts"] >= len(cell.ports)
 
 
-def first_device_w_nm():
+def test_lvs_copy_holds_only_pin_texts_on_lef_pin_shapes(cell, good_run):
+    """Every text of the copy is a port name on its LEF pin shape; each port has one."""
+    import klayout.db as db
+
+    from axle import template
+    from axle.views.lef import CellGeometry
+
+    need(gds(cell))
+    run_dir, _ = good_run
+    copy = need(run_dir / "lvs_copy" / f"{cell.name}.gds", "LVS copy")
+    layout = db.Layout()
+    layout.read(str(copy))
+    geo = CellGeometry(gds(cell), cell.name)
+    found = {}
+    for c in layout.each_cell():
+        for li in layout.layer_indexes():
+            for s in c.shapes(li).each(db.Shapes.STexts):
+                info = layout.get_info(li)
+                port = s.text_string
+                assert c.name == cell.name and port in cell.ports, (c.name, port)
+                layer = geo.pin_layer(port)
+                assert (info.layer, info.datatype) == template.LAYERS[layer + ".text"], port
+                p = s.text_pos
+                probe = db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+                assert not (geo.pin_region(port) & geo.region(layer)).interacting(probe) \
+                    .is_empty(), f"{port} text at {p} is off its LEF pin shape"
+                found[port] = found.get(port, 0) + 1
+    assert sorted(found) == sorted(cell.ports), found
+
+
+def test_description_ports_equal_pristine_schematic(cell):
+    """With nothing damaged the two sources of the port order agree."""
+    assert [p.upper() for p in cell.ports] == lvs.subckt_ports(cell.cdl, cell.name)
+
+
+def test_run_lvs_without_ports_fails(cell, tmp_path):
+    with pytest.raises(TypeError):
+        lvs.run_lvs(gds(cell), cell.cdl, cell.name, tmp_path / "run")
+    for bad in (None, [], "X,A", ["X", ""]):
+        with pytest.raises(TypeError):
+            lvs.run_lvs(gds(cell), cell.cdl, cell.name, tmp_path / "run", bad)
+
+
+@pytest.mark.parametrize("value", ["", ",", "X,,A"])
+def test_cli_empty_ports_fails(cell, tmp_path, value):
+    with pytest.raises(SystemExit) as exc:
+        lvs.main(["--gds", str(gds(cell)), "--cdl", str(cell.cdl), "--cell", cell.name,
+                  "--run-dir", str(tmp_path / "run"), "--ports", value])
+    assert exc.value.code != 0
+
+
+def test_cli_without_ports_uses_description(cell, tmp_path, capsys):
+    """The CLI's default order is the description: a schematic whose .SUBCKT
+    line swaps two ports fails in the wrapper (it would pass if the default
+    were that line), and the wrapper instances the cell in description order."""
+    need(gds(cell))
+    a, b = cell.ports[:2]
+    cdl = damage_cdl(cell, "swap_ports", tmp_path / "swap.cdl", "--ports", f"{a},{b}")
+    run_dir = tmp_path / "run"
+    rc = lvs.main(["--gds", str(gds(cell)), "--cdl", str(cdl), "--cell", cell.name,
+                   "--run-dir", str(run_dir)])
+    out = capsys.readouterr().out
+    assert rc == 1, out
+    assert f"expected port order: {','.join(cell.ports)}" in out, out
+    assert "reason: wrapper:" in out and "reason: cell:" not in out, out
+    wrap_cdl = (run_dir / "wrapper" / f"{cell.name}_lvswrap.cdl").read_text()
+    xdut = next(ln for ln in wrap_cdl.splitlines() if ln.startswith("XDUT "))
+    assert xdut.split()[1:-1] == [lvs.WRAP_PREFIX + p for p in cell.ports], xdut
+
+
+def first_device_w_nm(cell):
     import klayout.db as db
 
     netlist = db.Netlist()
-    netlist.read(str(CDL), db.NetlistSpiceReader())
-    device = next(netlist.circuit_by_name(CELL.upper()).each_device())
+    netlist.read(str(cell.cdl), db.NetlistSpiceReader())
+    device = next(netlist.circuit_by_name(cell.name.upper()).each_device())
     return device.parameter("W") * 1000.0
 
 
@@ -81,85 +148,136 @@ def first_device_w_nm():
     (1 + W_INSIDE, True), (1 - W_INSIDE, True),     # just inside, both sides
     (1 + W_PAST, False), (1 - W_PAST, False),       # just past, both sides
 ])
-def test_w_tolerance(ports, tmp_path, factor, ok):
-    need_gds()
-    w = f"{first_device_w_nm() * factor:.6f}n"
-    cdl = damage_cdl("w", tmp_path / "w.cdl", "--w", w)
-    verdict = lvs.run_lvs(GDS, cdl, CELL, tmp_path / "run", ports=ports)
+def test_w_tolerance(cell, tmp_path, factor, ok):
+    need(gds(cell))
+    w = f"{first_device_w_nm(cell) * factor:.6f}n"
+    cdl = damage_cdl(cell, "w", tmp_path / "w.cdl", "--w", w)
+    verdict = lvs.run_lvs(gds(cell), cdl, cell.name, tmp_path / "run", cell.ports)
     assert verdict.ok == ok, f"w={w}\n{verdict.summary()}"
     if not ok:
         assert verdict.counts.get("cell.devices", 0) >= 1, verdict.summary()
 
 
-def test_port_swap_fails_in_wrapper_only(ports, tmp_path):
-    need_gds()
-    cdl = damage_cdl("swap_ports", tmp_path / "swap.cdl", "--ports", f"{ports[0]},{ports[1]}")
-    verdict = lvs.run_lvs(GDS, cdl, CELL, tmp_path / "run", ports=ports)
+def test_port_swap_fails_in_wrapper_only(cell, tmp_path):
+    need(gds(cell))
+    a, b = cell.ports[:2]
+    cdl = damage_cdl(cell, "swap_ports", tmp_path / "swap.cdl", "--ports", f"{a},{b}")
+    verdict = lvs.run_lvs(gds(cell), cdl, cell.name, tmp_path / "run", cell.ports)
     assert not verdict.ok
-    assert not [k for k in verdict.counts if k.startswith("cell.")], verdict.summary()
-    assert [k for k in verdict.counts if k.startswith("wrapper.")], verdict.summary()
+    assert not cell_terms(verdict), verdict.summary()
+    assert wrapper_terms(verdict), verdict.summary()
 
 
-def test_port_order_not_matching_subckt_fails(ports, tmp_path):
-    need_gds()
-    verdict = lvs.run_lvs(GDS, CDL, CELL, tmp_path / "run", ports=ports[:-1] + ["NOKIT_PIN"])
+def test_port_order_not_matching_subckt_fails(cell, tmp_path):
+    need(gds(cell))
+    ports = cell.ports[:-1] + ["NOKIT_PIN"]
+    verdict = lvs.run_lvs(gds(cell), cell.cdl, cell.name, tmp_path / "run", ports)
     assert not verdict.ok
+    assert any("NOKIT_PIN" in r for r in verdict.reasons), verdict.summary()
 
 
 @pytest.mark.parametrize("kind", ["remove_only_contact", "cut_inner_node"])
-def test_damaged_layout_fails(ports, tmp_path, kind):
-    need_gds()
-    bad = damage_gds(kind, tmp_path / f"{CELL}.gds")
-    verdict = lvs.run_lvs(bad, CDL, CELL, tmp_path / "run", ports=ports)
+def test_damaged_layout_fails(cell, tmp_path, kind):
+    bad, _ = damage_gds(cell, kind, tmp_path / f"{cell.name}.gds")
+    verdict = lvs.run_lvs(bad, cell.cdl, cell.name, tmp_path / "run", cell.ports)
     assert not verdict.ok
-    assert [k for k in verdict.counts if k.startswith("cell.")], verdict.summary()
+    assert cell_terms(verdict), verdict.summary()
 
 
-def test_one_pin_label_dropped_fails(ports, tmp_path):
-    """One pin loses its label while the others keep theirs."""
-    need_gds()
-    bad = damage_gds("drop_label", tmp_path / f"{CELL}.gds", "--label", ports[0])
-    verdict = lvs.run_lvs(bad, CDL, CELL, tmp_path / "run", ports=ports)
+@pytest.mark.parametrize("extra", [[], ["--name-metal1"]], ids=["plain", "metal1_named"])
+def test_open_between_metal2_pin_and_metal1_net_fails(cell, tmp_path, extra):
+    """The review's case: every Via1 between a Metal2 pin shape (the VDDL
+    track) and Metal1 removed.  metal1_named also puts the pin's Metal1 text
+    on the cut-off Metal1, as the earlier generator drew it: that copy passed
+    the gate when the deck read the source texts, and fails only because the
+    gate names nets from the LEF's pin shapes alone."""
+    bad, printed = damage_gds(cell, "open_pin_via", tmp_path / f"{cell.name}.gds", *extra)
+    assert "removed" in printed, printed
+    verdict = lvs.run_lvs(bad, cell.cdl, cell.name, tmp_path / "run", cell.ports)
     assert not verdict.ok
-    assert verdict.counts.get("cell.pins", 0) >= 1, verdict.summary()
+    assert cell_terms(verdict), verdict.summary()
+
+
+def test_open_pin_via_finds_none_exits(cell, tmp_path):
+    """The damage fails (never writes a copy) on a layout with no Metal2 pin text."""
+    low = [p.name for p in cell.pins_of("low supply")]
+    assert len(low) == 1, low          # the one Metal2 pin (the VDDL track)
+    src, _ = damage_gds(cell, "drop_label", tmp_path / "no_m2_pin.gds", "--label", low[0])
+    dst = tmp_path / "out.gds"
+    r = subprocess.run([sys.executable, str(GDS_DAMAGE), "open_pin_via", str(src), str(dst),
+                        "--cell", cell.name], capture_output=True, text=True)
+    assert r.returncode != 0 and "no Via1 joins" in r.stderr, r.stdout + r.stderr
+    assert not dst.exists()
+
+
+def pins_found_only_by_label(cell):
+    """Ports whose LEF pin shape is found only through its text: every port but
+    the rails VDD/VSS (those the LEF also finds on the template's rail lines)."""
+    from axle import template
+
+    rails = {net for net, _ in template.RAILS}
+    return [p for p in cell.ports if p not in rails]
+
+
+@pytest.mark.parametrize("which", range(3))
+def test_one_pin_dropped_fails(cell, tmp_path, which):
+    """One pin loses its texts and its pin-purpose shapes, the others keep theirs.
+
+    The gate re-creates the texts from the LEF's pin shapes, so the damage is
+    what a user of the cell would miss: the pin has no shape left for the LEF
+    to expose.  It must fail as "no pin shape" for that pin alone.  (A rail
+    whose text is dropped keeps its LEF shape on the rail line, and is no
+    fault, so rails are not among the cases.)"""
+    candidates = pins_found_only_by_label(cell)
+    assert len(candidates) >= 3, candidates
+    port = candidates[which]
+    bad, _ = damage_gds(cell, "drop_label", tmp_path / f"{cell.name}.gds", "--label", port)
+    verdict = lvs.run_lvs(bad, cell.cdl, cell.name, tmp_path / "run", cell.ports)
+    assert not verdict.ok
+    assert verdict.counts.get("relabel.no_pin_shape") == 1, verdict.summary()
+    no_shape = [r for r in verdict.reasons if "no pin shape" in r]
+    assert len(no_shape) == 1 and f"port {port} has no pin shape" in no_shape[0], \
+        verdict.summary()
+    for other in cell.ports:
+        if other != port:
+            assert f"relabel.pin.{other}" in verdict.counts, verdict.summary()
 
 
 @pytest.mark.parametrize("kind", ["truncate", "empty"])
-def test_garbled_gds_fails(ports, tmp_path, kind):
-    need_gds()
-    bad = damage_gds(kind, tmp_path / f"{CELL}.gds")
-    verdict = lvs.run_lvs(bad, CDL, CELL, tmp_path / "run", ports=ports)
+def test_garbled_gds_fails(cell, tmp_path, kind):
+    bad, _ = damage_gds(cell, kind, tmp_path / f"{cell.name}.gds")
+    verdict = lvs.run_lvs(bad, cell.cdl, cell.name, tmp_path / "run", cell.ports)
     assert not verdict.ok
 
 
-def test_garbled_or_missing_cdl_fails(ports, tmp_path):
-    need_gds()
+def test_garbled_or_missing_cdl_fails(cell, tmp_path):
+    need(gds(cell))
     empty = tmp_path / "empty.cdl"
     empty.write_text("")
     # cut the file in the middle of the cell's own subcircuit
-    text = CDL.read_text()
-    start = text.upper().index(f".SUBCKT {CELL.upper()} ")
+    text = cell.cdl.read_text()
+    start = text.upper().index(f".SUBCKT {cell.name.upper()} ")
     end = text.upper().index(".ENDS", start)
     garbled = tmp_path / "garbled.cdl"
     garbled.write_text(text[: (start + end) // 2])
     for cdl in (empty, garbled, tmp_path / "absent.cdl"):
-        verdict = lvs.run_lvs(GDS, cdl, CELL, tmp_path / f"run_{cdl.stem}", ports=ports)
+        verdict = lvs.run_lvs(gds(cell), cdl, cell.name, tmp_path / f"run_{cdl.stem}",
+                              cell.ports)
         assert not verdict.ok, cdl
 
 
-def stub_run(good_run, tmp_path, monkeypatch, mode, step=None):
-    need_gds()
+def stub_run(cell, good_run, tmp_path, monkeypatch, mode, step=None):
+    need(gds(cell))
     source, _ = good_run
     monkeypatch.setenv("AXLE_STUB_SOURCE", str(source))
     monkeypatch.setenv("AXLE_STUB_MODE", mode)
     if step:
         monkeypatch.setenv("AXLE_STUB_STEP", step)
-    return lvs.run_lvs(GDS, CDL, CELL, tmp_path / "run", ports=lvs.subckt_ports(CDL, CELL),
-                       deck=STUB)
+    return lvs.run_lvs(gds(cell), cell.cdl, cell.name, tmp_path / "run", cell.ports, deck=STUB)
 
 
-def test_stub_copy_passes(good_run, tmp_path, monkeypatch):
-    verdict = stub_run(good_run, tmp_path, monkeypatch, "copy")
+def test_stub_copy_passes(cell, good_run, tmp_path, monkeypatch):
+    verdict = stub_run(cell, good_run, tmp_path, monkeypatch, "copy")
     assert verdict.ok, verdict.summary()
 
 
@@ -171,13 +289,32 @@ def test_stub_copy_passes(good_run, tmp_path, monkeypatch):
     ("log_no_match", "lacks"),
     ("lvsdb_error", "planted compare error"),
 ])
-def test_stub_breaks_one_term_fails(good_run, tmp_path, monkeypatch, mode, term, step):
-    verdict = stub_run(good_run, tmp_path, monkeypatch, mode, step)
+def test_stub_breaks_one_term_fails(cell, good_run, tmp_path, monkeypatch, mode, term, step):
+    verdict = stub_run(cell, good_run, tmp_path, monkeypatch, mode, step)
     assert not verdict.ok
     assert any(r.startswith(step) and term in r for r in verdict.reasons), verdict.summary()
+    other = "wrapper" if step == "cell" else "cell"
+    assert not [r for r in verdict.reasons if r.startswith(other)], verdict.summary()
 
 
-def test_missing_deck_fails(ports, tmp_path):
-    need_gds()
-    verdict = lvs.run_lvs(GDS, CDL, CELL, tmp_path / "run", ports=ports, deck=tmp_path / "no.py")
+def test_missing_deck_fails(cell, tmp_path):
+    need(gds(cell))
+    verdict = lvs.run_lvs(gds(cell), cell.cdl, cell.name, tmp_path / "run", cell.ports,
+                          deck=tmp_path / "no.py")
     assert not verdict.ok
+    assert any("LVS script missing" in r for r in verdict.reasons), verdict.summary()
+
+
+@pytest.mark.parametrize("which", range(2))
+def test_pin_piece_the_cell_does_not_join_fails(cell, tmp_path, which):
+    """A second piece of a signal pin, joined to nothing: the deck would drop
+    it (no device) and pass, yet the LEF offers it to a router as the pin.
+    The gate must fail for that pin alone."""
+    port = [p.name for p in cell.inputs + cell.outputs][which]
+    bad, printed = damage_gds(cell, "floating_pin_piece", tmp_path / f"{cell.name}.gds",
+                              "--label", port)
+    assert "lone Metal1 piece" in printed, printed
+    verdict = lvs.run_lvs(bad, cell.cdl, cell.name, tmp_path / "run", cell.ports)
+    assert not verdict.ok
+    joined = [r for r in verdict.reasons if "not joined" in r]
+    assert len(joined) == 1 and f"port {port}:" in joined[0], verdict.summary()

@@ -8,11 +8,21 @@ every cross-reference pair (circuits, nets, devices, pins, subcircuits) is
 Match, no pin is one-sided, the .lvsdb holds no error entry, and the deck log
 says the netlists match.
 
+The deck sees the cell as a user connects it: it runs on an LVS copy of the
+GDS (written to the run folder) that holds no text of the source, and one
+text per port on each piece of the shapes the LEF exposes as that pin
+(axle.views.lef CellGeometry.pin_region / pin_layer, so LEF and LVS agree by
+construction).  A net that carries its own name in the source but reaches
+the pin only through a broken path is unnamed in the copy and mismatches.
+A port without a pin shape fails the gate before the deck runs.
+
 A lone cell is compared pin by pin by name, so a swap of two ports in the
 .SUBCKT line is invisible there.  The gate therefore also runs a wrapper:
-a layout cell that instances the cell and labels each of its pins with a
-wrapper net name, against a schematic that instances the subcircuit by
-position in the expected port order (`ports`).  Verdict = lone AND wrapper.
+a layout cell that instances the LVS copy and labels each of its pin spots
+with a wrapper net name, against a schematic that instances the subcircuit
+by position in the expected port order `ports`.  That order always comes
+from a source other than the schematic under test (the CLI default is the
+cell's description, axle.cells).  Verdict = lone AND wrapper.
 """
 
 import argparse
@@ -26,8 +36,6 @@ from axle.signoff import Verdict, read_layout, run_tool
 
 TIMEOUT_S = 900
 MATCH_TEXT = "Congratulations! Netlists match."
-# pin text layers the kit deck reads as net names
-LABEL_LAYERS = ("Metal1.text", "Metal2.text")
 WRAP_PREFIX = "wrap_"
 # a log message in the .lvsdb: M(<severity> B('<text>') ...)
 _LOG_MESSAGE = re.compile(r"\bM\(\s*(E|W|I|error|warning|info)\b[^']*'((?:[^'\\]|\\.)*)'")
@@ -54,6 +62,95 @@ def subckt_ports(cdl, cell):
     if circuit is None:
         raise ValueError(f"no .SUBCKT {cell} in {cdl}")
     return [p.name() for p in circuit.each_pin()]
+
+
+def _inner_point(piece):
+    """A point well inside a merged polygon: the centre of its largest slab."""
+    import klayout.db as db
+
+    boxes = [t.bbox() for t in piece.decompose_trapezoids(db.Polygon.TD_htrapezoids)]
+    box = max(boxes, key=lambda b: (min(b.width(), b.height()), b.area(), -b.left, -b.bottom))
+    return box.center()
+
+
+def pin_spots(gds, cell, ports):
+    """{port: (layer name, [points])}: one spot on each piece of the shapes the
+    LEF writer exposes as that pin, on drawn metal.  Ports without such a shape
+    map to a reason string instead."""
+    from axle.views.lef import CellGeometry
+
+    geo = CellGeometry(gds, cell)
+    rails = {net for net, _ in template.RAILS}
+    out = {}
+    for port in ports:
+        layer = geo.pin_layer(port)
+        shapes = geo.pin_region(port) & geo.region(layer)
+        if shapes.is_empty():
+            out[port] = f"port {port} has no pin shape on {layer} (the LEF would have none)"
+            continue
+        pieces = sorted(shapes.merged().each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+        points = [_inner_point(p) for p in pieces]
+        # The deck drops a piece with no device and never joins pieces by name,
+        # so pieces of one pin that the cell does not join would pass as an
+        # open.  Rails are left out: the two VSS rails meet only through the
+        # substrate ties and the block's grid.
+        if len(points) > 1 and port not in rails:
+            l2n = geo.netlist()
+            nets = {getattr(l2n.probe_net(geo._lay[layer], p), "cluster_id", None) for p in points}
+            if len(nets) != 1 or None in nets:
+                out[port] = (f"port {port}: its {len(points)} pin shapes on {layer} are not "
+                             f"joined inside the cell")
+                continue
+        out[port] = (layer, points)
+    return out
+
+
+def write_lvs_copy(gds, cell, ports, out_gds, verdict):
+    """Write the LVS copy: every text removed, the port texts put back on the
+    pin spots.  Returns {port: (layer, points)} or None when a port has no pin
+    shape (the verdict then holds the reason)."""
+    import klayout.db as db
+
+    try:
+        spots = pin_spots(gds, cell, ports)
+    except (ValueError, RuntimeError) as exc:
+        verdict.fail(f"relabel: pin shapes of {cell} not readable: {exc}")
+        return None
+    missing = [v for v in spots.values() if isinstance(v, str)]
+    for reason in missing:
+        verdict.counts["relabel.no_pin_shape"] = verdict.counts.get("relabel.no_pin_shape", 0) + 1
+        verdict.fail(f"relabel: {reason}")
+
+    layout, top = read_layout(gds, cell)
+    removed = {}
+    for c in layout.each_cell():
+        for li in layout.layer_indexes():
+            shapes = c.shapes(li)
+            texts = list(shapes.each(db.Shapes.STexts))
+            if texts:
+                info = layout.get_info(li)
+                key = f"{info.layer}/{info.datatype}"
+                removed[key] = removed.get(key, 0) + len(texts)
+                for s in texts:
+                    shapes.erase(s)
+    for key, n in sorted(removed.items()):
+        verdict.counts[f"relabel.removed_texts.{key}"] = n
+    placed = 0
+    for port, spot in spots.items():
+        if isinstance(spot, str):
+            continue
+        layer, points = spot
+        li = layout.layer(*template.LAYERS[layer + ".text"])
+        for p in points:
+            top.shapes(li).insert(db.Text(port, db.Trans(p)))
+            placed += 1
+        verdict.counts[f"relabel.pin.{port}"] = f"{layer} x{len(points)} at " + " ".join(
+            f"({p.x * layout.dbu:.3f},{p.y * layout.dbu:.3f})" for p in points)
+    verdict.counts["relabel.placed_texts"] = placed
+    out_gds = Path(out_gds)
+    out_gds.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out_gds))
+    return None if missing else spots
 
 
 def check_lvsdb(lvsdb, log_text, cell, verdict, tag):
@@ -150,11 +247,13 @@ def _run_deck(gds, cdl, cell, run_dir, deck, timeout_s, verdict, tag):
     check_lvsdb(run_dir / f"{base}.lvsdb", log_text, cell, verdict, tag)
 
 
-def make_wrapper(gds, cdl, cell, ports, out_dir):
-    """Write the wrapper layout and schematic; returns (gds, cdl, wrapper name)."""
+def make_wrapper(lvs_gds, cdl, cell, ports, spots, out_dir):
+    """Write the wrapper layout and schematic; returns (gds, cdl, wrapper name).
+    The wrapper instances the LVS copy and puts one wrap_<port> text on each
+    of the copy's pin spots."""
     import klayout.db as db
 
-    src, src_cell = read_layout(gds, cell)
+    src, src_cell = read_layout(lvs_gds, cell)
     wrap = f"{cell}_lvswrap"
     out = db.Layout()
     out.dbu = src.dbu
@@ -162,21 +261,11 @@ def make_wrapper(gds, cdl, cell, ports, out_dir):
     inner = out.create_cell(cell)
     inner.copy_tree(src_cell)
     top.insert(db.CellInstArray(inner.cell_index(), db.Trans()))
-
-    # one wrapper label on each pin label of the cell, same layer and spot
-    labelled = set()
-    for layer_name in LABEL_LAYERS:
-        ln, dt = template.LAYERS[layer_name]
-        li_src = src.find_layer(ln, dt)
-        if li_src is None:
-            continue
-        li_out = out.layer(ln, dt)
-        for shape in src_cell.shapes(li_src).each(db.Shapes.STexts):
-            pin = shape.text_string
-            if pin.upper() in ports:
-                top.shapes(li_out).insert(db.Text(WRAP_PREFIX + pin, shape.text_trans))
-                labelled.add(pin.upper())
-    missing = [p for p in ports if p not in labelled]
+    for port in ports:
+        layer, points = spots[port]
+        li = out.layer(*template.LAYERS[layer + ".text"])
+        for p in points:
+            top.shapes(li).insert(db.Text(WRAP_PREFIX + port, db.Trans(p)))
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     wrap_gds = out_dir / f"{wrap}.gds"
@@ -188,15 +277,16 @@ def make_wrapper(gds, cdl, cell, ports, out_dir):
              f".SUBCKT {wrap} {nodes}\nXDUT {nodes} {cell}\n.ENDS\n")
     wrap_cdl = out_dir / f"{wrap}.cdl"
     wrap_cdl.write_text(text)
-    return wrap_gds, wrap_cdl, wrap, missing
+    return wrap_gds, wrap_cdl, wrap
 
 
-def run_lvs(gds, cdl, cell, run_dir, ports=None, deck=None, timeout_s=TIMEOUT_S):
-    """LVS of `cell` (lone and wrapped).  ports: the expected positional port
-    order from a source other than the schematic under test (e.g. the
-    pristine hand schematic, the Verilog or Liberty pin order).  With None the
-    wrapper takes the order of the .SUBCKT line itself and so cannot see a
-    port swap in it; counts["_ports_from"] records which was used."""
+def run_lvs(gds, cdl, cell, run_dir, ports, deck=None, timeout_s=TIMEOUT_S):
+    """LVS of `cell` (lone and wrapped) on its pin-only LVS copy.  ports: the
+    expected positional port order, required, from a source other than the
+    schematic under test (the cell's description, axle.cells.load(cell).ports)."""
+    if isinstance(ports, str) or not isinstance(ports, (list, tuple)) or not ports \
+            or not all(isinstance(p, str) and p for p in ports):
+        raise TypeError(f"run_lvs needs the expected port order as a list of names, got {ports!r}")
     verdict = Verdict(ok=True)
     run_dir = Path(run_dir).resolve()
     deck = Path(deck) if deck else kit_lvs_script()
@@ -209,17 +299,21 @@ def run_lvs(gds, cdl, cell, run_dir, ports=None, deck=None, timeout_s=TIMEOUT_S)
     if not deck.is_file():
         verdict.fail(f"LVS script missing: {deck}")
         return verdict
-    verdict.counts["_ports_from"] = "caller" if ports else "subckt line under test"
-    ports = [p.upper() for p in (ports or header)]
-    if sorted(ports) != sorted(header):
+    ports = list(ports)
+    if len({p.upper() for p in ports}) != len(ports) \
+            or sorted(p.upper() for p in ports) != sorted(header):
         verdict.fail(f"expected ports {ports} are not the ports of .SUBCKT {cell}: {header}")
         return verdict
 
-    _run_deck(gds, cdl, cell, run_dir / "cell", deck, timeout_s, verdict, "cell")
+    lvs_gds = run_dir / "lvs_copy" / f"{cell}.gds"
+    spots = write_lvs_copy(gds, cell, ports, lvs_gds, verdict)
+    if spots is None:
+        return verdict
 
-    wrap_gds, wrap_cdl, wrap, missing = make_wrapper(gds, cdl, cell, ports, run_dir / "wrapper")
-    if missing:
-        verdict.fail(f"wrapper: no pin label in {cell} for {missing}")
+    _run_deck(lvs_gds, cdl, cell, run_dir / "cell", deck, timeout_s, verdict, "cell")
+
+    wrap_gds, wrap_cdl, wrap = make_wrapper(lvs_gds, cdl, cell, ports, spots,
+                                            run_dir / "wrapper")
     _run_deck(wrap_gds, wrap_cdl, wrap, run_dir / "wrapper", deck, timeout_s, verdict, "wrapper")
     return verdict
 
@@ -231,13 +325,23 @@ def main(argv=None):
     ap.add_argument("--cell", required=True)
     ap.add_argument("--run-dir", required=True)
     ap.add_argument("--ports", default=None,
-                    help="expected port order, comma separated, from a source other than the "
-                         "schematic under test (default: its own .SUBCKT line, which "
-                         "cannot reveal a port swap)")
+                    help="expected port order, comma separated (default: the pins of the "
+                         "cell's description, cells/<cell>/cell.yaml; never the .SUBCKT line "
+                         "of the schematic under test)")
     ap.add_argument("--deck", default=None, help="run_lvs.py to call (default: the kit's)")
     args = ap.parse_args(argv)
-    ports = args.ports.split(",") if args.ports else None
-    verdict = run_lvs(args.gds, args.cdl, args.cell, args.run_dir, ports=ports, deck=args.deck)
+    if args.ports is None:
+        from axle import cells
+        try:
+            ports = cells.load(args.cell).ports
+        except cells.CellError as exc:
+            ap.error(f"no --ports and no description to take them from: {exc}")
+    else:
+        ports = [p.strip() for p in args.ports.split(",")]
+        if not all(ports):
+            ap.error(f"--ports {args.ports!r}: empty port name")
+    print("expected port order:", ",".join(ports))
+    verdict = run_lvs(args.gds, args.cdl, args.cell, args.run_dir, ports, deck=args.deck)
     print(verdict.summary())
     return 0 if verdict.ok else 1
 

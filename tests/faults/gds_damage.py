@@ -11,7 +11,14 @@ remove_only_contact  deletes the one Cont of a node that has only that contact
                      (a source/drain piece of Activ, else a gate's GatPoly)
 cut_inner_node       cuts the Metal1 of an unlabelled node so that it falls apart
                      into two pieces that each keep a contact or via
-drop_label           deletes the pin text --label NAME
+drop_label           deletes every pin text named --label NAME and the pin-purpose
+                     shapes (8/2, 10/2) under them, so the pin has no shape left
+open_pin_via         deletes every Via1 that joins a Metal2 pin shape (a Metal2
+                     polygon under a Metal2.text label, e.g. the VDDL track) to Metal1;
+                     --name-metal1 also puts the pin's Metal1 text on the cut-off Metal1
+floating_pin_piece   adds a Metal1 box with a text of pin --label NAME beside the cell,
+                     joined to nothing: a second piece of that pin that the cell
+                     does not connect
 truncate             keeps the first half of the file's bytes
 empty                writes an empty file
 The spot is chosen from the geometry; what was done is printed.
@@ -209,24 +216,78 @@ def cut_inner_node(layout, top):
 
 
 def drop_label(layout, top, label):
+    """The pin loses every text of its name and the pin-purpose shapes under them."""
+    top.flatten(-1, True)
+    done = []
     for name in ("Metal1.text", "Metal2.text"):
         shapes = top.shapes(li(layout, name))
-        for s in list(shapes.each(db.Shapes.STexts)):
-            if s.text_string == label:
-                shapes.erase(s)
-                return f"deleted pin text {label}"
-    raise SystemExit(f"no pin text {label}")
+        pin_shapes = top.shapes(li(layout, name.replace(".text", ".pin")))
+        for text in [s for s in shapes.each(db.Shapes.STexts) if s.text_string == label]:
+            pos = text.text_pos
+            probe = db.Box(pos.x - 1, pos.y - 1, pos.x + 1, pos.y + 1)
+            for s in list(pin_shapes.each()):
+                if s.polygon is not None and s.polygon.touches(probe):
+                    done.append(f"{name[:-5]}.pin {s.polygon.bbox().to_dtype(layout.dbu)}")
+                    pin_shapes.erase(s)
+            done.append(f"{name} at {pos.to_dtype(layout.dbu)}")
+            shapes.erase(text)
+    if not done:
+        raise SystemExit(f"no pin text {label}")
+    return f"deleted from pin {label}: " + ", ".join(done)
+
+
+def open_pin_via(layout, top, name_metal1=False):
+    """Open every Via1 between a labelled Metal2 pin shape and Metal1.  With
+    name_metal1 the Metal1 under each opened via gets a Metal1 text of the
+    pin's name (as a generator that labels the Metal1 net too would draw it)."""
+    top.flatten(-1, True)
+    m2 = region(layout, top, "Metal2").merged()
+    m1 = region(layout, top, "Metal1").merged()
+    pins = []
+    for s in top.shapes(li(layout, "Metal2.text")).each(db.Shapes.STexts):
+        p = s.text_pos
+        hit = m2.interacting(db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1)))
+        if not hit.is_empty():
+            pins.append((s.text_string, hit))
+    vias = top.shapes(li(layout, "Via1"))
+    removed = []
+    for s in list(vias.each()):
+        cut = db.Region(s.polygon)
+        names = [name for name, shape in pins if not cut.interacting(shape).is_empty()]
+        if names and not cut.interacting(m1).is_empty():
+            box = s.polygon.bbox()
+            vias.erase(s)
+            removed.append(f"{names[0]} {box.to_dtype(layout.dbu)}")
+            if name_metal1:
+                top.shapes(li(layout, "Metal1.text")).insert(
+                    db.Text(names[0], db.Trans(box.center())))
+                removed[-1] += f" (Metal1 text {names[0]} put there)"
+    if not removed:
+        labelled = [name for name, _ in pins] or "none labelled"
+        raise SystemExit(f"no Via1 joins a Metal2 pin shape ({labelled}) to Metal1")
+    return f"removed {len(removed)} Via1 under Metal2 pin shapes: " + "; ".join(removed)
+
+
+def floating_pin_piece(layout, top, label):
+    """A lone Metal1 box, 1 um left of the cell, labelled as pin `label`."""
+    box = db.Box(template.dbu(-1.3), template.dbu(1.0), template.dbu(-1.0), template.dbu(1.3))
+    top.shapes(li(layout, "Metal1")).insert(box)
+    top.shapes(li(layout, "Metal1.text")).insert(db.Text(label, db.Trans(box.center())))
+    return f"added a lone Metal1 piece of pin {label} at {box.to_dtype(layout.dbu)}"
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser()
     ap.add_argument("kind", choices=["metal1_space", "remove_only_contact", "cut_inner_node",
-                                     "drop_label", "truncate", "empty"])
+                                     "drop_label", "open_pin_via", "floating_pin_piece",
+                                     "truncate", "empty"])
     ap.add_argument("src")
     ap.add_argument("dst")
     ap.add_argument("--cell", required=True)
     ap.add_argument("--at-rule", action="store_true")
     ap.add_argument("--label", default=None)
+    ap.add_argument("--name-metal1", action="store_true",
+                    help="open_pin_via: also name the cut-off Metal1 with the pin's text")
     args = ap.parse_args(argv)
     if args.kind == "truncate":
         data = Path(args.src).read_bytes()
@@ -248,8 +309,15 @@ def main(argv=None):
         msg = remove_only_contact(layout, top)
     elif args.kind == "cut_inner_node":
         msg = cut_inner_node(layout, top)
+    elif args.kind == "open_pin_via":
+        msg = open_pin_via(layout, top, args.name_metal1)
     else:
-        msg = drop_label(layout, top, args.label)
+        if not args.label:
+            raise SystemExit(f"{args.kind} needs --label NAME")
+        if args.kind == "floating_pin_piece":
+            msg = floating_pin_piece(layout, top, args.label)
+        else:
+            msg = drop_label(layout, top, args.label)
     # keep only the damaged cell and what it instances
     keep = set(top.called_cells()) | {top.cell_index()}
     for c in [c for c in layout.each_cell() if c.cell_index() not in keep]:
