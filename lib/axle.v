@@ -1,4 +1,4 @@
-// axle_lsup_1: level-up shifter, X = A (A in the VDDL domain, X in VDD).
+// axle_lsup_1: level shifter, X = A (A in the VDDL domain, X in the VDD domain).
 // Behavioural model; delays are the Liberty cell_rise / cell_fall of
 // axle_typ_1p20V_25C.lib at input transition 0.0966 ns, load 0.0234 pF
 // (table index 1,1).
@@ -17,11 +17,40 @@ module axle_lsup_1 (
 	wire powered = (VDD === 1'b1) && (VDDL === 1'b1) && (VSS === 1'b0);
 	assign X = powered ? A : 1'bx;
 `else
-	buf (X, A);
+	assign X = A;
 `endif
 
 	specify
 		(A => X) = (1.32387, 2.34203);
+	endspecify
+
+endmodule
+`endcelldefine
+
+// axle_lsup_4: level shifter, X = A (A in the VDDL domain, X in the VDD domain).
+// Behavioural model; delays are the Liberty cell_rise / cell_fall of
+// axle_typ_1p20V_25C.lib at input transition 0.0966 ns, load 0.0936 pF
+// (table index 1,1).
+`timescale 1ns/1ps
+`celldefine
+module axle_lsup_4 (
+`ifdef USE_POWER_PINS
+	VDD, VDDL, VSS,
+`endif
+	X, A);
+
+	output X;
+	input A;
+`ifdef USE_POWER_PINS
+	input VDD, VDDL, VSS;
+	wire powered = (VDD === 1'b1) && (VDDL === 1'b1) && (VSS === 1'b0);
+	assign X = powered ? A : 1'bx;
+`else
+	assign X = A;
+`endif
+
+	specify
+		(A => X) = (1.42261, 2.4266);
 	endspecify
 
 endmodule

@@ -186,4 +186,139 @@ library (axle_typ_1p20V_25C) {
       related_ground_pin : VSS;
     }
   }
+  cell (axle_lsup_4) {
+    area : 127.008;
+    cell_footprint : "lsup";
+    is_level_shifter : true;
+    level_shifter_type : LH;
+    input_voltage_range (0.35, 0.8);
+    output_voltage_range (1.2, 1.2);
+    cell_leakage_power : 550.216;
+    leakage_power () {
+      value : 550.216;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 500.067;
+      when : "A";
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VDDL) {
+      pg_type : primary_power;
+      voltage_name : VDDL;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      power_down_function : "(!VDD + !VDDL + VSS)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      min_capacitance : 0.004;
+      max_capacitance : 1.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "1.30261, 1.37362, 1.41709, 1.48842, 1.60755, 1.80584, 2.13618", \
+            "1.3516, 1.42261, 1.4661, 1.53747, 1.65659, 1.85489, 2.18522", \
+            "1.40033, 1.47134, 1.51483, 1.5862, 1.70533, 1.90361, 2.23395", \
+            "1.49822, 1.56924, 1.61274, 1.68409, 1.80322, 2.00151, 2.33185", \
+            "1.69402, 1.76504, 1.80852, 1.87988, 1.99902, 2.19731, 2.52765", \
+            "2.08397, 2.15499, 2.19847, 2.26983, 2.38897, 2.58726, 2.91759", \
+            "2.86325, 2.93425, 2.97775, 3.04911, 3.16823, 3.36653, 3.69686" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0283616, 0.110114, 0.171345, 0.27396, 0.446458, 0.734123, 1.21364", \
+            "0.0283575, 0.110114, 0.171352, 0.273975, 0.446458, 0.734123, 1.21364", \
+            "0.0283754, 0.110113, 0.171339, 0.273976, 0.446454, 0.734123, 1.21364", \
+            "0.0283383, 0.110111, 0.171336, 0.273973, 0.446458, 0.734123, 1.21364", \
+            "0.0283934, 0.11011, 0.171352, 0.27397, 0.446457, 0.734122, 1.21364", \
+            "0.0284058, 0.11009, 0.171352, 0.273973, 0.446457, 0.734123, 1.21364", \
+            "0.0282795, 0.110114, 0.17133, 0.273973, 0.446453, 0.73412, 1.21364" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "2.32194, 2.38182, 2.41684, 2.47385, 2.56878, 2.72668, 2.98967", \
+            "2.36674, 2.4266, 2.46163, 2.51864, 2.61357, 2.77147, 3.03446", \
+            "2.41142, 2.47129, 2.50632, 2.56332, 2.65825, 2.81616, 3.07914", \
+            "2.50241, 2.56228, 2.59731, 2.65432, 2.74925, 2.90715, 3.17013", \
+            "2.6884, 2.74827, 2.7833, 2.8403, 2.93523, 3.09313, 3.35612", \
+            "3.06762, 3.12749, 3.16252, 3.21952, 3.31445, 3.47235, 3.73534", \
+            "3.83809, 3.89795, 3.93298, 3.98999, 4.08492, 4.24282, 4.5058" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0236276, 0.0858999, 0.130904, 0.206726, 0.334636, 0.548229, 0.904338", \
+            "0.023618, 0.0858997, 0.130929, 0.206725, 0.334637, 0.548227, 0.904338", \
+            "0.0236315, 0.0859053, 0.130927, 0.20673, 0.334637, 0.548226, 0.904338", \
+            "0.0235941, 0.0858955, 0.130929, 0.206725, 0.334637, 0.548227, 0.904338", \
+            "0.0236178, 0.0858968, 0.130899, 0.206728, 0.334636, 0.54823, 0.90434", \
+            "0.0236271, 0.0858976, 0.130929, 0.206726, 0.334637, 0.548227, 0.904338", \
+            "0.0235879, 0.0858993, 0.130929, 0.206727, 0.334637, 0.548226, 0.904337" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0444659, 0.0459908, 0.0463328, 0.0465703, 0.0467491, 0.0468403, 0.0468991", \
+            "0.0444589, 0.0459778, 0.046321, 0.0465718, 0.0467338, 0.046837, 0.0468922", \
+            "0.044456, 0.0459718, 0.0463042, 0.046567, 0.0467278, 0.0468118, 0.0468742", \
+            "0.0444366, 0.0459652, 0.0463048, 0.0465448, 0.0467236, 0.0468136, 0.0468761", \
+            "0.0444184, 0.0459411, 0.0462771, 0.0465063, 0.0467007, 0.0467907, 0.0468483", \
+            "0.0443647, 0.045887, 0.0462242, 0.0464534, 0.0466478, 0.0467366, 0.0467918", \
+            "0.0442839, 0.0457843, 0.0461443, 0.0463843, 0.0465379, 0.0466387, 0.0466975" \
+          );
+        }
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0506583, 0.0524729, 0.0527766, 0.0530004, 0.0531513, 0.0532444, 0.0532953", \
+            "0.0506461, 0.0524584, 0.0527628, 0.052983, 0.0531328, 0.0532273, 0.0532808", \
+            "0.0506351, 0.0524488, 0.0527534, 0.0529734, 0.0531249, 0.0532181, 0.0532685", \
+            "0.0506217, 0.0524373, 0.0527412, 0.0529615, 0.0531118, 0.0532063, 0.0532591", \
+            "0.0506041, 0.0524195, 0.0527232, 0.052947, 0.0530917, 0.0531859, 0.05324", \
+            "0.0505846, 0.0523984, 0.0527023, 0.0529232, 0.0530729, 0.0531675, 0.0532203", \
+            "0.0505669, 0.0523822, 0.0526867, 0.0529069, 0.0530566, 0.0531514, 0.0532046" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      max_transition : 2.5074;
+      capacitance : 0.00446343;
+      rise_capacitance : 0.00448754;
+      fall_capacitance : 0.00443931;
+      input_signal_level : VDDL;
+      level_shifter_data_pin : true;
+      related_power_pin : VDDL;
+      related_ground_pin : VSS;
+    }
+  }
 }

@@ -1,67 +1,106 @@
-"""Committed views (lib/) against the ones `make lib` just built (build/).
+"""Committed views (lib/) against the ones `make lib` just built (common.BUILD).
 
-The LEF has its own gate in test_lef.py; here: the Liberty figures within
-the specification's 1% (or 0.5 ps) of the regenerated ones, one arc of each
-edge re-simulated independently on the extracted netlist within 5% or 2 ps,
-and the committed Verilog equal to the one generated from the Liberty.
+The LEF has its own gate in test_lef.py.  Here, per cell (the `cell`
+fixture): the committed Liberty's figures of the cell within the
+specification's 1% (or 0.5 ps) of the rebuilt ones; both arcs (cell_rise,
+cell_fall) of each of its timing arcs re-simulated independently on its
+extracted netlist (build/pex/<cell>.spice) within 5% or 2 ps; its committed
+Verilog module equal to the generated one; both ends of its
+input_voltage_range pass the post-layout gate.  Over the whole library: the
+same regen over every cell, structure exact, and the committed Verilog equal
+to the generated file.
 """
 
-import pathlib
+import re
 
 import pytest
+from liberty.parser import parse_liberty
 
+import common
 from axle.char import check
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-LIB = ROOT / "lib/axle_typ_1p20V_25C.lib"
-BUILT_LIB = ROOT / "build/lib/axle_typ_1p20V_25C.lib"
-PEX = ROOT / "build/pex/axle_lsup_1.spice"
-VERILOG = ROOT / "lib/axle.v"
-BUILT_VERILOG = ROOT / "build/verilog/axle.v"
+LIB = common.LIB / "axle_typ_1p20V_25C.lib"
+BUILT_LIB = common.BUILD / "lib" / "axle_typ_1p20V_25C.lib"
+VERILOG = common.LIB / "axle.v"
+BUILT_VERILOG = common.BUILD / "verilog" / "axle.v"
 
 
-def test_committed_liberty_within_one_percent_of_rebuilt():
-    assert LIB.is_file() and BUILT_LIB.is_file(), "run make lib"
-    res = check.regen_check(LIB, BUILT_LIB)
-    assert res.ok, res.lines
+def _liberty_cells(path):
+    lib = parse_liberty(common.need(path, "Liberty").read_text())
+    return {str(g.args[0]): g for g in lib.get_groups("cell")}
 
 
-@pytest.mark.parametrize("arc", ["cell_rise", "cell_fall"])
-def test_one_arc_resimulated_on_extracted_netlist(tmp_path, arc):
-    assert PEX.is_file(), "run make pex"
-    res = check.resim_check(LIB, PEX, tmp_path, arc=arc)
-    print(res)
+def test_committed_liberty_holds_the_cell(cell):
+    assert "liberty" in cell.views
+    assert cell.name in _liberty_cells(LIB), f"{cell.name} not in {LIB} (run make update)"
+    assert cell.name in _liberty_cells(BUILT_LIB), f"{cell.name} not in {BUILT_LIB}"
+
+
+def test_committed_liberty_of_the_cell_within_one_percent_of_rebuilt(cell):
+    common.need(LIB, "committed Liberty")
+    common.need(BUILT_LIB, "rebuilt Liberty")
+    res = check.regen_check(LIB, BUILT_LIB, cells=[cell.name])
     assert res.ok, res
 
 
+def test_whole_committed_liberty_within_one_percent_of_rebuilt():
+    common.need(LIB, "committed Liberty")
+    common.need(BUILT_LIB, "rebuilt Liberty")
+    res = check.regen_check(LIB, BUILT_LIB)
+    assert res.ok, res
+
+
+@pytest.mark.parametrize("arc", ["cell_rise", "cell_fall"])
+def test_arcs_resimulated_on_extracted_netlist(cell, tmp_path, arc):
+    netlist = common.need(common.pex(cell), "extracted netlist")
+    arcs = check.library_arcs(check.read_library(common.need(LIB, "committed Liberty")), cell.name)
+    assert arcs, f"{cell.name}: no timing arcs"
+    for pin, related in arcs:
+        res = check.resim_check(LIB, netlist, tmp_path / f"{related}_{pin}", cell=cell, arc=arc,
+                                pin=pin, related_pin=related)
+        print(res)
+        assert res.ok, res
+
+
+def _module(path, name):
+    text = common.need(path, "Verilog").read_text()
+    found = re.findall(rf"(// {name}:.*?`endcelldefine\n)", text, re.S)
+    assert len(found) == 1, f"{path}: {len(found)} modules {name}"
+    return found[0]
+
+
+def test_committed_verilog_module_equals_generated(cell):
+    assert "verilog" in cell.views
+    assert _module(VERILOG, cell.name) == _module(BUILT_VERILOG, cell.name)
+
+
 def test_committed_verilog_equals_generated():
-    assert VERILOG.is_file() and BUILT_VERILOG.is_file(), "run make lib"
-    assert VERILOG.read_text() == BUILT_VERILOG.read_text()
+    assert common.need(VERILOG).read_text() == common.need(BUILT_VERILOG).read_text()
 
 
-def liberty_input_range():
-    from liberty.parser import parse_liberty
-    lib = parse_liberty(LIB.read_text())
-    for c in lib.get_groups("cell"):
-        if c.args[0] == "axle_lsup_1":
-            grp = [a for a in c.attributes if a.name == "input_voltage_range"]
-            assert grp, "no input_voltage_range"
-            lo, hi = (float(x) for x in grp[0].value)
-            return lo, hi
-    raise AssertionError("axle_lsup_1 not in the Liberty")
+def liberty_input_range(cell):
+    g = _liberty_cells(LIB).get(cell.name)
+    assert g is not None, f"{cell.name} not in {LIB}"
+    grp = [a for a in g.attributes if a.name == "input_voltage_range"]
+    assert len(grp) == 1, "no input_voltage_range"
+    lo, hi = (float(x) for x in grp[0].value)
+    return lo, hi
 
 
-def test_input_voltage_range_is_a_range():
-    lo, hi = liberty_input_range()
+def test_input_voltage_range_is_the_descriptions(cell):
+    lo, hi = liberty_input_range(cell)
     assert lo < hi
+    assert [lo, hi] == [float(v) for v in cell.liberty["input_voltage_range"]]
 
 
 @pytest.mark.parametrize("end", ["lo", "hi"])
-def test_input_voltage_range_ends_work_after_extraction(tmp_path, end):
-    """Both ends of the Liberty's input_voltage_range pass the post-layout
-    gate at both corners (typical and slow-NMOS/fast-PMOS)."""
+def test_input_voltage_range_ends_work_after_extraction(cell, tmp_path, end):
+    """Both ends of the cell's input_voltage_range in the committed Liberty pass
+    the post-layout gate at both corners (typical and slow-NMOS/fast-PMOS)."""
     from axle.signoff import postlayout
-    lo, hi = liberty_input_range()
+    lo, hi = liberty_input_range(cell)
     v = lo if end == "lo" else hi
-    ok, reasons, results, _ = postlayout.gate(PEX, VERILOG, tmp_path, vddl=v)
+    netlist = common.need(common.pex(cell), "extracted netlist")
+    ok, reasons, results, _ = postlayout.gate(netlist, common.need(VERILOG), tmp_path, vddl=v,
+                                              cell=cell.name)
     assert ok, reasons

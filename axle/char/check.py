@@ -1,13 +1,17 @@
-"""Checks of a shifter Liberty file against ngspice.
+"""Checks of the library's Liberty file against ngspice.
 
-  regen  every figure of the committed file lies within 1% of the regenerated
-         one (or within 0.5 ps for times); the structure must match exactly.
-  resim  one arc at an interior table point, re-simulated on a bench written
-         here (not the characteriser's), lies within 5% or 2 ps of the
-         table value, whichever is larger.
+  regen  over the whole library: every figure of the committed file lies
+         within 1% of the one regenerated from the current build's per-cell
+         records (or within 0.5 ps for times); the structure (cells, pins,
+         groups, attributes, text values) must match exactly.
+  resim  per cell and per arc: cell_rise and cell_fall of each output's
+         timing arc at an interior table point, re-simulated on a bench
+         written here (not the characteriser's: topology from the cell's
+         description, voltages and thresholds from the library itself), lie
+         within 5% or 2 ps of the table value, whichever is larger.
 
-    python -m axle.char.check regen --lib L --netlist N --vddl 0.6 --width W
-    python -m axle.char.check resim --lib L --netlist N
+    python -m axle.char.check regen --lib lib/L.lib --char build/char/*_tt.json
+    python -m axle.char.check resim --lib L --netlist build/pex/C.spice --cell C
 
 Files are read with liberty-parser.  Anything that stops a check (missing or
 garbled file, failed run, missing measurement) is a failure.
@@ -48,6 +52,8 @@ class Result:
     lines: list = field(default_factory=list)
     table_s: float | None = None        # resim: the table value, seconds
     measured_s: float | None = None     # resim: the re-simulated value, seconds
+    bad_cells: list = field(default_factory=list)   # regen: cells with a figure off
+    library_off: bool = False           # regen: a library-level figure or group off
 
     def __str__(self):
         return "\n".join(self.lines + ["PASS" if self.ok else "FAIL"])
@@ -113,8 +119,18 @@ def regen_within(committed, regenerated, is_time, abs_time) -> bool:
     return d <= REGEN_REL * abs(regenerated) or (is_time and d <= abs_time)
 
 
-def compare_libraries(committed, regenerated, abs_time) -> tuple[list, int]:
-    """(mismatch lines, figures compared).  abs_time: 0.5 ps in the library's time unit."""
+def _cell_of(where):
+    """The cell a mismatch line belongs to, from its path (None: library level)."""
+    m = re.match(r"library/cell\(([^)]*)\)", where)
+    return m.group(1) if m else None
+
+
+def compare_libraries(committed, regenerated, abs_time, cells=None) -> tuple[list, int]:
+    """(mismatch lines, figures compared).  abs_time: 0.5 ps in the library's time unit.
+
+    cells: compare only these cells' groups (and the library level); each of
+    them must be in both files.  None: every cell, and the same cells in both.
+    """
     bad, count = [], [0]
 
     def close(c, r, is_time):
@@ -146,6 +162,11 @@ def compare_libraries(committed, regenerated, abs_time) -> tuple[list, int]:
         if ta != tb:
             bad.append(f"{where}: '{ta}' vs regenerated '{tb}'")
 
+    def chosen(groups):
+        if cells is None:
+            return list(groups)
+        return [g for g in groups if g.group_name != "cell" or str(g.args[0]) in cells]
+
     def walk(gc, gr, where):
         names_c = [a.name for a in gc.attributes]
         names_r = [a.name for a in gr.attributes]
@@ -154,65 +175,77 @@ def compare_libraries(committed, regenerated, abs_time) -> tuple[list, int]:
         for name in dict.fromkeys(names_c):
             vc, vr = gc.get_attributes(name), gr.get_attributes(name)
             if len(vc) != len(vr):
+                bad.append(f"{where}.{name}: {len(vc)} vs regenerated {len(vr)}")
                 continue
             is_time = name in TIME_ATTRS or name == "index_1" or (
                 name == "values" and gc.group_name in TIME_TABLES)
             for k, (a, b) in enumerate(zip(vc, vr)):
                 values(a, b, f"{where}.{name}" + (f"#{k}" if len(vc) > 1 else ""), is_time)
-        kc = [_key(g) for g in gc.groups]
-        kr = [_key(g) for g in gr.groups]
+        groups_c = chosen(gc.groups) if where == "library" else gc.groups
+        groups_r = chosen(gr.groups) if where == "library" else gr.groups
+        kc = [_key(g) for g in groups_c]
+        kr = [_key(g) for g in groups_r]
         if sorted(kc) != sorted(kr):
             bad.append(f"{where}: groups {sorted(set(kc) ^ set(kr))} differ")
             return
         used = set()
-        for g in gc.groups:
+        for g in groups_c:
             k = _key(g)
-            idx = next(i for i, h in enumerate(gr.groups) if i not in used and _key(h) == k)
+            idx = next(i for i, h in enumerate(groups_r) if i not in used and _key(h) == k)
             used.add(idx)
-            walk(g, gr.groups[idx], f"{where}/{g.group_name}({','.join(map(str, g.args))})")
+            walk(g, groups_r[idx], f"{where}/{g.group_name}({','.join(map(str, g.args))})")
 
+    if cells is not None:
+        for name in cells:
+            for label, lib in (("committed", committed), ("regenerated", regenerated)):
+                if not [g for g in lib.get_groups("cell") if g.args and str(g.args[0]) == name]:
+                    bad.append(f"library/cell({name}): not in the {label} library")
     walk(committed, regenerated, "library")
     return bad, count[0]
 
 
-def regen_check(committed_path, regenerated_path) -> Result:
+def regen_check(committed_path, regenerated_path, cells=None) -> Result:
+    """Every figure of the committed library within 1% (times: or 0.5 ps) of the
+    regenerated one, structure exact; `cells` narrows it to those cells."""
     try:
         committed = read_library(committed_path)
         regenerated = read_library(regenerated_path)
         abs_time = REGEN_ABS_TIME_S / time_unit_s(regenerated)
         if time_unit_s(committed) != time_unit_s(regenerated):
             raise CheckError("time units differ")
-        bad, n = compare_libraries(committed, regenerated, abs_time)
+        bad, n = compare_libraries(committed, regenerated, abs_time, cells)
     except CheckError as exc:
         return Result(False, [f"regen: {exc}"])
     if n == 0:
         return Result(False, ["regen: no figures compared"])
-    lines = [f"regen: {n} figures compared, {len(bad)} outside 1% / 0.5 ps"] + bad[:50]
-    return Result(not bad, lines)
+    off = sorted({c for c in map(_cell_of, bad) if c is not None})
+    lines = [f"regen: {n} figures compared, {len(bad)} outside 1% / 0.5 ps"
+             + (f"; cells off: {', '.join(off)}" if off else "")] + bad[:50]
+    return Result(not bad, lines, bad_cells=off, library_off=any(_cell_of(b) is None for b in bad))
 
 
-def regenerate(committed_path, netlist, vddl, width, corner, workdir, cell,
-               slews=None, loads=None, input_voltage_range=None) -> Path:
-    """Write the regenerated library beside workdir; same code as the committed one."""
-    from axle.char import lsup
+def regenerate(char_paths, library_name, out) -> Path:
+    """The library written again from per-cell records by the same writer as the
+    committed one (axle.views.liberty)."""
     from axle.views import liberty
-    committed = read_library(committed_path)
-    name = str(committed.args[0]) if committed.args else Path(committed_path).stem
-    cond = lsup.Conditions(ng.CORNERS[corner], vddl)
-    char = lsup.characterise(netlist, cond, Path(workdir), cell,
-                             slews or lsup.DEFAULT_SLEWS_NS, loads or lsup.DEFAULT_LOADS_PF)
-    text = liberty.write_library([char], library_name=name,
-                                 areas={cell: liberty.area_um2(width)},
-                                 input_voltage_range=input_voltage_range)
-    out = Path(workdir) / "regenerated.lib"
-    out.write_text(text)
-    return out
+    try:
+        liberty.write(char_paths, out, library_name)
+    except (liberty.RecordError, ValueError) as exc:
+        raise CheckError(str(exc)) from None
+    return Path(out)
+
+
+def library_name(path) -> str:
+    lib = read_library(path)
+    return str(lib.args[0]) if lib.args else Path(path).stem
 
 
 # --------------------------------------------------------------------------
 # independent re-simulation of one arc
 
 ARCS = {"cell_rise": "rise", "cell_fall": "fall"}
+FLIP = {"rise": "fall", "fall": "rise"}
+SUPPLY_ROLES = ("power", "low supply", "ground")
 
 
 def _lib_float(group, name):
@@ -231,20 +264,30 @@ def _voltage_map(lib):
     return out
 
 
-def arc_table(lib, cell, arc):
-    cells = [g for g in lib.get_groups("cell") if g.args and str(g.args[0]) == cell]
-    if len(cells) != 1:
-        raise CheckError(f"cell {cell}: {len(cells)} found")
-    pins = [g for g in cells[0].get_groups("pin") if g.args and str(g.args[0]) == "X"]
-    if len(pins) != 1:
-        raise CheckError("pin X missing")
-    timings = [t for t in pins[0].get_groups("timing") if str(_text(t.get("related_pin"))) == "A"]
-    if len(timings) != 1:
-        raise CheckError(f"timing A->X: {len(timings)} groups")
-    tables = timings[0].get_groups(arc)
-    if len(tables) != 1:
-        raise CheckError(f"{arc} table missing")
-    t = tables[0]
+def _one(groups, what):
+    if len(groups) != 1:
+        raise CheckError(f"{what}: {len(groups)} found")
+    return groups[0]
+
+
+def lib_cell(lib, cell):
+    return _one([g for g in lib.get_groups("cell") if g.args and str(g.args[0]) == cell],
+                f"cell {cell}")
+
+
+def timing_group(lib, cell, pin, related_pin):
+    """The timing group of the arc related_pin -> pin of one cell."""
+    g = lib_cell(lib, cell)
+    p = _one([x for x in g.get_groups("pin") if x.args and str(x.args[0]) == pin],
+             f"{cell} pin {pin}")
+    return _one([t for t in p.get_groups("timing")
+                 if str(_text(t.get("related_pin"))) == related_pin],
+                f"{cell} timing {related_pin}->{pin}")
+
+
+def arc_table(lib, cell, arc, pin, related_pin):
+    """(index_1, index_2, rows) of one table of the arc related_pin -> pin."""
+    t = _one(timing_group(lib, cell, pin, related_pin).get_groups(arc), f"{cell} {arc} table")
     idx1 = numbers(t.get_attributes("index_1")[0]) if t.get_attributes("index_1") else None
     idx2 = numbers(t.get_attributes("index_2")[0]) if t.get_attributes("index_2") else None
     if idx1 is None or idx2 is None:
@@ -255,57 +298,101 @@ def arc_table(lib, cell, arc):
     return idx1, idx2, rows
 
 
+def library_arcs(lib, cell):
+    """[(output pin, related pin)] of every timing group of the cell."""
+    out = []
+    for p in lib_cell(lib, cell).get_groups("pin"):
+        for t in p.get_groups("timing"):
+            out.append((str(p.args[0]), str(_text(t.get("related_pin")))))
+    return out
+
+
 def interior_point(n1, n2):
     if n1 < 3 or n2 < 3:
         raise CheckError(f"table {n1}x{n2} has no interior point")
     return n1 // 2, n2 // 2
 
 
-def resim_deck(lib, cell, ports, netlist_file, corner, slew_s, load_f, arc):
-    """Hand-built bench: one PWL edge of A from its DC state, delay by .meas."""
-    vmap = _voltage_map(lib)
-    for k in ("VDD", "VDDL"):
-        if k not in vmap:
-            raise CheckError(f"voltage_map {k} missing")
-    vdd, vddl = vmap["VDD"], vmap["VDDL"]
-    if abs(vdd - corner.vdd) > 1e-9:
-        raise CheckError(f"library VDD {vdd} is not corner {corner.name}'s {corner.vdd}")
+def _pin_volts(lib, g_cell, vmap, pin):
+    """A pin's supply voltage by the library's own chain: related_power_pin ->
+    pg_pin voltage_name -> voltage_map."""
+    p = _one([x for x in g_cell.get_groups("pin") if x.args and str(x.args[0]) == pin],
+             f"pin {pin}")
+    return _pg_volts(g_cell, vmap, str(_text(p.get("related_power_pin"))))
+
+
+def _pg_volts(g_cell, vmap, pg):
+    g = _one([x for x in g_cell.get_groups("pg_pin") if x.args and str(x.args[0]) == pg],
+             f"pg_pin {pg}")
+    name = str(_text(g.get("voltage_name")))
+    if name not in vmap:
+        raise CheckError(f"voltage_map {name} missing")
+    return vmap[name]
+
+
+def resim_deck(lib, cell, ports, netlist_file, corner, slew_s, load_f, arc, pin, related_pin):
+    """Hand-built bench: one PWL edge of the related input from its DC state, the
+    delay to the output by .meas.  Topology from the description (cell), every
+    voltage and threshold from the library."""
+    if abs(_lib_float(lib, "nom_voltage") - corner.vdd) > 1e-9:
+        raise CheckError(f"library nom_voltage is not corner {corner.name}'s {corner.vdd}")
     temp = _lib_float(lib, "nom_temperature")
     if abs(temp - corner.temp_c) > 1e-9:
         raise CheckError(f"library temperature {temp} is not corner {corner.name}'s")
-    edge = ARCS[arc]
-    in_pct = _lib_float(lib, f"input_threshold_pct_{edge}") / 100
-    out_pct = _lib_float(lib, f"output_threshold_pct_{edge}") / 100
-    lo = _lib_float(lib, f"slew_lower_threshold_pct_{edge}") / 100
-    hi = _lib_float(lib, f"slew_upper_threshold_pct_{edge}") / 100
+    vmap = _voltage_map(lib)
+    g_cell = lib_cell(lib, cell.name)
+    supply = [p for p in cell.pins if p.role in SUPPLY_ROLES]
+    data = [p.name for p in cell.pins if p.role not in SUPPLY_ROLES]
+    if sorted(data) != sorted([pin, related_pin]):
+        raise CheckError(f"{cell.name}: data pins {data}; the bench drives one input, "
+                         "watches one output")
+    if sorted(ports) != sorted(cell.ports):
+        raise CheckError(f"netlist ports {ports} are not the description's {cell.ports}")
+    out_edge = ARCS[arc]
+    sense = str(_text(timing_group(lib, cell.name, pin, related_pin).get("timing_sense")))
+    if sense == "positive_unate":
+        in_edge = out_edge
+    elif sense == "negative_unate":
+        in_edge = FLIP[out_edge]
+    else:
+        raise CheckError(f"timing_sense {sense!r} has no single input edge")
+    v_in = _pin_volts(lib, g_cell, vmap, related_pin)
+    v_out = _pin_volts(lib, g_cell, vmap, pin)
+    in_pct = _lib_float(lib, f"input_threshold_pct_{in_edge}") / 100
+    out_pct = _lib_float(lib, f"output_threshold_pct_{out_edge}") / 100
+    lo = _lib_float(lib, f"slew_lower_threshold_pct_{in_edge}") / 100
+    hi = _lib_float(lib, f"slew_upper_threshold_pct_{in_edge}") / 100
     derate = _lib_float(lib, "slew_derate_from_library")
     full = slew_s * derate / (hi - lo)           # 0-100% time of the linear ramp
     t0 = 0.5e-9
-    v0, v1 = (0.0, vddl) if edge == "rise" else (vddl, 0.0)
-    conn = {"X": "out", "A": "in", "VDD": "hi", "VDDL": "lo", "VSS": "ground"}
-    missing = [p for p in ports if p not in conn]
-    if missing or len(ports) != len(conn):
-        raise CheckError(f"ports {ports} are not X A VDD VDDL VSS")
+    v0, v1 = (0.0, v_in) if in_edge == "rise" else (v_in, 0.0)
+    conn = {pin: "out", related_pin: "in"}
+    sources = []
+    for p in supply:
+        conn[p.name] = f"s_{p.name.lower()}"
+        sources.append(f"Vs_{p.name.lower()} s_{p.name.lower()} ground "
+                       f"{_pg_volts(g_cell, vmap, p.name)}")
     stop = t0 + full + 20e-9
-    return f"""* independent re-simulation of {cell} A->X {arc}
-.lib {ng.MOS_LIB} {corner.models}
-.include {netlist_file}
-.temp {corner.temp_c}
-{ng.OPTIONS}
-Vhi hi ground {vdd}
-Vlo lo ground {vddl}
-Vground ground 0 0
-Vin in ground PWL(0 {v0} {t0} {v0} {t0 + full} {v1})
-Xcell {' '.join(conn[p] for p in ports)} {cell}
-Cl out ground {load_f}
-.control
-tran 2p {stop}
-meas tran resim_delay trig v(in) val={in_pct * vddl} {edge}=1 targ v(out) val={out_pct * vdd} {edge}=1
-echo "RESIM_DELAY $&resim_delay"
-quit
-.endc
-.end
-"""
+    return "\n".join([
+        f"* independent re-simulation of {cell.name} {related_pin}->{pin} {arc}",
+        f".lib {ng.MOS_LIB} {corner.models}",
+        f".include {netlist_file}",
+        f".temp {corner.temp_c}",
+        ng.OPTIONS,
+        *sources,
+        "Vground ground 0 0",
+        f"Vin in ground PWL(0 {v0} {t0} {v0} {t0 + full} {v1})",
+        f"Xcell {' '.join(conn[p] for p in ports)} {cell.name}",
+        f"Cl out ground {load_f}",
+        ".control",
+        f"tran 2p {stop}",
+        f"meas tran resim_delay trig v(in) val={in_pct * v_in} {in_edge}=1 "
+        f"targ v(out) val={out_pct * v_out} {out_edge}=1",
+        'echo "RESIM_DELAY $&resim_delay"',
+        "quit",
+        ".endc",
+        ".end",
+        ""])
 
 
 def resim_within(table_s, sim_s):
@@ -314,30 +401,69 @@ def resim_within(table_s, sim_s):
     return abs(table_s - sim_s) <= limit, limit
 
 
+def _description(cell):
+    if isinstance(cell, str):
+        from axle import cells
+        try:
+            return cells.load(cell)
+        except cells.CellError as exc:
+            raise CheckError(str(exc)) from None
+    return cell
+
+
+def _only(pins, what, cell):
+    if len(pins) != 1:
+        raise CheckError(f"{cell.name}: {len(pins)} {what}s; name the arc's pins")
+    return pins[0].name
+
+
 def resim_check(lib_path, netlist, workdir, corner="tt", cell="axle_lsup_1",
-                arc="cell_rise", point=None) -> Result:
+                arc="cell_rise", point=None, pin=None, related_pin=None) -> Result:
+    """One arc (related_pin -> pin; default: the cell's only input and output)
+    at an interior table point, on the bench above."""
     try:
         if arc not in ARCS:
             raise CheckError(f"arc {arc} not one of {sorted(ARCS)}")
+        cell = _description(cell)
+        pin = pin or _only(cell.outputs, "output", cell)
+        related_pin = related_pin or _only(cell.inputs, "input", cell)
         lib = read_library(lib_path)
         t_unit, c_unit = time_unit_s(lib), cap_unit_f(lib)
-        idx1, idx2, rows = arc_table(lib, cell, arc)
+        idx1, idx2, rows = arc_table(lib, cell.name, arc, pin, related_pin)
         i, j = point if point is not None else interior_point(len(idx1), len(idx2))
         table_s = rows[i][j] * t_unit
         workdir = Path(workdir)
         netlist_file = ng.prepare_workdir(workdir, Path(netlist))
-        ports = ng.subckt_ports((workdir / netlist_file).read_text(), cell)
+        ports = ng.subckt_ports((workdir / netlist_file).read_text(), cell.name)
         deck = resim_deck(lib, cell, ports, netlist_file, ng.CORNERS[corner],
-                          idx1[i] * t_unit, idx2[j] * c_unit, arc)
+                          idx1[i] * t_unit, idx2[j] * c_unit, arc, pin, related_pin)
         sim_s = _run_resim(workdir, deck)
     except (CheckError, ng.NgspiceError, OSError) as exc:
         return Result(False, [f"resim: {exc}"])
     ok, limit = resim_within(table_s, sim_s)
     diff = table_s - sim_s
     return Result(ok, table_s=table_s, measured_s=sim_s, lines=[
-        f"resim {cell} A->X {arc} at slew {idx1[i]} load {idx2[j]} (index {i},{j}): "
-        f"table {table_s * 1e12:.2f} ps, re-simulated {sim_s * 1e12:.2f} ps, "
+        f"resim {cell.name} {related_pin}->{pin} {arc} at slew {idx1[i]} load {idx2[j]} "
+        f"(index {i},{j}): table {table_s * 1e12:.2f} ps, re-simulated {sim_s * 1e12:.2f} ps, "
         f"difference {diff * 1e12:+.2f} ps, limit {limit * 1e12:.2f} ps"])
+
+
+def resim_cell(lib_path, netlist, workdir, corner="tt", cell="axle_lsup_1") -> list:
+    """Both arcs (cell_rise, cell_fall) of every timing group of the cell in the
+    library, each on its own bench run; a cell without timing fails."""
+    try:
+        cell = _description(cell)
+        arcs = library_arcs(read_library(lib_path), cell.name)
+        if not arcs:
+            raise CheckError(f"{cell.name}: no timing arcs in the library")
+    except CheckError as exc:
+        return [Result(False, [f"resim: {exc}"])]
+    out = []
+    for pin, rel in arcs:
+        for arc in ARCS:
+            out.append(resim_check(lib_path, netlist, Path(workdir) / f"{rel}_{pin}_{arc}",
+                                   corner, cell, arc, pin=pin, related_pin=rel))
+    return out
 
 
 def _run_resim(workdir: Path, deck: str) -> float:
@@ -364,44 +490,35 @@ def _run_resim(workdir: Path, deck: str) -> float:
 
 # --------------------------------------------------------------------------
 
-def _floats(text):
-    return tuple(float(x) for x in text.split(","))
-
 
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python -m axle.char.check")
     sub = p.add_subparsers(dest="what", required=True)
-    r = sub.add_parser("regen")
-    r.add_argument("--lib", required=True, type=Path)
-    r.add_argument("--netlist", required=True, type=Path)
-    r.add_argument("--vddl", type=float, default=0.6)
-    r.add_argument("--width", type=float, required=True)
-    r.add_argument("--corner", default="tt", choices=sorted(ng.CORNERS))
-    r.add_argument("--cell", default="axle_lsup_1")
-    r.add_argument("--slews", type=_floats)
-    r.add_argument("--loads", type=_floats)
-    r.add_argument("--input-voltage-range", type=_floats)
+    r = sub.add_parser("regen", help="committed library vs one regenerated from the records")
+    r.add_argument("--lib", required=True, type=Path, help="the committed library")
+    r.add_argument("--char", required=True, nargs="+", type=Path,
+                   help="per-cell records of the current build (python -m axle.char)")
+    r.add_argument("--cell", action="append", help="only this cell (repeatable)")
     r.add_argument("--workdir", type=Path, default=Path("build/char/regen"))
-    s = sub.add_parser("resim")
+    s = sub.add_parser("resim", help="both arcs of every timing arc of one cell")
     s.add_argument("--lib", required=True, type=Path)
     s.add_argument("--netlist", required=True, type=Path)
     s.add_argument("--corner", default="tt", choices=sorted(ng.CORNERS))
-    s.add_argument("--cell", default="axle_lsup_1")
-    s.add_argument("--arc", default="cell_rise", choices=sorted(ARCS))
+    s.add_argument("--cell", required=True)
     s.add_argument("--workdir", type=Path, default=Path("build/char/resim"))
     a = p.parse_args(argv)
     if a.what == "regen":
         try:
-            regen = regenerate(a.lib, a.netlist, a.vddl, a.width, a.corner, a.workdir, a.cell,
-                               a.slews, a.loads, a.input_voltage_range)
-        except (CheckError, ng.NgspiceError, OSError) as exc:
+            regen = regenerate(a.char, library_name(a.lib), a.workdir / "regenerated.lib")
+        except (CheckError, OSError) as exc:
             print(f"regen: {exc}\nFAIL")
             return 1
-        res = regen_check(a.lib, regen)
+        results = [regen_check(a.lib, regen, a.cell)]
     else:
-        res = resim_check(a.lib, a.netlist, a.workdir, a.corner, a.cell, a.arc)
-    print(res)
-    return 0 if res.ok else 1
+        results = resim_cell(a.lib, a.netlist, a.workdir, a.corner, a.cell)
+    for res in results:
+        print(res)
+    return 0 if all(res.ok for res in results) else 1
 
 
 if __name__ == "__main__":

@@ -1,42 +1,49 @@
-"""Characterisation of the level-up shifter family (axle_lsup_*), ports X A VDD VDDL VSS.
+"""Characterisation of the level-shifter family "lsup" from a cell's description.
 
-Liberty:
-    python -m axle.char.lsup --netlist N --vddl 0.6 --width W --out L.lib
-The minimum working VDDL at 1 MHz is found on the extracted netlist by
-axle.signoff.postlayout (its sweep), which uses minimum_working_vddl below.
+    python -m axle.char --cell C --netlist N --corner tt --vddl 0.6 --out C_tt.json
 
-The netlist is a path (the hand schematic, or the extracted netlist later);
-the cell is instantiated by port name from its .subckt line.
+The family's shape: one data input in one supply domain (VDDL), one data
+output in another (VDD), the output's function of the input from the
+description (axle/cells.py); the function says which input edge makes which
+output edge.  Pin names, supply domains and node names all come from the
+description: a pin P is node n_p in the decks, a supply pin P is driven by
+source VP at its domain's voltage.  The netlist is a path (the hand
+schematic, or the extracted netlist); the cell is instantiated by port name
+from its .subckt line.  The minimum working VDDL at 1 MHz is found on the
+extracted netlist by axle.signoff.postlayout (its sweep), which uses
+minimum_working_vddl below.
 
 Figures, all from the project's own ngspice runs:
-  delay      input at 50% of VDDL to output at 50% of VDD
-  transition output 20% to 80% of VDD (derate 1), likewise the input ramp:
-             a linear ramp whose 20-80% time is the table's input transition
-  internal   energy from VDD and VDDL over the edge's window, less the static
+  delay      input at 50% of its supply to output at 50% of its supply
+  transition output 20% to 80% of its supply (derate 1), likewise the input
+             ramp: a linear ramp whose 20-80% time is the table's input transition
+  internal   energy from the supplies over the edge's window, less the static
              power of the state after the edge times the window, less the
-             load's C*VDD^2 on a rising output (the tool adds 0.5*C*VDD^2 on
+             load's C*V^2 on a rising output (the tool adds 0.5*C*V^2 on
              each edge itself, so a rise-fall pair sums to the supply energy)
-  pin cap    charge the input source moves over an edge's window / VDDL,
-             averaged over the table (rise and fall separately)
+  pin cap    charge the input source moves over an edge's window / its supply,
+             averaged over the table (input rise and fall separately)
 Each edge is a run of its own from the DC state of the level before it.
-  leakage    DC static power per input state (VDD and VDDL supplies); the
-             output level is checked against the state
+  leakage    DC static power per input state (every supply); the output level
+             is checked against the function; when-strings from the input's name
 """
 
 from __future__ import annotations
 
-import argparse
-import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from axle.char import ngspice as ng
+# the record, conditions and reductions every family shares live with the
+# Liberty writer that reads the record
+from axle.views.liberty import (KIT_LOADS_PF, KIT_SLEWS_NS, Arc, Characterisation, Conditions,
+                                check_grid, function_value, mean, timing_sense,
+                                worst_state_leakage)
 
-CELL = "axle_lsup_1"
+FAMILY = "lsup"
 
-# The kit library's 7x7 delay-table grid (input transition ns, load pF).
-DEFAULT_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-DEFAULT_LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+DEFAULT_SLEWS_NS = KIT_SLEWS_NS
+DEFAULT_LOADS_PF = KIT_LOADS_PF
 
 # Thresholds (fractions of the pin's own supply), as the kit library states them.
 INPUT_THRESHOLD = 0.5
@@ -44,54 +51,70 @@ OUTPUT_THRESHOLD = 0.5
 SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 SLEW_DERATE = 1.0
-HIGH_FRACTION = 0.9       # a static output counts as high above 0.9 VDD ...
-LOW_FRACTION = 0.1        # ... and as low below 0.1 VDD
+THRESHOLDS = {"input": INPUT_THRESHOLD, "output": OUTPUT_THRESHOLD, "slew_lower": SLEW_LOWER,
+              "slew_upper": SLEW_UPPER, "slew_derate": SLEW_DERATE}
+HIGH_FRACTION = 0.9       # a static output counts as high above 0.9 of its supply ...
+LOW_FRACTION = 0.1        # ... and as low below 0.1
 
 EDGE_START_NS = 0.2
 SETTLE_NS = 10.0          # after the input ramp, before the next edge
 TRAN_STEP = "1p"
 TRAN_MAX_STEP = "5p"
 
+SUPPLY_ROLES = ("power", "low supply", "ground")
+FLIP = {"rise": "fall", "fall": "rise"}
+
+class FamilyError(ValueError):
+    """A cell that is not of this family's shape."""
+
 
 @dataclass(frozen=True)
-class Conditions:
-    corner: ng.Corner
-    vddl: float
-
-
-@dataclass
-class Characterisation:
+class Bench:
+    """What the decks need from the description."""
     cell: str
-    cond: Conditions
-    slews_ns: tuple
-    loads_pf: tuple
-    tables: dict = field(default_factory=dict)   # name -> [[value per load] per slew]
-    rise_capacitance_pf: float = 0.0
-    fall_capacitance_pf: float = 0.0
-    leakage_pw: dict = field(default_factory=dict)  # when-string -> pW
-    runs: int = 0
+    data_in: str
+    data_out: str
+    function: str
+    sense: str                 # positive_unate / negative_unate
+    supplies: tuple            # (pin, V) of every supply pin, description order
+    v_in: float                # the input's supply
+    v_out: float               # the output's supply
+
+    def node(self, pin):
+        # prefixed: ngspice takes a node named gnd for ground
+        return f"n_{pin.lower()}"
+
+    def nets(self):
+        return {p: self.node(p) for p in (self.data_in, self.data_out, *dict(self.supplies))}
+
+    def input_edge(self, out_edge):
+        """The input edge that makes `out_edge` at the output."""
+        return out_edge if self.sense == "positive_unate" else FLIP[out_edge]
 
 
-def check_grid(slews_ns, loads_pf):
-    """Table indices must be positive and strictly ascending (Liberty's order)."""
-    for name, idx in (("slews", slews_ns), ("loads", loads_pf)):
-        idx = list(idx)
-        if not idx or idx[0] <= 0 or any(b <= a for a, b in zip(idx, idx[1:])):
-            raise ValueError(f"{name} {idx}: not positive and strictly ascending")
-
-
-def worst_state_leakage(leakage_pw: dict) -> float:
-    """cell_leakage_power: the worst (greatest) state."""
-    if not leakage_pw:
-        raise ValueError("no leakage states")
-    return max(leakage_pw.values())
-
-
-def mean(values) -> float:
-    values = list(values)
-    if not values:
-        raise ValueError("mean of nothing")
-    return sum(values) / len(values)
+def bench_of(cell, cond: Conditions) -> Bench:
+    if cell.family != FAMILY:
+        raise FamilyError(f"{cell.name}: family {cell.family}, not {FAMILY}")
+    if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+        raise FamilyError(f"{cell.name}: {len(cell.inputs)} data inputs and {len(cell.outputs)} "
+                          "outputs; the family has one of each")
+    data_in, data_out = cell.inputs[0], cell.outputs[0]
+    volts = cond.supplies()
+    others = [p for p in cell.pins if p not in (data_in, data_out)]
+    strays = [p.name for p in others if p.role not in SUPPLY_ROLES]
+    if strays:
+        raise FamilyError(f"{cell.name}: pins {strays} are neither data nor supply")
+    unknown = sorted({p.domain for p in cell.pins} - set(volts))
+    if unknown:
+        raise FamilyError(f"{cell.name}: supply domains {unknown} not in {sorted(volts)}")
+    nodes = [p.name.lower() for p in cell.pins]
+    if len(set(nodes)) != len(nodes):
+        raise FamilyError(f"{cell.name}: pin names {cell.ports} do not make distinct nodes")
+    function = str(cell.function[data_out.name])
+    return Bench(cell=cell.name, data_in=data_in.name, data_out=data_out.name,
+                 function=function, sense=timing_sense(function, data_in.name),
+                 supplies=tuple((p.name, volts[p.domain]) for p in others),
+                 v_in=volts[data_in.domain], v_out=volts[data_out.domain])
 
 
 def ramp_ns(slew_ns: float) -> float:
@@ -99,125 +122,145 @@ def ramp_ns(slew_ns: float) -> float:
     return slew_ns * SLEW_DERATE / (SLEW_UPPER - SLEW_LOWER)
 
 
-def _supplies(cond: Conditions) -> str:
-    return (f"VVDD vdd 0 {cond.corner.vdd:g}\n"
-            f"VVDDL vddl 0 {cond.vddl:g}\n"
-            f"VVSS vss 0 0\n")
+def _supplies(b: Bench) -> str:
+    return "".join(f"V{p} {b.node(p)} 0 {v:g}\n" for p, v in b.supplies)
 
 
-def timing_deck(netlist_file, ports, cond: Conditions, slew_ns, load_pf, edge, cell=CELL):
-    """One edge of A ('rise' or 'fall') from the DC state of the other level.
+def _supply_meas(b: Bench, kind):
+    """One measurement per supply pin that is not at 0 V: (name, pin, V)."""
+    return [(f"{kind}_sup_{p.lower()}", p, v) for p, v in b.supplies if v != 0]
+
+
+def timing_deck(netlist_file, ports, b: Bench, cond: Conditions, slew_ns, load_pf, out_edge):
+    """One edge of the output ('rise' or 'fall'), made by the input edge the
+    function asks for, from the DC state of the input's other level.
 
     Each edge starts from DC because the shifter's inner nodes settle over
     microseconds: a fall 10 ns after a rise came out about 8% faster than one
     from the settled state, so the settled state is the slower, safe one.
     Returns (deck, required measurement names, window length in ns).
     """
-    vdd, vddl = cond.corner.vdd, cond.vddl
+    in_edge = b.input_edge(out_edge)
     ramp = ramp_ns(slew_ns)
     hold = ramp + SETTLE_NS
     t_e = EDGE_START_NS
     t_stop = t_e + hold
-    v0, v1 = (0.0, vddl) if edge == "rise" else (vddl, 0.0)
-    a = ng.pwl([(0, v0), (t_e * 1e-9, v0), ((t_e + ramp) * 1e-9, v1)])
-    vin, vout = INPUT_THRESHOLD * vddl, OUTPUT_THRESHOLD * vdd
-    lo, hi = SLEW_LOWER * vdd, SLEW_UPPER * vdd
+    v0, v1 = (0.0, b.v_in) if in_edge == "rise" else (b.v_in, 0.0)
+    src = ng.pwl([(0, v0), (t_e * 1e-9, v0), ((t_e + ramp) * 1e-9, v1)])
+    n_in, n_out = b.node(b.data_in), b.node(b.data_out)
+    vin, vout = INPUT_THRESHOLD * b.v_in, OUTPUT_THRESHOLD * b.v_out
+    lo, hi = SLEW_LOWER * b.v_out, SLEW_UPPER * b.v_out
     window = f"from={t_e:.6g}n to={t_stop:.6g}n"
-    first, second = (lo, hi) if edge == "rise" else (hi, lo)
+    first, second = (lo, hi) if out_edge == "rise" else (hi, lo)
     deck = ng.header(cond.corner, netlist_file,
-                     f"{cell} {edge} slew {slew_ns} ns load {load_pf} pF")
-    deck += _supplies(cond)
-    deck += f"VA a 0 {a}\n"
-    deck += ng.instance("XDUT", cell, ports,
-                        {"X": "x", "A": "a", "VDD": "vdd", "VDDL": "vddl", "VSS": "vss"}) + "\n"
-    deck += f"CLOAD x 0 {load_pf:g}p\n"
+                     f"{b.cell} {b.data_out} {out_edge} slew {slew_ns} ns load {load_pf} pF")
+    deck += _supplies(b)
+    deck += f"V{b.data_in} {n_in} 0 {src}\n"
+    deck += ng.instance("XDUT", b.cell, ports, b.nets()) + "\n"
+    deck += f"CLOAD {n_out} 0 {load_pf:g}p\n"
     deck += f".tran {TRAN_STEP} {t_stop:.6g}n 0 {TRAN_MAX_STEP}\n"
-    deck += "\n".join([
-        f".meas tran delay trig v(a) val={vin:g} {edge}=1 targ v(x) val={vout:g} {edge}=1",
-        f".meas tran transition trig v(x) val={first:g} {edge}=1 targ v(x) val={second:g} {edge}=1",
-        f".meas tran q_vdd integ i(vvdd) {window}",
-        f".meas tran q_vddl integ i(vvddl) {window}",
-        f".meas tran q_a integ i(va) {window}",
-    ]) + "\n.end\n"
-    return deck, ["delay", "transition", "q_vdd", "q_vddl", "q_a"], hold
+    supply = _supply_meas(b, "q")
+    meas = [
+        f".meas tran delay trig v({n_in}) val={vin:g} {in_edge}=1 "
+        f"targ v({n_out}) val={vout:g} {out_edge}=1",
+        f".meas tran transition trig v({n_out}) val={first:g} {out_edge}=1 "
+        f"targ v({n_out}) val={second:g} {out_edge}=1",
+    ] + [f".meas tran {m} integ i(v{p.lower()}) {window}" for m, p, _ in supply] + [
+        f".meas tran q_data integ i(v{b.data_in.lower()}) {window}",
+    ]
+    deck += "\n".join(meas) + "\n.end\n"
+    return deck, ["delay", "transition", "q_data"] + [m for m, _, _ in supply], hold
 
 
-def leakage_deck(netlist_file, ports, cond: Conditions, a_high: bool, cell=CELL):
-    """A held at one level: the run starts from the DC operating point."""
-    vddl = cond.vddl
-    deck = ng.header(cond.corner, netlist_file, f"{cell} static A={int(a_high)}")
-    deck += _supplies(cond)
-    deck += f"VA a 0 {vddl if a_high else 0:g}\n"
-    deck += ng.instance("XDUT", cell, ports,
-                        {"X": "x", "A": "a", "VDD": "vdd", "VDDL": "vddl", "VSS": "vss"}) + "\n"
+def leakage_deck(netlist_file, ports, b: Bench, cond: Conditions, in_high: bool):
+    """The input held at one level: the run starts from the DC operating point."""
+    n_in, n_out = b.node(b.data_in), b.node(b.data_out)
+    deck = ng.header(cond.corner, netlist_file, f"{b.cell} static {b.data_in}={int(in_high)}")
+    deck += _supplies(b)
+    deck += f"V{b.data_in} {n_in} 0 {b.v_in if in_high else 0:g}\n"
+    deck += ng.instance("XDUT", b.cell, ports, b.nets()) + "\n"
     deck += ".tran 10p 1n\n"
-    deck += "\n".join([
-        ".meas tran i_vdd avg i(vvdd) from=0.5n to=1n",
-        ".meas tran i_vddl avg i(vvddl) from=0.5n to=1n",
-        ".meas tran v_x find v(x) at=1n",
-    ]) + "\n.end\n"
-    return deck, ["i_vdd", "i_vddl", "v_x"]
+    supply = _supply_meas(b, "i")
+    deck += "\n".join([f".meas tran {m} avg i(v{p.lower()}) from=0.5n to=1n" for m, p, _ in supply]
+                      + [f".meas tran v_out find v({n_out}) at=1n"]) + "\n.end\n"
+    return deck, [m for m, _, _ in supply] + ["v_out"]
 
 
-def static_power_w(meas, cond: Conditions, a_high: bool) -> float:
+def supply_energy(b: Bench, meas, kind) -> float:
+    """Energy (kind 'q') or power (kind 'i') drawn from every supply: -sum V*x."""
+    return -sum(v * meas[m] for m, _, v in _supply_meas(b, kind))
+
+
+def static_power_w(b: Bench, meas, in_high: bool) -> float:
     """Static power from a leakage run; an output at the wrong level is an error."""
-    vdd = cond.corner.vdd
-    level_ok = meas["v_x"] > HIGH_FRACTION * vdd if a_high else meas["v_x"] < LOW_FRACTION * vdd
+    want = function_value(b.function, {b.data_in: in_high})
+    v = meas["v_out"]
+    level_ok = v > HIGH_FRACTION * b.v_out if want else v < LOW_FRACTION * b.v_out
     if not level_ok:
-        raise ng.NgspiceError(f"static state A={int(a_high)}: X at {meas['v_x']:.3g} V")
-    return -(vdd * meas["i_vdd"] + cond.vddl * meas["i_vddl"])
+        raise ng.NgspiceError(f"static state {b.data_in}={int(in_high)}: {b.data_out} at "
+                              f"{v:.3g} V, the function wants {int(want)}")
+    return supply_energy(b, meas, "i")
 
 
-def characterise(netlist: Path, cond: Conditions, workdir: Path, cell: str = CELL,
+def when(pin: str, high: bool) -> str:
+    """Liberty when-string of one input state."""
+    return pin if high else f"!{pin}"
+
+
+def characterise(cell, netlist: Path, cond: Conditions, workdir: Path,
                  slews_ns=DEFAULT_SLEWS_NS, loads_pf=DEFAULT_LOADS_PF,
                  max_runs: int | None = None, parallel: int = ng.MAX_PARALLEL) -> Characterisation:
+    """Tables, input capacitance and leakage per input state of one cell (axle.cells.Cell)."""
+    b = bench_of(cell, cond)
+    check_grid(slews_ns, loads_pf)
     workdir = Path(workdir)
     netlist_file = ng.prepare_workdir(workdir, netlist)
-    ports = ng.subckt_ports((workdir / netlist_file).read_text(), cell)
-    check_grid(slews_ns, loads_pf)
+    ports = ng.subckt_ports((workdir / netlist_file).read_text(), cell.name)
     n_runs = 2 * len(slews_ns) * len(loads_pf) + 2
     budget = ng.RunBudget(max_runs if max_runs is not None else n_runs)
 
     jobs, keys = [], []
     for i, s in enumerate(slews_ns):
         for j, c in enumerate(loads_pf):
-            for edge in ("rise", "fall"):
-                deck, req, hold = timing_deck(netlist_file, ports, cond, s, c, edge, cell)
+            for edge in ("rise", "fall"):           # the output's edge
+                deck, req, hold = timing_deck(netlist_file, ports, b, cond, s, c, edge)
                 jobs.append((f"{edge}_{i}_{j}", deck, req))
                 keys.append((i, j, edge, hold))
-    for a_high in (False, True):
-        deck, req = leakage_deck(netlist_file, ports, cond, a_high, cell)
-        jobs.append((f"static_a{int(a_high)}", deck, req))
+    for high in (False, True):
+        deck, req = leakage_deck(netlist_file, ports, b, cond, high)
+        jobs.append((f"static_{b.data_in.lower()}{int(high)}", deck, req))
     results = ng.run_decks(workdir, jobs, budget=budget, parallel=parallel)
 
-    static = {False: static_power_w(results[-2], cond, False),
-              True: static_power_w(results[-1], cond, True)}
-    vdd, vddl = cond.corner.vdd, cond.vddl
+    static = {False: static_power_w(b, results[-2], False),
+              True: static_power_w(b, results[-1], True)}
     names = ["cell_rise", "cell_fall", "rise_transition", "fall_transition",
              "rise_power", "fall_power"]
     tables = {n: [[None] * len(loads_pf) for _ in slews_ns] for n in names}
     caps = {"rise": [], "fall": []}
     for (i, j, edge, hold), m in zip(keys, results[:-2]):
+        in_edge = b.input_edge(edge)
         load_f = loads_pf[j] * 1e-12
         tables[f"cell_{edge}"][i][j] = m["delay"] * 1e9                 # ns
         tables[f"{edge}_transition"][i][j] = m["transition"] * 1e9
         # static power of the state the edge leads to, over the window
-        energy = (-(vdd * m["q_vdd"] + vddl * m["q_vddl"])
-                  - static[edge == "rise"] * hold * 1e-9)
+        energy = supply_energy(b, m, "q") - static[in_edge == "rise"] * hold * 1e-9
         if edge == "rise":
-            energy -= load_f * vdd * vdd
+            energy -= load_f * b.v_out * b.v_out
         tables[f"{edge}_power"][i][j] = energy * 1e12                     # pJ
-        # the source gives charge on a rise (i(va) < 0) and takes it back on a fall
-        cap = (-m["q_a"] if edge == "rise" else m["q_a"]) / vddl
+        # the source gives charge on a rise (i < 0) and takes it back on a fall
+        cap = (-m["q_data"] if in_edge == "rise" else m["q_data"]) / b.v_in
         if not cap > 0:
-            raise ng.NgspiceError(f"{edge}_{i}_{j}: input charge {m['q_a']:.3g} C has the wrong sign")
-        caps[edge].append(cap * 1e12)                                     # pF
+            raise ng.NgspiceError(f"{edge}_{i}_{j}: input charge {m['q_data']:.3g} C has the "
+                                  "wrong sign")
+        caps[in_edge].append(cap * 1e12)                                  # pF
     return Characterisation(
-        cell=cell, cond=cond, slews_ns=tuple(slews_ns), loads_pf=tuple(loads_pf),
-        tables=tables, rise_capacitance_pf=mean(caps["rise"]),
-        fall_capacitance_pf=mean(caps["fall"]),
-        leakage_pw={"!A": static[False] * 1e12, "A": static[True] * 1e12},
-        runs=budget.used)
+        cell=cell.name, family=FAMILY, cond=cond, thresholds=dict(THRESHOLDS),
+        slews_ns=tuple(slews_ns), loads_pf=tuple(loads_pf),
+        arcs=[Arc(pin=b.data_out, related_pin=b.data_in, timing_sense=b.sense, tables=tables)],
+        capacitance_pf={b.data_in: {"rise": mean(caps["rise"]), "fall": mean(caps["fall"])}},
+        leakage_pw={when(b.data_in, False): static[False] * 1e12,
+                    when(b.data_in, True): static[True] * 1e12},
+        runs=budget.used, netlist=str(netlist))
 
 
 # --------------------------------------------------------------------------
@@ -245,56 +288,3 @@ def worst(values) -> float:
     if not values:
         raise ValueError("worst of nothing")
     return max(values)
-
-
-@dataclass
-class SweepResult:
-    corner: ng.Corner
-    tried: dict
-    min_vddl: float | None
-    delay_rise_s: float | None = None
-    delay_fall_s: float | None = None
-    energy_per_transition_j: float | None = None
-    static_w: dict = field(default_factory=dict)
-    runs: int = 0
-
-
-def _floats(text):
-    return tuple(float(x) for x in text.split(","))
-
-
-def main(argv=None):
-    p = argparse.ArgumentParser(prog="python -m axle.char.lsup", description=__doc__.split("\n")[0])
-    p.add_argument("--netlist", required=True, type=Path)
-    p.add_argument("--cell", default=CELL)
-    p.add_argument("--corner", default="tt", choices=sorted(ng.CORNERS))
-    p.add_argument("--vddl", type=float, default=0.6)
-    p.add_argument("--width", type=float, help="cell width in um (area = width x cell height)")
-    p.add_argument("--out", type=Path)
-    p.add_argument("--workdir", type=Path, help="decks and logs (default: beside --out)")
-    p.add_argument("--slews", type=_floats, default=DEFAULT_SLEWS_NS, help="ns, comma-separated")
-    p.add_argument("--loads", type=_floats, default=DEFAULT_LOADS_PF, help="pF, comma-separated")
-    p.add_argument("--max-runs", type=int)
-    p.add_argument("--input-voltage-range", type=_floats,
-                   help="lo,hi V for the level-shifter attribute (default: VDDL,VDDL)")
-    args = p.parse_args(argv)
-
-    from axle.views import liberty
-    if args.out is None or args.width is None:
-        p.error("--out and --width are needed for Liberty")
-    workdir = args.workdir or args.out.parent / f"{args.out.stem}_runs"
-    cond = Conditions(ng.CORNERS[args.corner], args.vddl)
-    char = characterise(args.netlist, cond, workdir, args.cell, args.slews, args.loads,
-                        args.max_runs)
-    text = liberty.write_library(
-        [char], library_name=args.out.stem, areas={args.cell: liberty.area_um2(args.width)},
-        input_voltage_range=args.input_voltage_range)
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
-    print(f"{args.out}: {args.cell} {len(args.slews)}x{len(args.loads)} tables, "
-          f"{char.runs} ngspice runs")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,19 +1,20 @@
 # DELIBERATE TEST BUG: this script damages COPIES of a Liberty file so that
 # the tests can show the Liberty checks catch each damage.  It never touches
 # product code or a committed file; every function writes a new file.
-"""Damaged copies of a shifter Liberty file.
+"""Damaged copies of a Liberty file of the library.
 
-Each function reads `src` with liberty-parser, changes one figure (or breaks
-the file) and writes `dst`.  `roundtrip` changes nothing, so a test can show
-that a copy written this way passes when undamaged.
+Each function reads `src` with liberty-parser, changes one figure of one
+cell (or breaks the file) and writes `dst`.  The cell is named by the
+caller; a table belongs to the cell's timing (or internal_power) group of
+output `pin` (default: the cell's only output) related to input `related`
+(default: the group's only one).  `roundtrip` changes nothing, so a test can
+show that a copy written this way passes when undamaged.
 """
 
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
-
-CELL = "axle_lsup_1"
 
 
 def _load(src):
@@ -25,24 +26,39 @@ def _save(lib, dst):
     return Path(dst)
 
 
-def _cell(lib, cell=CELL):
-    return lib.get_group("cell", cell)
+def _s(v):
+    return str(getattr(v, "value", v))
 
 
-def _table_group(lib, table, cell=CELL):
-    pin_x = _cell(lib, cell).get_group("pin", "X")
+def _cell(lib, cell):
+    found = [g for g in lib.get_groups("cell") if g.args and str(g.args[0]) == cell]
+    assert len(found) == 1, f"one cell {cell} expected"
+    return found[0]
+
+
+def _output(lib, cell, pin=None):
+    pins = [g for g in _cell(lib, cell).get_groups("pin")
+            if (pin is None and g["direction"] == "output") or (pin is not None and str(g.args[0]) == pin)]
+    assert len(pins) == 1, f"{cell}: one output pin {pin or ''} expected"
+    return pins[0]
+
+
+def _table_group(lib, table, cell, pin=None, related=None):
     parent = "internal_power" if table.endswith("_power") else "timing"
-    return pin_x.get_groups(parent)[0].get_group(table)
+    groups = [g for g in _output(lib, cell, pin).get_groups(parent)
+              if related is None or _s(g["related_pin"]) == related]
+    assert len(groups) == 1, f"{cell}: one {parent} group expected"
+    return groups[0].get_group(table)
 
 
-def table_value(src, table, i, j, cell=CELL):
-    rows = _table_group(_load(src), table, cell)["values"]
+def table_value(src, table, i, j, cell, pin=None, related=None):
+    rows = _table_group(_load(src), table, cell, pin, related)["values"]
     return float(str(rows[i].value).split(",")[j])
 
 
-def _set_table(src, dst, table, i, j, fn, cell=CELL):
+def _set_table(src, dst, table, i, j, fn, cell, pin=None, related=None):
     lib = _load(src)
-    grp = _table_group(lib, table, cell)
+    grp = _table_group(lib, table, cell, pin, related)
     rows = list(grp["values"])
     cells = [x.strip() for x in str(rows[i].value).split(",")]
     cells[j] = repr(fn(float(cells[j])))
@@ -55,25 +71,25 @@ def roundtrip(src, dst):
     return _save(_load(src), dst)
 
 
-def scale_table_value(src, dst, table, i, j, factor, cell=CELL):
+def scale_table_value(src, dst, table, i, j, factor, cell, pin=None, related=None):
     """One table entry times `factor` (0.5: one delay halved)."""
-    return _set_table(src, dst, table, i, j, lambda v: v * factor, cell)
+    return _set_table(src, dst, table, i, j, lambda v: v * factor, cell, pin, related)
 
 
-def set_table_value(src, dst, table, i, j, value, cell=CELL):
+def set_table_value(src, dst, table, i, j, value, cell, pin=None, related=None):
     """One table entry replaced by `value` (in the library's unit)."""
-    return _set_table(src, dst, table, i, j, lambda v: value, cell)
+    return _set_table(src, dst, table, i, j, lambda v: value, cell, pin, related)
 
 
-def shift_table_value(src, dst, table, i, j, delta, cell=CELL):
+def shift_table_value(src, dst, table, i, j, delta, cell, pin=None, related=None):
     """One table entry plus `delta` (in the library's unit)."""
-    return _set_table(src, dst, table, i, j, lambda v: v + delta, cell)
+    return _set_table(src, dst, table, i, j, lambda v: v + delta, cell, pin, related)
 
 
-def shift_index(src, dst, table, index_name, k, delta, cell=CELL):
+def shift_index(src, dst, table, index_name, k, delta, cell, pin=None, related=None):
     """Entry k of one table's index_1/index_2 plus `delta` (library unit)."""
     lib = _load(src)
-    grp = _table_group(lib, table, cell)
+    grp = _table_group(lib, table, cell, pin, related)
     (row,) = grp[index_name]
     cells = [x.strip() for x in str(row.value).split(",")]
     cells[k] = repr(float(cells[k]) + delta)
@@ -81,29 +97,38 @@ def shift_index(src, dst, table, index_name, k, delta, cell=CELL):
     return _save(lib, dst)
 
 
-def scale_pin_attribute(src, dst, pin, attr, factor, cell=CELL):
-    """A pin's simple attribute (e.g. A's capacitance) times `factor`."""
+def scale_pin_attribute(src, dst, pin, attr, factor, cell):
+    """A pin's simple attribute (e.g. an input's capacitance) times `factor`."""
     lib = _load(src)
     grp = _cell(lib, cell).get_group("pin", pin)
     grp[attr] = float(grp[attr]) * factor
     return _save(lib, dst)
 
 
-def scale_leakage(src, dst, when, factor, cell=CELL):
+def scale_leakage(src, dst, when, factor, cell):
     """The leakage_power value of one state times `factor`."""
     lib = _load(src)
-    groups = [g for g in _cell(lib, cell).get_groups("leakage_power")
-              if str(getattr(g["when"], "value", g["when"])) == when]
+    groups = [g for g in _cell(lib, cell).get_groups("leakage_power") if _s(g["when"]) == when]
     assert len(groups) == 1, f"one leakage state '{when}' expected"
     groups[0]["value"] = float(groups[0]["value"]) * factor
     return _save(lib, dst)
 
 
-def scale_cell_attribute(src, dst, attr, factor, cell=CELL):
+def scale_cell_attribute(src, dst, attr, factor, cell):
     """A cell's simple attribute (e.g. cell_leakage_power) times `factor`."""
     lib = _load(src)
     grp = _cell(lib, cell)
     grp[attr] = float(grp[attr]) * factor
+    return _save(lib, dst)
+
+
+def drop_pin_attribute(src, dst, pin, attr, cell):
+    """One simple attribute of one pin of one cell removed (a structure change)."""
+    lib = _load(src)
+    grp = _cell(lib, cell).get_group("pin", pin)
+    before = len(grp.attributes)
+    grp.attributes = [a for a in grp.attributes if a.name != attr]
+    assert len(grp.attributes) == before - 1, f"{cell}/{pin}: one {attr} expected"
     return _save(lib, dst)
 
 
@@ -114,7 +139,7 @@ def truncate(src, dst):
     return Path(dst)
 
 
-def garble_number(src, dst, table="cell_rise", i=0, j=0, cell=CELL):
+def garble_number(src, dst, cell, table="cell_rise", i=0, j=0):
     """One table entry replaced by a word."""
     lib = _load(src)
     grp = _table_group(lib, table, cell)
