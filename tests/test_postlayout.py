@@ -1,105 +1,139 @@
-"""Post-extraction functional gate and VDDL sweep (axle.signoff.postlayout).
+"""Post-extraction functional gate and VDDL sweep (axle.signoff.postlayout),
+per cell of the list.
 
-The gate's own run: the cell's GDS ($AXLE_GDS, default
-build/gds/axle_lsup_1.gds) is extracted with axle.signoff.pex and compared in
-ngspice, at the tt and sf corners, with the project's Verilog model
-($AXLE_VERILOG, default lib/axle.v); either file missing fails.  Planted
-faults: X stuck (a copy with the output NMOS's gate on VSS) fails at both
-corners; a VDDL just below one corner's minimum fails that corner only and
-the gate; garbled, missing or crashing inputs fail.  The gate's logic
-(thresholds, comparison, verdict, reductions) is also checked on synthetic
-values, and on the hand schematic with a test buffer model.
+The gate's own run: the cell's extracted netlist (common.pex(cell),
+build/pex/<cell>.spice or under $AXLE_BUILD) is compared in ngspice, at the
+tt and sf corners, with the cell's module in the project's Verilog model
+($AXLE_VERILOG, default lib/axle.v); the netlist, the model or the cell's
+module missing fails.  Planted faults: the output stuck high (a copy with
+every output NMOS finger's gate on VSS) fails at both corners; a VDDL just
+below the limiting corner's minimum fails that corner only and the gate;
+garbled, missing or crashing inputs fail.  The gate's logic (thresholds,
+comparison, verdict, reductions) is also checked on synthetic values, and on
+the cell's hand schematic with a stand-in model written from the cell's
+description (tests/cases/post_buffer_model.py).  Pin names and roles come
+from the description; one test renames them to show it.
 """
 
-import common
 import contextlib
+import dataclasses
 import io
 import json
 import os
+import re
 import shutil
 from pathlib import Path
 
+import common
 import numpy as np
 import pytest
 
+from axle import cells
 from axle.signoff import pex, postlayout as pl
 
-REPO = Path(__file__).resolve().parents[1]
-CASES = REPO / "tests" / "cases"
-CELL = "axle_lsup_1"
-SCHEMATIC = REPO / "cells" / CELL / ("%s.cdl" % CELL)
-GDS = Path(os.environ.get("AXLE_GDS", REPO / "build" / "gds" / ("%s.gds" % CELL)))
-MODEL = Path(os.environ.get("AXLE_VERILOG", REPO / "lib" / "axle.v"))
-BUFFER_MODEL = CASES / "post_buffer_model.v"
-BROKEN_MODEL = CASES / "post_broken_model.v"
+MODEL = Path(os.environ.get("AXLE_VERILOG", common.LIB / "axle.v"))
+BROKEN_MODEL = common.CASES / "post_broken_model.v"
 TT, SF = pl.CORNERS["tt"], pl.CORNERS["sf"]
 
-
-def _load_case(name):
-    return common.load(CASES / ("%s.py" % name))
-
-
-stuck = _load_case("post_fault_mno_gate_vss")
+stuck = common.load(common.CASES / "post_fault_mno_gate_vss.py")
+stand_in = common.load(common.CASES / "post_buffer_model.py")
 
 
 def _by_corner(results):
     return {r.corner: r for r in results}
 
 
+def _pin(cell, role):
+    (pin,) = cell.pins_of(role)
+    return pin.name
+
+
+def _subckt_line(cell):
+    line = ".SUBCKT %s %s" % (cell.name, " ".join(cell.ports))
+    assert line in cell.cdl.read_text(), line
+    return line
+
+
+def output_nmos_fingers(cell):
+    """(devices, fingers) of the schematic's NMOS with drain or source on the output."""
+    netlist = pex.read_netlist(cell.cdl)
+    circuit = pex.find_circuit(netlist, cell.name)
+    out = _pin(cell, "data output").upper()
+    devices = fingers = 0
+    for dev in circuit.each_device():
+        if dev.device_class().name.upper() != "SG13_LV_NMOS":
+            continue
+        nets = {dev.net_for_terminal(t).name.upper() for t in ("D", "S")}
+        if out in nets:
+            devices += 1
+            fingers += int(dev.parameter("NG") * dev.parameter("M"))
+    return devices, fingers
+
+
+def schematic_netlist(cell, path):
+    """The hand schematic with its devices as X instances (the damage's input form)."""
+    path.write_text(cell.cdl.read_text().replace("\nM", "\nXM"))
+    return path
+
+
 # --- the gate on the extracted netlist ----------------------------------------
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    if not GDS.is_file():
-        pytest.fail("cell GDS %s is missing (set AXLE_GDS or build it)" % GDS)
-    out = tmp_path_factory.mktemp("pex") / ("%s.spice" % CELL)
-    pex.extract(GDS, CELL, out, SCHEMATIC)
-    return out
+def extracted(cell):
+    return common.need(common.pex(cell), "extracted netlist")
 
 
 @pytest.fixture(scope="module")
-def model():
-    if not MODEL.is_file():
-        pytest.fail("Verilog model %s is missing (set AXLE_VERILOG or build lib)" % MODEL)
+def model(cell):
+    common.need(MODEL, "Verilog model (set AXLE_VERILOG or build lib)")
+    if not re.search(r"^\s*module\s+%s\b" % re.escape(cell.name), MODEL.read_text(), re.M):
+        pytest.fail("Verilog model %s has no module %s" % (MODEL, cell.name))
     return MODEL
 
 
 @pytest.fixture(scope="module")
-def swept(extracted, model, tmp_path_factory):
+def swept(cell, extracted, model, tmp_path_factory):
     """The sweep command's printout and JSON report on the extracted netlist."""
-    workdir = tmp_path_factory.mktemp("sweep")
+    workdir = tmp_path_factory.mktemp("sweep_%s" % cell.name)
     buf = io.StringIO()
     with contextlib.redirect_stdout(buf):
-        rc = pl.main(["sweep", "--netlist", str(extracted), "--verilog", str(model),
-                      "--workdir", str(workdir)])
+        rc = pl.main(["sweep", "--cell", cell.name, "--netlist", str(extracted),
+                      "--verilog", str(model), "--workdir", str(workdir)])
     text = buf.getvalue()
     print(text)
+    assert (workdir / "sweep.txt").read_text() == text
     # kept for the CI log: the stage runner prints it after this stage
-    report = REPO / "build" / "postlayout" / "sweep.txt"
+    report = common.BUILD / "postlayout" / cell.name / "sweep.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(text)
     return rc, text, json.loads((workdir / "sweep.json").read_text())
 
 
-def test_gate_passes_on_extracted_netlist(extracted, model, tmp_path):
-    ok, reasons, results, _ = pl.gate(extracted, model, tmp_path)
+def test_gate_passes_on_extracted_netlist(cell, extracted, model, tmp_path):
+    ok, reasons, results, _ = pl.gate(extracted, model, tmp_path, cell=cell.name)
     for r in results:
         print(r)
     assert ok, reasons
     assert sorted(r.corner for r in results) == ["sf", "tt"]
 
 
-def test_stuck_x_fails_at_both_corners_extracted(extracted, model, tmp_path):
+def test_stuck_output_fails_at_both_corners_extracted(cell, extracted, model, tmp_path):
+    # one extracted instance per finger: every finger of the output NMOS is rewired
+    _, fingers = output_nmos_fingers(cell)
     bad = tmp_path / "stuck.spice"
-    assert stuck.damage(extracted, bad) == 1
-    ok, reasons, results, _ = pl.gate(bad, model, tmp_path / "run")
-    assert not ok
-    assert all(not r.ok for r in results) and len(results) == 2, reasons
+    assert stuck.damage(extracted, bad, _pin(cell, "data output"), _pin(cell, "ground")) == fingers
+    ok, reasons, results, _ = pl.gate(bad, model, tmp_path / "run", cell=cell.name)
+    assert not ok and len(results) == 2, reasons
+    for r in results:
+        assert not r.ok and "sample" in r.reason, r
+        assert set(r.samples) == {"1"}, r
 
 
-def test_sweep_prints_use_case_1_figures(swept):
+def test_sweep_prints_use_case_1_figures(cell, swept):
     rc, text, report = swept
     assert rc == 0, text
+    assert report["cell"] == cell.name and 0 < report["sweep_runs"] <= pl.MAX_SWEEP_RUNS
+    assert "Use case 1 figures of %s" % cell.name in text
     for name in ("tt", "sf"):
         row = [l for l in text.splitlines() if l.strip().startswith(name + " ")
                and " ps " in l]
@@ -123,7 +157,7 @@ def test_sweep_minimum_is_bracketed(swept):
         assert all(ok for v, ok in points.items() if v >= least)
 
 
-def test_gate_just_below_the_minimum_fails(swept, extracted, model, tmp_path):
+def test_gate_just_below_the_minimum_fails(cell, swept, extracted, model, tmp_path):
     """Just past the limit: 10 mV under the higher corner minimum fails that corner."""
     _, _, report = swept
     minima = {n: report["sweep"][n]["least"] for n in ("tt", "sf")}
@@ -131,7 +165,7 @@ def test_gate_just_below_the_minimum_fails(swept, extracted, model, tmp_path):
     if worst <= pl.VDDL_LO + 1e-9:
         pytest.fail("minimum at the sweep's bottom; no VDDL below it was tried")
     vddl = round(worst - pl.VDDL_FINE, 6)
-    ok, reasons, results, _ = pl.gate(extracted, model, tmp_path, vddl=vddl)
+    ok, reasons, results, _ = pl.gate(extracted, model, tmp_path, vddl=vddl, cell=cell.name)
     assert not ok
     limiting = [n for n, v in minima.items() if v == worst]
     for name in limiting:
@@ -142,17 +176,27 @@ def test_gate_just_below_the_minimum_fails(swept, extracted, model, tmp_path):
             assert _by_corner(results)[name].ok, reasons
 
 
-def test_gate_at_the_minimum_passes(swept, extracted, model, tmp_path):
+def test_gate_at_the_minimum_passes(cell, swept, extracted, model, tmp_path):
     _, _, report = swept
     worst = pl.worst_minimum({n: report["sweep"][n]["least"] for n in ("tt", "sf")})
-    ok, reasons, _, _ = pl.gate(extracted, model, tmp_path, vddl=worst)
+    ok, reasons, _, _ = pl.gate(extracted, model, tmp_path, vddl=worst, cell=cell.name)
     assert ok, reasons
 
 
 # --- the gate's machinery on the hand schematic --------------------------------
 
-def test_gate_passes_on_schematic(tmp_path):
-    ok, reasons, results, figs = pl.gate(SCHEMATIC, BUFFER_MODEL, tmp_path, with_figures=True)
+@pytest.fixture(scope="module")
+def buffer_model(cell, tmp_path_factory):
+    """Stand-in model: the cell's module (output = input, 0.1 ns) among a
+    decoy module of another name whose output is inverted."""
+    path = tmp_path_factory.mktemp("model_%s" % cell.name) / "stand_in.v"
+    return stand_in.write(path, [stand_in.for_cell(cell, name="axle_decoy_1", invert=True),
+                                 stand_in.for_cell(cell)])
+
+
+def test_gate_passes_on_schematic(cell, buffer_model, tmp_path):
+    ok, reasons, results, figs = pl.gate(cell.cdl, buffer_model, tmp_path, with_figures=True,
+                                         cell=cell)
     assert ok, reasons
     for name in ("tt", "sf"):
         f = figs[name]
@@ -161,88 +205,184 @@ def test_gate_passes_on_schematic(tmp_path):
         assert f["static_power_a0_W"] > 0 and f["static_power_a1_W"] > 0
 
 
-def test_stuck_x_fails_at_both_corners_schematic(tmp_path):
-    net = tmp_path / "sch.spice"
-    net.write_text(SCHEMATIC.read_text().replace("\nM", "\nXM"))
+def test_cli_writes_its_report_under_the_workdir(cell, buffer_model, tmp_path):
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = pl.main(["gate", "--cell", cell.name, "--netlist", str(cell.cdl),
+                      "--verilog", str(buffer_model), "--workdir", str(tmp_path)])
+    assert rc == 0, buf.getvalue()
+    assert (tmp_path / "gate.txt").read_text() == buf.getvalue()
+    assert "GATE PASS %s" % cell.name in buf.getvalue()
+    assert json.loads((tmp_path / "gate.json").read_text())["cell"] == cell.name
+
+
+def test_cli_needs_a_cell(cell, buffer_model, tmp_path):
+    with pytest.raises(SystemExit), contextlib.redirect_stderr(io.StringIO()):
+        pl.main(["gate", "--netlist", str(cell.cdl), "--verilog", str(buffer_model),
+                 "--workdir", str(tmp_path)])
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = pl.main(["gate", "--cell", "axle_nokit_1", "--netlist", str(cell.cdl),
+                      "--verilog", str(buffer_model), "--workdir", str(tmp_path)])
+    assert rc == 1 and "GATE FAIL" in buf.getvalue()
+
+
+def test_the_cells_module_is_picked_by_name(cell, buffer_model, tmp_path):
+    # the decoy inverts; the samples follow the cell's own module
+    assert pl.verilog_expected(buffer_model, pl.STIMULUS, tmp_path / "own", cell.name) == [
+        str(v) for v in pl.STIMULUS]
+    decoy = dataclasses.replace(cell, name="axle_decoy_1")
+    assert pl.verilog_expected(buffer_model, (0, 1, 1, 0), tmp_path / "decoy", decoy) == [
+        "1", "0", "0", "1"]
+
+
+def test_model_without_the_cells_module_fails(cell, tmp_path):
+    other = stand_in.write(tmp_path / "other.v", [stand_in.for_cell(cell, name="axle_nokit_1")])
+    ok, reasons, _, _ = pl.gate(cell.cdl, other, tmp_path / "run", cell=cell.name)
+    assert not ok and "iverilog failed" in reasons[0] and cell.name in reasons[0], reasons
+
+
+def test_pins_come_from_the_description(cell, tmp_path):
+    # input and output renamed in a copy of the description, the schematic and the model
+    inp, out = _pin(cell, "data input"), _pin(cell, "data output")
+    renamed = {inp: "DIN", out: "ZOUT"}
+    pins = tuple(dataclasses.replace(p, name=renamed.get(p.name, p.name)) for p in cell.pins)
+    other = dataclasses.replace(cell, pins=pins, function={"ZOUT": "DIN"})
+    text = cell.cdl.read_text()
+    words = _subckt_line(cell).split()
+    text = text.replace(_subckt_line(cell), " ".join(words[:2] + [renamed.get(w, w) for w in words[2:]]))
+    text = re.sub(r"(?m)^(M\S+(?: \S+){3}) ", lambda m: " ".join(
+        renamed.get(w, w) for w in m.group(1).split()) + " ", text)
+    net = tmp_path / "renamed.cdl"
+    net.write_text(text)
+    assert pl.netlist_ports(net, other) == [renamed.get(p, p) for p in cell.ports]
+    model = stand_in.write(tmp_path / "renamed.v", [stand_in.for_cell(other)])
+    ok, reasons, _, _ = pl.gate(net, model, tmp_path / "run", cell=other)
+    assert ok, reasons
+    # the same netlist read with the cell's own pin names: ports unknown and missing
+    ok, reasons, _, _ = pl.gate(net, model, tmp_path / "run2", cell=cell)
+    assert not ok and "unknown" in reasons[0] and "missing" in reasons[0], reasons
+
+
+@pytest.mark.parametrize("change", ["two inputs", "input in VDD", "output in VDDL", "no ground"])
+def test_description_outside_the_family_shape_fails(cell, change, tmp_path):
+    pins = list(cell.pins)
+    inp = [i for i, p in enumerate(pins) if p.role == "data input"][0]
+    out = [i for i, p in enumerate(pins) if p.role == "data output"][0]
+    gnd = [i for i, p in enumerate(pins) if p.role == "ground"][0]
+    vdd_domain = cell.pins_of("power")[0].domain
+    vddl_domain = cell.pins_of("low supply")[0].domain
+    if change == "two inputs":
+        pins.append(dataclasses.replace(pins[inp], name="B"))
+    elif change == "input in VDD":
+        pins[inp] = dataclasses.replace(pins[inp], domain=vdd_domain)
+    elif change == "output in VDDL":
+        pins[out] = dataclasses.replace(pins[out], domain=vddl_domain)
+    else:
+        del pins[gnd]
+    other = dataclasses.replace(cell, pins=tuple(pins))
+    with pytest.raises(pl.GateError):
+        pl.bench(other)
+    ok, reasons, _, _ = pl.gate(cell.cdl, BROKEN_MODEL, tmp_path, cell=other)
+    assert not ok and len(reasons) == 1
+
+
+def test_unknown_cell_fails(tmp_path):
+    ok, reasons, _, _ = pl.gate(tmp_path / "absent.spice", BROKEN_MODEL, tmp_path, cell="axle_nokit_1")
+    assert not ok and "axle_nokit_1" in reasons[0]
+
+
+def test_stuck_output_fails_at_both_corners_schematic(cell, buffer_model, tmp_path):
+    net = schematic_netlist(cell, tmp_path / "sch.spice")
     bad = tmp_path / "stuck.spice"
-    assert stuck.damage(net, bad) == 1
-    ok, reasons, results, _ = pl.gate(bad, BUFFER_MODEL, tmp_path / "run")
+    devices, _ = output_nmos_fingers(cell)
+    assert stuck.damage(net, bad, _pin(cell, "data output"), _pin(cell, "ground")) == devices == 1
+    ok, reasons, results, _ = pl.gate(bad, buffer_model, tmp_path / "run", cell=cell.name)
     assert not ok and len(results) == 2
     for r in results:
         assert not r.ok and "sample" in r.reason, r
         assert set(r.samples) == {"1"}
 
 
-def test_missing_netlist_fails(tmp_path):
-    ok, reasons, results, _ = pl.gate(tmp_path / "absent.spice", BUFFER_MODEL, tmp_path)
+def test_missing_netlist_fails(cell, buffer_model, tmp_path):
+    ok, reasons, results, _ = pl.gate(tmp_path / "absent.spice", buffer_model, tmp_path,
+                                      cell=cell.name)
     assert not ok and "missing" in reasons[0]
 
 
-def test_missing_model_fails(tmp_path):
-    ok, reasons, _, _ = pl.gate(SCHEMATIC, tmp_path / "absent.v", tmp_path)
+def test_missing_model_fails(cell, tmp_path):
+    ok, reasons, _, _ = pl.gate(cell.cdl, tmp_path / "absent.v", tmp_path, cell=cell.name)
     assert not ok and "missing" in reasons[0]
 
 
-def test_broken_model_fails(tmp_path):
-    ok, reasons, _, _ = pl.gate(SCHEMATIC, BROKEN_MODEL, tmp_path)
+def test_broken_model_fails(cell, tmp_path):
+    ok, reasons, _, _ = pl.gate(cell.cdl, BROKEN_MODEL, tmp_path, cell=cell.name)
     assert not ok and "iverilog failed" in reasons[0]
 
 
-def test_netlist_without_the_cell_fails(tmp_path):
+def test_netlist_without_the_cell_fails(cell, buffer_model, tmp_path):
     other = tmp_path / "other.spice"
-    other.write_text(SCHEMATIC.read_text().replace("axle_lsup_1", "axle_nokit_1"))
-    ok, reasons, _, _ = pl.gate(other, BUFFER_MODEL, tmp_path)
+    other.write_text(cell.cdl.read_text().replace(cell.name, "axle_nokit_1"))
+    ok, reasons, _, _ = pl.gate(other, buffer_model, tmp_path, cell=cell.name)
     assert not ok and "no subcircuit" in reasons[0]
 
 
-def test_netlist_missing_a_port_fails(tmp_path):
+def test_netlist_missing_a_port_fails(cell, buffer_model, tmp_path):
+    low = _pin(cell, "low supply")
+    line = _subckt_line(cell)
     bad = tmp_path / "noport.spice"
-    bad.write_text(SCHEMATIC.read_text().replace(".SUBCKT axle_lsup_1 X A VDD VDDL VSS",
-                                                 ".SUBCKT axle_lsup_1 X A VDD VSS"))
-    ok, reasons, _, _ = pl.gate(bad, BUFFER_MODEL, tmp_path)
-    assert not ok and "missing ['VDDL']" in reasons[0]
+    bad.write_text(cell.cdl.read_text().replace(line, " ".join(w for w in line.split() if w != low)))
+    ok, reasons, _, _ = pl.gate(bad, buffer_model, tmp_path, cell=cell.name)
+    assert not ok and "missing ['%s']" % low.upper() in reasons[0], reasons
 
 
-def test_substrate_port_is_tied_to_vss(tmp_path):
+def test_substrate_port_is_tied_to_vss(cell, buffer_model, tmp_path):
+    gnd = _pin(cell, "ground")
+    ports = list(cell.ports)
+    # port order shuffled and a substrate port, as kpex writes them
+    reordered = ports[-1:] + ports[:-1]
+    reordered.insert(len(reordered) - 1, "sub!")
     net = tmp_path / "sub.spice"
-    text = SCHEMATIC.read_text().replace(".SUBCKT axle_lsup_1 X A VDD VDDL VSS",
-                                         ".SUBCKT axle_lsup_1 VSS X A VDD sub! VDDL")
-    net.write_text(text.replace(" VSS VSS sg13_lv_nmos", " VSS sub! sg13_lv_nmos"))
-    assert "SUB!" in [p.upper() for p in pl.netlist_ports(net)]
-    ok, reasons, _, _ = pl.gate(net, BUFFER_MODEL, tmp_path / "run")
+    text = cell.cdl.read_text().replace(_subckt_line(cell),
+                                        ".SUBCKT %s %s" % (cell.name, " ".join(reordered)))
+    net.write_text(text.replace(" %s %s sg13_lv_nmos" % (gnd, gnd), " %s sub! sg13_lv_nmos" % gnd))
+    assert "SUB!" in [p.upper() for p in pl.netlist_ports(net, cell.name)]
+    ok, reasons, _, _ = pl.gate(net, buffer_model, tmp_path / "run", cell=cell.name)
     assert ok, reasons
 
 
-def test_unknown_port_fails(tmp_path):
+def test_unknown_port_fails(cell, tmp_path):
+    line = _subckt_line(cell)
     bad = tmp_path / "extra_port.spice"
-    bad.write_text(SCHEMATIC.read_text().replace(".SUBCKT axle_lsup_1 X A VDD VDDL VSS",
-                                                 ".SUBCKT axle_lsup_1 X A VDD VDDL VSS nokit"))
+    bad.write_text(cell.cdl.read_text().replace(line, line + " nokit"))
     with pytest.raises(pl.GateError, match="unknown"):
-        pl.netlist_ports(bad)
+        pl.netlist_ports(bad, cell.name)
 
 
-def test_ngspice_crash_fails(tmp_path):
+def test_ngspice_crash_fails(cell, tmp_path):
     with pytest.raises(pl.GateError):
-        pl.run_ngspice(tmp_path, SCHEMATIC, lambda nf: "* broken deck\n.include %s\nXBAD a b nokit\n.tran 1n 10n\n.end\n" % nf)
+        pl.run_ngspice(tmp_path, cell.cdl, lambda nf: "* broken deck\n.include %s\nXBAD a b nokit\n.tran 1n 10n\n.end\n" % nf)
 
 
-def test_ngspice_missing_fails(tmp_path, monkeypatch):
+def test_ngspice_missing_fails(cell, buffer_model, tmp_path, monkeypatch):
     # iverilog and vvp stay reachable, ngspice does not
     bindir = tmp_path / "bin"
     bindir.mkdir()
     for tool in ("iverilog", "vvp"):
         (bindir / tool).symlink_to(shutil.which(tool))
     monkeypatch.setenv("PATH", str(bindir))
-    ok, reasons, results, _ = pl.gate(SCHEMATIC, BUFFER_MODEL, tmp_path / "run")
+    ok, reasons, results, _ = pl.gate(cell.cdl, buffer_model, tmp_path / "run", cell=cell.name)
     assert not ok and len(reasons) == 2
     assert all("ngspice not found" in r.reason for r in results)
 
 
 def test_garbled_ngspice_output_fails(tmp_path):
-    good = "time v(a) v(x) i(vdd) i(vddl)\n0 0 0 0 0\n1e-9 0 0 0 0\n"
-    for name, text in [("empty", ""), ("header", "time v(a) v(y) i(vdd) i(vddl)\n0 0 0 0 0\n"),
+    head = "time " + " ".join(pl.VECTORS) + "\n"
+    good = head + "0 0 0 0 0\n1e-9 0 0 0 0\n"
+    wrong = "time " + " ".join(pl.VECTORS[:1] + ("v(y)",) + pl.VECTORS[2:]) + "\n0 0 0 0 0\n"
+    for name, text in [("empty", ""), ("header", wrong),
                        ("row", good + "2e-9 0 zz 0 0\n"), ("short", good + "2e-9 0 0\n"),
-                       ("nan", good + "2e-9 0 nan 0 0\n"), ("nodata", good.splitlines()[0] + "\n")]:
+                       ("nan", good + "2e-9 0 nan 0 0\n"), ("nodata", head)]:
         path = tmp_path / ("%s.txt" % name)
         path.write_text(text)
         with pytest.raises(pl.GateError):
@@ -252,16 +392,18 @@ def test_garbled_ngspice_output_fails(tmp_path):
     assert len(pl.read_wrdata(path)["time"]) == 2
 
 
-def test_verilog_expected_follows_the_stimulus(tmp_path):
-    assert pl.verilog_expected(BUFFER_MODEL, pl.STIMULUS, tmp_path) == [str(v) for v in pl.STIMULUS]
-    assert pl.verilog_expected(BUFFER_MODEL, (1, 0, 0, 1), tmp_path) == ["1", "0", "0", "1"]
+def test_verilog_expected_follows_the_stimulus(cell, buffer_model, tmp_path):
+    assert pl.verilog_expected(buffer_model, pl.STIMULUS, tmp_path, cell.name) == [
+        str(v) for v in pl.STIMULUS]
+    assert pl.verilog_expected(buffer_model, (1, 0, 0, 1), tmp_path, cell.name) == [
+        "1", "0", "0", "1"]
 
 
-def test_stimulus_has_enough_toggles():
+def test_stimulus_has_enough_toggles(cell, buffer_model):
     assert pl.toggles(pl.STIMULUS) >= 8
     assert pl.toggles((0, 1, 0)) == 2
     with pytest.raises(pl.GateError, match="toggles"):
-        pl._prepare(SCHEMATIC, BUFFER_MODEL, Path("/nonexistent"), (0, 1, 0, 1))
+        pl._prepare(cell.cdl, buffer_model, Path("/nonexistent"), (0, 1, 0, 1), cell.name)
 
 
 # --- verdict logic on synthetic values ----------------------------------------
@@ -342,7 +484,7 @@ def test_fine_points_lie_below_the_coarse_pass():
 
 
 def _synthetic_wave(corner, vddl, stimulus, rise_delay, fall_delay, p_static):
-    """A, X as ideal ramps with given delays; constant supply power p_static."""
+    """Input, output as ideal ramps with given delays; constant supply power p_static."""
     t = np.linspace(0, len(stimulus) * pl.HALF_PERIOD_S, 200001)
     a = np.interp(t, *zip(*[(float(x), float(y)) for x, y in
                             zip(pl.pwl(stimulus, vddl).split()[0::2], pl.pwl(stimulus, vddl).split()[1::2])]))
@@ -352,7 +494,7 @@ def _synthetic_wave(corner, vddl, stimulus, rise_delay, fall_delay, p_static):
         pts += [(mid - 10e-12, (1 - value) * corner.vdd), (mid + 10e-12, value * corner.vdd)]
     x = np.interp(t, *zip(*pts))
     i_vdd = np.full_like(t, -p_static / corner.vdd)
-    return {"time": t, "v(a)": a, "v(x)": x, "i(vdd)": i_vdd, "i(vddl)": np.zeros_like(t)}
+    return {"time": t, pl.V_IN: a, pl.V_OUT: x, "i(vdd)": i_vdd, "i(vddl)": np.zeros_like(t)}
 
 
 def test_edge_figures_keep_rise_and_fall_apart():
@@ -371,6 +513,6 @@ def test_edge_figures_keep_rise_and_fall_apart():
 def test_edge_without_output_crossing_fails():
     stim = pl.STIMULUS
     wave = _synthetic_wave(TT, 0.6, stim, 1e-9, 1e-9, 0.0)
-    wave["v(x)"] = np.full_like(wave["time"], TT.vdd)
+    wave[pl.V_OUT] = np.full_like(wave["time"], TT.vdd)
     with pytest.raises(pl.GateError, match="does not cross"):
         pl.edge_figures(wave, TT, 0.6, stim, {0: 0.0, 1: 0.0})

@@ -1,7 +1,10 @@
 """Parasitic extraction of one cell with klayout-pex (kpex), checked before use.
 
     python -m axle.signoff.pex --gds G --cell C --out build/pex/C.spice
-        [--schematic cells/C/C.cdl] [--kpex PATH] [--workdir DIR]
+        [--schematic S] [--kpex PATH] [--workdir DIR]
+
+C is any cell: a cell of the list (axle.cells), whose hand schematic is the
+default S, or a cell read in place from another GDS (a kit cell) with S given.
 
 What is extracted: kpex's 2.5D analytical engine in capacitance-only mode
 (``kpex extract --pdk ihp_sg13g2 --2.5D --mode CC``) on the connectivity
@@ -24,10 +27,15 @@ refuses the installed Magic).
 
 The netlist is rejected (exit code 1, no output file written) when kpex is
 missing or fails, when the cell's subcircuit is absent, when it holds no
-capacitor, or when its MOS gate fingers per model (ng x m summed) differ from
-the hand schematic's (axle_lsup_1: 18 one-finger devices).  Device and finger
-counts are written beside the netlist in C.pex.json.  Ports keep kpex's
-order, which differs from the schematic's: users connect by port name.
+capacitor, when its MOS gate fingers per model (ng x m summed) differ from
+the hand schematic's, or when its gate width per model (w x m summed) differs
+from the schematic's by more than WIDTH_TOL_UM.  The schematic's w is a
+device's total width over its ng fingers (the kit's convention: sg13g2_inv_4
+is one ng=4 device of w=4.48u), and kpex writes one device per finger with
+that finger's width, so a schematic device of ng=4 and four extracted
+one-finger devices count alike.  Device, finger and width figures are
+written beside the netlist in C.pex.json.  Ports keep kpex's order, which
+differs from the schematic's: users connect by port name.
 """
 
 import argparse
@@ -40,12 +48,14 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from axle import kit
+from axle import cells, kit
 
 REPO = Path(__file__).resolve().parents[2]
 DEFAULT_KPEX = REPO / "build" / "venv" / "kpex" / "bin" / "kpex"
 MOS_MODELS = ("SG13_LV_NMOS", "SG13_LV_PMOS")
 KPEX_TIMEOUT_S = 900       # hang guard only; a time-out is a failure
+# below the 5 nm drawing grid: any drawn width difference fails, float sums pass
+WIDTH_TOL_UM = 0.001
 
 
 class PexError(RuntimeError):
@@ -128,6 +138,17 @@ def mos_fingers(circuit):
     return fingers
 
 
+def mos_widths(circuit):
+    """{model name: gate width in um (W x M summed)}; W is a device's total
+    width over its fingers, so fingering does not change the sum."""
+    widths = {}
+    for dev in circuit.each_device():
+        name = dev.device_class().name.upper()
+        if name in MOS_MODELS:
+            widths[name] = widths.get(name, 0.0) + dev.parameter("W") * dev.parameter("M")
+    return widths
+
+
 def capacitors(circuit):
     """[(net a, net b, farad)] of the circuit's capacitor devices."""
     caps = []
@@ -152,6 +173,12 @@ def check_extracted(netlist_path, cell, schematic_path):
     if extracted != expected:
         raise PexError("MOS fingers per model: extracted %s, schematic %s"
                        % (extracted, expected))
+    w_extracted, w_expected = mos_widths(circuit), mos_widths(golden)
+    off = {m: (round(w_extracted.get(m, 0.0), 4), round(w_expected.get(m, 0.0), 4))
+           for m in set(w_extracted) | set(w_expected)
+           if abs(w_extracted.get(m, 0.0) - w_expected.get(m, 0.0)) > WIDTH_TOL_UM}
+    if off:
+        raise PexError("MOS gate width per model (um, extracted vs schematic): %s" % off)
     caps = capacitors(circuit)
     if not caps:
         raise PexError("extracted netlist holds no parasitic capacitor")
@@ -162,6 +189,8 @@ def check_extracted(netlist_path, cell, schematic_path):
         "ports": [p.name() for p in circuit.each_pin()],
         "mos_fingers_extracted": extracted,
         "mos_fingers_schematic": expected,
+        "mos_width_um_extracted": {m: round(w, 4) for m, w in w_extracted.items()},
+        "mos_width_um_schematic": {m: round(w, 4) for m, w in w_expected.items()},
         "devices_extracted": sum(mos_counts(circuit).values()),
         "devices_schematic": sum(mos_counts(golden).values()),
         "capacitors": len(caps),
@@ -201,14 +230,24 @@ def run_kpex(gds, cell, workdir, kpex=DEFAULT_KPEX):
     return raw, seconds
 
 
+def schematic_of(cell):
+    """The hand schematic of a cell of the list, from its description."""
+    try:
+        return cells.load(cell).cdl
+    except cells.CellError as exc:
+        raise PexError("no schematic for %s (not a cell of the list: %s); pass one"
+                       % (cell, exc)) from exc
+
+
 def extract(gds, cell, out, schematic=None, kpex=DEFAULT_KPEX, workdir=None):
-    """Extracts, checks and writes `out` and `out`.pex.json; returns the facts."""
+    """Extracts, checks and writes `out` and `out`.pex.json; returns the facts.
+    schematic: default the hand schematic of the cell's description."""
     out = Path(out)
-    schematic = Path(schematic) if schematic else REPO / "cells" / cell / ("%s.cdl" % cell)
-    workdir = Path(workdir) if workdir else out.parent / ("%s_kpex" % cell)
     for stale in (out, out.with_suffix(".pex.json")):
         if stale.exists():
             stale.unlink()
+    schematic = Path(schematic) if schematic else schematic_of(cell)
+    workdir = Path(workdir) if workdir else out.parent / ("%s_kpex" % cell)
     raw, seconds = run_kpex(gds, cell, workdir, kpex)
     facts = check_extracted(raw, cell, schematic)
     facts.update(gds=str(Path(gds).resolve()), schematic=str(schematic),
@@ -229,7 +268,7 @@ def main(argv=None):
     ap.add_argument("--gds", required=True)
     ap.add_argument("--cell", required=True)
     ap.add_argument("--out", required=True)
-    ap.add_argument("--schematic", help="default cells/CELL/CELL.cdl")
+    ap.add_argument("--schematic", help="default the hand schematic of the cell's description")
     ap.add_argument("--kpex", default=str(DEFAULT_KPEX))
     ap.add_argument("--workdir", help="kpex run folder, default beside --out")
     args = ap.parse_args(argv)

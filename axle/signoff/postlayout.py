@@ -1,33 +1,42 @@
-"""Post-extraction functional gate and VDDL sweep of the level-up shifter.
+"""Post-extraction functional gate and VDDL sweep of a level-up shifter of the cell list.
 
-    python -m axle.signoff.postlayout gate  --netlist N [--verilog V] [--vddl 0.6] [--workdir D]
-    python -m axle.signoff.postlayout sweep --netlist N [--verilog V] [--workdir D]
+    python -m axle.signoff.postlayout gate  --cell C --netlist N [--verilog V] [--vddl 0.6] [--workdir D]
+    python -m axle.signoff.postlayout sweep --cell C --netlist N [--verilog V] [--workdir D]
 
-gate: the A sequence STIMULUS, one value per half-period of a 1 MHz clock
-(at least 8 toggles, held values included), drives input A from 0 V to VDDL
-with EDGE_S ramps from an ideal source (no driver cell); X carries LOAD_F to
-ground.  ngspice runs the netlist (the extracted one from axle.signoff.pex;
-ports joined by name, a substrate port sub! tied to VSS as a row's tap cells
-tie it) at each corner of CORNERS.  X is sampled SAMPLE_BEFORE_S before the
-end of each half-period: '1' above 0.9 VDD, '0' below 0.1 VDD, otherwise 'X'
-(unknown, a failure).  The expected samples come from Icarus Verilog running
-the Verilog model with the same sequence, sampled at the same times.  A
-corner passes when every sample equals the expected one; the gate passes when
-every corner passes.  A missing netlist, model or tool, a crash or an
-unparsed output fails.
+The cell (axle.cells) names the subcircuit and the Verilog module and gives
+the pins and their roles: the lsup family has one data input in the low
+supply's (VDDL) domain, one data output in the power supply's (VDD) domain,
+and one power, one low supply and one ground pin.  A description that does
+not fit that shape is an error, never a guess.
+
+gate: the input sequence STIMULUS, one value per half-period of a 1 MHz
+clock (at least 8 toggles, held values included), drives the data input from
+0 V to VDDL with EDGE_S ramps from an ideal source (no driver cell); the data
+output carries LOAD_F to ground.  ngspice runs the netlist (the extracted one
+from axle.signoff.pex; ports joined by name, a substrate port sub! tied to
+VSS as a row's tap cells tie it) at each corner of CORNERS.  The output is
+sampled SAMPLE_BEFORE_S before the end of each half-period: '1' above
+0.9 VDD, '0' below 0.1 VDD, otherwise 'X' (unknown, a failure).  The expected
+samples come from Icarus Verilog running the cell's module (picked by the
+cell's name from the model file, which may hold one module per cell) with the
+same sequence, sampled at the same times.  A corner passes when every sample
+equals the expected one; the gate passes when every corner passes.  A
+missing netlist, model, module or tool, a crash or an unparsed output fails.
 
 sweep: the gate at its VDDL, then per corner the minimum working VDDL at
 1 MHz ("working": the gate's comparison passes at that VDDL) on a coarse grid
 from VDDL_LO to VDDL_HI, then every fine step just below the least coarse
 pass; the reported minimum is the least VDDL from which every tried VDDL up
-to VDDL_HI works (at most MAX_SWEEP_RUNS runs).  At the gate's VDDL it also
-prints, per corner, the specification's Use case 1 figures: A->X delay (rise,
-fall; 50% of VDDL to 50% of VDD; the greatest over the sequence's edges),
-energy per transition (VDD plus VDDL supply energy over each half-period
-after an edge, less the static power over that time; the mean over rises and
-falls; the input source's energy is not counted) and
-static power (VDD plus VDDL supply power at the DC operating point, A low and
-A high, and their mean).
+to VDDL_HI works (at most MAX_SWEEP_RUNS runs per cell).  At the gate's VDDL
+it also prints, per corner, the specification's Use case 1 figures: input to
+output delay (rise, fall; 50% of VDDL to 50% of VDD; the greatest over the
+sequence's edges), energy per transition (VDD plus VDDL supply energy over
+each half-period after an edge, less the static power over that time; the
+mean over rises and falls; the input source's energy is not counted) and
+static power (VDD plus VDDL supply power at the DC operating point, input
+low and input high, and their mean).  The printout and a JSON report go to
+the workdir (sweep.txt, sweep.json; gate.txt, gate.json), by default
+build/postlayout/<cell>.
 """
 
 import argparse
@@ -42,11 +51,14 @@ from pathlib import Path
 
 import numpy as np
 
+from axle import cells as cell_list
 from axle.char import ngspice as ng
 from axle.char.lsup import minimum_working_vddl
 from axle.signoff.pex import PexError, find_circuit, read_netlist
 
 REPO = Path(__file__).resolve().parents[2]
+# default cell of gate() for callers written before the cell list; the CLI
+# has no default
 CELL = "axle_lsup_1"
 # The specification's Use case 1 corners (typical; slow-NMOS/fast-PMOS at
 # 1.32 V and 0 C) and the deck plumbing are shared with the characteriser.
@@ -65,16 +77,73 @@ HIGH_FRACTION, LOW_FRACTION = 0.9, 0.1
 VDDL_LO, VDDL_HI = 0.15, 0.80
 VDDL_COARSE, VDDL_FINE = 0.05, 0.01
 PARALLEL_RUNS = ng.MAX_PARALLEL
-PORT_NODES = {"A": "a", "X": "x", "VDD": "vdd", "VDDL": "vddl", "VSS": "vss"}
+# The bench's nodes, by pin role; a pin joins the node of its role.
+ROLE_NODES = {"data input": "din", "data output": "dout", "power": "vdd",
+              "low supply": "vddl", "ground": "vss"}
 # The LVS runset names the substrate sub! when no tie in the cell joins it to
 # VSS; in a row the tap cells hold it at VSS, so the bench does the same.
 SUBSTRATE_PORTS = {"SUB!": "vss"}
-VECTORS = ("v(a)", "v(x)", "i(vdd)", "i(vddl)")
+V_IN, V_OUT = "v(din)", "v(dout)"
+VECTORS = (V_IN, V_OUT, "i(vdd)", "i(vddl)")
 TOOL_TIMEOUT_S = ng.HANG_GUARD_S   # hang guard only; a time-out is a failure
 
 
 class GateError(RuntimeError):
     """A step of the gate could not run or its output could not be read."""
+
+
+@dataclass(frozen=True)
+class Bench:
+    """What the bench needs of the cell's description."""
+    cell: str
+    data_input: str           # pin names
+    data_output: str
+    nodes: dict               # upper-case pin name -> bench node
+
+
+def bench(cell):
+    """Bench of a cell (a name of the cell list or an axle.cells.Cell).
+
+    The lsup family: exactly one data input, in the low supply's domain, one
+    data output, in the power supply's domain, and one pin of each supply role.
+    """
+    if not isinstance(cell, cell_list.Cell):
+        try:
+            cell = cell_list.load(cell)
+        except cell_list.CellError as exc:
+            raise GateError(str(exc)) from exc
+    by_role = {role: cell.pins_of(role) for role in ROLE_NODES}
+    odd = [p.name for p in cell.pins if p.role not in ROLE_NODES]
+    wrong = {role: [p.name for p in pins] for role, pins in by_role.items() if len(pins) != 1}
+    if odd or wrong:
+        raise GateError("%s: the gate needs one pin of each role %s; roles %s%s"
+                        % (cell.name, sorted(ROLE_NODES), wrong,
+                           ", pins of other roles %s" % odd if odd else ""))
+    pin = {role: pins[0] for role, pins in by_role.items()}
+    if pin["data input"].domain != pin["low supply"].domain:
+        raise GateError("%s: data input %s is in domain %s, not the low supply's %s"
+                        % (cell.name, pin["data input"].name, pin["data input"].domain,
+                           pin["low supply"].domain))
+    if pin["data output"].domain != pin["power"].domain:
+        raise GateError("%s: data output %s is in domain %s, not the power supply's %s"
+                        % (cell.name, pin["data output"].name, pin["data output"].domain,
+                           pin["power"].domain))
+    nodes = {p.name.upper(): ROLE_NODES[p.role] for p in cell.pins}
+    clash = sorted(set(nodes) & set(SUBSTRATE_PORTS))
+    if clash:
+        raise GateError("%s: pins %s share the substrate port's name" % (cell.name, clash))
+    return Bench(cell.name, pin["data input"].name, pin["data output"].name, nodes)
+
+
+@dataclass(frozen=True)
+class Dut:
+    """The cell as the netlist has it: its bench and its ports in file order."""
+    bench: Bench
+    ports: tuple
+
+    @property
+    def cell(self):
+        return self.bench.cell
 
 
 def toggles(stimulus):
@@ -86,12 +155,15 @@ def sample_times(n):
 
 
 def edge_times(stimulus):
-    """[(start time of A's ramp, new value)] for each toggle."""
+    """[(start time of the input's ramp, new value)] for each toggle."""
     return [(k * HALF_PERIOD_S, stimulus[k])
             for k in range(1, len(stimulus)) if stimulus[k] != stimulus[k - 1]]
 
 
 # --- expected values: Icarus Verilog on the Verilog model --------------------
+
+TB_TOP = "axle_postlayout_tb"
+
 
 def default_verilog():
     model = REPO / "lib" / "axle.v"
@@ -100,21 +172,25 @@ def default_verilog():
     return model
 
 
-def testbench(stimulus, cell=CELL):
+def testbench(stimulus, b):
+    """Icarus bench: the module named as the cell, joined by its pin names."""
     half_ns = HALF_PERIOD_S * 1e9
     before_ns = SAMPLE_BEFORE_S * 1e9
-    lines = ["`timescale 1ns/1ps", "module axle_postlayout_tb;", "  reg A;", "  wire X;",
-             "  %s dut (.A(A), .X(X));" % cell, "  initial begin"]
+    lines = ["`timescale 1ns/1ps", "module %s;" % TB_TOP, "  reg din;", "  wire dout;",
+             "  %s dut (.%s(din), .%s(dout));" % (b.cell, b.data_input, b.data_output),
+             "  initial begin"]
     for k, value in enumerate(stimulus):
         lead = "" if k == 0 else "#%g " % before_ns
-        lines.append("    %sA = 1'b%d;" % (lead, value))
-        lines.append('    #%g $display("SAMPLE %d %%b", X);' % (half_ns - before_ns, k))
+        lines.append("    %sdin = 1'b%d;" % (lead, value))
+        lines.append('    #%g $display("SAMPLE %d %%b", dout);' % (half_ns - before_ns, k))
     lines += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
 
 
 def verilog_expected(model, stimulus, workdir, cell=CELL):
-    """Samples of X from the Verilog model: list of '0', '1', 'x' or 'z'."""
+    """Samples of the cell's output from its module in the Verilog model:
+    list of '0', '1', 'x' or 'z'.  cell: a name, an axle.cells.Cell or a Bench."""
+    b = cell if isinstance(cell, Bench) else bench(cell)
     model, workdir = Path(model), Path(workdir)
     if not model.is_file():
         raise GateError("Verilog model %s is missing" % model)
@@ -123,9 +199,11 @@ def verilog_expected(model, stimulus, workdir, cell=CELL):
             raise GateError("%s not found" % tool)
     workdir.mkdir(parents=True, exist_ok=True)
     tb = workdir / "tb.v"
-    tb.write_text(testbench(stimulus, cell))
+    tb.write_text(testbench(stimulus, b))
     vvp = workdir / "tb.vvp"
-    comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(vvp), str(tb), str(model)],
+    # -s: the bench is the only root, whatever other cells' modules the model holds
+    comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-s", TB_TOP, "-o", str(vvp),
+                           str(tb), str(model)],
                           capture_output=True, text=True, timeout=TOOL_TIMEOUT_S)
     if comp.returncode != 0:
         raise GateError("iverilog failed: %s" % (comp.stderr.strip() or comp.stdout.strip()))
@@ -149,18 +227,24 @@ def verilog_expected(model, stimulus, workdir, cell=CELL):
 # --- ngspice -----------------------------------------------------------------
 
 def netlist_ports(netlist_path, cell=CELL):
-    """Port names of the cell's subcircuit, in the file's order."""
+    """Port names of the cell's subcircuit, in the file's order; each one a
+    pin of the description or the substrate port, and every pin present."""
+    return list(dut(netlist_path, cell).ports)
+
+
+def dut(netlist_path, cell=CELL):
+    b = cell if isinstance(cell, Bench) else bench(cell)
     try:
         netlist = read_netlist(netlist_path)
-        circuit = find_circuit(netlist, cell)
+        circuit = find_circuit(netlist, b.cell)
         ports = [p.name() for p in circuit.each_pin()]
     except PexError as exc:
         raise GateError(str(exc)) from exc
-    unknown = [p for p in ports if p.upper() not in PORT_NODES and p.upper() not in SUBSTRATE_PORTS]
-    missing = sorted(set(PORT_NODES) - {p.upper() for p in ports})
+    unknown = [p for p in ports if p.upper() not in b.nodes and p.upper() not in SUBSTRATE_PORTS]
+    missing = sorted(set(b.nodes) - {p.upper() for p in ports})
     if unknown or missing:
-        raise GateError("ports of %s: unknown %s, missing %s" % (cell, unknown, missing))
-    return ports
+        raise GateError("ports of %s: unknown %s, missing %s" % (b.cell, unknown, missing))
+    return Dut(b, tuple(ports))
 
 
 def pwl(stimulus, vddl):
@@ -170,17 +254,18 @@ def pwl(stimulus, vddl):
     return " ".join("%.12g %.6g" % p for p in points)
 
 
-def deck(netlist_file, ports, corner, vddl, source_a, analysis, cell=CELL):
-    """netlist_file: the ngspice copy that ng.prepare_workdir put beside the deck."""
+def deck(netlist_file, d, corner, vddl, source_in, analysis):
+    """netlist_file: the ngspice copy that ng.prepare_workdir put beside the deck;
+    d: the Dut.  Sources VDD, VDDL (their currents are the supply currents)."""
+    nodes = {**d.bench.nodes, **SUBSTRATE_PORTS}
     return ng.header(corner, netlist_file, "%s post-layout: corner %s, VDD %g V, VDDL %g V"
-                     % (cell, corner.name, corner.vdd, vddl)) + "\n".join([
+                     % (d.cell, corner.name, corner.vdd, vddl)) + "\n".join([
         "VDD vdd 0 %g" % corner.vdd,
         "VDDL vddl 0 %g" % vddl,
         "VSS vss 0 0",
-        "VA a 0 %s" % source_a,
-        ng.instance("XDUT", cell, ports,
-                    {p: {**PORT_NODES, **SUBSTRATE_PORTS}[p.upper()] for p in ports}),
-        "CLOAD x 0 %g" % LOAD_F,
+        "VIN din 0 %s" % source_in,
+        ng.instance("XDUT", d.cell, list(d.ports), {p: nodes[p.upper()] for p in d.ports}),
+        "CLOAD dout 0 %g" % LOAD_F,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -234,10 +319,10 @@ def read_wrdata(out):
     return {name: data[:, i] for i, name in enumerate(header)}
 
 
-def transient(netlist, ports, corner, vddl, rundir, stimulus=STIMULUS):
+def transient(netlist, d, corner, vddl, rundir, stimulus=STIMULUS):
     stop = len(stimulus) * HALF_PERIOD_S
     wave = run_ngspice(rundir, netlist, lambda nf: deck(
-        nf, ports, corner, vddl, "PWL(%s)" % pwl(stimulus, vddl), "tran 1n %.12g" % stop))
+        nf, d, corner, vddl, "PWL(%s)" % pwl(stimulus, vddl), "tran 1n %.12g" % stop))
     t = wave.get("time")
     if t is None:
         raise GateError("transient data without time in %s" % rundir)
@@ -256,7 +341,7 @@ def classify(volts, vdd):
 
 
 def spice_samples(wave, vdd, n):
-    return [classify(float(np.interp(t, wave["time"], wave["v(x)"])), vdd)
+    return [classify(float(np.interp(t, wave["time"], wave[V_OUT])), vdd)
             for t in sample_times(n)]
 
 
@@ -268,7 +353,7 @@ def compare(samples, expected):
         if want not in ("0", "1"):
             return False, "model sample %d is %r" % (k, want)
         if got != want:
-            return False, "sample %d: X=%s, model %s" % (k, got, want)
+            return False, "sample %d: output %s, model %s" % (k, got, want)
     return True, "all %d samples equal" % len(samples)
 
 
@@ -282,10 +367,10 @@ class CornerResult:
     expected: list = field(default_factory=list)
 
 
-def run_corner(netlist, ports, corner, vddl, expected, rundir, stimulus=STIMULUS):
+def run_corner(netlist, d, corner, vddl, expected, rundir, stimulus=STIMULUS):
     """Functional comparison at one corner and VDDL; returns (CornerResult, wave)."""
     try:
-        wave = transient(netlist, ports, corner, vddl, rundir, stimulus)
+        wave = transient(netlist, d, corner, vddl, rundir, stimulus)
     except GateError as exc:
         return CornerResult(corner.name, vddl, False, "simulation: %s" % exc, [], list(expected)), None
     samples = spice_samples(wave, corner.vdd, len(stimulus))
@@ -345,9 +430,9 @@ def edge_figures(wave, corner, vddl, stimulus, static_w):
     out = {"rise": [], "fall": []}
     for start, value in edge_times(stimulus):
         t_in = start + EDGE_S / 2
-        t_out = crossing(t, wave["v(x)"], corner.vdd / 2, start, rising=bool(value))
+        t_out = crossing(t, wave[V_OUT], corner.vdd / 2, start, rising=bool(value))
         if t_out is None or t_out > start + HALF_PERIOD_S:
-            raise GateError("X does not cross 50%% of VDD after the edge at %g s" % start)
+            raise GateError("the output does not cross 50%% of VDD after the edge at %g s" % start)
         t0, t1 = start, start + HALF_PERIOD_S - SAMPLE_BEFORE_S
         window = (t >= t0) & (t <= t1)
         tw = np.concatenate(([t0], t[window], [t1]))
@@ -359,23 +444,24 @@ def edge_figures(wave, corner, vddl, stimulus, static_w):
     return out
 
 
-def static_power(netlist, ports, corner, vddl, rundir):
-    """{0: watts with A low, 1: watts with A high} at the DC operating point."""
+def static_power(netlist, d, corner, vddl, rundir):
+    """{0: watts with the input low, 1: with it high} at the DC operating point."""
     watts = {}
     for value in (0, 1):
-        op = run_ngspice(Path(rundir) / ("op_a%d" % value), netlist, lambda nf: deck(
-            nf, ports, corner, vddl, "DC %g" % (value * vddl), "op"))
+        op = run_ngspice(Path(rundir) / ("op_in%d" % value), netlist, lambda nf: deck(
+            nf, d, corner, vddl, "DC %g" % (value * vddl), "op"))
         if any(len(v) != 1 for v in op.values()):
             raise GateError("operating point data is not one row")
-        state = classify(float(op["v(x)"][0]), corner.vdd)
+        state = classify(float(op[V_OUT][0]), corner.vdd)
         if state != str(value):
-            raise GateError("DC operating point with A=%d gives X=%s" % (value, state))
+            raise GateError("DC operating point with %s=%d gives %s=%s"
+                            % (d.bench.data_input, value, d.bench.data_output, state))
         watts[value] = float(supply_power(op, corner, vddl)[0])
     return watts
 
 
-def figures(netlist, ports, corner, vddl, wave, rundir, stimulus=STIMULUS):
-    static_w = static_power(netlist, ports, corner, vddl, rundir)
+def figures(netlist, d, corner, vddl, wave, rundir, stimulus=STIMULUS):
+    static_w = static_power(netlist, d, corner, vddl, rundir)
     edges = edge_figures(wave, corner, vddl, stimulus, static_w)
     e_rise = float(np.mean([e for _, e in edges["rise"]]))
     e_fall = float(np.mean([e for _, e in edges["fall"]]))
@@ -430,34 +516,37 @@ MAX_SWEEP_RUNS = len(CORNERS) * (len(grid(VDDL_LO, VDDL_HI, VDDL_COARSE))
 
 # --- drivers -----------------------------------------------------------------
 
-def _prepare(netlist, verilog, workdir, stimulus):
+def _prepare(netlist, verilog, workdir, stimulus, cell=CELL):
+    """(Dut, expected samples); GateError when an input cannot be used."""
     netlist = Path(netlist)
+    b = bench(cell)
     if not netlist.is_file():
         raise GateError("netlist %s is missing" % netlist)
     if toggles(stimulus) < 8:
         raise GateError("stimulus has %d toggles, at least 8 needed" % toggles(stimulus))
-    ports = netlist_ports(netlist)
-    expected = verilog_expected(verilog, stimulus, Path(workdir) / "verilog")
-    return ports, expected
+    d = dut(netlist, b)
+    expected = verilog_expected(verilog, stimulus, Path(workdir) / "verilog", b)
+    return d, expected
 
 
 def gate(netlist, verilog, workdir, vddl=VDDL_GATE, corners=tuple(CORNERS), stimulus=STIMULUS,
-         with_figures=False):
-    """Runs the functional gate; returns (ok, reasons, results, figures by corner)."""
+         with_figures=False, cell=CELL):
+    """Runs the functional gate on `cell` (a name of the cell list or an
+    axle.cells.Cell); returns (ok, reasons, results, figures by corner)."""
     workdir = Path(workdir)
     try:
-        ports, expected = _prepare(netlist, verilog, workdir, stimulus)
+        d, expected = _prepare(netlist, verilog, workdir, stimulus, cell)
     except GateError as exc:
         return False, [str(exc)], [], {}
 
     def one(name):
         corner = CORNERS[name]
         rundir = workdir / ("%s_vddl%03d" % (name, round(vddl * 1000)))
-        result, wave = run_corner(netlist, ports, corner, vddl, expected, rundir, stimulus)
+        result, wave = run_corner(netlist, d, corner, vddl, expected, rundir, stimulus)
         figs = None
         if with_figures and result.ok:
             try:
-                figs = figures(netlist, ports, corner, vddl, wave, rundir, stimulus)
+                figs = figures(netlist, d, corner, vddl, wave, rundir, stimulus)
             except GateError as exc:
                 result = CornerResult(name, vddl, False, "figures: %s" % exc,
                                       result.samples, result.expected)
@@ -471,16 +560,16 @@ def gate(netlist, verilog, workdir, vddl=VDDL_GATE, corners=tuple(CORNERS), stim
     return ok, reasons, results, figs
 
 
-def sweep(netlist, verilog, workdir, corners=tuple(CORNERS), stimulus=STIMULUS):
-    """Minimum working VDDL per corner; returns {corner: {"points", "least"}}."""
+def sweep(netlist, verilog, workdir, corners=tuple(CORNERS), stimulus=STIMULUS, cell=CELL):
+    """Minimum working VDDL per corner; returns ({corner: {"points", "least"}}, runs)."""
     workdir = Path(workdir)
-    ports, expected = _prepare(netlist, verilog, workdir, stimulus)
+    d, expected = _prepare(netlist, verilog, workdir, stimulus, cell)
     runs = []
 
     def one(job):
         name, vddl = job
         rundir = workdir / ("%s_vddl%03d" % (name, round(vddl * 1000)))
-        result, _ = run_corner(netlist, ports, CORNERS[name], vddl, expected, rundir, stimulus)
+        result, _ = run_corner(netlist, d, CORNERS[name], vddl, expected, rundir, stimulus)
         return name, vddl, result
 
     points = {name: {} for name in corners}
@@ -504,58 +593,75 @@ def sweep(netlist, verilog, workdir, corners=tuple(CORNERS), stimulus=STIMULUS):
             for name in corners}, len(runs)
 
 
-def _print_gate(ok, reasons, results, vddl):
+def _print_gate(say, ok, reasons, results, vddl, cell):
     for r in results:
-        print("  %-3s VDDL %.3f V: %s  X=%s  model=%s  (%s)" % (
+        say("  %-3s VDDL %.3f V: %s  out=%s  model=%s  (%s)" % (
             r.corner, vddl, "pass" if r.ok else "FAIL", "".join(r.samples) or "-",
             "".join(r.expected), r.reason))
-    print("GATE %s at VDDL %.3f V%s" % ("PASS" if ok else "FAIL", vddl,
-                                        "" if ok else ": " + "; ".join(reasons)))
+    say("GATE %s %s at VDDL %.3f V%s" % ("PASS" if ok else "FAIL", cell, vddl,
+                                         "" if ok else ": " + "; ".join(reasons)))
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m axle.signoff.postlayout",
                                  description=__doc__.split("\n")[0])
     ap.add_argument("command", choices=("gate", "sweep"))
+    ap.add_argument("--cell", required=True, help="a cell of the cell list (cells/<cell>)")
     ap.add_argument("--netlist", required=True)
-    ap.add_argument("--verilog", help="default lib/axle.v")
+    ap.add_argument("--verilog", help="default lib/axle.v (the cell's module is picked by name)")
     ap.add_argument("--vddl", type=float, default=VDDL_GATE)
-    ap.add_argument("--workdir", default=str(REPO / "build" / "postlayout"))
+    ap.add_argument("--workdir", help="default build/postlayout/<cell>")
     args = ap.parse_args(argv)
-    workdir = Path(args.workdir)
+    workdir = Path(args.workdir) if args.workdir else REPO / "build" / "postlayout" / args.cell
     start = time.monotonic()
+    printout = []
+
+    def say(line):
+        print(line)
+        printout.append(line)
+
+    def finish(report, status):
+        say("%s %s took %.1f s" % (args.command, args.cell, time.monotonic() - start))
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / ("%s.json" % args.command)).write_text(
+            json.dumps(report, indent=1, sort_keys=True) + "\n")
+        (workdir / ("%s.txt" % args.command)).write_text("\n".join(printout) + "\n")
+        return status
+
     try:
+        b = bench(args.cell)
         verilog = Path(args.verilog) if args.verilog else default_verilog()
     except GateError as exc:
-        print("GATE FAIL: %s" % exc)
-        return 1
-    print("netlist %s, model %s, stimulus %s (%d toggles), %g MHz, load %g fF"
-          % (args.netlist, verilog, "".join(map(str, STIMULUS)), toggles(STIMULUS),
-             CLOCK_HZ / 1e6, LOAD_F * 1e15))
+        say("GATE FAIL %s: %s" % (args.cell, exc))
+        return finish({"cell": args.cell, "gate": {"ok": False, "reasons": [str(exc)]}}, 1)
+    say("cell %s: netlist %s, model %s, stimulus %s on %s (%d toggles), %g MHz, load %g fF on %s"
+        % (b.cell, args.netlist, verilog, "".join(map(str, STIMULUS)), b.data_input,
+           toggles(STIMULUS), CLOCK_HZ / 1e6, LOAD_F * 1e15, b.data_output))
     try:
-        ports = netlist_ports(args.netlist)
+        ports = netlist_ports(args.netlist, b)
         tied = [p for p in ports if p.upper() in SUBSTRATE_PORTS]
-        print("ports by name: %s%s" % (" ".join(ports), "; %s tied to VSS" % ", ".join(tied) if tied else ""))
+        say("ports by name: %s%s" % (" ".join(ports), "; %s tied to VSS" % ", ".join(tied) if tied else ""))
     except GateError:
         pass   # the gate below reports it
     ok, reasons, results, figs = gate(args.netlist, verilog, workdir, args.vddl,
-                                      with_figures=(args.command == "sweep"))
-    _print_gate(ok, reasons, results, args.vddl)
-    report = {"gate": {"ok": ok, "reasons": reasons, "vddl": args.vddl,
+                                      with_figures=(args.command == "sweep"), cell=b.cell)
+    _print_gate(say, ok, reasons, results, args.vddl, b.cell)
+    report = {"cell": b.cell,
+              "gate": {"ok": ok, "reasons": reasons, "vddl": args.vddl,
                        "results": [asdict(r) for r in results]}}
     status = 0 if ok else 1
     if args.command == "sweep":
         try:
-            swept, nruns = sweep(args.netlist, verilog, workdir)
+            swept, nruns = sweep(args.netlist, verilog, workdir, cell=b.cell)
         except GateError as exc:
-            print("SWEEP FAIL: %s" % exc)
+            say("SWEEP FAIL %s: %s" % (b.cell, exc))
             swept, nruns, status = {}, 0, 1
         minima = {n: s["least"] for n, s in swept.items()}
-        print("Use case 1 figures (%d sweep runs, VDDL %g..%g V, step %g V near the minimum):"
-              % (nruns, VDDL_LO, VDDL_HI, VDDL_FINE))
+        say("Use case 1 figures of %s (%d sweep runs, limit %d, VDDL %g..%g V, step %g V near "
+            "the minimum):" % (b.cell, nruns, MAX_SWEEP_RUNS, VDDL_LO, VDDL_HI, VDDL_FINE))
         fmt = "  %-3s %-7s %-5s %-5s %-10s %-10s %-10s %-9s %-10s %-10s"
-        print(fmt % ("cor", "models", "VDD", "T", "min VDDL", "delay r", "delay f",
-                     "E/trans", "Pstat A=0", "Pstat A=1"))
+        say(fmt % ("cor", "models", "VDD", "T", "min VDDL", "delay r", "delay f",
+                   "E/trans", "Pstat %s=0" % b.data_input, "Pstat %s=1" % b.data_input))
         for name, corner in CORNERS.items():
             least = minima.get(name)
             f = figs.get(name)
@@ -563,27 +669,25 @@ def main(argv=None):
             least_txt = "none" if least is None else ("<=%.2f V" if at_lo else "%.2f V") % least
             cols = (name, corner.models, "%.2f" % corner.vdd, "%gC" % corner.temp_c, least_txt)
             if f:
-                print(fmt % (cols + ("%.1f ps" % (f["delay_rise_s"] * 1e12),
-                                     "%.1f ps" % (f["delay_fall_s"] * 1e12),
-                                     "%.2f fJ" % (f["energy_per_transition_J"] * 1e15),
-                                     "%.1f pW" % (f["static_power_a0_W"] * 1e12),
-                                     "%.1f pW" % (f["static_power_a1_W"] * 1e12))))
+                say(fmt % (cols + ("%.1f ps" % (f["delay_rise_s"] * 1e12),
+                                   "%.1f ps" % (f["delay_fall_s"] * 1e12),
+                                   "%.2f fJ" % (f["energy_per_transition_J"] * 1e15),
+                                   "%.1f pW" % (f["static_power_a0_W"] * 1e12),
+                                   "%.1f pW" % (f["static_power_a1_W"] * 1e12))))
             else:
-                print(fmt % (cols + ("(no figures at VDDL %g V)" % args.vddl, "", "", "", "")))
+                say(fmt % (cols + ("(no figures at VDDL %g V)" % args.vddl, "", "", "", "")))
             if least is None:
                 status = 1
-        print("  delay and energy at VDDL %g V; the limiting corner's minimum VDDL: %s"
-              % (args.vddl, worst_minimum(minima)))
+        say("  delay %s->%s and energy at VDDL %g V; the limiting corner's minimum VDDL: %s"
+            % (b.data_input, b.data_output, args.vddl, worst_minimum(minima)))
         if len(figs) != len(CORNERS):
             status = 1
         report["sweep"] = {n: {"least": s["least"],
                                "points": {"%.3f" % v: r.ok for v, r in sorted(s["points"].items())}}
                            for n, s in swept.items()}
+        report["sweep_runs"] = nruns
         report["figures"] = figs
-    workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ("%s.json" % args.command)).write_text(json.dumps(report, indent=1, sort_keys=True) + "\n")
-    print("%s took %.1f s" % (args.command, time.monotonic() - start))
-    return status
+    return finish(report, status)
 
 
 if __name__ == "__main__":
