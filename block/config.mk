@@ -1,6 +1,12 @@
 # ORFS design config of the axle_chain block (platform ihp-sg13g2).
-# The Axle views come in through AXLE_LEF / AXLE_LIB / AXLE_GDS so that a
-# stand-in can replace them while a view is missing.
+# axle.signoff.block runs the flow and sets, from the cell list (every cell
+# with the "block" view):
+#   AXLE_VERILOG   the chain's Verilog, generated into the run folder
+#   AXLE_SHIFTERS  the Axle masters in the chain (read by the Tcl below)
+#   AXLE_GDS       the GDS file of each of them
+#   AXLE_LEF / AXLE_LIB  the Axle LEF and Liberty (every cell in each)
+#   AXLE_DIE_AREA / AXLE_CORE_AREA  the die, grown so that the shifter column
+#                  has one R0 double-height row for each shifter
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 AXLE_ROOT := $(abspath $(BLOCK_DIR)/..)
 
@@ -10,9 +16,11 @@ export PLATFORM        = ihp-sg13g2
 
 export AXLE_LEF ?= $(AXLE_ROOT)/lib/axle.lef
 export AXLE_LIB ?= $(AXLE_ROOT)/build/lib/axle_typ_1p20V_25C.lib
-export AXLE_GDS ?= $(AXLE_ROOT)/build/gds/axle_lsup_1.gds
+export AXLE_VERILOG ?=
+export AXLE_SHIFTERS ?=
+export AXLE_GDS ?=
 
-export VERILOG_FILES = $(BLOCK_DIR)/axle_chain.v
+export VERILOG_FILES = $(AXLE_VERILOG)
 export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
 
 # ADDITIONAL_LIBS alone does not reach the timing libraries: TYP is the corner used.
@@ -25,15 +33,21 @@ export ADDITIONAL_SITES    = AxleSite2H
 # (TYP_LIB_FILES, 1.2 V 25 C) with the platform's layer RC.
 export LAYER_PARASITICS_FILE = $(PLATFORM_DIR)/setRC.tcl
 
-# The shifter's function is a buffer: keep synthesis and repair from using or
+# A shifter's function is a buffer: keep synthesis and repair from using or
 # removing it.
-export DONT_USE_CELLS += axle_lsup_1
+export DONT_USE_CELLS += $(AXLE_SHIFTERS)
 export DONT_BUFFER_PORTS = 1
 
 # The platform's power ring wants a core of 100 um or more.
-export DIE_AREA  = 0 0 150 150
-export CORE_AREA = 17.5 17.5 132.5 132.5
+export AXLE_DIE_AREA  ?= 0 0 150 150
+export AXLE_CORE_AREA ?= 17.5 17.5 132.5 132.5
+export DIE_AREA  = $(AXLE_DIE_AREA)
+export CORE_AREA = $(AXLE_CORE_AREA)
 export PLACE_DENSITY = 0.30
+
+# No dummy clock loads: CTS would add a buffer whose output floats, a pin
+# that the kit's LVS finds on one side only.  The other arguments are ORFS's own.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load
 
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/keep_shifters.tcl
 export PDN_TCL           = $(BLOCK_DIR)/pdn.tcl

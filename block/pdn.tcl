@@ -20,10 +20,12 @@ add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {75.6} -off
   -extend_to_core_ring -nets {VDD VSS}
 add_pdn_stripe -grid {grid} -layer {TopMetal2} -width {2.200} -pitch {75.6} -offset {13.600} \
   -extend_to_core_ring -nets {VDD VSS}
-# VDDL: one TopMetal1 stripe centred over the shifter column.
+# VDDL: one TopMetal1 stripe over the x range every shifter's VDDL track covers.
 set core [[ord::get_db_block] getCoreArea]
 set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
-set vddl_offset [expr {$::axle_shifter_centre_x - [$core xMin] / double($dbu) - $::axle_vddl_stripe_width / 2.0}]
+# (pdngen's -offset places the stripe's centre line: the platform's 13.6 um
+# VDD stripe sits centred 13.6 um from the core's left edge)
+set vddl_offset [expr {$::axle_vddl_centre_x - [$core xMin] / double($dbu)}]
 add_pdn_stripe -grid {grid} -layer {TopMetal1} -width $::axle_vddl_stripe_width \
   -pitch [expr {2 * ([$core dx] / double($dbu))}] -offset $vddl_offset -nets {VDDL}
 add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}

@@ -1,10 +1,17 @@
-# Place the axle_lsup_1 instances in one column, one on each R0 double-height
-# row (R0: VSS outside, VDD in the middle) and mark them FIRM, so that the
-# power grid can connect their VDDL pins before global placement.
+# Place the Axle shifter instances (masters in AXLE_SHIFTERS, set by
+# axle.signoff.block) in one column, left edges aligned, one on each R0
+# double-height row (R0: VSS outside, VDD in the middle) above the first, and
+# mark them FIRM, so that the power grid can connect their VDDL pins before
+# global placement.  The VDDL stripe is centred on the x range that every
+# shifter's Metal2 VDDL track covers (cells of different widths).
 set axle_site_name AxleSite2H
 set axle_column_site 48            ;# column origin, in sites from the core's left edge
 set axle_vddl_stripe_width 2.2
+set axle_vddl_layer Metal2
 
+if { ![info exists ::env(AXLE_SHIFTERS)] || [llength $::env(AXLE_SHIFTERS)] == 0 } {
+  error "AXLE_SHIFTERS is not set: run the block with axle.signoff.block"
+}
 set block [ord::get_db_block]
 set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
 set rows {}
@@ -15,30 +22,66 @@ foreach row [$block getRows] {
 }
 set rows [lsort -command {apply {{a b} {expr {[lindex [$a getOrigin] 1] - [lindex [$b getOrigin] 1]}}}} $rows]
 set axle_shifters {}
+set axle_counts {}
 foreach inst [$block getInsts] {
-  if { [[$inst getMaster] getName] == "axle_lsup_1" } { lappend axle_shifters $inst }
+  set master [[$inst getMaster] getName]
+  if { [lsearch -exact $::env(AXLE_SHIFTERS) $master] >= 0 } {
+    lappend axle_shifters $inst
+    dict incr axle_counts $master
+  }
+}
+foreach master $::env(AXLE_SHIFTERS) {
+  if { ![dict exists $axle_counts $master] } { error "no $master instance" }
 }
 set axle_shifters [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $axle_shifters]
-if { [llength $axle_shifters] == 0 } { error "no axle_lsup_1 instance" }
-if { [llength $axle_shifters] + 1 > [llength $rows] } { error "too few $axle_site_name rows" }
+if { [llength $axle_shifters] + 1 > [llength $rows] } {
+  error "[llength $axle_shifters] shifters, [llength $rows] R0 $axle_site_name rows: the die is too small"
+}
+
+# x range (dbu) of an instance's VDDL track, placed R0: the one VDDL shape on
+# the track layer (the template's Metal2 track across the cell)
+proc axle_vddl_span { inst } {
+  set spans {}
+  foreach mterm [[$inst getMaster] getMTerms] {
+    if { [$mterm getName] != "VDDL" } { continue }
+    foreach mpin [$mterm getMPins] {
+      foreach box [$mpin getGeometry] {
+        if { [[$box getTechLayer] getName] != $::axle_vddl_layer } { continue }
+        set x [lindex [$inst getLocation] 0]
+        lappend spans [list [expr {$x + [$box xMin]}] [expr {$x + [$box xMax]}]]
+      }
+    }
+  }
+  if { [llength $spans] != 1 } {
+    error "[$inst getName]: [llength $spans] VDDL shapes on $::axle_vddl_layer, want one track"
+  }
+  return [lindex $spans 0]
+}
+
+source [file join [file dirname [file normalize [info script]]] vddl_span.tcl]
 set names {}
+set spans {}
 set i 1
 foreach inst $axle_shifters {
   set row [lindex $rows $i]
   set site_w [[$row getSite] getWidth]
   set x [expr {[lindex [$row getOrigin] 0] + $axle_column_site * $site_w}]
   set y [lindex [$row getOrigin] 1]
+  if { $x + [[$inst getMaster] getWidth] > [lindex [$row getOrigin] 0] + [$row getSiteCount] * $site_w } {
+    error "[$inst getName] does not fit in its row"
+  }
   $inst setDoNotTouch 0
   $inst setOrient R0
   $inst setLocation $x $y
   $inst setPlacementStatus FIRM
+  lappend spans [axle_vddl_span $inst]
   lappend names [$inst getName]
   incr i
 }
-set m [[lindex $axle_shifters 0] getMaster]
-set axle_shifter_centre_x [expr {($x + [$m getWidth] / 2.0) / $dbu}]
+# the stripe must lie over every shifter's track: over their common x range
+set axle_vddl_centre_x [expr {[axle_stripe_centre $spans [expr {$axle_vddl_stripe_width * $dbu}]] / double($dbu)}]
 set axle_shifters $names
-puts "axle: placed [llength $names] shifters FIRM, column centre x=$axle_shifter_centre_x um"
+puts "axle: placed [llength $names] shifters FIRM ($axle_counts), VDDL tracks share x [axle_common_span $spans] dbu, stripe centre x=$axle_vddl_centre_x um"
 
 # pdngen derives the Metal1 followpin nets from every row's orientation, and
 # reads an MX double-height row as VDD at its bottom edge: that puts a VDD

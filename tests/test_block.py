@@ -1,50 +1,81 @@
-"""Routed block axle_chain: flow, power grid, DRC, LVS and OpenSTA.
+"""Routed block axle_chain: flow, power grid, placement, DRC, LVS and OpenSTA.
 
-The sign-off (axle/signoff/block.py) runs once per session into
-AXLE_BLOCK_WORK (default build/block, about 2.5 minutes on 2 cores).  With
+The block uses every cell with the "block" view (or the cells given with
+--cell), LANES_PER_CELL lanes of each.  The sign-off (axle/signoff/block.py)
+runs once per session into AXLE_BLOCK_WORK (default BUILD/block; about 2.5
+minutes: the flow on 3 cores, then DRC and LVS side by side), reading
+lib/axle.lef, BUILD/lib's Liberty and each cell's BUILD/gds/<cell>.gds
+(tests/common.py: LIB, BUILD).  With
 AXLE_BLOCK_REUSE=1 an existing AXLE_BLOCK_WORK/summary.json and its files are
-read instead of running again.  Each verdict is then re-judged from the run's
-own files, and fed damaged copies and small made-up inputs that must fail.
+read instead of running again (its cell list must be the one asked for).
+Each verdict is then re-judged from the run's own files, and fed damaged
+copies and small made-up inputs that must fail; each per-cell verdict gets a
+case where one cell fails while the others pass, in both cell orders.
 """
 import common
+import dataclasses
 import json
 import os
 import re
 import shutil
+import tkinter
 from pathlib import Path
 
 import pytest
 
 from axle.signoff import block as B
 
-REPO = Path(__file__).resolve().parents[1]
-WORK = Path(os.environ.get("AXLE_BLOCK_WORK", REPO / "build" / "block"))
+WORK = Path(os.environ.get("AXLE_BLOCK_WORK", common.BUILD / "block"))
+LANES = B.LANES_PER_CELL
 
 
-def _load(name):
-    return common.load(REPO / "tests" / "cases" / f"{name}.py")
+def _case(name):
+    return common.load(common.CASES / f"{name}.py")
 
 
-lvs_case = _load("block_lvs_case")
-drc_case = _load("block_drc_case")
+lvs_case = _case("block_lvs_case")
+drc_case = _case("block_drc_case")
+netlist_case = _case("block_netlist_case")
+liberty_case = _case("block_liberty_case")
+
+# every cell with the block view: the per-cell made-up cases use them all
+ALL = B.block_cells()
+ONE_FAILS = [(c.name, order) for c in ALL for order in ("listed", "reversed")]
+
+
+def _ordered(order):
+    return list(ALL) if order == "listed" else list(reversed(ALL))
+
+
+def test_per_cell_cases_have_two_cells():
+    """The one-cell-fails cases need another cell that passes."""
+    assert len(ALL) >= 2, [c.name for c in ALL]
+
+
+# --- the product ---------------------------------------------------------------
+@pytest.fixture(scope="session")
+def chosen(request):
+    return B.block_cells(request.config.getoption("cell"))
 
 
 @pytest.fixture(scope="session")
-def signoff():
+def signoff(chosen):
     for tool in ("make", "openroad", "sta", "klayout", "yosys"):
         assert shutil.which(tool), f"{tool} missing"
     summary = WORK / "summary.json"
     if os.environ.get("AXLE_BLOCK_REUSE") == "1":
         assert summary.is_file(), f"{summary} missing (AXLE_BLOCK_REUSE=1)"
-        return json.loads(summary.read_text())
-    views = B.defaults()
-    for k, v in views.items():
-        assert Path(v).is_file(), f"{k} view {v} missing"
-    return B.run(WORK, views)
+        s = json.loads(summary.read_text())
+        assert s.get("cells") == [c.name for c in chosen], (s.get("cells"), "asked for",
+                                                             [c.name for c in chosen])
+        assert s.get("lanes_per_cell") == LANES, s.get("lanes_per_cell")
+        return s
+    views = B.defaults(build=common.BUILD, lib_dir=common.LIB, chosen=chosen)
+    assert B.views_problems(views, chosen) == []
+    return B.run(WORK, views, chosen)
 
 
-# --- the product ---------------------------------------------------------------
-@pytest.mark.parametrize("step", ["flow", "pdn", "cdl", "drc", "lvs", "sta"])
+@pytest.mark.parametrize("step", ["flow", "pdn", "place", "cdl", "drc", "lvs", "sta"])
 def test_step_passes(signoff, step):
     s = signoff["steps"].get(step)
     assert s is not None, f"step {step} did not run: {signoff.get('error')}"
@@ -55,17 +86,28 @@ def test_summary_passes(signoff):
     assert signoff["pass"] and "error" not in signoff
 
 
-def test_results_rejudged(signoff):
+def test_results_rejudged(signoff, chosen):
     """The verdicts again, from the files the run left."""
     res = B.results_dir(WORK)
-    assert B.flow_verdict(res)[0]
-    assert B.pdn_verdict((WORK / "pdn.log").read_text())[0]
-    assert B.cdl_verdict((WORK / "lvs" / f"{B.DESIGN}_routed.cdl").read_text())[0]
+    assert B.flow_verdict(res, chosen)[0]
+    pdn_log = (WORK / "pdn.log").read_text()
+    assert B.pdn_verdict(pdn_log)[0]
+    assert B.place_verdict(pdn_log, chosen)[0]
+    assert B.cdl_verdict((WORK / "lvs" / f"{B.DESIGN}_routed.cdl").read_text(), chosen)[0]
     (lyrdb,) = (WORK / "drc").glob("*_full.lyrdb")
     assert B.drc_verdict(lyrdb) == (True, f"0 items in {B.DRC_CATEGORIES} categories")
     (lvsdb,) = (WORK / "lvs" / "run").glob("*.lvsdb")
     assert B.lvs_verdict(lvsdb, (WORK / "lvs.log").read_text())[0]
-    assert B.sta_verdict((WORK / "sta.log").read_text(), signoff["views"]["lib"])[0]
+    assert B.sta_verdict((WORK / "sta.log").read_text(), signoff["views"]["lib"], chosen)[0]
+
+
+def test_generated_chain_uses_every_cell(signoff, chosen):
+    """The run's Verilog is the chain generated from the cell list."""
+    text = (WORK / "design" / f"{B.DESIGN}.v").read_text()
+    assert text == B.chain_verilog(chosen)
+    for c in chosen:
+        assert len(re.findall(rf"^\s*{c.name} u_ls_\d+ ", text, re.M)) == LANES, c.name
+    assert len(re.findall(r"\.Q_N\(cap_n\[\d+\]\)", text)) == LANES * len(chosen)
 
 
 def test_vddl_is_its_own_stripe(signoff):
@@ -84,25 +126,197 @@ def test_vddl_is_its_own_stripe(signoff):
     assert labels.get("VDDL") and all(l == 126 for l, _ in labels["VDDL"]), labels
 
 
+# --- the cell list and the generated chain ----------------------------------------
+def test_default_cells_are_the_block_view():
+    from axle import cells
+    assert [c.name for c in B.block_cells()] == [c.name for c in cells.with_view("block")]
+
+
+def test_block_cells_refuses_bad_lists(monkeypatch):
+    from axle import cells
+    with pytest.raises(cells.CellError):
+        B.block_cells(["nokit_lsup_1"])
+    with pytest.raises(cells.CellError):
+        B.block_cells([ALL[0].name, ALL[0].name])
+    c = ALL[0]
+    odd = {
+        "no block view": dataclasses.replace(c, views=tuple(v for v in c.views if v != "block")),
+        "a flop": dataclasses.replace(c, kind="flip-flop"),
+        "two inputs": dataclasses.replace(c, pins=c.pins + (cells.Pin("B", "input", "VDDL",
+                                                                      "data input"),)),
+        "no low supply": dataclasses.replace(c, pins=tuple(p for p in c.pins
+                                                           if p.role != "low supply")),
+    }
+    for what, cell in odd.items():
+        monkeypatch.setattr(B.axle_cells, "load", lambda name, cell=cell: cell)
+        with pytest.raises(cells.CellError):
+            B.block_cells([c.name])
+            pytest.fail(what)
+
+
+def test_chain_verilog_lanes():
+    text = B.chain_verilog(ALL)
+    n = LANES * len(ALL)
+    assert f"input  wire [{n - 1}:0] d_l" in text
+    for i, c in enumerate(ALL):
+        names = re.findall(rf"^\s*{c.name} u_ls_(\d+) ", text, re.M)
+        assert [int(k) for k in names] == list(range(i * LANES, (i + 1) * LANES))
+    assert len(re.findall(rf"^\s*{B.KIT_FLOP} u_cap_\d+ .*\.Q_N\(", text, re.M)) == n
+    with pytest.raises(ValueError):
+        B.chain_verilog(ALL[:1], lanes=1)
+
+
+@pytest.mark.parametrize("n,height", [(1, 150.0), (7, 150.0), (8, 165.12), (9, 180.24)])
+def test_die_grows_for_the_column(n, height):
+    """One R0 double-height row per shifter above the first: 150 um holds 8 R0
+    rows (7 shifters); the 8th shifter grows the die by two rows."""
+    assert B.die_height(n) == pytest.approx(height)
+    assert B.r0_rows(height) >= n + 1
+    if height > B.DIE_WIDTH:
+        assert B.r0_rows(height - 2 * 7.56) < n + 1
+
+
+def test_r0_rows_of_the_default_die():
+    # the floorplan of a 150 um die: core 18.9 .. 132.3 um, 15 double rows, 8 R0
+    assert B.r0_rows(150.0) == 8
+    assert B.r0_rows(0.0) == 0
+
+
+def test_views_problems(tmp_path):
+    views = {"lef": tmp_path / "a.lef", "lib": tmp_path / "a.lib",
+             "gds": {c.name: tmp_path / f"{c.name}.gds" for c in ALL},
+             "cdl": {c.name: c.cdl for c in ALL}}
+    assert B.views_problems(views, ALL)                        # nothing there
+    views["lef"].write_text("".join(f"MACRO {c.name}\nEND {c.name}\n" for c in ALL))
+    liberty_case.liberty(views["lib"], [c.name for c in ALL])
+    for c in ALL:
+        views["gds"][c.name].write_text("x")
+    assert B.views_problems(views, ALL) == []
+    for c in ALL:                                              # one cell's view missing
+        views["gds"][c.name].unlink()
+        assert any(c.name in p for p in B.views_problems(views, ALL))
+        views["gds"][c.name].write_text("x")
+        views["lef"].write_text("".join(f"MACRO {d.name}\nEND {d.name}\n" for d in ALL
+                                        if d is not c))
+        assert any(c.name in p for p in B.views_problems(views, ALL))
+        views["lef"].write_text("".join(f"MACRO {d.name}\nEND {d.name}\n" for d in ALL))
+        liberty_case.liberty(views["lib"], [d.name for d in ALL if d is not c])
+        assert any(c.name in p for p in B.views_problems(views, ALL))
+        liberty_case.liberty(views["lib"], [d.name for d in ALL])
+
+
+def _flow_vars(env, names):
+    """Values the flow sees, asked from OpenROAD-flow-scripts (make print-VAR)."""
+    import subprocess
+    out = subprocess.run(
+        ["make", "-s", "-f", str(B.FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={B.BLOCK / 'config.mk'}",
+         "WORK_HOME=/nonexistent-not-written"] + [f"print-{n}" for n in names],
+        capture_output=True, text=True, timeout=120, cwd="/tmp", env=dict(os.environ, **env))
+    vals = {}
+    for line in out.stdout.splitlines():
+        m = re.match(r"^(\w+): ?(.*)$", line)
+        if m:
+            vals[m.group(1)] = m.group(2).split()
+    assert out.returncode == 0 and set(names) <= set(vals), (out.returncode, out.stderr[-2000:])
+    return vals
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_cell_list_reaches_the_flow(tmp_path, order):
+    """The flow's DONT_USE_CELLS, ADDITIONAL_GDS, VERILOG_FILES and die come
+    from the cell list (block/config.mk reads AXLE_*; the Tcl reads AXLE_SHIFTERS)."""
+    cells = _ordered(order)
+    views = B.defaults(build=tmp_path / "build", lib_dir=tmp_path / "lib", chosen=cells)
+    env = B.flow_env(tmp_path / "run", views, cells)
+    v = _flow_vars(env, ["DONT_USE_CELLS", "ADDITIONAL_GDS", "GDS_FILES", "VERILOG_FILES",
+                         "DIE_AREA", "CORE_AREA", "ADDITIONAL_LEFS", "ADDITIONAL_TYP_LIBS"])
+    for c in cells:
+        assert c.name in v["DONT_USE_CELLS"], c.name
+        assert str(tmp_path / "build" / "gds" / f"{c.name}.gds") in v["GDS_FILES"], c.name
+    assert v["ADDITIONAL_GDS"] == [str(tmp_path / "build" / "gds" / f"{c.name}.gds") for c in cells]
+    assert env["AXLE_SHIFTERS"].split() == [c.name for c in cells]
+    assert v["VERILOG_FILES"] == [str(tmp_path / "run" / "design" / f"{B.DESIGN}.v")]
+    assert v["DIE_AREA"] == B.floorplan(LANES * len(cells))[0].split()
+    assert v["CORE_AREA"] == B.floorplan(LANES * len(cells))[1].split()
+    assert v["ADDITIONAL_LEFS"] == [str(tmp_path / "lib" / "axle.lef")]
+    assert v["ADDITIONAL_TYP_LIBS"] == [str(tmp_path / "build" / "lib" / B.LIBERTY_NAME)]
+
+
+def test_grown_die_reaches_the_flow(tmp_path):
+    views = B.defaults(build=tmp_path, lib_dir=tmp_path, chosen=ALL)
+    env = B.flow_env(tmp_path, views, ALL, lanes=8)        # more shifters than 150 um holds
+    v = _flow_vars(env, ["DIE_AREA", "CORE_AREA"])
+    assert v["DIE_AREA"] == ["0", "0", "150", f"{B.die_height(8 * len(ALL)):g}"]
+    assert float(v["DIE_AREA"][3]) > B.DIE_WIDTH
+
+
+# --- VDDL stripe over every track (block/vddl_span.tcl, run by Tcl) ---------------
+@pytest.fixture(scope="module")
+def span_tcl():
+    tcl = tkinter.Tcl()
+    tcl.eval(f"source {{{common.ROOT / 'block' / 'vddl_span.tcl'}}}")
+    return tcl
+
+
+@pytest.mark.parametrize("spans,common_span", [
+    ([(0, 100), (10, 90)], (10, 90)),            # one inside the other
+    ([(0, 100), (50, 200)], (50, 100)),          # wide cell to the right
+    ([(0, 100), (0, 60), (0, 80)], (0, 60)),     # left-aligned, three widths
+])
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_common_span_both_orders(span_tcl, spans, common_span, order):
+    spans = spans if order == "listed" else list(reversed(spans))
+    arg = " ".join(f"{{{a} {b}}}" for a, b in spans)
+    got = tuple(int(v) for v in span_tcl.eval(f"axle_common_span {{{arg}}}").split())
+    assert got == common_span
+
+
+@pytest.mark.parametrize("spans,width,ok", [
+    ([(0, 100), (0, 60)], 60, True),
+    ([(0, 100), (0, 60)], 61, False),
+    ([(0, 100), (50, 200)], 50, True),
+    ([(0, 100), (50, 200)], 51, False),
+    ([(0, 10), (20, 30)], 1, False),             # disjoint
+    ([], 1, False),
+])
+def test_stripe_centre_limit(span_tcl, spans, width, ok):
+    arg = " ".join(f"{{{a} {b}}}" for a, b in spans)
+    if ok:
+        lo, hi = max(a for a, _ in spans), min(b for _, b in spans)
+        assert float(span_tcl.eval(f"axle_stripe_centre {{{arg}}} {width}")) == (lo + hi) / 2
+    else:
+        with pytest.raises(tkinter.TclError):
+            span_tcl.eval(f"axle_stripe_centre {{{arg}}} {width}")
+
+
 # --- flow verdict ------------------------------------------------------------------
-def _fake_results(tmp_path, n):
-    for f in ("6_final.gds", "6_final.odb", "6_final.sdc"):
-        (tmp_path / f).write_text("x")
-    lines = "".join(f" {B.SHIFTER} u_ls_{i} (.A(a), .X(x));\n" for i in range(n))
-    (tmp_path / "6_final.v").write_text(f"module {B.DESIGN} ();\n{lines}endmodule\n")
-    return tmp_path
-
-
-@pytest.mark.parametrize("n,ok", [(B.N_SHIFTERS, True), (B.N_SHIFTERS - 1, False),
-                                  (B.N_SHIFTERS + 1, False), (0, False)])
+@pytest.mark.parametrize("n,ok", [(LANES, True), (LANES - 1, False), (LANES + 1, False), (0, False)])
 def test_flow_verdict_counts_shifters(tmp_path, n, ok):
-    assert B.flow_verdict(_fake_results(tmp_path, n))[0] == ok
+    res = netlist_case.results(tmp_path, [(c.name, n) for c in ALL])
+    assert B.flow_verdict(res, ALL)[0] == ok
+
+
+@pytest.mark.parametrize("bad,order", ONE_FAILS)
+@pytest.mark.parametrize("delta", [-1, +1])
+def test_flow_verdict_one_cell_off(tmp_path, bad, order, delta):
+    cells = _ordered(order)
+    res = netlist_case.results(tmp_path, [(c.name, LANES + (delta if c.name == bad else 0))
+                                          for c in cells])
+    ok, msg = B.flow_verdict(res, cells)
+    assert not ok and bad in msg
+    assert all(c.name not in msg for c in cells if c.name != bad), msg
 
 
 def test_flow_verdict_missing_output(tmp_path):
-    res = _fake_results(tmp_path, B.N_SHIFTERS)
+    res = netlist_case.results(tmp_path, [(c.name, LANES) for c in ALL])
     (res / "6_final.gds").unlink()
-    assert not B.flow_verdict(res)[0]
+    assert not B.flow_verdict(res, ALL)[0]
+
+
+def test_flow_verdict_garbled(tmp_path):
+    res = netlist_case.results(tmp_path, [(c.name, LANES) for c in ALL])
+    (res / "6_final.v").write_text("\x00garbage\n")
+    assert not B.flow_verdict(res, ALL)[0]
 
 
 # --- power grid verdict --------------------------------------------------------
@@ -128,24 +342,136 @@ def test_pdn_verdict_unfinished_or_empty():
     assert not B.pdn_verdict("garbage \x00\n")[0]
 
 
+# --- placement verdict -------------------------------------------------------------
+STRIPE = (45.22, 47.42)
+
+
+def _place_log(cells, bad=None, what=None, x0=40.8, x1=None):
+    """Dump lines as step_pdn's script prints them, tracks of unequal widths;
+    `bad` cell's first instance gets `what` wrong."""
+    lines, i = [], 0
+    for c in cells:
+        for k in range(LANES):
+            orient, row = "R0", "R0"
+            t0, t1 = x0, x1 if x1 is not None else 51.84 + 2.4 * ALL.index(c)
+            y = 33.24 + 15.12 * i
+            n_tracks = 1
+            if c.name == bad and k == 0:
+                if what == "orient":
+                    orient = "MX"
+                elif what == "row":
+                    row = "MX"
+                elif what == "off_row":
+                    row = "none"
+                elif what == "track_left":      # track ends just inside the stripe
+                    t1 = round(STRIPE[1] - 0.01, 6)
+                elif what == "track_right":     # track starts just inside the stripe
+                    t0 = round(STRIPE[0] + 0.01, 6)
+                elif what == "track_above":     # track above the stripe's end
+                    y = 140.0
+                elif what in ("no_track", "two_tracks"):
+                    n_tracks = 0 if what == "no_track" else 2
+                elif what == "missing":
+                    i += 1
+                    continue
+            lines.append(f"AXLE_SHIFTER u_ls_{i} {c.name} {orient} {row}")
+            lines += [f"AXLE_TRACK u_ls_{i} {t0} {t1} {y} {round(y + 0.3, 6)}"] * n_tracks
+            i += 1
+    lines.append(f"AXLE_VDDL_STRIPE {STRIPE[0]} {STRIPE[1]} 18.68 132.52")
+    return "\n".join(lines + ["AXLE_PLACE_DONE", ""])
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_place_verdict_good(order):
+    cells = _ordered(order)
+    assert B.place_verdict(_place_log(cells), cells)[0]
+
+
+def test_place_verdict_track_edges_at_the_stripe_pass():
+    assert B.place_verdict(_place_log(ALL, x0=STRIPE[0]), ALL)[0]
+    assert B.place_verdict(_place_log(ALL, x1=STRIPE[1]), ALL)[0]
+
+
+@pytest.mark.parametrize("bad,order", ONE_FAILS)
+@pytest.mark.parametrize("what", ["orient", "row", "off_row", "track_left", "track_right",
+                                  "track_above", "no_track", "two_tracks", "missing"])
+def test_place_verdict_one_cell_fails(bad, order, what):
+    cells = _ordered(order)
+    ok, msg = B.place_verdict(_place_log(cells, bad, what), cells)
+    assert not ok and bad in msg, msg
+
+
+def test_place_verdict_no_stripe_unfinished_or_garbled():
+    log = _place_log(ALL)
+    assert not B.place_verdict(re.sub(r"^AXLE_VDDL_STRIPE.*\n", "", log, flags=re.M), ALL)[0]
+    assert not B.place_verdict(log.replace("AXLE_PLACE_DONE", ""), ALL)[0]
+    assert not B.place_verdict(log.replace(" 40.8 ", " forty ", 1), ALL)[0]
+    assert not B.place_verdict(log.replace("AXLE_SHIFTER u_ls_0 ", "AXLE_SHIFTER ", 1), ALL)[0]
+    assert not B.place_verdict(log + "AXLE_TRACK u_ls_99 40.8 51.84 1 1.3\n", ALL)[0]
+    assert not B.place_verdict("", ALL)[0]
+
+
 # --- CDL verdict -------------------------------------------------------------------
 def _cdl(signoff):
     return (WORK / "lvs" / f"{B.DESIGN}_routed.cdl").read_text()
 
 
-def test_cdl_verdict_vddl_on_vdd_fails(signoff):
+def test_cdl_verdict_vddl_on_vdd_fails(signoff, chosen):
+    """One shifter's VDDL tied to VDD (every other one still right)."""
     text = _cdl(signoff)
-    # one shifter's VDDL tied to VDD (the other five still right)
-    bad = re.sub(rf"VDD VDDL VSS {B.SHIFTER}", f"VDD VDD VSS {B.SHIFTER}", text, count=1)
-    assert bad != text and not B.cdl_verdict(bad)[0]
+    joined = re.sub(r"\n\+", " ", text)
+    c = chosen[0]
+    line = re.search(rf"^X\S+ .* {c.name}\s*$", joined, re.M).group(0)
+    words = line.split()
+    idx = 1 + c.ports.index(c.pins_of("low supply")[0].name)
+    assert words[idx] == "VDDL", line
+    bad = joined.replace(line, " ".join(words[:idx] + ["VDD"] + words[idx + 1:]), 1)
+    assert bad != joined and not B.cdl_verdict(bad, chosen)[0]
 
 
-def test_cdl_verdict_no_vddl_port_fails(signoff):
+def test_cdl_verdict_reads_the_description_order(signoff, chosen):
+    """The verdict takes each cell's port order from its description: with
+    VDD and VDDL swapped in a copy of the description, the real netlist fails."""
+    c = chosen[0]
+    pins = list(c.pins)
+    i, j = c.ports.index("VDD"), c.ports.index("VDDL")
+    pins[i], pins[j] = pins[j], pins[i]
+    swapped = dataclasses.replace(c, pins=tuple(pins))
+    assert not B.cdl_verdict(_cdl(signoff), [swapped] + list(chosen[1:]))[0]
+
+
+def test_cdl_verdict_no_vddl_port_fails(signoff, chosen):
     text = _cdl(signoff)
     head = re.search(rf"^\.SUBCKT {B.DESIGN}\b.*?(?=^[^+])", text, re.M | re.S).group(0)
     bad = text.replace(head, re.sub(r"\bVDDL\b", "", head))
-    assert not B.cdl_verdict(bad)[0]
-    assert not B.cdl_verdict("")[0]
+    assert not B.cdl_verdict(bad, chosen)[0]
+    assert not B.cdl_verdict("", chosen)[0]
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+@pytest.mark.parametrize("wrap", [False, True])
+def test_cdl_verdict_case_good(order, wrap):
+    cells = _ordered(order)
+    assert B.cdl_verdict(netlist_case.routed_cdl(cells, LANES, wrap=wrap), cells)[0]
+
+
+@pytest.mark.parametrize("bad,order", ONE_FAILS)
+@pytest.mark.parametrize("wrong", [("VDDL", "VDD"), ("VDDL", "VSS"), ("VDD", "VDDL"),
+                                   ("VSS", "VDD")])
+def test_cdl_verdict_one_cell_supply_wrong(bad, order, wrong):
+    cells = _ordered(order)
+    text = netlist_case.routed_cdl(cells, LANES, wrong=(bad,) + wrong)
+    ok, msg = B.cdl_verdict(text, cells)
+    assert not ok and bad in msg, msg
+
+
+@pytest.mark.parametrize("bad,order", ONE_FAILS)
+@pytest.mark.parametrize("delta", [-1, +1])
+def test_cdl_verdict_one_cell_count_off(bad, order, delta):
+    cells = _ordered(order)
+    text = netlist_case.routed_cdl(cells, LANES, count=(bad, LANES + delta))
+    ok, msg = B.cdl_verdict(text, cells)
+    assert not ok and bad in msg, msg
 
 
 # --- DRC verdict ----------------------------------------------------------------------
@@ -220,25 +546,43 @@ def _sta_log(signoff):
     return (WORK / "sta.log").read_text()
 
 
-def test_sta_verdict_error_line_fails(signoff):
+def test_sta_verdict_error_line_fails(signoff, chosen):
     log = _sta_log(signoff)
     assert not B.sta_verdict("Error: axle.lib line 3, syntax error\n" + log,
-                             signoff["views"]["lib"])[0]
+                             signoff["views"]["lib"], chosen)[0]
     assert not B.sta_verdict("Warning 1228: level_shifter_type must be HL, LH, or HL_LH\n" + log,
-                             signoff["views"]["lib"])[0]
+                             signoff["views"]["lib"], chosen)[0]
 
 
 @pytest.mark.parametrize("wns,ok", [("0.00", True), ("0.01", True), ("-0.01", False)])
-def test_sta_verdict_wns(signoff, wns, ok):
+def test_sta_verdict_wns(signoff, chosen, wns, ok):
     log = re.sub(r"^wns max \S+", f"wns max {wns}", _sta_log(signoff), flags=re.M)
-    assert B.sta_verdict(log, signoff["views"]["lib"])[0] == ok
+    assert B.sta_verdict(log, signoff["views"]["lib"], chosen)[0] == ok
 
 
-def test_sta_verdict_no_vddl_pg_pin_fails(signoff):
-    log = _sta_log(signoff).replace(" VDDL power\n", "")
-    assert not B.sta_verdict(log, signoff["views"]["lib"])[0]
+def test_sta_verdict_no_vddl_pg_pin_fails(signoff, chosen):
+    log = _sta_log(signoff).replace(" VDDL power\n", "", 1)
+    assert not B.sta_verdict(log, signoff["views"]["lib"], chosen)[0]
     assert not B.sta_verdict(_sta_log(signoff).replace("AXLE_STA_DONE", ""),
-                             signoff["views"]["lib"])[0]
+                             signoff["views"]["lib"], chosen)[0]
+    assert not B.sta_verdict("", signoff["views"]["lib"], chosen)[0]
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_sta_verdict_case_good(tmp_path, order):
+    cells = _ordered(order)
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in ALL])
+    assert B.sta_verdict(liberty_case.sta_log([c.name for c in cells]), lib, cells)[0]
+
+
+@pytest.mark.parametrize("bad,order", ONE_FAILS)
+@pytest.mark.parametrize("line", [" VDDL power", " VDD power", " VSS ground", None])
+def test_sta_verdict_one_cell_fails(tmp_path, bad, order, line):
+    cells = _ordered(order)
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in ALL])
+    log = liberty_case.sta_log([c.name for c in cells], drop=(bad, line))
+    ok, msg = B.sta_verdict(log, lib, cells)
+    assert not ok and bad in msg, msg
 
 
 def _lib_copy(tmp_path, signoff, old, new):
@@ -249,8 +593,8 @@ def _lib_copy(tmp_path, signoff, old, new):
     return p
 
 
-def test_liberty_verdict_real(signoff):
-    assert B.liberty_verdict(signoff["views"]["lib"])[0]
+def test_liberty_verdict_real(signoff, chosen):
+    assert B.liberty_verdict(signoff["views"]["lib"], chosen)[0]
 
 
 @pytest.mark.parametrize("old,new", [
@@ -258,8 +602,47 @@ def test_liberty_verdict_real(signoff):
     (r"level_shifter_type\s*:\s*\"?LH\"?\s*;", "level_shifter_type : HL ;"),
     (r"is_level_shifter\s*:\s*\"?true\"?\s*;", ""),
     (r"input_signal_level\s*:\s*\"?VDDL\"?\s*;", "input_signal_level : VDD ;"),
-    (r"cell\s*\(\s*\"?axle_lsup_1\"?\s*\)", "cell (nokit_lsup_1)"),
+    (r"cell\s*\(\s*\"?axle_\w+\"?\s*\)", "cell (nokit_lsup_1)"),
     (r"\{", "{ {"),
 ])
-def test_liberty_verdict_damage_fails(tmp_path, signoff, old, new):
-    assert not B.liberty_verdict(_lib_copy(tmp_path, signoff, old, new))[0]
+def test_liberty_verdict_damage_fails(tmp_path, signoff, chosen, old, new):
+    assert not B.liberty_verdict(_lib_copy(tmp_path, signoff, old, new), chosen)[0]
+
+
+def test_liberty_verdict_missing_file(tmp_path):
+    assert not B.liberty_verdict(tmp_path / "absent.lib", ALL)[0]
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_liberty_verdict_case_good(tmp_path, order):
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in _ordered(order)])
+    assert B.liberty_verdict(lib, ALL)[0]
+    assert B.liberty_verdict(lib, list(reversed(ALL)))[0]
+
+
+LIBERTY_DAMAGES = {
+    "a_related_power_vdd": (r"(input_signal_level : VDDL;\s+level_shifter_data_pin : true;\s+)"
+                            r"related_power_pin : VDDL;", r"\1related_power_pin : VDD;"),
+    "a_related_ground_vdd": (r"(related_power_pin : VDDL;\s+)related_ground_pin : VSS;",
+                             r"\1related_ground_pin : VDD;"),
+    "a_signal_level_vdd": (r"input_signal_level : VDDL;", "input_signal_level : VDD;"),
+    "x_related_power_vddl": (r"(function : \"A\";\s+)related_power_pin : VDD;",
+                             r"\1related_power_pin : VDDL;"),
+    "type_hl": (r"level_shifter_type : LH;", "level_shifter_type : HL;"),
+    "not_level_shifter": (r"is_level_shifter : true;", "is_level_shifter : false;"),
+    "no_is_level_shifter": (r"\s+is_level_shifter : true;", ""),
+    "vddl_ground": (r"(pg_pin \(VDDL\) \{\s+)pg_type : primary_power;", r"\1pg_type : primary_ground;"),
+    "no_vddl_pg_pin": (r"\s+pg_pin \(VDDL\) \{[^}]*\}", ""),
+    "renamed": (r"cell \(axle_\w+\)", "cell (nokit_lsup_1)"),
+}
+
+
+@pytest.mark.parametrize("bad,order", ONE_FAILS)
+@pytest.mark.parametrize("damage", sorted(LIBERTY_DAMAGES))
+def test_liberty_verdict_one_cell_fails(tmp_path, bad, order, damage):
+    cells = _ordered(order)
+    old, new = LIBERTY_DAMAGES[damage]
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in cells],
+                               damage=(bad, old, new))
+    ok, msg = B.liberty_verdict(lib, cells)
+    assert not ok and bad in msg, msg

@@ -20,13 +20,14 @@ import subprocess
 import tkinter
 from pathlib import Path
 
+import common
 import pytest
 
 from axle import kit
 from axle import template as T
 from axle.signoff import block as B
 
-REPO = Path(__file__).resolve().parents[1]
+REPO = common.ROOT
 SDC = REPO / "block" / "constraint.sdc"
 CONFIG = REPO / "block" / "config.mk"
 PDN = REPO / "block" / "pdn.tcl"
@@ -231,7 +232,7 @@ def test_flow_corner_and_rc(tmp_path):
 
 
 def test_axle_liberty_corner():
-    lib = B.defaults()["lib"]
+    lib = B.defaults(build=common.BUILD, lib_dir=common.LIB)["lib"]
     assert Path(lib).is_file(), f"{lib} missing: the Axle Liberty is not built yet"
     assert corner_findings([lib], [str(FLOW_HOME / "platforms/ihp-sg13g2/setRC.tcl")],
                            FLOW_HOME / "platforms/ihp-sg13g2") == []

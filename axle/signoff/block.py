@@ -1,31 +1,43 @@
 """Block sign-off: route axle_chain with OpenROAD-flow-scripts, then check it.
 
-    python -m axle.signoff.block [--work DIR] [--lef L] [--lib B] [--gds G] [--cdl C]
-                                 [--keep]
+    python -m axle.signoff.block [--work DIR] [--cell C ...] [--build B] [--lef L]
+                                 [--lib B] [--gds G ...] [--keep]
+
+The block uses every cell with the "block" view (axle.cells.with_view), or
+the cells named by --cell: LANES_PER_CELL lanes of each, every lane an Axle
+shifter into a kit flop.  The chain's Verilog is generated from that list into
+DIR/design/; the shifter masters, their GDS files and the die reach the flow's
+Tcl and block/config.mk through AXLE_* environment variables.
 
 Steps (each writes its verdict into DIR/summary.json; a step that cannot run
 fails):
   flow  make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk (ihp-sg13g2)
   pdn   OpenROAD check_power_grid on VDD, VSS and VDDL of 6_final.odb
+  place (same OpenROAD run) every shifter R0 on an R0 double-height row, its
+        Metal2 VDDL track under the VDDL TopMetal1 stripe
   cdl   write_cdl of the routed netlist; LVS netlist = the kit's
-        sg13g2_stdcell.cdl + the Axle cell schematic + the routed netlist
+        sg13g2_stdcell.cdl + every cell's hand schematic + the routed netlist
   drc   the kit's run_drc.py --no_density --mp=1 on the merged GDS
   lvs   the kit's run_lvs.py --run_mode=deep on the merged GDS (pin texts
         on datatype 16 copied to 25 first)
   sta   OpenSTA reads the kit and Axle Liberty files and the routed block;
-        liberty-parser reads the level-shifter attributes
+        liberty-parser reads each cell's level-shifter attributes
 """
 import argparse
 import json
+import math
 import os
 import re
 import shutil
 import subprocess
 import sys
 import time
+from collections import Counter
 from pathlib import Path
 
+from axle import cells as axle_cells
 from axle import kit
+from axle import template as T
 from axle.signoff import Verdict
 from axle.signoff import drc as drc_gate
 from axle.signoff import lvs as lvs_gate
@@ -38,24 +50,170 @@ KIT_CDL = KIT / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
 KIT_TYP_LIB = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 RUN_DRC = KIT / "libs.tech" / "klayout" / "tech" / "drc" / "run_drc.py"
 RUN_LVS = KIT / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
+LIBERTY_NAME = "axle_typ_1p20V_25C.lib"
 
 DESIGN = "axle_chain"
-SHIFTER = "axle_lsup_1"
-N_SHIFTERS = 6                # lanes written in block/axle_chain.v
+VIEW = "block"                # the cells that get this view are the block's
+LANES_PER_CELL = 3            # lanes of each cell in the generated chain
+KIT_FLOP = "sg13g2_dfrbp_1"   # each lane's capture flop (Q and Q_N both used)
 DRC_CATEGORIES = drc_gate.FULL_CATEGORY_COUNT
 SUPPLY_NETS = ("VDD", "VSS", "VDDL")
+# the block's net for each supply role of a cell's description
+ROLE_NET = {"power": "VDD", "low supply": "VDDL", "ground": "VSS"}
+PG_TYPE = {"power": "primary_power", "low supply": "primary_power", "ground": "primary_ground"}
+# Floorplan: die width and core margin (the platform's power ring wants a
+# core of 100 um or more); the die grows upwards until the shifter column
+# has one R0 double-height row per shifter above the first.
+DIE_WIDTH = 150.0
+CORE_MARGIN = 17.5
+NUM_CORES = 3                 # the flow ran in 62-70 s on 3 cores, 74-77 s on 2
 # Count limits, not seconds of any one machine: generous bounds so a hang fails.
 TIMEOUT_FLOW_S = 900
 TIMEOUT_CHECK_S = 300
 
 
-def defaults():
-    return {
-        "lef": REPO / "lib" / "axle.lef",
-        "lib": REPO / "build" / "lib" / "axle_typ_1p20V_25C.lib",
-        "gds": REPO / "build" / "gds" / f"{SHIFTER}.gds",
-        "cdl": REPO / "cells" / SHIFTER / f"{SHIFTER}.cdl",
-    }
+# --- the cell list -----------------------------------------------------------
+def block_cells(names=None):
+    """The block's cells: every cell with the "block" view, or the named ones
+    (each must have that view).  A cell the chain cannot hold is an error."""
+    if names:
+        if len(set(names)) != len(names):
+            raise axle_cells.CellError(f"a block cell is named twice: {names}")
+        chosen = [axle_cells.load(n) for n in names]
+        for c in chosen:
+            if VIEW not in c.views:
+                raise axle_cells.CellError(f"{c.name} has no {VIEW!r} view")
+    else:
+        chosen = axle_cells.with_view(VIEW)
+    if not chosen:
+        raise axle_cells.CellError(f"no cell has the {VIEW!r} view")
+    for c in chosen:
+        if c.kind != "level shifter":
+            raise axle_cells.CellError(f"{c.name}: the chain holds level shifters only, "
+                                       f"not a {c.kind}")
+        if len(c.inputs) != 1 or len(c.outputs) != 1:
+            raise axle_cells.CellError(f"{c.name}: a lane needs one data input and one output")
+        roles = sorted(p.role for p in c.pins if p.role in ROLE_NET)
+        if roles != sorted(ROLE_NET):
+            raise axle_cells.CellError(f"{c.name}: supply roles {roles}, want one each of "
+                                       f"{sorted(ROLE_NET)}")
+    return chosen
+
+
+def _supply_of(cell, domain):
+    """The supply pin of a data pin's domain (VDDL for A, VDD for X)."""
+    found = [p.name for p in cell.pins if p.role in ("power", "low supply") and p.domain == domain]
+    if len(found) != 1:
+        raise axle_cells.CellError(f"{cell.name}: {len(found)} supply pins of domain {domain}")
+    return found[0]
+
+
+def _ground_of(cell):
+    return cell.pins_of("ground")[0].name
+
+
+def chain_verilog(chosen, lanes=LANES_PER_CELL):
+    """The chain's Verilog: `lanes` lanes of each cell, each lane a shifter into
+    a kit flop; a shift stage and a parity of kit logic follow."""
+    n = len(chosen) * lanes
+    if n < 2:
+        raise ValueError("the shift stage needs two lanes or more")
+    out = [f"// {DESIGN}: generated by axle.signoff.block from the cell list; do not edit.",
+           f"// {n} VDDL-domain inputs, each through an Axle level-up shifter into a kit",
+           f"// flop ({KIT_FLOP}); a shift stage and a parity of kit logic follow in",
+           "// the VDD domain.  Clock and reset are VDD-domain inputs.",
+           f"module {DESIGN} (",
+           "    input  wire         clk,",
+           "    input  wire         rst_n,",
+           f"    input  wire [{n - 1}:0] d_l,      // VDDL domain",
+           f"    output wire [{n - 1}:0] q,",
+           "    output wire         parity",
+           ");",
+           f"    wire [{n - 1}:0] d_h;             // shifted to VDD",
+           f"    wire [{n - 1}:0] cap;",
+           f"    wire [{n - 1}:0] cap_n;",
+           f"    reg  [{n - 1}:0] stage;",
+           "",
+           "    // one lane per input (plain instance names for the power grid)"]
+    i = 0
+    for cell in chosen:
+        a, x = cell.inputs[0].name, cell.outputs[0].name
+        for _ in range(lanes):
+            out.append(f"    {cell.name} u_ls_{i} (.{a}(d_l[{i}]), .{x}(d_h[{i}]));")
+            out.append(f"    {KIT_FLOP} u_cap_{i} (.CLK(clk), .D(d_h[{i}]), .RESET_B(rst_n), "
+                       f".Q(cap[{i}]), .Q_N(cap_n[{i}]));")
+            i += 1
+    out += ["",
+            "    // second stage: each lane takes its own capture XOR its neighbour's",
+            "    // inverted capture; every flop's Q_N is used, so LVS sees each kit pin",
+            "    always @(posedge clk or negedge rst_n)",
+            f"        if (!rst_n) stage <= {n}'b0;",
+            f"        else        stage <= cap ^ {{cap_n[{n - 2}:0], cap_n[{n - 1}]}};",
+            "",
+            "    assign q = stage;",
+            "    assign parity = ^stage;",
+            "endmodule",
+            ""]
+    return "\n".join(out)
+
+
+def r0_rows(die_height):
+    """R0 double-height rows the floorplan makes in a die of this height: the
+    core edges snap inwards to the kit row grid, rows alternate R0/MX from the
+    bottom."""
+    eps = 1e-6
+    lo = math.ceil(CORE_MARGIN / T.KIT_ROW_HEIGHT - eps) * T.KIT_ROW_HEIGHT
+    hi = math.floor((die_height - CORE_MARGIN) / T.KIT_ROW_HEIGHT + eps) * T.KIT_ROW_HEIGHT
+    rows = int((hi - lo) / T.CELL_HEIGHT + eps) if hi > lo else 0
+    return (rows + 1) // 2
+
+
+def die_height(n_shifters):
+    """Die height for a column of n shifters on R0 rows above the first one."""
+    h = DIE_WIDTH
+    while r0_rows(h) < n_shifters + 1:
+        h = round(h + 2 * T.CELL_HEIGHT, 6)
+    return h
+
+
+def floorplan(n_shifters):
+    h = die_height(n_shifters)
+    die = f"0 0 {DIE_WIDTH:g} {h:g}"
+    core = f"{CORE_MARGIN:g} {CORE_MARGIN:g} {DIE_WIDTH - CORE_MARGIN:g} {round(h - CORE_MARGIN, 6):g}"
+    return die, core
+
+
+def defaults(build=REPO / "build", lib_dir=REPO / "lib", chosen=None):
+    """The views the block reads: the LEF of lib/, the built Liberty and each
+    cell's built GDS; each cell's hand schematic for LVS."""
+    chosen = block_cells() if chosen is None else chosen
+    build, lib_dir = Path(build), Path(lib_dir)
+    return {"lef": lib_dir / "axle.lef",
+            "lib": build / "lib" / LIBERTY_NAME,
+            "gds": {c.name: build / "gds" / f"{c.name}.gds" for c in chosen},
+            "cdl": {c.name: c.cdl for c in chosen}}
+
+
+def views_problems(views, chosen):
+    """What is missing from the views for these cells (empty when all is there)."""
+    bad = []
+    for k in ("lef", "lib"):
+        if not Path(views[k]).is_file():
+            bad.append(f"{k} view {views[k]} missing")
+    for c in chosen:
+        for k in ("gds", "cdl"):
+            p = views[k].get(c.name)
+            if p is None or not Path(p).is_file():
+                bad.append(f"{c.name} {k} {p} missing")
+    if bad:
+        return bad
+    lef, lib = Path(views["lef"]).read_text(), Path(views["lib"]).read_text()
+    for c in chosen:
+        if not re.search(rf"^\s*MACRO\s+{re.escape(c.name)}\s*$", lef, re.M):
+            bad.append(f"no MACRO {c.name} in {views['lef']}")
+        if not re.search(rf"\bcell\s*\(\s*\"?{re.escape(c.name)}\"?\s*\)", lib):
+            bad.append(f"no cell ({c.name}) in {views['lib']}")
+    return bad
 
 
 def _run(cmd, log, timeout, cwd=None, env=None):
@@ -74,17 +232,20 @@ def results_dir(work):
 
 
 # --- verdicts (pure functions of files; the tests feed them damaged copies) ---
-def flow_verdict(res):
+def flow_verdict(res, chosen, lanes=LANES_PER_CELL):
+    """The routed netlist holds `lanes` instances of each cell."""
     res = Path(res)
     need = ["6_final.gds", "6_final.odb", "6_final.v", "6_final.sdc"]
     missing = [n for n in need if not (res / n).is_file()]
     if missing:
         return False, f"flow outputs missing: {missing}"
-    text = (res / "6_final.v").read_text()
-    n = len(re.findall(rf"^\s*{SHIFTER}\s+\S+\s*\(", text, re.M))
-    if n != N_SHIFTERS:
-        return False, f"{n} {SHIFTER} instances in the routed netlist, design has {N_SHIFTERS}"
-    return True, f"flow finished, {n} {SHIFTER} instances routed"
+    masters = Counter(re.findall(r"^\s*(\S+)\s+\S+\s*\(", (res / "6_final.v").read_text(), re.M))
+    counts = {c.name: masters.get(c.name, 0) for c in chosen}
+    bad = [f"{n} {k} instances" for k, n in counts.items() if n != lanes]
+    if bad:
+        return False, f"routed netlist: {', '.join(bad)}; the design has {lanes} of each"
+    return True, "flow finished; routed instances: " + ", ".join(
+        f"{n} {k}" for k, n in counts.items())
 
 
 def pdn_verdict(log_text, nets=SUPPLY_NETS):
@@ -99,23 +260,88 @@ def pdn_verdict(log_text, nets=SUPPLY_NETS):
     return True, "check_power_grid passes on " + ", ".join(nets)
 
 
-def cdl_verdict(cdl_text):
-    """The routed netlist must carry VDDL as a real net into every shifter."""
-    m = re.search(rf"^\.SUBCKT {DESIGN}\b(.*?)(?=^[^+])", cdl_text, re.M | re.S)
+def place_verdict(log_text, chosen, lanes=LANES_PER_CELL):
+    """Each shifter sits R0 on an R0 double-height row, and a VDDL TopMetal1
+    stripe lies over its one Metal2 VDDL track (inside the track's x range,
+    across its y range).  Reads the AXLE_SHIFTER / AXLE_TRACK /
+    AXLE_VDDL_STRIPE lines that step_pdn's OpenROAD script prints from
+    6_final.odb (coordinates of placed R0 shifters, in um)."""
+    if "AXLE_PLACE_DONE" not in log_text:
+        return False, "the placement dump did not finish"
+    stripes, shifters, tracks = [], {}, {}
+    try:
+        for line in log_text.splitlines():
+            w = line.split()
+            if w[:1] == ["AXLE_VDDL_STRIPE"]:
+                if len(w) != 5:
+                    raise ValueError(line)
+                stripes.append(tuple(float(v) for v in w[1:]))
+            elif w[:1] == ["AXLE_SHIFTER"]:
+                if len(w) != 5 or w[1] in shifters:
+                    raise ValueError(line)
+                shifters[w[1]] = (w[2], w[3], w[4])
+            elif w[:1] == ["AXLE_TRACK"]:
+                if len(w) != 6:
+                    raise ValueError(line)
+                tracks.setdefault(w[1], []).append(tuple(float(v) for v in w[2:]))
+    except ValueError as exc:
+        return False, f"unparsed placement line: {exc}"
+    if not stripes:
+        return False, "no VDDL stripe on TopMetal1"
+    counts = Counter(master for master, _, _ in shifters.values())
+    bad = [f"{counts.get(c.name, 0)} {c.name} instances, want {lanes}" for c in chosen
+           if counts.get(c.name, 0) != lanes]
+    for name, (master, orient, row) in shifters.items():
+        if orient != "R0" or row != "R0":
+            bad.append(f"{name} ({master}) {orient} on row {row}, want R0 on an R0 {T.SITE_NAME} row")
+        mine = tracks.get(name, [])
+        if len(mine) != 1:
+            bad.append(f"{name} ({master}): {len(mine)} {T.VDDL_TRACK_LAYER} VDDL tracks, want 1")
+            continue
+        x0, x1, y0, y1 = mine[0]
+        if not any(s0 >= x0 and s1 <= x1 and t0 <= y0 and t1 >= y1
+                   for s0, s1, t0, t1 in stripes):
+            bad.append(f"{name} ({master}): VDDL track x {x0}..{x1} y {y0}..{y1} under no VDDL "
+                       f"stripe {stripes}")
+    stray = sorted(set(tracks) - set(shifters))
+    if stray:
+        bad.append(f"tracks of no listed shifter: {stray}")
+    if bad:
+        return False, "; ".join(bad[:6])
+    return True, (f"{len(shifters)} shifters R0 on R0 {T.SITE_NAME} rows, each VDDL track under "
+                  f"the VDDL stripe x {stripes[0][0]}..{stripes[0][1]}")
+
+
+def cdl_verdict(cdl_text, chosen, lanes=LANES_PER_CELL):
+    """The routed netlist carries VDDL as a real net, and every instance of each
+    cell has its supplies on VDD/VDDL/VSS in the cell's own port order (its
+    description's pins; write_cdl writes the schematic's .SUBCKT order)."""
+    text = re.sub(r"\n\+", " ", cdl_text)          # join continuation lines
+    m = re.search(rf"^\.SUBCKT {DESIGN}\b(.*)$", text, re.M)
     if not m:
         return False, f"no .SUBCKT {DESIGN}"
-    ports = m.group(1).replace("+", " ").split()
-    if "VDDL" not in ports:
+    if "VDDL" not in m.group(1).split():
         return False, "VDDL is not a port of the routed block"
-    inst = re.findall(rf"^X\S+ (.*) {SHIFTER}\s*$", cdl_text, re.M)
-    if len(inst) != N_SHIFTERS:
-        return False, f"{len(inst)} {SHIFTER} instances in the CDL"
-    # pin order of the schematic's .SUBCKT line: X A VDD VDDL VSS
-    for conns in inst:
-        c = conns.split()
-        if len(c) != 5 or c[3] != "VDDL" or c[2] != "VDD" or c[4] != "VSS":
-            return False, f"shifter supplies wrong: {conns}"
-    return True, f"VDDL port and {len(inst)} shifters on VDD/VDDL/VSS"
+    bad, total = [], 0
+    for cell in chosen:
+        inst = re.findall(rf"^(X\S+) (.*) {re.escape(cell.name)}\s*$", text, re.M)
+        if len(inst) != lanes:
+            bad.append(f"{len(inst)} {cell.name} instances, want {lanes}")
+            continue
+        total += len(inst)
+        for name, conns in inst:
+            c = conns.split()
+            if len(c) != len(cell.ports):
+                bad.append(f"{name} ({cell.name}): {len(c)} connections, ports {cell.ports}")
+                continue
+            wrong = [f"{p.name} on {net}" for p, net in zip(cell.pins, c)
+                     if p.role in ROLE_NET and net != ROLE_NET[p.role]]
+            if wrong:
+                bad.append(f"{name} ({cell.name}): {', '.join(wrong)}")
+    if bad:
+        return False, "shifter supplies wrong: " + "; ".join(bad[:6])
+    return True, (f"VDDL port and {total} shifters on VDD/VDDL/VSS ("
+                  + ", ".join(c.name for c in chosen) + ")")
 
 
 def drc_verdict(lyrdb, cell=DESIGN):
@@ -150,78 +376,128 @@ def _attr(group, name):
     return None if v is None else str(v).strip('"')
 
 
-def liberty_verdict(lib_path, cell=SHIFTER):
-    """Level-shifter attributes of the Axle Liberty, read with liberty-parser."""
+def _liberty_cell_problems(groups, cell):
+    """What is wrong with one cell's Liberty group, judged by its description."""
+    found = groups.get(cell.name, [])
+    if len(found) != 1:
+        return [f"{len(found)} cells named {cell.name}"]
+    c, bad = found[0], []
+    for k, v in (("is_level_shifter", "true"), ("level_shifter_type", "LH")):
+        if _attr(c, k) != v:
+            bad.append(f"{cell.name} {k} = {_attr(c, k)}, want {v}")
+    pg = {str(p.args[0]).strip('"'): _attr(p, "pg_type") for p in c.get_groups("pg_pin")}
+    want_pg = {p.name: PG_TYPE[p.role] for p in cell.pins if p.role in PG_TYPE}
+    if pg != want_pg:
+        bad.append(f"{cell.name} pg_pins {pg}, want {want_pg}")
+    pins = {str(p.args[0]).strip('"'): p for p in c.get_groups("pin")}
+    data = cell.inputs + cell.outputs
+    if set(pins) != {p.name for p in data}:
+        return bad + [f"{cell.name} pins {sorted(pins)}, want {sorted(p.name for p in data)}"]
+    ground = _ground_of(cell)
+    checks = []
+    for p in cell.inputs:
+        supply = _supply_of(cell, p.domain)
+        checks += [(p.name, "related_power_pin", supply), (p.name, "related_ground_pin", ground),
+                   (p.name, "input_signal_level", supply)]
+    for p in cell.outputs:
+        checks += [(p.name, "related_power_pin", _supply_of(cell, p.domain)),
+                   (p.name, "related_ground_pin", ground)]
+    for pin, k, v in checks:
+        if _attr(pins[pin], k) != v:
+            bad.append(f"{cell.name}/{pin} {k} = {_attr(pins[pin], k)}, want {v}")
+    return bad
+
+
+def liberty_verdict(lib_path, chosen):
+    """Each cell's level-shifter attributes in the Axle Liberty, read with
+    liberty-parser: is_level_shifter, level_shifter_type LH, its pg_pins, and
+    the related power/ground pins and input_signal_level of its data pins by
+    the domains of its description."""
     from liberty.parser import parse_liberty
     try:
         lib = parse_liberty(Path(lib_path).read_text())
     except Exception as exc:
         return False, f"{lib_path} unreadable: {exc}"
-    cells = [c for c in lib.get_groups("cell") if str(c.args[0]).strip('"') == cell]
-    if len(cells) != 1:
-        return False, f"{len(cells)} cells named {cell}"
-    c = cells[0]
-    want = {"is_level_shifter": "true", "level_shifter_type": "LH"}
-    for k, v in want.items():
-        if _attr(c, k) != v:
-            return False, f"{cell} {k} = {_attr(c, k)}, want {v}"
-    pg = {str(p.args[0]).strip('"'): _attr(p, "pg_type") for p in c.get_groups("pg_pin")}
-    if pg != {"VDD": "primary_power", "VDDL": "primary_power", "VSS": "primary_ground"}:
-        return False, f"pg_pins {pg}"
-    pins = {str(p.args[0]).strip('"'): p for p in c.get_groups("pin")}
-    if set(pins) != {"A", "X"}:
-        return False, f"pins {sorted(pins)}"
-    checks = [("A", "related_power_pin", "VDDL"), ("A", "related_ground_pin", "VSS"),
-              ("A", "input_signal_level", "VDDL"),
-              ("X", "related_power_pin", "VDD"), ("X", "related_ground_pin", "VSS")]
-    for pin, k, v in checks:
-        if _attr(pins[pin], k) != v:
-            return False, f"{cell}/{pin} {k} = {_attr(pins[pin], k)}, want {v}"
-    return True, "A related_power_pin VDDL (input_signal_level VDDL), X related_power_pin VDD"
+    groups = {}
+    for c in lib.get_groups("cell"):
+        groups.setdefault(str(c.args[0]).strip('"'), []).append(c)
+    bad = []
+    for cell in chosen:
+        bad += _liberty_cell_problems(groups, cell)
+    if bad:
+        return False, "; ".join(bad)
+    return True, (", ".join(c.name for c in chosen) + ": level shifter LH, input related_power_pin "
+                  "and input_signal_level VDDL, output related_power_pin VDD")
 
 
-def sta_verdict(log_text, lib_path):
+def sta_verdict(log_text, lib_path, chosen):
+    """OpenSTA finished without an error or warning, report_lib_cell printed
+    each cell with its pg pins, setup wns is not negative, and the Liberty's
+    level-shifter attributes hold for each cell."""
     if "AXLE_STA_DONE" not in log_text:
         return False, "OpenSTA did not finish the script"
     errs = [l for l in log_text.splitlines() if re.match(r"\s*(Error|Warning)\b", l)]
     if errs:
         return False, f"OpenSTA: {errs[:5]}"
-    cell = re.search(rf"^Cell {SHIFTER}\n(.*?)\n\n", log_text, re.M | re.S)
-    if not cell:
-        return False, f"report_lib_cell printed no {SHIFTER}"
-    body = cell.group(1)
-    for line in (" VDD power", " VDDL power", " VSS ground"):
-        if line not in body.splitlines():
-            return False, f"report_lib_cell: no '{line.strip()}' pg pin"
+    bad = []
+    for cell in chosen:
+        m = re.search(rf"^Cell {re.escape(cell.name)}\n(.*?)\n\n", log_text, re.M | re.S)
+        if not m:
+            bad.append(f"report_lib_cell printed no {cell.name}")
+            continue
+        lines = m.group(1).splitlines()
+        for p in cell.pins:
+            if p.role in PG_TYPE:
+                line = f" {p.name} {'ground' if p.role == 'ground' else 'power'}"
+                if line not in lines:
+                    bad.append(f"report_lib_cell {cell.name}: no '{line.strip()}' pg pin")
+    if bad:
+        return False, "; ".join(bad)
     wns = re.search(r"^wns max (\S+)", log_text, re.M)
     if not wns:
         return False, "no wns line"
     if float(wns.group(1)) < 0:
         return False, f"setup wns {wns.group(1)} ns"
-    ok, msg = liberty_verdict(lib_path)
+    ok, msg = liberty_verdict(lib_path, chosen)
     if not ok:
         return False, msg
-    return True, f"Liberty read, pg pins VDD/VDDL/VSS, wns {wns.group(1)}; {msg}"
+    return True, f"Liberty read, pg pins of each cell, wns {wns.group(1)}; {msg}"
 
 
 # --- steps -------------------------------------------------------------------
-def step_flow(work, views, clean=True):
-    for k in ("lef", "lib", "gds"):
-        if not Path(views[k]).is_file():
-            return False, f"{k} view {views[k]} missing", 0
+def flow_env(work, views, chosen, lanes=LANES_PER_CELL):
+    """What the flow's config.mk and Tcl read from the cell list."""
+    names = [c.name for c in chosen]
+    die, core = floorplan(len(names) * lanes)
+    return {"AXLE_VERILOG": str(Path(work) / "design" / f"{DESIGN}.v"),
+            "AXLE_SHIFTERS": " ".join(names),
+            "AXLE_LEF": str(views["lef"]), "AXLE_LIB": str(views["lib"]),
+            "AXLE_GDS": " ".join(str(views["gds"][n]) for n in names),
+            "AXLE_DIE_AREA": die, "AXLE_CORE_AREA": core}
+
+
+def step_flow(work, views, chosen, clean=True, cores=NUM_CORES, lanes=LANES_PER_CELL):
+    bad = views_problems(views, chosen)
+    if bad:
+        return False, "; ".join(bad), 0
     if clean and (Path(work) / "flow").exists():
         shutil.rmtree(Path(work) / "flow")
     (Path(work) / "flow").mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), FLOW_HOME=str(FLOW_HOME))
+    axle_env = flow_env(work, views, chosen, lanes)
+    verilog = Path(axle_env["AXLE_VERILOG"])
+    verilog.parent.mkdir(parents=True, exist_ok=True)
+    text = chain_verilog(chosen, lanes)
+    if not verilog.is_file() or verilog.read_text() != text:   # --keep reuses synthesis
+        verilog.write_text(text)
+    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), FLOW_HOME=str(FLOW_HOME), **axle_env)
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"),
            f"DESIGN_CONFIG={BLOCK / 'config.mk'}", f"WORK_HOME={Path(work) / 'flow'}",
-           "NUM_CORES=2", f"AXLE_LEF={views['lef']}", f"AXLE_LIB={views['lib']}",
-           f"AXLE_GDS={views['gds']}"]
+           f"NUM_CORES={cores}"]
     rc, secs = _run(cmd, Path(work) / "flow.log", TIMEOUT_FLOW_S, cwd=str(Path(work) / "flow"),
                     env=env)
     if rc != 0:
         return False, f"flow exited {rc} (see flow.log)", secs
-    ok, msg = flow_verdict(results_dir(work))
+    ok, msg = flow_verdict(results_dir(work), chosen, lanes)
     return ok, msg, secs
 
 
@@ -231,38 +507,77 @@ def _openroad(script, log, work, views):
     return _run(["openroad", "-no_init", "-exit", str(tcl)], log, TIMEOUT_CHECK_S)
 
 
-def _read_views_tcl(views):
-    plat = FLOW_HOME / "platforms" / "ihp-sg13g2"
-    return (f"read_lef {plat / 'lef' / 'sg13g2_tech.lef'}\n"
-            f"read_lef {plat / 'lef' / 'sg13g2_stdcell.lef'}\n"
-            f"read_lef {views['lef']}\n")
+PLACE_DUMP_TCL = """
+set block [ord::get_db_block]
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+proc um { v } { return [expr {$v / double($::dbu)}] }
+foreach inst [$block getInsts] {
+  if { [lsearch -exact {%(masters)s} [[$inst getMaster] getName]] < 0 } { continue }
+  lassign [$inst getLocation] x y
+  set row_orient none
+  foreach row [$block getRows] {
+    set bb [$row getBBox]
+    if { [[$row getSite] getName] == "%(site)s" && [lindex [$row getOrigin] 1] == $y
+         && $x >= [$bb xMin] && $x < [$bb xMax] } { set row_orient [$row getOrient] }
+  }
+  puts "AXLE_SHIFTER [$inst getName] [[$inst getMaster] getName] [$inst getOrient] $row_orient"
+  foreach mterm [[$inst getMaster] getMTerms] {
+    if { [$mterm getName] != "VDDL" } { continue }
+    foreach mpin [$mterm getMPins] {
+      foreach box [$mpin getGeometry] {
+        if { [[$box getTechLayer] getName] != "%(track)s" } { continue }
+        puts "AXLE_TRACK [$inst getName] [um [expr {$x + [$box xMin]}]] [um [expr {$x + [$box xMax]}]]\
+ [um [expr {$y + [$box yMin]}]] [um [expr {$y + [$box yMax]}]]"
+      }
+    }
+  }
+}
+foreach swire [[$block findNet VDDL] getSWires] {
+  foreach sbox [$swire getWires] {
+    if { [$sbox isVia] || [[$sbox getTechLayer] getName] != "TopMetal1" } { continue }
+    if { [$sbox getDY] > [$sbox getDX] } {
+      puts "AXLE_VDDL_STRIPE [um [$sbox xMin]] [um [$sbox xMax]] [um [$sbox yMin]] [um [$sbox yMax]]"
+    }
+  }
+}
+puts AXLE_PLACE_DONE
+"""
 
 
-def step_pdn(work, views):
+def step_pdn(work, views, chosen, lanes=LANES_PER_CELL):
+    """check_power_grid on each supply, and the shifters' placement under the
+    VDDL stripe, from one OpenROAD run on 6_final.odb.  Two verdicts."""
     res = results_dir(work)
     script = f"read_db {res / '6_final.odb'}\n"
     for net in SUPPLY_NETS:
         script += f"check_power_grid -net {net}\n"
     script += "puts AXLE_PDN_DONE\n"
+    script += PLACE_DUMP_TCL % {"masters": " ".join(c.name for c in chosen),
+                                "site": T.SITE_NAME, "track": T.VDDL_TRACK_LAYER}
     log = Path(work) / "pdn.log"
     rc, secs = _openroad(script, log, work, views)
-    ok, msg = pdn_verdict(log.read_text() if log.is_file() else "")
-    return ok and rc == 0, msg if rc == 0 else f"openroad exited {rc}: {msg}", secs
+    text = log.read_text() if log.is_file() else ""
+    out = []
+    for ok, msg in (pdn_verdict(text), place_verdict(text, chosen, lanes)):
+        out.append((ok and rc == 0, msg if rc == 0 else f"openroad exited {rc}: {msg}", secs))
+    return out
 
 
-def step_cdl(work, views):
+def step_cdl(work, views, chosen, lanes=LANES_PER_CELL):
     res = results_dir(work)
     routed = Path(work) / "lvs" / f"{DESIGN}_routed.cdl"
     routed.parent.mkdir(parents=True, exist_ok=True)
+    schematics = [Path(views["cdl"][c.name]) for c in chosen]
+    masters = " ".join(str(p) for p in [KIT_CDL] + schematics)
     script = (f"read_db {res / '6_final.odb'}\n"
-              f"write_cdl -include_fillers -masters {{{KIT_CDL} {views['cdl']}}} {routed}\n")
+              f"write_cdl -include_fillers -masters {{{masters}}} {routed}\n")
     rc, secs = _openroad(script, Path(work) / "cdl.log", work, views)
     if rc != 0 or not routed.is_file():
         return False, f"write_cdl failed ({rc})", secs
     text = routed.read_text()
-    ok, msg = cdl_verdict(text)
+    ok, msg = cdl_verdict(text, chosen, lanes)
     full = Path(work) / "lvs" / f"{DESIGN}.cdl"
-    full.write_text(KIT_CDL.read_text() + "\n" + Path(views["cdl"]).read_text() + "\n" + text)
+    full.write_text("\n".join(p.read_text() for p in [KIT_CDL] + schematics) + "\n" + text)
     return ok, msg, secs
 
 
@@ -343,15 +658,15 @@ def finish_lvs(work, proc, t0):
     return ok and rc == 0, msg if rc == 0 else f"run_lvs exited {rc}: {msg}", secs
 
 
-def step_sta(work, views):
+def step_sta(work, views, chosen):
     res = results_dir(work)
     script = Path(work) / "sta.tcl"
     spef = res / "6_final.spef"
     script.write_text(
         f"read_liberty {KIT_TYP_LIB}\n"
         f"read_liberty {views['lib']}\n"
-        f"report_lib_cell [get_lib_cells */{SHIFTER}]\n"
-        f"read_verilog {res / '6_final.v'}\n"
+        + "".join(f"report_lib_cell [get_lib_cells */{c.name}]\n" for c in chosen)
+        + f"read_verilog {res / '6_final.v'}\n"
         f"link_design {DESIGN}\n"
         f"read_sdc {res / '6_final.sdc'}\n"
         + (f"read_spef {spef}\n" if spef.is_file() else "")
@@ -361,33 +676,40 @@ def step_sta(work, views):
         "puts AXLE_STA_DONE\n")
     log = Path(work) / "sta.log"
     rc, secs = _run(["sta", "-no_init", "-exit", str(script)], log, TIMEOUT_CHECK_S)
-    ok, msg = sta_verdict(log.read_text() if log.is_file() else "", views["lib"])
+    ok, msg = sta_verdict(log.read_text() if log.is_file() else "", views["lib"], chosen)
     return ok and rc == 0, msg if rc == 0 else f"sta exited {rc}: {msg}", secs
 
 
-def run(work, views, clean=True):
+def _jsonable(v):
+    return {k: str(x) for k, x in v.items()} if isinstance(v, dict) else str(v)
+
+
+def run(work, views, chosen, clean=True, cores=NUM_CORES, lanes=LANES_PER_CELL):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    summary = {"views": {k: str(v) for k, v in views.items()}, "steps": {}}
+    summary = {"cells": [c.name for c in chosen], "lanes_per_cell": lanes,
+               "views": {k: _jsonable(v) for k, v in views.items()}, "steps": {}}
 
     def record(name, ok, msg, secs):
         summary["steps"][name] = {"pass": bool(ok), "detail": msg, "seconds": secs}
         print(f"{name:5s} {'PASS' if ok else 'FAIL'} {secs:7.1f}s  {msg}", flush=True)
 
     try:
-        record("flow", *step_flow(work, views, clean))
+        record("flow", *step_flow(work, views, chosen, clean, cores, lanes))
         if summary["steps"]["flow"]["pass"]:
-            record("pdn", *step_pdn(work, views))
-            record("cdl", *step_cdl(work, views))
+            pdn, place = step_pdn(work, views, chosen, lanes)
+            record("pdn", *pdn)
+            record("place", *place)
+            record("cdl", *step_cdl(work, views, chosen, lanes))
             drc = start_drc(work)
             lvs = start_lvs(work) if summary["steps"]["cdl"]["pass"] else None
-            record("sta", *step_sta(work, views))
+            record("sta", *step_sta(work, views, chosen))
             record("drc", *finish_drc(work, *drc))
             if lvs:
                 record("lvs", *finish_lvs(work, *lvs))
     except Exception as exc:          # a crash is a failure, written down
         summary["error"] = repr(exc)
-    want = ["flow", "pdn", "cdl", "drc", "lvs", "sta"]
+    want = ["flow", "pdn", "place", "cdl", "drc", "lvs", "sta"]
     summary["pass"] = "error" not in summary and all(
         summary["steps"].get(s, {}).get("pass") for s in want)
     (work / "summary.json").write_text(json.dumps(summary, indent=1))
@@ -396,15 +718,35 @@ def run(work, views, clean=True):
 
 
 def main(argv=None):
-    d = defaults()
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--work", "--run-dir", dest="work", default=str(REPO / "build" / "block"))
-    for k in ("lef", "lib", "gds", "cdl"):
-        ap.add_argument(f"--{k}", default=os.environ.get(f"AXLE_{k.upper()}", str(d[k])))
+    ap.add_argument("--cell", action="append", default=None,
+                    help="a cell of the block (repeatable); default: every cell with the "
+                         f"{VIEW!r} view")
+    ap.add_argument("--build", default=os.environ.get("AXLE_BUILD", str(REPO / "build")),
+                    help="build folder of the Liberty and the GDS files")
+    ap.add_argument("--lef", help="default: lib/axle.lef")
+    ap.add_argument("--lib", help=f"default: BUILD/lib/{LIBERTY_NAME}")
+    ap.add_argument("--gds", action="append", default=[],
+                    help="a cell's GDS, named <cell>.gds (repeatable); default BUILD/gds/<cell>.gds")
+    ap.add_argument("--cores", type=int, default=NUM_CORES, help="NUM_CORES of the flow")
+    ap.add_argument("--lanes", type=int, default=LANES_PER_CELL,
+                    help=f"lanes of each cell (default {LANES_PER_CELL})")
     ap.add_argument("--keep", action="store_true", help="reuse finished flow stages")
     a = ap.parse_args(argv)
-    views = {k: Path(getattr(a, k)).resolve() for k in ("lef", "lib", "gds", "cdl")}
-    s = run(a.work, views, clean=not a.keep)
+    chosen = block_cells(a.cell)
+    views = defaults(build=a.build, chosen=chosen)
+    for k in ("lef", "lib"):
+        if getattr(a, k):
+            views[k] = Path(getattr(a, k))
+    for g in a.gds:
+        name = Path(g).name[:-len(".gds")] if g.endswith(".gds") else None
+        if name not in views["gds"]:
+            ap.error(f"--gds {g}: not <cell>.gds of a block cell {sorted(views['gds'])}")
+        views["gds"][name] = Path(g)
+    views = {k: ({n: Path(p).resolve() for n, p in v.items()} if isinstance(v, dict)
+                 else Path(v).resolve()) for k, v in views.items()}
+    s = run(a.work, views, chosen, clean=not a.keep, cores=a.cores, lanes=a.lanes)
     return 0 if s["pass"] else 1
 
 
