@@ -2,6 +2,8 @@
 #   make lib    builds every view of every cell into build/ (the main job)
 #   make test   runs the gates in the order of the specification's CI paragraph
 #   make update copies the built LEF, Liberty and Verilog into lib/ to commit
+# The cells are the folders under cells/ that hold a cell.yaml; no cell is
+# named here.  Independent cells build in parallel (JOBS, default: the cores).
 SHELL := /bin/bash
 # PDK_ROOT (the folder holding ihp-sg13g2) and FLOW_HOME come from the
 # machine's environment; there is no built-in path.
@@ -14,29 +16,38 @@ export OMP_NUM_THREADS := 1
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
 export AXLE_LCLAYOUT_PYTHON ?= $(CURDIR)/build/venv/lclayout/bin/python
+JOBS ?= $(shell nproc)
+MAKEFLAGS += --jobs=$(JOBS) --output-sync=target
 
 VENV  ?= $(CURDIR)/build/venv
 PY    := $(VENV)/axle/bin/python
 BUILD := $(CURDIR)/build
-CELL  := axle_lsup_1
+CELLS := $(patsubst cells/%/cell.yaml,%,$(sort $(wildcard cells/*/cell.yaml)))
 VDDL  := 0.60
-# input_voltage_range of the Liberty: VDDL values at which the post-layout
-# gate passes at both corners; tests/test_release.py re-runs both ends.
-VDDL_RANGE := 0.35,0.80
+CORNER := tt
 # klayout-pex needs Python 3.12: the one on PATH, else pyenv's (PYENV_ROOT)
 PY312 ?= $(firstword $(shell python3.12 -c 'import sys; print(sys.executable)' 2>/dev/null) \
                      $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12))
 PY311 ?= $(shell command -v python3.11)
 
-GDS     := $(BUILD)/gds/$(CELL).gds
+GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
+PEX     := $(CELLS:%=$(BUILD)/pex/%.spice)
+CHAR    := $(CELLS:%=$(BUILD)/char/%_$(CORNER).json)
 LEF     := $(BUILD)/lef/axle.lef
-PEX     := $(BUILD)/pex/$(CELL).spice
 LIBERTY := $(BUILD)/lib/axle_typ_1p20V_25C.lib
 VERILOG := $(BUILD)/verilog/axle.v
 
-.PHONY: venv lib gds lef pex liberty verilog update block test clean
+# what every cell's views are made from, besides its own folder
+LAYOUT_SRC := $(wildcard axle/*.py)
+CHAR_SRC   := $(wildcard axle/char/*.py) axle/views/liberty.py axle/cells.py
+DESCRIPTIONS := $(CELLS:%=cells/%/cell.yaml) axle/cells.py
+
+.PHONY: venv lib gds lef pex char liberty verilog update block test clean cells
 
 lib: gds lef pex liberty verilog
+
+cells:
+	@echo $(CELLS)
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements/axle.txt requirements/lclayout.txt requirements/kpex.txt
@@ -49,30 +60,38 @@ $(VENV)/.done: requirements/axle.txt requirements/lclayout.txt requirements/kpex
 	$(VENV)/kpex/bin/pip install -q -r requirements/kpex.txt
 	touch $@
 
+.SECONDEXPANSION:
+
 gds: $(GDS)
-$(GDS): $(VENV)/.done axle/lsup.py axle/draw.py axle/template.py axle/rules.py \
-  axle/lclayout_run.py axle/lclayout_tech.py cells/$(CELL)/$(CELL).cdl
-	$(PY) -m axle.lsup --out $(BUILD)/gds --lclayout-python $(VENV)/lclayout/bin/python
+$(BUILD)/gds/%.gds: $(VENV)/.done $(LAYOUT_SRC) cells/%/cell.yaml cells/$$*/$$*.cdl
+	@t0=$$SECONDS; $(PY) -m axle.layout --cell $* --out $(BUILD)/gds \
+	  --lclayout-python $(VENV)/lclayout/bin/python; \
+	  echo "=== cell $* layout $$((SECONDS - t0)) s"
 
 lef: $(LEF)
-$(LEF): $(GDS) axle/views/lef.py
+$(LEF): $(GDS) axle/views/lef.py axle/template.py
 	mkdir -p $(dir $@)
-	$(PY) -m axle.views.lef --gds $(GDS) --cell $(CELL) --out $@
+	$(PY) -m axle.views.lef $(foreach c,$(CELLS),--gds $(BUILD)/gds/$(c).gds --cell $(c)) --out $@
 
 pex: $(PEX)
-$(PEX): $(GDS) axle/signoff/pex.py
-	$(PY) -m axle.signoff.pex --gds $(GDS) --cell $(CELL) --out $@ \
-	  --kpex $(VENV)/kpex/bin/kpex --workdir $(BUILD)/pex/work
+$(BUILD)/pex/%.spice: $(BUILD)/gds/%.gds axle/signoff/pex.py
+	@t0=$$SECONDS; $(PY) -m axle.signoff.pex --gds $< --cell $* --out $@ \
+	  --kpex $(VENV)/kpex/bin/kpex --workdir $(BUILD)/pex/work/$*; \
+	  echo "=== cell $* extraction $$((SECONDS - t0)) s"
+
+char: $(CHAR)
+$(BUILD)/char/%_$(CORNER).json: $(BUILD)/pex/%.spice $(CHAR_SRC) cells/%/cell.yaml
+	@t0=$$SECONDS; $(PY) -m axle.char --cell $* --netlist $< --corner $(CORNER) --vddl $(VDDL) \
+	  --out $@ --workdir $(BUILD)/char/runs/$*; \
+	  echo "=== cell $* characterisation $$((SECONDS - t0)) s"
 
 liberty: $(LIBERTY)
-$(LIBERTY): $(PEX) axle/char/lsup.py axle/char/ngspice.py axle/views/liberty.py
+$(LIBERTY): $(CHAR) axle/views/liberty.py $(DESCRIPTIONS)
 	mkdir -p $(dir $@)
-	$(PY) -m axle.char.lsup --netlist $(PEX) --vddl $(VDDL) \
-	  --width $$($(PY) -m axle.lsup --print-width) --input-voltage-range $(VDDL_RANGE) \
-	  --out $@ --workdir $(BUILD)/char/lib
+	$(PY) -m axle.views.liberty --char $(CHAR) --out $@
 
 verilog: $(VERILOG)
-$(VERILOG): $(LIBERTY) axle/views/verilog.py
+$(VERILOG): $(LIBERTY) axle/views/verilog.py $(DESCRIPTIONS)
 	mkdir -p $(dir $@)
 	$(PY) -m axle.views.verilog --lib $(LIBERTY) --out $@
 
@@ -82,11 +101,11 @@ update: lib
 	cp $(VERILOG) lib/axle.v
 
 block: lib
-	$(PY) -m axle.signoff.block --lef lib/axle.lef --lib lib/axle_typ_1p20V_25C.lib \
-	  --gds $(GDS) --run-dir $(BUILD)/block
+	$(PY) -m axle.signoff.block --run-dir $(BUILD)/block
 
 test: lib
 	bash tests/run_stages.sh
 
 clean:
-	rm -rf $(BUILD)/gds $(BUILD)/lef $(BUILD)/pex $(BUILD)/lib $(BUILD)/verilog $(BUILD)/char $(BUILD)/block
+	rm -rf $(BUILD)/gds $(BUILD)/lef $(BUILD)/pex $(BUILD)/lib $(BUILD)/verilog $(BUILD)/char \
+	  $(BUILD)/block $(BUILD)/test $(BUILD)/postlayout
