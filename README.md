@@ -1,7 +1,7 @@
 # Axle
 
-An open cell library for IHP SG13G2: level-up shifters (and, later,
-level-shifting flip-flops) that take data from a low supply VDDL into 1.2 V
+An open cell library for IHP SG13G2: level-up shifters of drive 1 and 4 (and,
+later, level-shifting flip-flops) that take data from a low supply VDDL into 1.2 V
 logic built from sg13g2_stdcell. Cells are double-height (7.56 um on a 0.48 um
 site of their own, VSS on both outer Metal1 rails, VDD in the middle) and every
 view is generated from Python. The client's specification is the "Statement of
@@ -15,7 +15,8 @@ Icarus Verilog, Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts
 (`$FLOW_HOME`); `.ci/run` checks they are there and installs the rest. Two
 commands, from the repository root:
 
-Build the library (Python venvs, then every view of every cell into `build/`):
+Build the library (Python venvs, then every view of every cell into `build/`;
+independent cells build in parallel, `JOBS` at once, by default the core count):
 
     make lib
 
@@ -29,9 +30,27 @@ committed; the tests compare `lib/` with a fresh build.
 
 ## Cells
 
+The library's cells are the folders under `cells/`; the Makefile, the tests
+and the block take their list from there, and no script names a cell. A
+folder holds what is particular to one cell:
+
+- `<cell>.cdl`, the hand schematic, the only source of device sizes (the
+  layout reads every W, L and ng from it);
+- `cell.yaml`, its description: kind, family, drive, pins in the .SUBCKT order
+  with direction, supply domain and role, the logic function, the views it
+  gets, its layout recipe (width in sites, where the output stage goes, which
+  devices lclayout draws), its Liberty input voltage range, and the fixed list
+  of the family's planted faults run on it;
+- `faults/`, faults planted on this cell alone (none yet).
+
+Adding a cell of an existing family is a new folder; `axle/cells.py` reads it
+and refuses a description that breaks its rules. A new family adds one layout
+module (`axle/<family>.py`) and one characteriser (`axle/char/<family>.py`).
+
 | cell | function | size | supplies |
 |---|---|---|---|
 | axle_lsup_1 | X = A, level-up shifter, drive 1 | 11.04 um x 7.56 um (23 sites) | A on VDDL, X on VDD |
+| axle_lsup_4 | X = A, level-up shifter, drive 4 | 16.80 um x 7.56 um (35 sites) | A on VDDL, X on VDD |
 
 axle_lsup_1 is the contention-reduced shifter of "A High-Speed and
 Power-Efficient Voltage Level Shifter for Dual-Supply Applications", Section
@@ -44,92 +63,145 @@ reasoning for how the MP5/MN5 inverter is supplied, is
 `cells/axle_lsup_1/axle_lsup_1.cdl`. A's inverter (MPI/MNI) sits in a VDDL
 NWell island tied with ntap1; VDDL reaches the cell on its own Metal2 track.
 
+axle_lsup_4 keeps axle_lsup_1's core and output inverter device for device and
+adds a drive-4 buffer after it (the sizes of the kit's sg13g2_buf_4: 1.68/0.74
+um, then 4.48/2.96 um in four fingers), so the core's node OUT carries the same
+load in both cells. A single 4x inverter on OUT was tried first and dropped:
+OUT high is held weakly once the dynamic mirror has switched, the larger
+inverter's gate leakage pulled it down, and the cell drew 47 nW static at
+mos_sf (schematic runs; the numbers and the other variants tried are in the
+CDL's comments).
+
 ### Who drew what
 
 - LibreCell's lclayout (0.0.18, with `axle/lclayout_tech.py`, a technology file
-  written here from the kit's rule values) drew the output inverter MPO/MNO.
+  written here from the kit's rule values) drew each cell's output stage, the
+  devices its description lists under `layout.output_stage`: axle_lsup_1's
+  inverter MPO/MNO (4 sites), axle_lsup_4's inverter and buffer
+  MPO/MNO/MPB/MNB/MPX/MNX (16 sites; a schematic device with ng=N is drawn as
+  N fingers). Its technology file rounds the contacted gate pitch (0.51 um) up
+  to two sites (0.96 um), which is why the buffer is wide.
 - klayout.db (`axle/lsup.py` with `axle/draw.py`) drew everything else: both
   row halves and their routing, the long-channel MP1, the VDDL island with its
   ntap1 tie and MPI, the Metal2 VDDL strap, the rails and ties, and it
-  stitches lclayout's inverter in.
-- lclayout also draws the other minimum-length groups of the cell on their own
-  (DRC- and LVS-clean in `tests/test_lclayout.py`), but they are not stitched
-  in, and MP1 is beyond its fixed gate pitch (UNMET.md, `lclayout-share`).
+  stitches lclayout's output stage in (over a Metal2 hop where the stage's own
+  Metal1 stands between OUT and its input).
+- lclayout also draws the other minimum-length groups of the shifter on their
+  own (DRC- and LVS-clean in `tests/test_lclayout.py`), but they are not
+  stitched in, and MP1 is beyond its fixed gate pitch (UNMET.md,
+  `lclayout-share`).
 
 ### Figures
 
 Post-layout (klayout-pex capacitance extraction), 1 MHz, 2 fF load, delay and
-energy at VDDL 0.6 V. Made by
-`build/venv/axle/bin/python -m axle.signoff.postlayout sweep --netlist build/pex/axle_lsup_1.spice`
-at commit 7235fa4:
+energy at VDDL 0.6 V. Made by the post-layout stage of `make test` (the sweep
+of `tests/test_postlayout.py`, the same as
+`build/venv/axle/bin/python -m axle.signoff.postlayout sweep --cell C --netlist build/pex/C.spice`)
+at commit COMMIT_FIGS:
 
-| corner | VDD | T | minimum working VDDL | delay A rise / fall to X | energy per transition | static power A=0 / A=1 |
-|---|---|---|---|---|---|---|
-| mos_tt | 1.20 V | 25 C | 0.29 V | 1190 ps / 2174 ps | 23.3 fJ | 182 pW / 225 pW |
-| mos_sf | 1.32 V | 0 C | 0.35 V | 1754 ps / 2390 ps | 28.5 fJ | 389 pW / 121 pW |
+| cell | corner | VDD | T | minimum working VDDL | delay A rise / fall to X | energy per transition | static power A=0 / A=1 |
+|---|---|---|---|---|---|---|---|
+| axle_lsup_1 | mos_tt | 1.20 V | 25 C | 0.29 V | 1190 ps / 2174 ps | 23.3 fJ | 182 pW / 225 pW |
+| axle_lsup_1 | mos_sf | 1.32 V | 0 C | 0.35 V | 1754 ps / 2390 ps | 28.5 fJ | 389 pW / 121 pW |
+| axle_lsup_4 | mos_tt | 1.20 V | 25 C | 0.29 V | 1326 ps / 2294 ps | 49.2 fJ | 550 pW / 500 pW |
+| axle_lsup_4 | mos_sf | 1.32 V | 0 C | 0.34 V | 1886 ps / 2497 ps | 59.8 fJ | 823 pW / 463 pW |
 
 Against the kit, from `lib/axle_typ_1p20V_25C.lib` (VDDL 0.6 V) and
-sg13g2_stdcell_typ_1p20V_25C.lib at commit d9ce5d8, input transition 0.174 ns,
-load 0.039 pF (a buffer is the kit cell a level-up shifter takes the place of;
-the kit has no level shifter):
+sg13g2_stdcell_typ_1p20V_25C.lib, input transition 0.174 ns, load 0.039 pF
+per unit of drive (the kit's tables scale their load index with the drive,
+and so do Axle's), made by
+`build/venv/axle/bin/python -m axle.views.kit_compare --lib lib/axle_typ_1p20V_25C.lib`
+at commit COMMIT_FIGS. A buffer is the kit cell a level-up shifter takes the
+place of; the kit has no level shifter. Leakage is the worst input state for
+Axle, the kit's own figure for the kit.
 
-| cell | area | delay rise / fall | leakage (worst state for Axle, kit's own figure for the kit) |
-|---|---|---|---|
-| axle_lsup_1 | 83.46 um2 | 1.424 ns / 2.433 ns | 225 pW |
-| sg13g2_buf_1 | 7.26 um2 | 0.214 ns / 0.199 ns | 110 pW |
+| cell | area um2 | load pF | delay rise / fall ns | leakage pW |
+|---|---|---|---|---|
+| axle_lsup_1 | 83.46 | 0.039 | 1.424 / 2.433 | 225.4 |
+| sg13g2_buf_1 | 7.26 | 0.039 | 0.214 / 0.199 | 110.3 |
+| axle_lsup_4 | 127.01 | 0.156 | 1.515 / 2.506 | 550.2 |
+| sg13g2_buf_4 | 14.52 | 0.156 | 0.265 / 0.227 | 337.4 |
 
-The reference shifters the specification wants printed beside these figures
-are not laid out yet (UNMET.md).
+At four times the load, axle_lsup_4 is 6% (rise) and 3% (fall) slower than
+axle_lsup_1 at its load, and 1.5 times its area. The reference shifters the
+specification wants printed beside these figures are not laid out yet
+(UNMET.md).
 
 ## Views and where they come from
 
 | view | file | generator |
 |---|---|---|
-| schematic | `cells/axle_lsup_1/axle_lsup_1.cdl` | written by hand |
-| layout | `build/gds/axle_lsup_1.gds` (not committed) | `axle/lsup.py` |
-| LEF | `lib/axle.lef` | `axle/views/lef.py`, from the GDS and `axle/template.py` |
-| Liberty | `lib/axle_typ_1p20V_25C.lib` (mos_tt, VDD 1.2 V, VDDL 0.6 V, 25 C) | `axle/char/lsup.py` + `axle/views/liberty.py`, ngspice on the extracted netlist |
-| Verilog | `lib/axle.v` | `axle/views/verilog.py`; specify delays read from the Liberty |
-| extracted netlist | `build/pex/axle_lsup_1.spice` (not committed) | `axle/signoff/pex.py` (klayout-pex) |
-| block | `block/` | `axle/signoff/block.py` |
+| schematic | `cells/<cell>/<cell>.cdl` | the hand schematic, not derived from the layout |
+| description | `cells/<cell>/cell.yaml` | written with the schematic; read by `axle/cells.py` |
+| layout | `build/gds/<cell>.gds` (not committed) | `axle/layout.py`, which calls the family's module (`axle/lsup.py`) |
+| LEF | `lib/axle.lef` (every cell) | `axle/views/lef.py`, from each GDS and `axle/template.py` |
+| extracted netlist | `build/pex/<cell>.spice` (not committed) | `axle/signoff/pex.py` (klayout-pex) |
+| characterisation | `build/char/<cell>_tt.json` (not committed) | `axle/char` (`python -m axle.char`), the family's characteriser `axle/char/lsup.py`, ngspice on the extracted netlist |
+| Liberty | `lib/axle_typ_1p20V_25C.lib` (every cell; mos_tt, VDD 1.2 V, VDDL 0.6 V, 25 C) | `axle/views/liberty.py`, from the per-cell characterisations |
+| Verilog | `lib/axle.v` (a module per cell) | `axle/views/verilog.py`; function from the description, specify delays from the Liberty |
+| kit comparison | printed | `axle/views/kit_compare.py` |
+| block | `build/block/` (generated chain, not committed) | `axle/signoff/block.py` with `block/` |
 
 `axle/template.py` holds the double-height geometry (site, height, rails,
 wells, VDDL island spacing, VDDL track); everything reads it.
 
 ## Sign-off gates (`make test`)
 
-Each gate reads its verdict from the tool's result files and has planted
-faults that must be caught (`tests/faults/`, `tests/cases/`):
+`tests/run_stages.sh` runs the gates in the order of the specification's CI
+paragraph. The cell stage runs one pytest process per cell (`--part cell
+--cell C`, every test that takes a cell) beside one for the tests of no cell
+(`--part library`), each in its own run folder under `build/test/`, at most
+half the cores' count at once; each prints its time. Then the block stage,
+then the bookkeeping of UNMET.md. Each gate reads its verdict from the tool's
+result files and has planted faults that must be caught (`tests/faults/`,
+`tests/cases/`), on every cell:
 
 - DRC: the kit's `run_drc.py --no_density --mp=1`, on the cell and on an
   abutment array with kit cells in both row orientations; verdict from the
   result database (862 rule categories on this kit version).
 - LVS: the kit's `run_lvs.py --run_mode=deep` against the hand schematic, alone
-  and inside a wrapper that instances the cell by position; verdict from the
-  .lvsdb cross-reference and the deck log.
+  and inside a wrapper that instances the cell by position in the port order
+  of the cell's description (a required argument of the gate, never taken
+  from the schematic under test); verdict from the .lvsdb cross-reference and
+  the deck log. The deck sees the cell as a user connects it: it runs on a
+  copy whose only texts are the pin names placed on the shapes the LEF writer
+  exposes as pins (so an open between the Metal2 VDDL track and the Metal1
+  VDDL net fails), and pieces of one signal pin that the cell does not join
+  fail.
 - The specification's deliberate test bugs in the generator
-  (`tests/faults/gen_*.patch`, applied to a copy): each must fail LVS.
+  (`tests/faults/lsup/gen_*.patch`, each applied to a copy, which then draws
+  every cell of the family): each must fail LVS on every cell.
 - XOR of Activ, GatPoly and Metal1 against every kit cell.
-- LEF against the layout and the template; committed LEF equal to the built one.
-- Post-layout simulation at mos_tt/1.2 V/25 C and mos_sf/1.32 V/0 C against the
-  Verilog model in Icarus; minimum working VDDL at both corners.
-- Liberty: committed figures within 1% (or 0.5 ps) of the rebuilt ones, one arc
-  per edge re-simulated independently within 5% or 2 ps.
-- Block: Yosys and OpenROAD-flow-scripts route six axle_lsup_1 feeding
-  sg13g2_dfrbp_1 flops with VDDL on its own stripe; the merged GDS passes the
-  kit's DRC and LVS, `check_power_grid` passes on VDD, VSS and VDDL, OpenSTA
-  reads the Liberty; the SDC and the flow's corner/RC pairs are compared with
-  the specification's and the template's values.
+- LEF against each layout and the template; committed LEF equal to the built
+  one; one cell's macro damaged while the others stay whole must fail.
+- Post-layout simulation of each cell at mos_tt/1.2 V/25 C and mos_sf/1.32 V/0 C
+  against its Verilog model in Icarus; minimum working VDDL at both corners.
+- Liberty: committed figures within 1% (or 0.5 ps) of the rebuilt ones (one
+  cell off while the other is right must fail), both arcs of each cell
+  re-simulated independently on its extracted netlist within 5% or 2 ps.
+- Block: Yosys and OpenROAD-flow-scripts route a generated chain, three lanes
+  per shifter cell, each into an sg13g2_dfrbp_1 flop, with VDDL on its own
+  stripe; the merged GDS passes the kit's DRC and LVS, `check_power_grid`
+  passes on VDD, VSS and VDDL, every shifter sits on an R0 double-height row
+  with its VDDL track under the stripe, OpenSTA reads the Liberty; the SDC
+  and the flow's corner/RC pairs are compared with the specification's and the
+  template's values.
+
+### CI time
+
+CI_TIME_TEXT
 
 ## Libraries used, and what for
 
 - KLayout's Python module (klayout.db): layout drawing and stitching, the XOR,
   reading DRC/LVS result databases; the kit's KLayout DRC and LVS decks judge.
 - LibreCell lclayout 0.0.18 (its own venv with klayout 0.29.12): the output
-  inverter's layout.
+  stages' layout.
 - klayout-pex 0.6.12 (Python 3.12 venv): parasitic capacitance extraction.
 - ngspice with the kit's PSP models: characterisation, post-layout simulation.
-- liberty-parser (PyPI): reading Liberty files in the checks.
+- liberty-parser (PyPI): reading Liberty files in the checks and the
+  Verilog writer.
+- PyYAML: reading the cell descriptions.
 - Icarus Verilog: simulating the Verilog model for the post-layout gate.
 - Yosys, OpenROAD-flow-scripts, OpenROAD and OpenSTA: the routed block.
 - pytest: the test runner.
