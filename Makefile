@@ -16,7 +16,8 @@ export OMP_NUM_THREADS := 1
 export PYTHONHASHSEED := 0
 export TMPDIR ?= /tmp
 export AXLE_LCLAYOUT_PYTHON ?= $(CURDIR)/build/venv/lclayout/bin/python
-JOBS ?= $(shell nproc)
+# getconf, not nproc: nproc follows OMP_NUM_THREADS, which is 1 here
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 MAKEFLAGS += --jobs=$(JOBS) --output-sync=target
 
 VENV  ?= $(CURDIR)/build/venv

@@ -14,7 +14,9 @@ cd "$(dirname "$0")/.."
 PY=${PY:-build/venv/axle/bin/python}
 OUT=build/test
 # each cell's process runs its tools one or two at a time: two cores a worker
-CELL_WORKERS=${CELL_WORKERS:-$(( $(nproc) / 2 > 0 ? $(nproc) / 2 : 1 ))}
+# (getconf, not nproc: nproc follows OMP_NUM_THREADS, which the Makefile sets to 1)
+CORES=$(getconf _NPROCESSORS_ONLN)
+CELL_WORKERS=${CELL_WORKERS:-$(( CORES / 2 > 0 ? CORES / 2 : 1 ))}
 status=0
 mapfile -t CELLS < <("$PY" -m axle.cells) || { echo "cannot read the cell list"; exit 1; }
 [ ${#CELLS[@]} -gt 0 ] || { echo "no cells"; exit 1; }
