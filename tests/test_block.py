@@ -646,3 +646,13 @@ def test_liberty_verdict_one_cell_fails(tmp_path, bad, order, damage):
                                damage=(bad, old, new))
     ok, msg = B.liberty_verdict(lib, cells)
     assert not ok and bad in msg, msg
+
+
+def test_flow_make_gets_none_of_the_callers_make_state():
+    """`make test` runs the block with --jobs in MAKEFLAGS; the flow's Makefile
+    stopped at once under it (no rule for 2_1_floorplan.sdc)."""
+    base = {"MAKEFLAGS": "--jobs=8 --output-sync=target", "MAKELEVEL": "1", "MFLAGS": "-j8",
+            "PATH": "/usr/bin", "AXLE_NOKIT": "x"}
+    env = B.flow_make_env(base, {"AXLE_SHIFTERS": "a b"})
+    assert not set(B.CALLER_MAKE_VARS) & set(env)
+    assert env["PATH"] == "/usr/bin" and env["AXLE_SHIFTERS"] == "a b" and env["AXLE_NOKIT"] == "x"

@@ -476,6 +476,19 @@ def flow_env(work, views, chosen, lanes=LANES_PER_CELL):
             "AXLE_DIE_AREA": die, "AXLE_CORE_AREA": core}
 
 
+# What a calling make passes down (`make test` runs this with --jobs): the
+# flow's own Makefile is not written for parallel jobs at its top level and
+# stops at once under them, so none of it reaches the flow.
+CALLER_MAKE_VARS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "GNUMAKEFLAGS")
+
+
+def flow_make_env(base, axle_env):
+    """Environment of the flow's make: the caller's, less its make state."""
+    env = {k: v for k, v in base.items() if k not in CALLER_MAKE_VARS}
+    env.update(PDK_ROOT=str(kit.pdk_root()), FLOW_HOME=str(FLOW_HOME), **axle_env)
+    return env
+
+
 def step_flow(work, views, chosen, clean=True, cores=NUM_CORES, lanes=LANES_PER_CELL):
     bad = views_problems(views, chosen)
     if bad:
@@ -489,7 +502,7 @@ def step_flow(work, views, chosen, clean=True, cores=NUM_CORES, lanes=LANES_PER_
     text = chain_verilog(chosen, lanes)
     if not verilog.is_file() or verilog.read_text() != text:   # --keep reuses synthesis
         verilog.write_text(text)
-    env = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), FLOW_HOME=str(FLOW_HOME), **axle_env)
+    env = flow_make_env(os.environ, axle_env)
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"),
            f"DESIGN_CONFIG={BLOCK / 'config.mk'}", f"WORK_HOME={Path(work) / 'flow'}",
            f"NUM_CORES={cores}"]
