@@ -44,10 +44,6 @@ def cell_terms(verdict):
     return [k for k in verdict.counts if k.startswith("cell.")]
 
 
-def wrapper_terms(verdict):
-    return [k for k in verdict.counts if k.startswith("wrapper.")]
-
-
 @pytest.fixture(scope="module")
 def good_run(cell, tmp_path_factory):
     if not gds(cell).is_file():
@@ -66,7 +62,8 @@ def test_cell_and_wrapper_pass(cell, good_run):
 
 
 def test_lvs_copy_holds_only_pin_texts_on_lef_pin_shapes(cell, good_run):
-    """Every text of the copy is a port name on its LEF pin shape; each port has one."""
+    """Every text of the copy is a port name on its LEF pin shape; each port has
+    at least one (one on each piece of its pin: VSS has two rails)."""
     import klayout.db as db
 
     from axle import template
@@ -129,7 +126,11 @@ def test_cli_without_ports_uses_description(cell, tmp_path, capsys):
     out = capsys.readouterr().out
     assert rc == 1, out
     assert f"expected port order: {','.join(cell.ports)}" in out, out
+    # caught in the wrapper only: the lone cell compares pins by name
     assert "reason: wrapper:" in out and "reason: cell:" not in out, out
+    counts = [ln.split(":")[0].strip() for ln in out.splitlines() if ln.startswith("  ")]
+    assert any(k.startswith("wrapper.") for k in counts), out
+    assert not any(k.startswith("cell.") for k in counts), out
     wrap_cdl = (run_dir / "wrapper" / f"{cell.name}_lvswrap.cdl").read_text()
     xdut = next(ln for ln in wrap_cdl.splitlines() if ln.startswith("XDUT "))
     assert xdut.split()[1:-1] == [lvs.WRAP_PREFIX + p for p in cell.ports], xdut
@@ -158,16 +159,6 @@ def test_w_tolerance(cell, tmp_path, factor, ok):
         assert verdict.counts.get("cell.devices", 0) >= 1, verdict.summary()
 
 
-def test_port_swap_fails_in_wrapper_only(cell, tmp_path):
-    need(gds(cell))
-    a, b = cell.ports[:2]
-    cdl = damage_cdl(cell, "swap_ports", tmp_path / "swap.cdl", "--ports", f"{a},{b}")
-    verdict = lvs.run_lvs(gds(cell), cdl, cell.name, tmp_path / "run", cell.ports)
-    assert not verdict.ok
-    assert not cell_terms(verdict), verdict.summary()
-    assert wrapper_terms(verdict), verdict.summary()
-
-
 def test_port_order_not_matching_subckt_fails(cell, tmp_path):
     need(gds(cell))
     ports = cell.ports[:-1] + ["NOKIT_PIN"]
@@ -186,11 +177,11 @@ def test_damaged_layout_fails(cell, tmp_path, kind):
 
 @pytest.mark.parametrize("extra", [[], ["--name-metal1"]], ids=["plain", "metal1_named"])
 def test_open_between_metal2_pin_and_metal1_net_fails(cell, tmp_path, extra):
-    """The review's case: every Via1 between a Metal2 pin shape (the VDDL
-    track) and Metal1 removed.  metal1_named also puts the pin's Metal1 text
-    on the cut-off Metal1, as the earlier generator drew it: that copy passed
-    the gate when the deck read the source texts, and fails only because the
-    gate names nets from the LEF's pin shapes alone."""
+    """Every Via1 between a Metal2 pin shape (the VDDL track) and Metal1
+    removed: the track, the LEF's only VDDL pin shape, no longer reaches the
+    devices.  metal1_named also puts a VDDL text on the cut-off Metal1: a gate
+    that read the source's texts would match it, so this copy fails only
+    because the gate names nets from the LEF's pin shapes alone."""
     bad, printed = damage_gds(cell, "open_pin_via", tmp_path / f"{cell.name}.gds", *extra)
     assert "removed" in printed, printed
     verdict = lvs.run_lvs(bad, cell.cdl, cell.name, tmp_path / "run", cell.ports)
@@ -305,12 +296,18 @@ def test_missing_deck_fails(cell, tmp_path):
     assert any("LVS script missing" in r for r in verdict.reasons), verdict.summary()
 
 
-@pytest.mark.parametrize("which", range(2))
+def loose_piece_ports(cell):
+    """One port of each kind: data input, data output, power rail, ground rails."""
+    return [cell.pins_of(role)[0].name
+            for role in ("data input", "data output", "power", "ground")]
+
+
+@pytest.mark.parametrize("which", range(4))
 def test_pin_piece_the_cell_does_not_join_fails(cell, tmp_path, which):
-    """A second piece of a signal pin, joined to nothing: the deck would drop
-    it (no device) and pass, yet the LEF offers it to a router as the pin.
-    The gate must fail for that pin alone."""
-    port = [p.name for p in cell.inputs + cell.outputs][which]
+    """A second piece of a pin, joined to nothing: the deck would drop it (no
+    device) and pass, yet the LEF offers it to a router as the pin.  The gate
+    must fail for that pin alone, rails (VDD, the two VSS) included."""
+    port = loose_piece_ports(cell)[which]
     bad, printed = damage_gds(cell, "floating_pin_piece", tmp_path / f"{cell.name}.gds",
                               "--label", port)
     assert "lone Metal1 piece" in printed, printed
@@ -318,3 +315,4 @@ def test_pin_piece_the_cell_does_not_join_fails(cell, tmp_path, which):
     assert not verdict.ok
     joined = [r for r in verdict.reasons if "not joined" in r]
     assert len(joined) == 1 and f"port {port}:" in joined[0], verdict.summary()
+    assert verdict.counts.get("relabel.pin_not_joined") == 1, verdict.summary()

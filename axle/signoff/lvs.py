@@ -14,15 +14,17 @@ text per port on each piece of the shapes the LEF exposes as that pin
 (axle.views.lef CellGeometry.pin_region / pin_layer, so LEF and LVS agree by
 construction).  A net that carries its own name in the source but reaches
 the pin only through a broken path is unnamed in the copy and mismatches.
-A port without a pin shape fails the gate before the deck runs.
+A port without a pin shape, or with a pin piece that the cell does not join
+to the rest of the pin (to a rail of its name, for VDD and VSS), fails the
+gate before the deck runs.
 
 A lone cell is compared pin by pin by name, so a swap of two ports in the
 .SUBCKT line is invisible there.  The gate therefore also runs a wrapper:
 a layout cell that instances the LVS copy and labels each of its pin spots
 with a wrapper net name, against a schematic that instances the subcircuit
-by position in the expected port order `ports`.  That order always comes
-from a source other than the schematic under test (the CLI default is the
-cell's description, axle.cells).  Verdict = lone AND wrapper.
+by position in the expected port order `ports`, a required argument: the
+caller names it (the CLI's default is the cell's description, axle.cells,
+never the .SUBCKT line under test).  Verdict = lone AND wrapper.
 """
 
 import argparse
@@ -75,12 +77,11 @@ def _inner_point(piece):
 
 def pin_spots(gds, cell, ports):
     """{port: (layer name, [points])}: one spot on each piece of the shapes the
-    LEF writer exposes as that pin, on drawn metal.  Ports without such a shape
-    map to a reason string instead."""
+    LEF writer exposes as that pin, on drawn metal.  A port without such a
+    shape, or with a piece the cell does not join, maps to a reason string."""
     from axle.views.lef import CellGeometry
 
     geo = CellGeometry(gds, cell)
-    rails = {net for net, _ in template.RAILS}
     out = {}
     for port in ports:
         layer = geo.pin_layer(port)
@@ -88,27 +89,29 @@ def pin_spots(gds, cell, ports):
         if shapes.is_empty():
             out[port] = f"port {port} has no pin shape on {layer} (the LEF would have none)"
             continue
-        pieces = sorted(shapes.merged().each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+        shapes = shapes.merged()
+        pieces = sorted(shapes.each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
         points = [_inner_point(p) for p in pieces]
         # The deck drops a piece with no device and never joins pieces by name,
-        # so pieces of one pin that the cell does not join would pass as an
-        # open.  Rails are left out: the two VSS rails meet only through the
-        # substrate ties and the block's grid.
-        if len(points) > 1 and port not in rails:
-            l2n = geo.netlist()
-            nets = {getattr(l2n.probe_net(geo._lay[layer], p), "cluster_id", None) for p in points}
-            if len(nets) != 1 or None in nets:
-                out[port] = (f"port {port}: its {len(points)} pin shapes on {layer} are not "
-                             f"joined inside the cell")
-                continue
+        # so a piece the cell does not join to its pin would pass as an open.
+        # Every piece must be on the net of a rail of its name (the two VSS
+        # rails meet only through the substrate ties and the block's grid), or,
+        # for a signal pin, on the net of its first piece.
+        rails = [_inner_point(p) for p in geo.rail_pieces(port, shapes).each()]
+        home = {geo.net_id(layer, p) for p in (rails or points[:1])} - {None}
+        loose = [p for p in points if geo.net_id(layer, p) not in home]
+        if loose:
+            out[port] = (f"port {port}: {len(loose)} of its {len(points)} pin shapes on {layer} "
+                         f"are not joined inside the cell")
+            continue
         out[port] = (layer, points)
     return out
 
 
 def write_lvs_copy(gds, cell, ports, out_gds, verdict):
     """Write the LVS copy: every text removed, the port texts put back on the
-    pin spots.  Returns {port: (layer, points)} or None when a port has no pin
-    shape (the verdict then holds the reason)."""
+    pin spots.  Returns {port: (layer, points)}, or None when a port has no pin
+    shape or a pin piece the cell does not join (the verdict holds the reason)."""
     import klayout.db as db
 
     try:
@@ -118,7 +121,8 @@ def write_lvs_copy(gds, cell, ports, out_gds, verdict):
         return None
     missing = [v for v in spots.values() if isinstance(v, str)]
     for reason in missing:
-        verdict.counts["relabel.no_pin_shape"] = verdict.counts.get("relabel.no_pin_shape", 0) + 1
+        key = "relabel.pin_not_joined" if "not joined" in reason else "relabel.no_pin_shape"
+        verdict.counts[key] = verdict.counts.get(key, 0) + 1
         verdict.fail(f"relabel: {reason}")
 
     layout, top = read_layout(gds, cell)

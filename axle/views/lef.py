@@ -178,6 +178,21 @@ class CellGeometry:
         self._l2n, self._lay = l2n, lay
         return l2n
 
+    def net_id(self, layer_name, point):
+        """Which net of the cell's own connectivity holds `point` on a layer
+        (an id to compare, None where nothing conducts)."""
+        net = self.netlist().probe_net(self._lay[layer_name], point)
+        return None if net is None else net.cluster_id
+
+    def rail_pieces(self, pin, region):
+        """The polygons of `region` that lie on a template rail line of `pin`."""
+        out = kdb.Region()
+        for net, y in T.RAILS:
+            if net == pin:
+                line = kdb.Region(kdb.Box(0, T.dbu(y) - 1, self.width_dbu(), T.dbu(y) + 1))
+                out += region.interacting(line)
+        return out
+
     def net_region(self, pin, layer_name):
         """Shapes on layer_name of every net named `pin` (and, for rails, the net on the
         template's rail centre line)."""
