@@ -63,14 +63,16 @@ class LclayoutError(RuntimeError):
 # --------------------------------------------------------------------------
 
 def _read_subckt(netlist_text, cell_name):
-    import klayout.db as kdb
+    """The sub-circuit, read with the project's kit-MOS reader (keeps ng)."""
+    from axle.signoff.pex import PexError, read_netlist
     with tempfile.TemporaryDirectory() as tmp:
         path = os.path.join(tmp, "in.sp")
         with open(path, "w") as f:
             f.write(netlist_text)
-        netlist = kdb.Netlist()
-        netlist.case_sensitive = True
-        netlist.read(path, kdb.NetlistSpiceReader())
+        try:
+            netlist = read_netlist(path, case_sensitive=True)
+        except PexError as exc:
+            raise LclayoutError(str(exc)) from None
     circuit = netlist.circuit_by_name(cell_name)
     if circuit is None:
         raise LclayoutError(f"sub-circuit {cell_name!r} not in the netlist")
@@ -94,21 +96,6 @@ def fold(width_nm, max_width_nm):
     raise LclayoutError(f"W={width_nm} nm: no equal split on the {GRID_NM} nm grid within {max_width_nm} nm")
 
 
-def fingers_of(netlist_text, cell_name):
-    """{device name as klayout names it (no M): ng} of one sub-circuit's lines."""
-    out, inside = {}, False
-    for line in netlist_text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].upper() == ".SUBCKT":
-            inside = words[1] == cell_name
-        elif words and words[0].upper() == ".ENDS":
-            inside = False
-        elif inside and words and words[0][:1] in "Mm":
-            ng = [w.split("=", 1)[1] for w in words if w.lower().startswith("ng=")]
-            out[words[0][1:].upper()] = int(float(ng[0])) if ng else 1
-    return out
-
-
 def split_fingers(width_nm, ng, max_width_nm):
     """ng equal fingers (nm) adding up to the width; an error if they do not fit."""
     if ng < 1 or width_nm % (ng * GRID_NM):
@@ -130,7 +117,6 @@ def lclayout_netlist(netlist_text, cell_name, max_width_nm=None):
     import klayout.db as kdb
     _netlist, circuit = _read_subckt(netlist_text, cell_name)
     ports = [p.name() for p in circuit.each_pin()]
-    ngs = fingers_of(netlist_text, cell_name)
     devices = []
     for d in circuit.each_device():
         cls = d.device_class()
@@ -143,14 +129,14 @@ def lclayout_netlist(netlist_text, cell_name, max_width_nm=None):
         if abs(l_um - MIN_L_UM) > 1e-6:
             raise LclayoutError(f"{d.expanded_name()}: L={l_um:g}u; lclayout draws L={MIN_L_UM}u only")
         nets = {t: d.net_for_terminal(t).name for t in ("D", "G", "S", "B")}
-        devices.append((d.expanded_name(), model, nets, w_um, l_um))
+        devices.append((d.expanded_name(), model, nets, w_um, l_um, int(d.parameter("NG"))))
     if not devices:
         raise LclayoutError(f"{cell_name}: no devices")
     if len(devices) > MAX_DEVICES:
         raise LclayoutError(f"{cell_name}: {len(devices)} devices; lclayout limit here is {MAX_DEVICES}")
 
-    supplies = sorted({n["B"] for _, m, n, _, _ in devices if m == "pmos"})
-    grounds = sorted({n["B"] for _, m, n, _, _ in devices if m == "nmos"})
+    supplies = sorted({n["B"] for _, m, n, *_ in devices if m == "pmos"})
+    grounds = sorted({n["B"] for _, m, n, *_ in devices if m == "nmos"})
     if len(supplies) > 1 or len(grounds) > 1:
         raise LclayoutError(f"{cell_name}: one supply pair only (PMOS bulks {supplies}, NMOS bulks {grounds})")
     if not supplies or not grounds:
@@ -168,9 +154,8 @@ def lclayout_netlist(netlist_text, cell_name, max_width_nm=None):
         return to_lc.get(net, net)
 
     lines = [f".SUBCKT {cell_name} " + " ".join(name(p) for p in ports)]
-    for dev, model, nets, w_um, l_um in devices:
+    for dev, model, nets, w_um, l_um, ng in devices:
         w_nm = int(round(w_um * 1000))
-        ng = ngs.get(dev.upper(), 1)
         if ng > 1:
             fingers = split_fingers(w_nm, ng, max_width_nm[model] if max_width_nm else w_nm)
         else:

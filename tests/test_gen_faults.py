@@ -16,6 +16,7 @@ import sys
 
 import pytest
 
+from axle.layout import lclayout_python
 from axle.signoff.lvs import run_lvs
 from common import FAULTS, ROOT
 
@@ -44,8 +45,7 @@ def draw_copy(cell, tmp, patch=None):
         r = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(src), "-i", str(patch)],
                            capture_output=True, text=True)
         assert r.returncode == 0, f"{patch.name} does not apply: {r.stdout}{r.stderr}"
-    lcl = os.environ.get("AXLE_LCLAYOUT_PYTHON") or str(ROOT / "build/venv/lclayout/bin/python")
-    env = dict(os.environ, PYTHONPATH=str(src), AXLE_LCLAYOUT_PYTHON=lcl,
+    env = dict(os.environ, PYTHONPATH=str(src), AXLE_LCLAYOUT_PYTHON=lclayout_python(),
                AXLE_CELLS_DIR=str(src / "cells"))
     r = subprocess.run([sys.executable, "-m", "axle.layout", "--cell", cell.name,
                         "--out", str(tmp / "gds")], env=env, capture_output=True, text=True,

@@ -417,8 +417,6 @@ def test_kit_drc_reader_fails_without_report(tmp_path):
 
 def test_ng_fingers_are_drawn_as_the_schematic_counts_them():
     text = (CASES / "lclayout_out_inv4.sp").read_text()
-    # keyed as klayout names the devices (without the element letter M)
-    assert run.fingers_of(text, "axle_lsup_4_s_out") == {"PO": 4, "NO": 4}
     out, _ = run.lclayout_netlist(text, "axle_lsup_4_s_out", {"nmos": 10000, "pmos": 10000})
     widths = {}
     for line in out.splitlines():

@@ -94,12 +94,15 @@ class _KitMosDelegate(kdb.NetlistSpiceReaderDelegate):
         return super().element(circuit, el, name, model, value, nets, params)
 
 
-def read_netlist(path):
-    """klayout.db Netlist of a SPICE/CDL file; X calls of kit MOS become devices."""
+def read_netlist(path, case_sensitive=False):
+    """klayout.db Netlist of a SPICE/CDL file; M devices and X calls of kit MOS
+    become MOS4 devices with W, L (um), NG and M.  case_sensitive keeps net and
+    circuit names as written (the reader upper-cases them by default)."""
     path = Path(path)
     if not path.is_file():
         raise PexError("netlist %s is missing" % path)
     netlist = kdb.Netlist()
+    netlist.case_sensitive = case_sensitive
     try:
         netlist.read(str(path), kdb.NetlistSpiceReader(_KitMosDelegate()))
     except RuntimeError as exc:
