@@ -43,12 +43,9 @@ LAYOUT_SRC := $(wildcard axle/*.py)
 CHAR_SRC   := $(wildcard axle/char/*.py) axle/views/liberty.py axle/cells.py
 DESCRIPTIONS := $(CELLS:%=cells/%/cell.yaml) axle/cells.py
 
-.PHONY: venv lib gds lef pex char liberty verilog update block test clean cells
+.PHONY: venv lib gds lef pex char liberty verilog update block test clean
 
 lib: gds lef pex liberty verilog
-
-cells:
-	@echo $(CELLS)
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements/axle.txt requirements/lclayout.txt requirements/kpex.txt

@@ -15,6 +15,7 @@ rule below is an error, never a default.
 from __future__ import annotations
 
 import os
+import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -26,6 +27,8 @@ CELLS_DIR = Path(os.environ.get("AXLE_CELLS_DIR", ROOT / "cells"))
 KINDS = ("level shifter", "flip-flop", "bench reference")
 DIRECTIONS = ("input", "output", "inout")
 ROLES = ("data input", "data output", "power", "ground", "low supply")
+# the roles of supply pins; every other pin carries data
+SUPPLY_ROLES = ("power", "low supply", "ground")
 VIEWS = ("layout", "lef", "extraction", "liberty", "verilog", "block")
 # the module of each family: axle/<family>.py draws it, axle/char/<family>.py
 # characterises it
@@ -82,11 +85,10 @@ class Cell:
     def outputs(self) -> list:
         return self.pins_of("data output")
 
-    def pin(self, name) -> Pin:
-        for p in self.pins:
-            if p.name == name:
-                return p
-        raise CellError(f"{self.name}: no pin {name}")
+    @property
+    def supplies(self) -> list:
+        """The supply pins, in description order."""
+        return [p for p in self.pins if p.role in SUPPLY_ROLES]
 
     def fault_patches(self) -> list:
         """This cell's own planted faults (cells/<name>/faults/*.patch)."""
@@ -97,6 +99,26 @@ def _need(d, key, where):
     if key not in d:
         raise CellError(f"{where}: '{key}' missing")
     return d[key]
+
+
+def _is_number(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def _check_view_fields(cell, where):
+    """What the views' generators read from the description.  The Liberty
+    area is sites x site width x height too, so the liberty view needs the
+    sites as much as the layout view does."""
+    if "layout" in cell.views or "liberty" in cell.views:
+        sites = cell.layout.get("sites")
+        if not isinstance(sites, int) or isinstance(sites, bool) or sites <= 0:
+            raise CellError(f"{where}: layout sites {sites!r} is not a positive whole number")
+    if "liberty" in cell.views:
+        rng = cell.liberty.get("input_voltage_range")
+        if not (isinstance(rng, (list, tuple)) and len(rng) == 2 and all(map(_is_number, rng))
+                and rng[0] < rng[1]):
+            raise CellError(f"{where}: liberty input_voltage_range {rng!r} is not two numbers "
+                            "lo < hi")
 
 
 def load(name) -> Cell:
@@ -129,6 +151,9 @@ def load(name) -> Cell:
     if len({p.name for p in pins}) != len(pins):
         raise CellError(f"{where}: a pin name repeats")
     views = tuple(_need(d, "views", where))
+    for key in ("layout", "liberty"):
+        if not isinstance(d.get(key) or {}, dict):
+            raise CellError(f"{where}: '{key}' is not a mapping")
     unknown = [v for v in views if v not in VIEWS]
     if unknown:
         raise CellError(f"{where}: unknown views {unknown}")
@@ -140,6 +165,7 @@ def load(name) -> Cell:
     if set(cell.function) != outputs:
         raise CellError(f"{where}: function given for {sorted(cell.function)}, outputs are "
                         f"{sorted(outputs)}")
+    _check_view_fields(cell, where)
     if not cell.cdl.is_file():
         raise CellError(f"{name}: hand schematic {cell.cdl} missing")
     return cell
@@ -165,45 +191,30 @@ def with_view(view) -> list:
 
 def device_sizes(cell: Cell) -> dict:
     """{device name as in the CDL (MP1 ...): (W um, L um, ng)} from the hand
-    schematic, read with klayout.db (which drops the element letter M)."""
-    import klayout.db as kdb
+    schematic, read with the project's kit-MOS reader (axle.signoff.pex), which
+    keeps ng and drops the element letter M from the names."""
+    from axle.signoff import pex
 
-    netlist = kdb.Netlist()
-    netlist.read(str(cell.cdl), kdb.NetlistSpiceReader())
-    circuit = netlist.circuit_by_name(cell.name.upper())
-    if circuit is None:
-        raise CellError(f"{cell.cdl}: no .SUBCKT {cell.name}")
-    text = {}
-    for line in cell.cdl.read_text().splitlines():
-        words = line.split()
-        if words and words[0][:1] in "Mm":
-            ng = [w.split("=")[1] for w in words if w.lower().startswith("ng=")]
-            text[words[0].upper()] = int(float(ng[0])) if ng else 1
-    out = {}
-    for dev in circuit.each_device():
-        name = "M" + dev.expanded_name().upper()
-        out[name] = (round(dev.parameter("W"), 6), round(dev.parameter("L"), 6), text.get(name, 1))
-    return out
+    try:
+        netlist = pex.read_netlist(cell.cdl)   # kept alive while its circuit is read
+        circuit = pex.find_circuit(netlist, cell.name)
+    except pex.PexError as exc:
+        raise CellError(f"{cell.cdl}: {exc}") from None
+    return {"M" + dev.expanded_name().upper():
+            (round(dev.parameter("W"), 6), round(dev.parameter("L"), 6), int(dev.parameter("NG")))
+            for dev in circuit.each_device()}
 
 
-def main(argv=None):
-    """Print the cell list (one name a line) for the Makefile and the stage runner."""
-    import argparse
-
-    ap = argparse.ArgumentParser(description=main.__doc__)
-    ap.add_argument("--view", help="only cells that get this view")
-    ap.add_argument("--field", help="print one field of each cell: sites, family, kind")
-    a = ap.parse_args(argv)
-    cells = with_view(a.view) if a.view else all_cells()
-    for c in cells:
-        if a.field == "sites":
-            print(c.name, c.layout.get("sites"))
-        elif a.field:
-            print(c.name, getattr(c, a.field))
-        else:
-            print(c.name)
+def main(argv):
+    """Print the cell list, one name a line (the stage runner reads it)."""
+    if argv:
+        raise SystemExit("usage: python -m axle.cells (no arguments)")
+    for name in names():
+        print(name)
     return 0
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    import sys
+
+    raise SystemExit(main(sys.argv[1:]))

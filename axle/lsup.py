@@ -212,12 +212,12 @@ def m2(cv, x, y0, y1):
 
 
 def recipe(cell):
-    """(sites, output stage x in um) from the cell's description."""
-    lay = cell.layout
-    for key in ("sites", "output_stage_site"):
-        if not isinstance(lay.get(key), int) or lay[key] <= 0:
-            raise ValueError(f"{cell.name}: layout.{key} must be a positive number of sites")
-    return lay["sites"], lay["output_stage_site"] * T.SITE_WIDTH
+    """(sites, output stage x in um) from the cell's description; cells.load
+    has checked the sites."""
+    site = cell.layout.get("output_stage_site")
+    if not isinstance(site, int) or isinstance(site, bool) or not 0 < site < cell.layout["sites"]:
+        raise ValueError(f"{cell.name}: layout.output_stage_site must be a site inside the cell")
+    return cell.layout["sites"], site * T.SITE_WIDTH
 
 
 def build(cell, lcl_python, workdir=None):

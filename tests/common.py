@@ -1,9 +1,12 @@
-"""Shared by the tests: repository and build paths, the views of a cell, and
-loading a test helper (a damage script or case generator) from its file."""
+"""Shared by the tests: repository and build paths, the views of a cell,
+loading a test helper (a damage script or case generator) from its file, and
+the descriptions of the characterisation case netlists."""
 
 import importlib.util
 import os
 from pathlib import Path
+
+from axle import cells
 
 ROOT = Path(__file__).resolve().parents[1]
 # the build folder `make lib` wrote (AXLE_BUILD: another worker's run folder)
@@ -41,3 +44,48 @@ def load(path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def described(name, pins, function):
+    """A description made here (not under cells/) for a case netlist."""
+    return cells.Cell(name=name, kind="level shifter", family="lsup", drive=1, description="case",
+                      pins=tuple(cells.Pin(*p) for p in pins), function=function,
+                      views=("liberty", "verilog"), layout={"sites": 23},
+                      liberty={"input_voltage_range": [0.35, 0.8]})
+
+
+# axle_lsup_1's schematic with every port renamed, and with its output taken
+# before the output inverter (an inverting shifter)
+RENAMED = CASES / "char_lsup_renamed_pins.sp"
+RENAMED_CELL = described("lsup_renamed", [
+    ("Y", "output", "VDD", "data output"), ("D", "input", "VDDL", "data input"),
+    ("VHI", "inout", "VDD", "power"), ("VLO", "inout", "VDDL", "low supply"),
+    ("GND", "inout", "VSS", "ground")], {"Y": "D"})
+INVERTING = CASES / "char_lsup_inverting.sp"
+INVERTING_CELL = described("lsup_inverting", [
+    ("XN", "output", "VDD", "data output"), ("A", "input", "VDDL", "data input"),
+    ("VDD", "inout", "VDD", "power"), ("VDDL", "inout", "VDDL", "low supply"),
+    ("VSS", "inout", "VSS", "ground")], {"XN": "!A"})
+
+
+def flow_vars(names, env=None):
+    """Values the block's flow sees, asked from OpenROAD-flow-scripts itself
+    (make print-VAR with block/config.mk); `env` is added to this process's
+    environment (the AXLE_* variables axle.signoff.block sets)."""
+    import re
+    import subprocess
+    from axle import kit
+    out = subprocess.run(
+        ["make", "-s", "-f", str(kit.flow_home() / "Makefile"),
+         f"DESIGN_CONFIG={ROOT / 'block' / 'config.mk'}", "WORK_HOME=/nonexistent-not-written"]
+        + [f"print-{n}" for n in names],
+        capture_output=True, text=True, timeout=120, cwd="/tmp",
+        env=dict(os.environ, **(env or {})))
+    vals = {}
+    for line in out.stdout.splitlines():
+        m = re.match(r"^(\w+): ?(.*)$", line)
+        if m:
+            vals[m.group(1)] = m.group(2).split()
+    missing = [n for n in names if n not in vals]
+    assert out.returncode == 0 and not missing, (out.returncode, missing, out.stderr[-2000:])
+    return vals

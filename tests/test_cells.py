@@ -117,3 +117,65 @@ def test_empty_cells_folder_is_refused(tmp_path, monkeypatch):
     monkeypatch.setattr(cells, "CELLS_DIR", tmp_path)
     with pytest.raises(cells.CellError):
         cells.names()
+
+
+# --- fields the views read: layout sites, liberty input_voltage_range ---------------
+
+def _set_field(folder, key, value):
+    """cell.yaml with `key:` (sites, input_voltage_range) set to `value`, or removed."""
+    desc = folder / "cell.yaml"
+    lines = desc.read_text().splitlines()
+    found = [k for k, line in enumerate(lines) if line.strip().startswith(f"{key}:")]
+    assert len(found) == 1, f"one {key} line expected"
+    if value is None:
+        del lines[found[0]]
+    else:
+        indent = lines[found[0]][: len(lines[found[0]]) - len(lines[found[0]].lstrip())]
+        lines[found[0]] = f"{indent}{key}: {value}"
+    desc.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("value, ok", [
+    ("1", True), ("23", True),                       # the least whole number passes
+    ("0", False), ("-1", False), ("23.5", False), ("'23'", False), ("true", False),
+    ("null", False), (None, False)])
+def test_layout_sites_must_be_a_positive_whole_number(scratch, value, ok):
+    folder, name = scratch
+    _set_field(folder, "sites", value)
+    if ok:
+        assert cells.load(name).layout["sites"] == int(value)
+    else:
+        with pytest.raises(cells.CellError):
+            cells.load(name)
+
+
+@pytest.mark.parametrize("value, ok", [
+    ("[0.35, 0.80]", True), ("[0.5, 0.501]", True),  # just inside lo < hi
+    ("[0.5, 0.5]", False), ("[0.501, 0.5]", False), ("[0.80, 0.35]", False),
+    ("[0.35]", False), ("[0.35, 0.8, 1.0]", False), ("[low, 0.8]", False),
+    ("[0.35, .nan]", False), ("[true, 0.8]", False), ("0.35", False), (None, False)])
+def test_input_voltage_range_must_be_two_numbers_lo_below_hi(scratch, value, ok):
+    folder, name = scratch
+    _set_field(folder, "input_voltage_range", value)
+    if ok:
+        rng = cells.load(name).liberty["input_voltage_range"]
+        assert rng[0] < rng[1]
+    else:
+        with pytest.raises(cells.CellError):
+            cells.load(name)
+
+
+@pytest.mark.parametrize("views", ["[layout]", "[liberty]"])
+def test_sites_needed_by_the_layout_and_the_liberty_view(scratch, views):
+    """The Liberty area is sites x site width x height, so the liberty view
+    needs the sites too; without either view they are not read."""
+    folder, name = scratch
+    desc = folder / "cell.yaml"
+    text = desc.read_text()
+    (line,) = [l for l in text.splitlines() if l.startswith("views:")]
+    desc.write_text(text.replace(line, f"views: {views}"))
+    _set_field(folder, "sites", None)
+    with pytest.raises(cells.CellError):
+        cells.load(name)
+    desc.write_text(desc.read_text().replace(f"views: {views}", "views: [lef]"))
+    assert "sites" not in cells.load(name).layout

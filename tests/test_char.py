@@ -23,35 +23,14 @@ from axle.char import __main__ as char_main
 from axle.char import lsup
 from axle.char import ngspice as ng
 from axle.views import liberty
+from common import CASES, INVERTING, INVERTING_CELL, RENAMED, RENAMED_CELL, ROOT
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 LSUP_1 = cells.load("axle_lsup_1")
 SCHEMATIC = LSUP_1.cdl
 REORDERED = CASES / "char_lsup_1_ports_reordered.sp"
 NO_OUTPUT = CASES / "char_lsup_1_no_output_stage.sp"
-RENAMED = CASES / "char_lsup_renamed_pins.sp"
-INVERTING = CASES / "char_lsup_inverting.sp"
 TT = lsup.Conditions(ng.CORNERS["tt"], 0.6)
 POINT = dict(slews_ns=(0.3294,), loads_pf=(0.0648,))
-
-
-def described(name, pins, function, **kw):
-    """A description made here (not under cells/) for a case netlist."""
-    return cells.Cell(name=name, kind="level shifter", family="lsup", drive=1, description="case",
-                      pins=tuple(cells.Pin(*p) for p in pins), function=function,
-                      views=("liberty",), layout={"sites": 23},
-                      liberty={"input_voltage_range": [0.35, 0.8]}, **kw)
-
-
-RENAMED_CELL = described("lsup_renamed", [
-    ("Y", "output", "VDD", "data output"), ("D", "input", "VDDL", "data input"),
-    ("VHI", "inout", "VDD", "power"), ("VLO", "inout", "VDDL", "low supply"),
-    ("GND", "inout", "VSS", "ground")], {"Y": "D"})
-INVERTING_CELL = described("lsup_inverting", [
-    ("XN", "output", "VDD", "data output"), ("A", "input", "VDDL", "data input"),
-    ("VDD", "inout", "VDD", "power"), ("VDDL", "inout", "VDDL", "low supply"),
-    ("VSS", "inout", "VSS", "ground")], {"XN": "!A"})
 
 
 # --- netlists ------------------------------------------------------------------
@@ -155,7 +134,7 @@ def test_run_budget_is_a_count():
 
 @pytest.mark.parametrize("states", [{"!A": 188.0, "A": 228.0}, {"!A": 228.0, "A": 188.0}])
 def test_cell_leakage_is_the_worst_state(states):
-    assert lsup.worst_state_leakage(states) == 228.0
+    assert liberty.worst_state_leakage(states) == 228.0
 
 
 @pytest.mark.parametrize("values", [[1.0e-9, 2.0e-9], [2.0e-9, 1.0e-9]])
@@ -168,7 +147,7 @@ def test_reductions_of_nothing_are_errors():
         with pytest.raises(ValueError):
             fn([])
     with pytest.raises(ValueError):
-        lsup.worst_state_leakage({})
+        liberty.worst_state_leakage({})
 
 
 @pytest.mark.parametrize("results", [
@@ -298,17 +277,24 @@ def test_cli_failure_writes_no_record(tmp_path):
     assert run.returncode == 1 and not out.exists()
 
 
-def test_one_point_characterised_same_by_either_port_order(tmp_path):
-    a = lsup.characterise(LSUP_1, SCHEMATIC, TT, tmp_path / "a", **POINT)
+@pytest.fixture(scope="module")
+def lsup_1_point(tmp_path_factory):
+    """axle_lsup_1's hand schematic at the one table point POINT."""
+    work = tmp_path_factory.mktemp("lsup_1_point")
+    return lsup.characterise(LSUP_1, SCHEMATIC, TT, work, **POINT)
+
+
+def test_one_point_characterised_same_by_either_port_order(lsup_1_point, tmp_path):
+    a = lsup_1_point
     b = lsup.characterise(LSUP_1, REORDERED, TT, tmp_path / "b", **POINT)
     assert a.arcs == b.arcs and a.leakage_pw == b.leakage_pw
     assert a.runs == 4
 
 
-def test_renamed_pins_give_the_same_figures(tmp_path):
+def test_renamed_pins_give_the_same_figures(lsup_1_point, tmp_path):
     """No pin name is built in: the same circuit with other port names gives the
     figures of axle_lsup_1, under the names of its own description."""
-    a = lsup.characterise(LSUP_1, SCHEMATIC, TT, tmp_path / "a", **POINT)
+    a = lsup_1_point
     b = lsup.characterise(RENAMED_CELL, RENAMED, TT, tmp_path / "b", **POINT)
     (arc_a,), (arc_b,) = a.arcs, b.arcs
     assert (arc_b.pin, arc_b.related_pin) == ("Y", "D")
@@ -383,6 +369,8 @@ BREAKS = {
     "cap_negative": lambda d: d["capacitance_pf"]["A"].update(rise=-1e-3),
     "sense": lambda d: d["arcs"][0].update(timing_sense="non_unate"),
     "runs": lambda d: d.pop("runs"),
+    "no_netlist": lambda d: d.pop("netlist"),
+    "netlist_not_text": lambda d: d.update(netlist=None),
 }
 
 

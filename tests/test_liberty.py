@@ -12,9 +12,12 @@ SMALL_SLEWS x SMALL_LOADS below, from the repository root:
     python -m axle.views.liberty --char tests/cases/char_axle_lsup_1_3x3_tt.json \\
         --out tests/cases/liberty_lsup_1_3x3_typ.lib
 
-Per cell (the `cell` fixture): that cell's group of the two-cell library.
-The committed full 7x7 library is checked by the same functions in
-test_release.py and from the command line (python -m axle.char.check).
+Per cell (the `cell` fixture): that cell's group of the two-cell library;
+its damage cases are compared with the library the writer writes from the
+case records (no simulation).  The library part (no `cell`) characterises
+both cells again with ngspice and compares the case with that.  The committed
+full 7x7 library is checked by the same functions in test_release.py and
+from the command line (python -m axle.char.check).
 """
 
 import common
@@ -31,9 +34,8 @@ from axle import cells, template
 from axle.char import __main__ as char_main
 from axle.char import check
 from axle.views import liberty
+from common import CASES, INVERTING, INVERTING_CELL, RENAMED, RENAMED_CELL, ROOT
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 TWO = CASES / "liberty_two_cells_3x3_typ.lib"
 ONE = CASES / "liberty_lsup_1_3x3_typ.lib"
 TWO_CELLS = ("axle_lsup_1", "axle_lsup_4")
@@ -97,8 +99,7 @@ def test_level_shifter_attributes(in_case):
     g = _cell(_lib(), cell.name)
     assert g["is_level_shifter"] == "true" and g["level_shifter_type"] == "LH"
     pg = {x.args[0]: (x["pg_type"], x["voltage_name"]) for x in g.get_groups("pg_pin")}
-    supplies = {p.name: p for p in cell.pins if p.role in liberty.PG_TYPES}
-    assert pg == {n: (liberty.PG_TYPES[p.role], p.domain) for n, p in supplies.items()}
+    assert pg == {p.name: (liberty.PG_TYPES[p.role], p.domain) for p in cell.supplies}
     (inp,), (out,) = cell.inputs, cell.outputs
     power_of = {p.domain: p.name for p in cell.pins if p.role in ("power", "low supply")}
     (ground,) = [p.name for p in cell.pins_of("ground")]
@@ -211,15 +212,26 @@ def test_writer_refuses_records_of_different_conditions(change):
 
 def test_load_index_is_each_cells_own():
     """As in the kit's library, the load index scales with the drive: records
-    that differ only in it make one library, each table with its own index."""
+    that differ only in it make one library, each table with its own index;
+    the header (templates, default_max_capacitance) is the first cell's by
+    name, whatever the records' order."""
     a, b = _record(TWO_CELLS[0]), _record(TWO_CELLS[1])
     b.loads_pf = tuple(4 * c for c in a.loads_pf)
     text = liberty.write_library([a, b], "x")
+    assert liberty.write_library([b, a], "x") == text
     lib = parse_liberty(text)
     for rec in (a, b):
         t = lib.get_group("cell", rec.cell).get_group("pin", "X").get_groups("timing")[0]
         got = [float(v) for v in t.get_group("cell_rise").get_array("index_2")[0]]
         assert got == pytest.approx(list(rec.loads_pf))
+    first = min((a, b), key=lambda r: r.cell)
+    assert lib["default_max_capacitance"] == pytest.approx(first.loads_pf[-1])
+    (tmpl,) = lib.get_groups("lu_table_template")
+    assert [float(v) for v in tmpl.get_array("index_2")[0]] == pytest.approx(list(first.loads_pf))
+
+
+def test_pg_types_cover_the_supply_roles():
+    assert sorted(liberty.PG_TYPES) == sorted(cells.SUPPLY_ROLES)
 
 
 def test_writer_refuses_no_cells_a_repeated_cell_and_an_undescribed_one():
@@ -232,8 +244,7 @@ def test_writer_refuses_no_cells_a_repeated_cell_and_an_undescribed_one():
         liberty.write_library([dataclasses.replace(a, cell="axle_nosuch")], "x")
 
 
-@pytest.mark.parametrize("change", ["arc_pin", "arc_related", "sense", "family", "cap_pin",
-                                    "no_sites", "no_range"])
+@pytest.mark.parametrize("change", ["arc_pin", "arc_related", "sense", "family", "cap_pin"])
 def test_writer_refuses_a_record_that_is_not_the_description(change):
     a = _record()
     desc = cells.load(a.cell)
@@ -246,14 +257,25 @@ def test_writer_refuses_a_record_that_is_not_the_description(change):
         a.arcs = [dataclasses.replace(arc, timing_sense="negative_unate")]
     elif change == "family":
         a.family = "lsff"
-    elif change == "cap_pin":
-        a.capacitance_pf = {"B": a.capacitance_pf["A"]}
-    elif change == "no_sites":
-        desc = dataclasses.replace(desc, layout={})
     else:
-        desc = dataclasses.replace(desc, liberty={})
+        a.capacitance_pf = {"B": a.capacitance_pf["A"]}
     with pytest.raises(liberty.RecordError):
         liberty.write_library([a], "x", {a.cell: desc})
+
+
+@pytest.mark.parametrize("arcs", [("A", "B"), ("B", "A")])
+def test_writer_refuses_a_cell_whose_function_reads_two_inputs(arcs):
+    """X = A & B: the sense of each arc depends on the other input's state, so
+    no one timing_sense is right; the record is otherwise the description's."""
+    a = _record()
+    desc = cells.load(a.cell)
+    b_pin = cells.Pin("B", "input", "VDDL", "data input")
+    two = dataclasses.replace(desc, pins=desc.pins + (b_pin,), function={"X": "A & B"})
+    (arc,) = a.arcs
+    a.arcs = [dataclasses.replace(arc, related_pin=pin) for pin in arcs]
+    a.capacitance_pf = {"A": a.capacitance_pf["A"], "B": a.capacitance_pf["A"]}
+    with pytest.raises(liberty.RecordError, match="no value for"):
+        liberty.write_library([a], "x", {a.cell: two})
 
 
 def test_writer_cli_fails_on_a_bad_record_and_writes_nothing(tmp_path):
@@ -284,9 +306,18 @@ def test_function_without_a_sense_is_an_error(function):
 # --- regenerate and compare ----------------------------------------------------
 
 @pytest.fixture(scope="module")
+def reference(tmp_path_factory):
+    """The library written again from the case records by the writer (no
+    simulation): what the damage cases are compared with."""
+    work = tmp_path_factory.mktemp("reference")
+    return check.regenerate([RECORDS[n] for n in TWO_CELLS], "liberty_two_cells_3x3_typ",
+                            work / "reference.lib")
+
+
+@pytest.fixture(scope="module")
 def regenerated(tmp_path_factory):
     """Both cells characterised again (python -m axle.char, hand schematics, 3x3)
-    and the library written again from those records."""
+    and the library written again from those records: library part only."""
     work = tmp_path_factory.mktemp("regen")
     records = []
     for name in TWO_CELLS:
@@ -323,9 +354,10 @@ def test_regen_cli_over_the_whole_library(tmp_path):
     assert one.returncode == 1 and "FAIL" in one.stdout, one.stdout + one.stderr
 
 
-def test_a_cell_missing_from_either_side_fails(regenerated):
-    assert not check.regen_check(ONE, regenerated).ok
-    assert not check.regen_check(regenerated, ONE).ok
+def test_a_cell_missing_from_either_side_fails(reference):
+    assert check.regen_check(TWO, reference).ok
+    assert not check.regen_check(ONE, reference).ok
+    assert not check.regen_check(reference, ONE).ok
 
 
 def _input(name):
@@ -352,44 +384,46 @@ def _plant(src, kind, where, factor, dst, cell):
 @pytest.mark.parametrize("k", range(6))
 @pytest.mark.parametrize("factor, passes", [(1.011, False), (0.989, False), (1.009, True), (0.991, True)])
 def test_one_figure_of_one_cell_off_by_just_over_or_under_one_percent(
-        regenerated, in_case, tmp_path, k, factor, passes):
+        reference, in_case, tmp_path, k, factor, passes):
     """One figure of this cell off; the other cell of the library untouched."""
     kind, where = _plants(in_case.name)[k]
     dst = _plant(TWO, kind, where, factor, tmp_path / "d.lib", in_case.name)
-    res = check.regen_check(dst, regenerated)
+    res = check.regen_check(dst, reference)
     assert res.ok is passes, res
     if not passes:
-        assert res.bad_cells == [in_case.name] and not res.library_off, res
+        # named alone, and every mismatch inside it (none at the library level)
+        assert res.bad_cells == [in_case.name], res
+        assert all(line.startswith(f"library/cell({in_case.name})") for line in res.lines[1:]), res
 
 
 @pytest.mark.parametrize("off", TWO_CELLS)
-def test_one_cell_off_the_other_right_fails_both_orders(regenerated, tmp_path, off):
+def test_one_cell_off_the_other_right_fails_both_orders(reference, tmp_path, off):
     """Either cell of the two (first or second in the file) off by just over 1%,
     the other right: the whole-library regen fails and names only the cell off;
     narrowed to the right cell it passes."""
     right = [n for n in TWO_CELLS if n != off][0]
     dst = damage.scale_table_value(TWO, tmp_path / "d.lib", "cell_fall", 1, 1, 1.011, cell=off)
-    res = check.regen_check(dst, regenerated)
+    res = check.regen_check(dst, reference)
     assert not res.ok and res.bad_cells == [off], res
-    assert not check.regen_check(dst, regenerated, cells=[off]).ok
-    assert check.regen_check(dst, regenerated, cells=[right]).ok
+    assert not check.regen_check(dst, reference, cells=[off]).ok
+    assert check.regen_check(dst, reference, cells=[right]).ok
 
 
-def test_narrowed_regen_needs_the_cell_on_both_sides(regenerated):
-    assert not check.regen_check(TWO, regenerated, cells=["axle_nosuch"]).ok
+def test_narrowed_regen_needs_the_cell_on_both_sides(reference):
+    assert not check.regen_check(TWO, reference, cells=["axle_nosuch"]).ok
 
 
-def test_half_picosecond_floor_for_small_times(regenerated, in_case, tmp_path):
+def test_half_picosecond_floor_for_small_times(reference, in_case, tmp_path):
     name = in_case.name
     # the smallest input transition (18.6 ps) is a time under 50 ps, where 1% < 0.5 ps
     assert SMALL_SLEWS[0] < 0.05
     for delta, passes in [(0.0006, False), (-0.0006, False), (0.0004, True), (-0.0004, True)]:
         dst = damage.shift_index(TWO, tmp_path / "d.lib", "cell_rise", "index_1", 0, delta, cell=name)
-        assert check.regen_check(dst, regenerated).ok is passes, delta
+        assert check.regen_check(dst, reference).ok is passes, delta
     # a table value is a time too: 0.7 ps off a transition under 70 ps is past both limits
     assert damage.table_value(TWO, "rise_transition", 0, 0, cell=name) < 0.07
     dst = damage.shift_table_value(TWO, tmp_path / "e.lib", "rise_transition", 0, 0, 0.0007, cell=name)
-    assert not check.regen_check(dst, regenerated).ok
+    assert not check.regen_check(dst, reference).ok
 
 
 def test_half_picosecond_floor_is_for_times_only():
@@ -398,24 +432,24 @@ def test_half_picosecond_floor_is_for_times_only():
     assert not check.regen_within(0.0106, 0.01, True, 0.0005)      # 0.6 ps
 
 
-def test_missing_or_garbled_committed_file_fails(regenerated, tmp_path):
-    assert not check.regen_check(tmp_path / "none.lib", regenerated).ok
-    assert not check.regen_check(damage.truncate(TWO, tmp_path / "t.lib"), regenerated).ok
+def test_missing_or_garbled_committed_file_fails(reference, tmp_path):
+    assert not check.regen_check(tmp_path / "none.lib", reference).ok
+    assert not check.regen_check(damage.truncate(TWO, tmp_path / "t.lib"), reference).ok
     for name in TWO_CELLS:
         g = damage.garble_number(TWO, tmp_path / f"g_{name}.lib", cell=name)
-        assert not check.regen_check(g, regenerated).ok
+        assert not check.regen_check(g, reference).ok
     (tmp_path / "empty.lib").write_text("")
-    assert not check.regen_check(tmp_path / "empty.lib", regenerated).ok
+    assert not check.regen_check(tmp_path / "empty.lib", reference).ok
 
 
 def test_missing_regenerated_file_fails(tmp_path):
     assert not check.regen_check(TWO, tmp_path / "none.lib").ok
 
 
-def test_structure_change_fails(regenerated, in_case, tmp_path):
+def test_structure_change_fails(reference, in_case, tmp_path):
     dst = damage.drop_pin_attribute(TWO, tmp_path / "s.lib", in_case.inputs[0].name,
                                     "level_shifter_data_pin", cell=in_case.name)
-    res = check.regen_check(dst, regenerated)
+    res = check.regen_check(dst, reference)
     assert not res.ok and res.bad_cells == [in_case.name], res
 
 
@@ -495,26 +529,6 @@ def test_resim_missing_garbled_or_tableless_fails(in_case, tmp_path):
 
 
 # --- cells named otherwise and an inverting cell, through writer and re-simulation ---
-
-def _described(name, pins, function):
-    """A description made here (not under cells/) for a case netlist."""
-    return cells.Cell(name=name, kind="level shifter", family="lsup", drive=1, description="case",
-                      pins=tuple(cells.Pin(*p) for p in pins), function=function,
-                      views=("liberty", "verilog"), layout={"sites": 23},
-                      liberty={"input_voltage_range": [0.35, 0.8]})
-
-
-RENAMED = CASES / "char_lsup_renamed_pins.sp"
-RENAMED_CELL = _described("lsup_renamed", [
-    ("Y", "output", "VDD", "data output"), ("D", "input", "VDDL", "data input"),
-    ("VHI", "inout", "VDD", "power"), ("VLO", "inout", "VDDL", "low supply"),
-    ("GND", "inout", "VSS", "ground")], {"Y": "D"})
-INVERTING = CASES / "char_lsup_inverting.sp"
-INVERTING_CELL = _described("lsup_inverting", [
-    ("XN", "output", "VDD", "data output"), ("A", "input", "VDDL", "data input"),
-    ("VDD", "inout", "VDD", "power"), ("VDDL", "inout", "VDDL", "low supply"),
-    ("VSS", "inout", "VSS", "ground")], {"XN": "!A"})
-
 
 def test_pins_named_otherwise_through_writer_and_resim(tmp_path):
     """axle_lsup_1's record under the renamed case's names (the same circuit):

@@ -50,16 +50,13 @@ def test_whole_committed_liberty_within_one_percent_of_rebuilt():
     assert res.ok, res
 
 
-@pytest.mark.parametrize("arc", ["cell_rise", "cell_fall"])
-def test_arcs_resimulated_on_extracted_netlist(cell, tmp_path, arc):
+def test_arcs_resimulated_on_extracted_netlist(cell, tmp_path):
+    """cell_rise and cell_fall of every timing arc of the cell (a cell without
+    one fails), each on its own bench run."""
     netlist = common.need(common.pex(cell), "extracted netlist")
-    arcs = check.library_arcs(check.read_library(common.need(LIB, "committed Liberty")), cell.name)
-    assert arcs, f"{cell.name}: no timing arcs"
-    for pin, related in arcs:
-        res = check.resim_check(LIB, netlist, tmp_path / f"{related}_{pin}", cell=cell, arc=arc,
-                                pin=pin, related_pin=related)
-        print(res)
-        assert res.ok, res
+    results = check.resim_cell(common.need(LIB, "committed Liberty"), netlist, tmp_path, cell=cell)
+    print("\n".join(map(str, results)))
+    assert results and all(res.ok for res in results), "\n".join(map(str, results))
 
 
 def _module(path, name):

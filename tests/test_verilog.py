@@ -76,7 +76,7 @@ def test_specify_delays_equal_liberty(in_case, tmp_path):
 
 def test_ports_and_function_from_the_description(in_case, tmp_path):
     text = module_of(verilog.write(CASE, tmp_path / "m.v"), in_case.name)
-    supply = [p.name for p in in_case.pins if p.role in ("power", "low supply", "ground")]
+    supply = [p.name for p in in_case.supplies]
     data = [p.name for p in in_case.pins if p.name not in supply]
     assert f"\t{', '.join(supply)},\n`endif\n\t{', '.join(data)});" in text
     for p in in_case.outputs:
@@ -178,7 +178,7 @@ endmodule
 
 
 def bench_text(cell):
-    supply = [p for p in cell.pins if p.role in ("power", "low supply", "ground")]
+    supply = cell.supplies
     (low,) = [p.name for p in cell.pins_of("low supply")]
     return TB.format(
         cell=cell.name, inp=cell.inputs[0].name, out=cell.outputs[0].name, low=low,

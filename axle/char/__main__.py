@@ -6,16 +6,16 @@
 The cell's description (axle/cells.py) names its family; the family's module
 axle.char.<family> characterises it (its `characterise(cell, netlist, cond,
 workdir, slews_ns, loads_pf, max_runs)`).  The record's format is given in
-axle/views/liberty.py, which assembles a library from such records.  Decks
-and logs go to --workdir (default: beside --out).  The record is written
-only when every run gave its figures.
+axle/views/liberty.py, which assembles a library from such records and
+checks each against its cell's description.  Decks and logs go to --workdir
+(default: beside --out).  The record is written only when every run gave its
+figures.
 """
 
 from __future__ import annotations
 
 import argparse
 import importlib
-import json
 import sys
 from pathlib import Path
 
@@ -72,10 +72,7 @@ def main(argv=None):
         char = characterise(a.cell, a.netlist, a.corner, a.vddl, workdir, a.slews, a.loads,
                             a.max_runs)
         text = char.to_json()
-        # what the Liberty writer will read back must hold together
-        liberty.check_against_description(liberty.from_dict(json.loads(text), a.cell),
-                                          cells.load(a.cell))
-    except (cells.CellError, ng.NgspiceError, ValueError, OSError) as exc:
+    except (ng.NgspiceError, ValueError, OSError) as exc:      # CellError is a ValueError
         print(f"char: {a.cell}: {exc}", file=sys.stderr)
         return 1
     a.out.parent.mkdir(parents=True, exist_ok=True)

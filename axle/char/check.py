@@ -53,7 +53,6 @@ class Result:
     table_s: float | None = None        # resim: the table value, seconds
     measured_s: float | None = None     # resim: the re-simulated value, seconds
     bad_cells: list = field(default_factory=list)   # regen: cells with a figure off
-    library_off: bool = False           # regen: a library-level figure or group off
 
     def __str__(self):
         return "\n".join(self.lines + ["PASS" if self.ok else "FAIL"])
@@ -221,7 +220,7 @@ def regen_check(committed_path, regenerated_path, cells=None) -> Result:
     off = sorted({c for c in map(_cell_of, bad) if c is not None})
     lines = [f"regen: {n} figures compared, {len(bad)} outside 1% / 0.5 ps"
              + (f"; cells off: {', '.join(off)}" if off else "")] + bad[:50]
-    return Result(not bad, lines, bad_cells=off, library_off=any(_cell_of(b) is None for b in bad))
+    return Result(not bad, lines, bad_cells=off)
 
 
 def regenerate(char_paths, library_name, out) -> Path:
@@ -230,7 +229,7 @@ def regenerate(char_paths, library_name, out) -> Path:
     from axle.views import liberty
     try:
         liberty.write(char_paths, out, library_name)
-    except (liberty.RecordError, ValueError) as exc:
+    except ValueError as exc:                     # liberty.RecordError among them
         raise CheckError(str(exc)) from None
     return Path(out)
 
@@ -245,7 +244,6 @@ def library_name(path) -> str:
 
 ARCS = {"cell_rise": "rise", "cell_fall": "fall"}
 FLIP = {"rise": "fall", "fall": "rise"}
-SUPPLY_ROLES = ("power", "low supply", "ground")
 
 
 def _lib_float(group, name):
@@ -341,8 +339,8 @@ def resim_deck(lib, cell, ports, netlist_file, corner, slew_s, load_f, arc, pin,
         raise CheckError(f"library temperature {temp} is not corner {corner.name}'s")
     vmap = _voltage_map(lib)
     g_cell = lib_cell(lib, cell.name)
-    supply = [p for p in cell.pins if p.role in SUPPLY_ROLES]
-    data = [p.name for p in cell.pins if p.role not in SUPPLY_ROLES]
+    supply = cell.supplies
+    data = [p.name for p in cell.pins if p not in supply]
     if sorted(data) != sorted([pin, related_pin]):
         raise CheckError(f"{cell.name}: data pins {data}; the bench drives one input, "
                          "watches one output")
@@ -417,10 +415,11 @@ def _only(pins, what, cell):
     return pins[0].name
 
 
-def resim_check(lib_path, netlist, workdir, corner="tt", cell="axle_lsup_1",
-                arc="cell_rise", point=None, pin=None, related_pin=None) -> Result:
+def resim_check(lib_path, netlist, workdir, *, cell, corner="tt", arc="cell_rise", point=None,
+                pin=None, related_pin=None) -> Result:
     """One arc (related_pin -> pin; default: the cell's only input and output)
-    at an interior table point, on the bench above."""
+    of `cell` (a name or an axle.cells.Cell) at an interior table point, on the
+    bench above."""
     try:
         if arc not in ARCS:
             raise CheckError(f"arc {arc} not one of {sorted(ARCS)}")
@@ -448,7 +447,7 @@ def resim_check(lib_path, netlist, workdir, corner="tt", cell="axle_lsup_1",
         f"difference {diff * 1e12:+.2f} ps, limit {limit * 1e12:.2f} ps"])
 
 
-def resim_cell(lib_path, netlist, workdir, corner="tt", cell="axle_lsup_1") -> list:
+def resim_cell(lib_path, netlist, workdir, *, cell, corner="tt") -> list:
     """Both arcs (cell_rise, cell_fall) of every timing group of the cell in the
     library, each on its own bench run; a cell without timing fails."""
     try:
@@ -462,7 +461,7 @@ def resim_cell(lib_path, netlist, workdir, corner="tt", cell="axle_lsup_1") -> l
     for pin, rel in arcs:
         for arc in ARCS:
             out.append(resim_check(lib_path, netlist, Path(workdir) / f"{rel}_{pin}_{arc}",
-                                   corner, cell, arc, pin=pin, related_pin=rel))
+                                   cell=cell, corner=corner, arc=arc, pin=pin, related_pin=rel))
     return out
 
 
@@ -515,7 +514,7 @@ def main(argv=None):
             return 1
         results = [regen_check(a.lib, regen, a.cell)]
     else:
-        results = resim_cell(a.lib, a.netlist, a.workdir, a.corner, a.cell)
+        results = resim_cell(a.lib, a.netlist, a.workdir, cell=a.cell, corner=a.corner)
     for res in results:
         print(res)
     return 0 if all(res.ok for res in results) else 1

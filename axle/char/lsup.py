@@ -33,17 +33,14 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+from axle.cells import SUPPLY_ROLES
 from axle.char import ngspice as ng
 # the record, conditions and reductions every family shares live with the
 # Liberty writer that reads the record
-from axle.views.liberty import (KIT_LOADS_PF, KIT_SLEWS_NS, Arc, Characterisation, Conditions,
-                                check_grid, function_value, mean, timing_sense,
-                                worst_state_leakage)
+from axle.views.liberty import (Arc, Characterisation, Conditions, check_grid, function_value,
+                                mean, timing_sense)
 
 FAMILY = "lsup"
-
-DEFAULT_SLEWS_NS = KIT_SLEWS_NS
-DEFAULT_LOADS_PF = KIT_LOADS_PF
 
 # Thresholds (fractions of the pin's own supply), as the kit library states them.
 INPUT_THRESHOLD = 0.5
@@ -61,7 +58,6 @@ SETTLE_NS = 10.0          # after the input ramp, before the next edge
 TRAN_STEP = "1p"
 TRAN_MAX_STEP = "5p"
 
-SUPPLY_ROLES = ("power", "low supply", "ground")
 FLIP = {"rise": "fall", "fall": "rise"}
 
 class FamilyError(ValueError):
@@ -100,20 +96,31 @@ def bench_of(cell, cond: Conditions) -> Bench:
                           "outputs; the family has one of each")
     data_in, data_out = cell.inputs[0], cell.outputs[0]
     volts = cond.supplies()
-    others = [p for p in cell.pins if p not in (data_in, data_out)]
-    strays = [p.name for p in others if p.role not in SUPPLY_ROLES]
+    supplies = cell.supplies
+    strays = [p.name for p in cell.pins if p not in (data_in, data_out, *supplies)]
     if strays:
         raise FamilyError(f"{cell.name}: pins {strays} are neither data nor supply")
     unknown = sorted({p.domain for p in cell.pins} - set(volts))
     if unknown:
         raise FamilyError(f"{cell.name}: supply domains {unknown} not in {sorted(volts)}")
+    # a level-up shifter: one pin of each supply role, the input on the low
+    # supply, the output on the power supply
+    by_role = {role: cell.pins_of(role) for role in SUPPLY_ROLES}
+    wrong = {role: [p.name for p in pins] for role, pins in by_role.items() if len(pins) != 1}
+    if wrong:
+        raise FamilyError(f"{cell.name}: the family has one pin of each supply role "
+                          f"{list(SUPPLY_ROLES)}; roles {wrong}")
+    for pin, role in ((data_in, "low supply"), (data_out, "power")):
+        if pin.domain != by_role[role][0].domain:
+            raise FamilyError(f"{cell.name}: {pin.name} is in domain {pin.domain}, not the "
+                              f"{role}'s {by_role[role][0].domain}")
     nodes = [p.name.lower() for p in cell.pins]
     if len(set(nodes)) != len(nodes):
         raise FamilyError(f"{cell.name}: pin names {cell.ports} do not make distinct nodes")
     function = str(cell.function[data_out.name])
     return Bench(cell=cell.name, data_in=data_in.name, data_out=data_out.name,
                  function=function, sense=timing_sense(function, data_in.name),
-                 supplies=tuple((p.name, volts[p.domain]) for p in others),
+                 supplies=tuple((p.name, volts[p.domain]) for p in supplies),
                  v_in=volts[data_in.domain], v_out=volts[data_out.domain])
 
 
@@ -207,10 +214,10 @@ def when(pin: str, high: bool) -> str:
     return pin if high else f"!{pin}"
 
 
-def characterise(cell, netlist: Path, cond: Conditions, workdir: Path,
-                 slews_ns=DEFAULT_SLEWS_NS, loads_pf=DEFAULT_LOADS_PF,
+def characterise(cell, netlist: Path, cond: Conditions, workdir: Path, slews_ns, loads_pf,
                  max_runs: int | None = None, parallel: int = ng.MAX_PARALLEL) -> Characterisation:
-    """Tables, input capacitance and leakage per input state of one cell (axle.cells.Cell)."""
+    """Tables, input capacitance and leakage per input state of one cell (axle.cells.Cell)
+    on the grid slews_ns x loads_pf (axle.char gives the kit's, loads times the drive)."""
     b = bench_of(cell, cond)
     check_grid(slews_ns, loads_pf)
     workdir = Path(workdir)

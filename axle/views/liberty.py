@@ -9,9 +9,12 @@ library is named after the output file.  What a cell is comes from its
 description (axle/cells.py): area = sites x site width x template height,
 pins and their directions, each output's function, related power pins and
 input signal levels from the pins' supply domains, input_voltage_range from
-the description's liberty section.  Every figure comes from the records
+the description's liberty section (axle/cells.py checks the sites and the
+range when it reads the description).  Every figure comes from the records
 (ngspice runs of the project).  Records of different conditions (corner,
-VDDL), thresholds or table grid are refused.
+VDDL), thresholds or slew index are refused; the load index is each cell's
+own (it scales with the drive, as the kit's does), and the library's table
+templates and default_max_capacitance are those of the first cell by name.
 
 Library header, units, thresholds and table templates follow the kit's
 sg13g2_stdcell Liberty.  A level shifter carries the level-shifter attribute
@@ -69,7 +72,7 @@ POWER_TABLES = ("rise_power", "fall_power")
 TABLES = DELAY_TABLES + POWER_TABLES
 THRESHOLDS = ("input", "output", "slew_lower", "slew_upper", "slew_derate")
 SENSES = ("positive_unate", "negative_unate")
-# supply roles of the description -> Liberty pg_type
+# supply roles of the description (axle.cells.SUPPLY_ROLES) -> Liberty pg_type
 PG_TYPES = {"power": "primary_power", "low supply": "primary_power", "ground": "primary_ground"}
 
 
@@ -236,7 +239,7 @@ def from_dict(d, where="record") -> Characterisation:
     return Characterisation(
         cell=_need(d, "cell", where, str), family=_need(d, "family", where, str), cond=conditions,
         thresholds=thresholds, slews_ns=slews, loads_pf=loads, arcs=arcs, capacitance_pf=caps,
-        leakage_pw=leakage, runs=runs, netlist=str(d.get("netlist", "")))
+        leakage_pw=leakage, runs=runs, netlist=_need(d, "netlist", where, str))
 
 
 def read_record(path) -> Characterisation:
@@ -296,10 +299,7 @@ def timing_sense(text: str, pin: str, others=None) -> str:
 
 def area_um2(cell) -> float:
     """sites x site width x template height, from the description."""
-    sites = cell.layout.get("sites")
-    if not isinstance(sites, int) or isinstance(sites, bool) or sites <= 0:
-        raise RecordError(f"{cell.name}: layout sites {sites!r} is not a positive whole number")
-    return template.cell_width(sites) * template.CELL_HEIGHT
+    return template.cell_width(cell.layout["sites"]) * template.CELL_HEIGHT
 
 
 def num(x: float) -> str:
@@ -357,10 +357,10 @@ def mean(values) -> float:
     return sum(values) / len(values)
 
 
-def _supply_pin(cell, domain, roles, what):
-    found = [p for p in cell.pins if p.role in roles and p.domain == domain]
+def _power_pin(cell, domain):
+    found = [p for p in cell.supplies if PG_TYPES[p.role] == "primary_power" and p.domain == domain]
     if len(found) != 1:
-        raise RecordError(f"{cell.name}: {len(found)} {what} pins in domain {domain}")
+        raise RecordError(f"{cell.name}: {len(found)} power pins in domain {domain}")
     return found[0].name
 
 
@@ -384,7 +384,12 @@ def check_against_description(char: Characterisation, cell):
         if (a.pin, a.related_pin) in seen:
             raise RecordError(f"{cell.name}: arc {a.related_pin}->{a.pin} twice")
         seen.add((a.pin, a.related_pin))
-        if len(inputs) == 1 and a.timing_sense != timing_sense(cell.function[a.pin], a.related_pin):
+        # a function that reads other inputs too has no one sense: refused
+        try:
+            sense = timing_sense(cell.function[a.pin], a.related_pin)
+        except RecordError as exc:
+            raise RecordError(f"{cell.name}: arc {a.related_pin}->{a.pin}: {exc}") from None
+        if a.timing_sense != sense:
             raise RecordError(f"{cell.name}: arc {a.related_pin}->{a.pin} is {a.timing_sense}, "
                               f"the function {cell.function[a.pin]!r} says otherwise")
     for out in outputs:
@@ -420,11 +425,7 @@ def cell_group(char: Characterisation, cell, tmpl_delay: str, tmpl_power: str) -
            f"    area : {num(area_um2(cell))};",
            f'    cell_footprint : "{cell.family}";']
     if shifter:
-        rng = cell.liberty.get("input_voltage_range")
-        if not (isinstance(rng, (list, tuple)) and len(rng) == 2
-                and all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in rng)
-                and rng[0] < rng[1]):
-            raise RecordError(f"{cell.name}: liberty input_voltage_range {rng!r} is not lo < hi")
+        rng = cell.liberty["input_voltage_range"]
         vout = sorted({supplies[p.domain] for p in cell.outputs})
         out += ["    is_level_shifter : true;",
                 f"    level_shifter_type : {_level_shifter_type(cell, supplies)};",
@@ -437,7 +438,7 @@ def cell_group(char: Characterisation, cell, tmpl_delay: str, tmpl_power: str) -
                 f"      value : {num(char.leakage_pw[when])};",
                 f'      when : "{when}";',
                 "    }"]
-    supply_pins = [p for p in cell.pins if p.role in PG_TYPES]
+    supply_pins = cell.supplies
     for p in supply_pins:
         out += [f"    pg_pin ({p.name}) {{", f"      pg_type : {PG_TYPES[p.role]};",
                 f"      voltage_name : {p.domain};", "    }"]
@@ -448,8 +449,7 @@ def cell_group(char: Characterisation, cell, tmpl_delay: str, tmpl_power: str) -
             "      direction : output;",
             f'      function : "{cell.function[p.name]}";',
             f'      power_down_function : "({power_down})";',
-            f"      related_power_pin : "
-            f"{_supply_pin(cell, p.domain, ('power', 'low supply'), 'power')};",
+            f"      related_power_pin : {_power_pin(cell, p.domain)};",
             f"      related_ground_pin : {ground};",
             f"      min_capacitance : {num(c[0])};",
             f"      max_capacitance : {num(c[-1])};",
@@ -481,8 +481,7 @@ def cell_group(char: Characterisation, cell, tmpl_delay: str, tmpl_power: str) -
         if shifter:
             out += [f"      input_signal_level : {p.domain};",
                     "      level_shifter_data_pin : true;"]
-        out += [f"      related_power_pin : "
-                f"{_supply_pin(cell, p.domain, ('power', 'low supply'), 'power')};",
+        out += [f"      related_power_pin : {_power_pin(cell, p.domain)};",
                 f"      related_ground_pin : {ground};",
                 "    }"]
     out.append("  }")
@@ -497,6 +496,8 @@ def write_library(chars, library_name: str, descriptions: dict | None = None) ->
     """
     if not chars:
         raise RecordError("no cells")
+    # name order, so the header (first cell's load index) does not follow --char's order
+    chars = sorted(chars, key=lambda ch: ch.cell)
     names = [ch.cell for ch in chars]
     if len(set(names)) != len(names):
         raise RecordError(f"a cell repeats among {names}")
@@ -560,7 +561,7 @@ def write_library(chars, library_name: str, descriptions: dict | None = None) ->
         "  }",
         f"  default_operating_conditions : {library_name};",
     ] + tmpl_lines
-    for ch in sorted(chars, key=lambda ch: ch.cell):
+    for ch in chars:
         out += cell_group(ch, descriptions[ch.cell], tmpl_delay, tmpl_power)
     out.append("}")
     return "\n".join(out) + "\n"
@@ -586,7 +587,7 @@ def main(argv=None):
     a = p.parse_args(argv)
     try:
         write(a.char, a.out, a.name)
-    except (RecordError, ValueError) as exc:
+    except ValueError as exc:                   # RecordError among them
         print(f"liberty: {exc}", file=sys.stderr)
         return 1
     print(f"{a.out}: {len(a.char)} cells")

@@ -26,12 +26,11 @@ from axle.views.liberty import RecordError, parse_function
 
 DEFAULT_POINT = (1, 1)
 TIMESCALE = "`timescale 1ns/1ps"
-SUPPLY_ROLES = ("power", "low supply", "ground")
 
 
-def liberty_delays(lib_path, cell, pin, related_pin, point=DEFAULT_POINT, lib=None):
-    """(rise, fall, slew, load) of one arc in the library's units at the table point."""
-    lib = lib if lib is not None else read_library(lib_path)
+def liberty_delays(lib, cell, pin, related_pin, point=DEFAULT_POINT):
+    """(rise, fall, slew, load) of one arc of the read library (axle.char.check.read_library)
+    in its units at the table point."""
     if time_unit_s(lib) != 1e-9:
         raise CheckError("Verilog delays are written in ns; library time_unit is not 1ns")
     i, j = point
@@ -79,12 +78,12 @@ def function_inputs(cell, out):
     return verilog_expr(expr), [n for n in inputs if n in used]
 
 
-def module_text(cell, delays, point, lib_name) -> str:
-    """delays: {(output, input): (rise, fall, slew, load)}."""
-    supply = [p for p in cell.pins if p.role in SUPPLY_ROLES]
+def module_text(cell, exprs, delays, point, lib_name) -> str:
+    """exprs: {output: Verilog expression}; delays: {(output, input): (rise, fall, slew, load)}."""
+    supply = cell.supplies
     if not supply:
         raise CheckError(f"{cell.name}: no supply pins")
-    data = [p for p in cell.pins if p.role not in SUPPLY_ROLES]
+    data = [p for p in cell.pins if p not in supply]
     powered = " && ".join(f"({p.name} === 1'b{0 if p.role == 'ground' else 1})" for p in supply)
     ins, outs = cell.inputs, cell.outputs
     summary = ", ".join(f"{o.name} = {cell.function[o.name]}" for o in outs)
@@ -108,7 +107,6 @@ def module_text(cell, delays, point, lib_name) -> str:
     lines += ["`ifdef USE_POWER_PINS",
               "\tinput " + ", ".join(p.name for p in supply) + ";",
               f"\twire powered = {powered};"]
-    exprs = {o.name: function_inputs(cell, o.name)[0] for o in outs}
     lines += [f"\tassign {o} = powered ? {e} : 1'bx;" for o, e in exprs.items()]
     lines += ["`else"] + [f"\tassign {o} = {e};" for o, e in exprs.items()] + ["`endif", ""]
     lines.append("\tspecify")
@@ -118,14 +116,10 @@ def module_text(cell, delays, point, lib_name) -> str:
     return "\n".join(lines)
 
 
-def library_cells(lib):
-    return [str(g.args[0]) for g in lib.get_groups("cell") if g.args]
-
-
 def write(lib_path, out_path, point=DEFAULT_POINT, descriptions=None):
     """Modules of every library cell with the verilog view; returns the text."""
     lib = read_library(lib_path)
-    names = library_cells(lib)
+    names = [str(g.args[0]) for g in lib.get_groups("cell") if g.args]
     if not names:
         raise CheckError(f"{lib_path}: no cells")
     descriptions = dict(descriptions or {})
@@ -139,13 +133,14 @@ def write(lib_path, out_path, point=DEFAULT_POINT, descriptions=None):
         cell = descriptions[name]
         if "verilog" not in cell.views:
             continue
-        delays = {}
+        exprs, delays = {}, {}
         for o in cell.outputs:
-            for inp in function_inputs(cell, o.name)[1]:
-                delays[(o.name, inp)] = liberty_delays(lib_path, name, o.name, inp, point, lib)
+            exprs[o.name], used = function_inputs(cell, o.name)
+            for inp in used:
+                delays[(o.name, inp)] = liberty_delays(lib, name, o.name, inp, point)
         if not delays:
             raise CheckError(f"{name}: no timing arc")
-        parts.append(module_text(cell, delays, point, Path(lib_path).name))
+        parts.append(module_text(cell, exprs, delays, point, Path(lib_path).name))
     if not parts:
         raise CheckError(f"{lib_path}: no cell of the library has the verilog view")
     text = "\n".join(parts)

@@ -5,10 +5,10 @@
 
 Each function reads `src` with liberty-parser, changes one figure of one
 cell (or breaks the file) and writes `dst`.  The cell is named by the
-caller; a table belongs to the cell's timing (or internal_power) group of
-output `pin` (default: the cell's only output) related to input `related`
-(default: the group's only one).  `roundtrip` changes nothing, so a test can
-show that a copy written this way passes when undamaged.
+caller; a table belongs to the only timing (or internal_power) group of the
+cell's only output, and a cell with more of either is refused.  `roundtrip`
+changes nothing, so a test can show that a copy written this way passes when
+undamaged.
 """
 
 from pathlib import Path
@@ -36,29 +36,27 @@ def _cell(lib, cell):
     return found[0]
 
 
-def _output(lib, cell, pin=None):
-    pins = [g for g in _cell(lib, cell).get_groups("pin")
-            if (pin is None and g["direction"] == "output") or (pin is not None and str(g.args[0]) == pin)]
-    assert len(pins) == 1, f"{cell}: one output pin {pin or ''} expected"
+def _output(lib, cell):
+    pins = [g for g in _cell(lib, cell).get_groups("pin") if g["direction"] == "output"]
+    assert len(pins) == 1, f"{cell}: one output pin expected"
     return pins[0]
 
 
-def _table_group(lib, table, cell, pin=None, related=None):
+def _table_group(lib, table, cell):
     parent = "internal_power" if table.endswith("_power") else "timing"
-    groups = [g for g in _output(lib, cell, pin).get_groups(parent)
-              if related is None or _s(g["related_pin"]) == related]
+    groups = _output(lib, cell).get_groups(parent)
     assert len(groups) == 1, f"{cell}: one {parent} group expected"
     return groups[0].get_group(table)
 
 
-def table_value(src, table, i, j, cell, pin=None, related=None):
-    rows = _table_group(_load(src), table, cell, pin, related)["values"]
+def table_value(src, table, i, j, cell):
+    rows = _table_group(_load(src), table, cell)["values"]
     return float(str(rows[i].value).split(",")[j])
 
 
-def _set_table(src, dst, table, i, j, fn, cell, pin=None, related=None):
+def _set_table(src, dst, table, i, j, fn, cell):
     lib = _load(src)
-    grp = _table_group(lib, table, cell, pin, related)
+    grp = _table_group(lib, table, cell)
     rows = list(grp["values"])
     cells = [x.strip() for x in str(rows[i].value).split(",")]
     cells[j] = repr(fn(float(cells[j])))
@@ -71,25 +69,25 @@ def roundtrip(src, dst):
     return _save(_load(src), dst)
 
 
-def scale_table_value(src, dst, table, i, j, factor, cell, pin=None, related=None):
+def scale_table_value(src, dst, table, i, j, factor, cell):
     """One table entry times `factor` (0.5: one delay halved)."""
-    return _set_table(src, dst, table, i, j, lambda v: v * factor, cell, pin, related)
+    return _set_table(src, dst, table, i, j, lambda v: v * factor, cell)
 
 
-def set_table_value(src, dst, table, i, j, value, cell, pin=None, related=None):
+def set_table_value(src, dst, table, i, j, value, cell):
     """One table entry replaced by `value` (in the library's unit)."""
-    return _set_table(src, dst, table, i, j, lambda v: value, cell, pin, related)
+    return _set_table(src, dst, table, i, j, lambda v: value, cell)
 
 
-def shift_table_value(src, dst, table, i, j, delta, cell, pin=None, related=None):
+def shift_table_value(src, dst, table, i, j, delta, cell):
     """One table entry plus `delta` (in the library's unit)."""
-    return _set_table(src, dst, table, i, j, lambda v: v + delta, cell, pin, related)
+    return _set_table(src, dst, table, i, j, lambda v: v + delta, cell)
 
 
-def shift_index(src, dst, table, index_name, k, delta, cell, pin=None, related=None):
+def shift_index(src, dst, table, index_name, k, delta, cell):
     """Entry k of one table's index_1/index_2 plus `delta` (library unit)."""
     lib = _load(src)
-    grp = _table_group(lib, table, cell, pin, related)
+    grp = _table_group(lib, table, cell)
     (row,) = grp[index_name]
     cells = [x.strip() for x in str(row.value).split(",")]
     cells[k] = repr(float(cells[k]) + delta)
