@@ -47,6 +47,16 @@ def schematic_fingers(cell):
     return fingers
 
 
+def schematic_widths(cell):
+    """{model: gate width in um (W summed; W is a device's total over its
+    fingers, all m=1)} from axle.cells.device_sizes."""
+    models = schematic_devices(cell)
+    widths = {}
+    for name, (w, _, _) in cells.device_sizes(cell).items():
+        widths[models[name]] = widths.get(models[name], 0.0) + w
+    return widths
+
+
 @pytest.fixture(scope="module")
 def extracted(cell, tmp_path_factory):
     """(netlist path, facts) of the cell's GDS; fails when the GDS is missing."""
@@ -84,8 +94,9 @@ def test_cell_extracts_with_schematic_devices_and_capacitors(cell, extracted):
     assert facts["devices_schematic"] == len(schematic_devices(cell))
     assert facts["devices_extracted"] == sum(fingers.values())
     assert facts["mos_fingers_extracted"] == facts["mos_fingers_schematic"] == fingers
-    assert facts["mos_width_um_extracted"] == pytest.approx(facts["mos_width_um_schematic"],
-                                                            abs=pex.WIDTH_TOL_UM)
+    widths = schematic_widths(cell)
+    assert facts["mos_width_um_schematic"] == pytest.approx(widths, abs=pex.WIDTH_TOL_UM)
+    assert facts["mos_width_um_extracted"] == pytest.approx(widths, abs=pex.WIDTH_TOL_UM)
     assert facts["schematic"] == str(cell.cdl)
     assert facts["capacitors"] > 0 and facts["capacitance_total_fF"] > 0
     assert {p.upper() for p in facts["ports"]} == {p.upper() for p in cell.ports}

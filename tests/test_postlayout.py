@@ -29,6 +29,7 @@ import numpy as np
 import pytest
 
 from axle import cells
+from axle.char import ngspice as ng
 from axle.signoff import pex, postlayout as pl
 
 MODEL = Path(os.environ.get("AXLE_VERILOG", common.LIB / "axle.v"))
@@ -72,7 +73,7 @@ def output_nmos_fingers(cell):
 
 def schematic_netlist(cell, path):
     """The hand schematic with its devices as X instances (the damage's input form)."""
-    path.write_text(cell.cdl.read_text().replace("\nM", "\nXM"))
+    path.write_text(ng.for_ngspice(cell.cdl.read_text()))
     return path
 
 
@@ -109,12 +110,15 @@ def swept(cell, extracted, model, tmp_path_factory):
     return rc, text, json.loads((workdir / "sweep.json").read_text())
 
 
-def test_gate_passes_on_extracted_netlist(cell, extracted, model, tmp_path):
-    ok, reasons, results, _ = pl.gate(extracted, model, tmp_path, cell=cell.name)
-    for r in results:
+def test_gate_passes_on_extracted_netlist(swept):
+    # the sweep command ran the gate first, at the library's VDDL
+    _, _, report = swept
+    gate = report["gate"]
+    for r in gate["results"]:
         print(r)
-    assert ok, reasons
-    assert sorted(r.corner for r in results) == ["sf", "tt"]
+    assert gate["ok"], gate["reasons"]
+    assert gate["vddl"] == pl.VDDL_GATE
+    assert sorted(r["corner"] for r in gate["results"]) == ["sf", "tt"]
 
 
 def test_stuck_output_fails_at_both_corners_extracted(cell, extracted, model, tmp_path):
@@ -257,7 +261,11 @@ def test_pins_come_from_the_description(cell, tmp_path):
     net.write_text(text)
     assert pl.netlist_ports(net, other) == [renamed.get(p, p) for p in cell.ports]
     model = stand_in.write(tmp_path / "renamed.v", [stand_in.for_cell(other)])
-    ok, reasons, _, _ = pl.gate(net, model, tmp_path / "run", cell=other)
+    b = pl.bench(other)
+    assert (b.data_input, b.data_output) == ("DIN", "ZOUT")
+    assert pl.bench(b) is b
+    # the gate takes the Bench as it is
+    ok, reasons, _, _ = pl.gate(net, model, tmp_path / "run", cell=b)
     assert ok, reasons
     # the same netlist read with the cell's own pin names: ports unknown and missing
     ok, reasons, _, _ = pl.gate(net, model, tmp_path / "run2", cell=cell)
@@ -281,10 +289,11 @@ def test_description_outside_the_family_shape_fails(cell, change, tmp_path):
     else:
         del pins[gnd]
     other = dataclasses.replace(cell, pins=tuple(pins))
-    with pytest.raises(pl.GateError):
+    with pytest.raises(pl.GateError) as refused:
         pl.bench(other)
+    # the gate stops at the description, before the netlist or the model
     ok, reasons, _, _ = pl.gate(cell.cdl, BROKEN_MODEL, tmp_path, cell=other)
-    assert not ok and len(reasons) == 1
+    assert not ok and reasons == [str(refused.value)]
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -345,7 +354,9 @@ def test_substrate_port_is_tied_to_vss(cell, buffer_model, tmp_path):
     net = tmp_path / "sub.spice"
     text = cell.cdl.read_text().replace(_subckt_line(cell),
                                         ".SUBCKT %s %s" % (cell.name, " ".join(reordered)))
-    net.write_text(text.replace(" %s %s sg13_lv_nmos" % (gnd, gnd), " %s sub! sg13_lv_nmos" % gnd))
+    bulk = " %s %s sg13_lv_nmos" % (gnd, gnd)
+    assert text.count(bulk) >= 1
+    net.write_text(text.replace(bulk, " %s sub! sg13_lv_nmos" % gnd))
     assert "SUB!" in [p.upper() for p in pl.netlist_ports(net, cell.name)]
     ok, reasons, _, _ = pl.gate(net, buffer_model, tmp_path / "run", cell=cell.name)
     assert ok, reasons

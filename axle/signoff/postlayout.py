@@ -4,10 +4,12 @@
     python -m axle.signoff.postlayout sweep --cell C --netlist N [--verilog V] [--workdir D]
 
 The cell (axle.cells) names the subcircuit and the Verilog module and gives
-the pins and their roles: the lsup family has one data input in the low
-supply's (VDDL) domain, one data output in the power supply's (VDD) domain,
-and one power, one low supply and one ground pin.  A description that does
-not fit that shape is an error, never a guess.
+the pins and their roles.  Its data input and output are the characteriser's
+reading of the description (axle.char.lsup.bench_of, the lsup family's
+shape); the gate further needs one power, one low supply and one ground pin,
+the data input in the low supply's (VDDL) domain and the data output in the
+power supply's (VDD) domain.  A description that does not fit is an error,
+never a guess.
 
 gate: the input sequence STIMULUS, one value per half-period of a 1 MHz
 clock (at least 8 toggles, held values included), drives the data input from
@@ -53,13 +55,12 @@ import numpy as np
 
 from axle import cells as cell_list
 from axle.char import ngspice as ng
+from axle.char import lsup
 from axle.char.lsup import minimum_working_vddl
+from axle.views.liberty import RecordError
 from axle.signoff.pex import PexError, find_circuit, read_netlist
 
 REPO = Path(__file__).resolve().parents[2]
-# default cell of gate() for callers written before the cell list; the CLI
-# has no default
-CELL = "axle_lsup_1"
 # The specification's Use case 1 corners (typical; slow-NMOS/fast-PMOS at
 # 1.32 V and 0 C) and the deck plumbing are shared with the characteriser.
 CORNERS = ng.CORNERS
@@ -94,45 +95,52 @@ class GateError(RuntimeError):
 
 @dataclass(frozen=True)
 class Bench:
-    """What the bench needs of the cell's description."""
-    cell: str
-    data_input: str           # pin names
-    data_output: str
+    """What the bench needs of the cell's description: the characteriser's
+    reading of it (data input and output) and the node of each pin."""
+    shape: lsup.Bench
     nodes: dict               # upper-case pin name -> bench node
 
+    @property
+    def cell(self):
+        return self.shape.cell
 
-def bench(cell):
-    """Bench of a cell (a name of the cell list or an axle.cells.Cell).
+    @property
+    def data_input(self):
+        return self.shape.data_in
 
-    The lsup family: exactly one data input, in the low supply's domain, one
-    data output, in the power supply's domain, and one pin of each supply role.
+    @property
+    def data_output(self):
+        return self.shape.data_out
+
+
+def bench(cell, vddl=VDDL_GATE, corner=None):
+    """Bench of a cell (a name of the cell list, an axle.cells.Cell, or a
+    Bench, returned as it is).
+
+    The family's shape (one data input on the low supply, one output on the
+    power supply, one pin of each supply role) is lsup.bench_of's, at the
+    gate's conditions (corner: a name of CORNERS, default the first; vddl);
+    the gate adds its nodes and keeps the substrate port's name free.
     """
+    if isinstance(cell, Bench):
+        return cell
     if not isinstance(cell, cell_list.Cell):
         try:
             cell = cell_list.load(cell)
         except cell_list.CellError as exc:
             raise GateError(str(exc)) from exc
-    by_role = {role: cell.pins_of(role) for role in ROLE_NODES}
-    odd = [p.name for p in cell.pins if p.role not in ROLE_NODES]
-    wrong = {role: [p.name for p in pins] for role, pins in by_role.items() if len(pins) != 1}
-    if odd or wrong:
-        raise GateError("%s: the gate needs one pin of each role %s; roles %s%s"
-                        % (cell.name, sorted(ROLE_NODES), wrong,
-                           ", pins of other roles %s" % odd if odd else ""))
-    pin = {role: pins[0] for role, pins in by_role.items()}
-    if pin["data input"].domain != pin["low supply"].domain:
-        raise GateError("%s: data input %s is in domain %s, not the low supply's %s"
-                        % (cell.name, pin["data input"].name, pin["data input"].domain,
-                           pin["low supply"].domain))
-    if pin["data output"].domain != pin["power"].domain:
-        raise GateError("%s: data output %s is in domain %s, not the power supply's %s"
-                        % (cell.name, pin["data output"].name, pin["data output"].domain,
-                           pin["power"].domain))
+    corner = next(iter(CORNERS)) if corner is None else corner
+    if corner not in CORNERS:
+        raise GateError("unknown corner %r, not one of %s" % (corner, sorted(CORNERS)))
+    try:
+        shape = lsup.bench_of(cell, lsup.Conditions(CORNERS[corner], vddl))
+    except (lsup.FamilyError, RecordError) as exc:
+        raise GateError(str(exc)) from exc
     nodes = {p.name.upper(): ROLE_NODES[p.role] for p in cell.pins}
     clash = sorted(set(nodes) & set(SUBSTRATE_PORTS))
     if clash:
         raise GateError("%s: pins %s share the substrate port's name" % (cell.name, clash))
-    return Bench(cell.name, pin["data input"].name, pin["data output"].name, nodes)
+    return Bench(shape, nodes)
 
 
 @dataclass(frozen=True)
@@ -187,10 +195,10 @@ def testbench(stimulus, b):
     return "\n".join(lines)
 
 
-def verilog_expected(model, stimulus, workdir, cell=CELL):
+def verilog_expected(model, stimulus, workdir, cell):
     """Samples of the cell's output from its module in the Verilog model:
     list of '0', '1', 'x' or 'z'.  cell: a name, an axle.cells.Cell or a Bench."""
-    b = cell if isinstance(cell, Bench) else bench(cell)
+    b = bench(cell)
     model, workdir = Path(model), Path(workdir)
     if not model.is_file():
         raise GateError("Verilog model %s is missing" % model)
@@ -226,14 +234,14 @@ def verilog_expected(model, stimulus, workdir, cell=CELL):
 
 # --- ngspice -----------------------------------------------------------------
 
-def netlist_ports(netlist_path, cell=CELL):
+def netlist_ports(netlist_path, cell):
     """Port names of the cell's subcircuit, in the file's order; each one a
     pin of the description or the substrate port, and every pin present."""
     return list(dut(netlist_path, cell).ports)
 
 
-def dut(netlist_path, cell=CELL):
-    b = cell if isinstance(cell, Bench) else bench(cell)
+def dut(netlist_path, cell):
+    b = bench(cell)
     try:
         netlist = read_netlist(netlist_path)
         circuit = find_circuit(netlist, b.cell)
@@ -516,7 +524,7 @@ MAX_SWEEP_RUNS = len(CORNERS) * (len(grid(VDDL_LO, VDDL_HI, VDDL_COARSE))
 
 # --- drivers -----------------------------------------------------------------
 
-def _prepare(netlist, verilog, workdir, stimulus, cell=CELL):
+def _prepare(netlist, verilog, workdir, stimulus, cell):
     """(Dut, expected samples); GateError when an input cannot be used."""
     netlist = Path(netlist)
     b = bench(cell)
@@ -529,15 +537,26 @@ def _prepare(netlist, verilog, workdir, stimulus, cell=CELL):
     return d, expected
 
 
+def _first(corners):
+    return next(iter(corners), None)
+
+
 def gate(netlist, verilog, workdir, vddl=VDDL_GATE, corners=tuple(CORNERS), stimulus=STIMULUS,
-         with_figures=False, cell=CELL):
-    """Runs the functional gate on `cell` (a name of the cell list or an
-    axle.cells.Cell); returns (ok, reasons, results, figures by corner)."""
+         with_figures=False, *, cell):
+    """Runs the functional gate on `cell` (a name of the cell list, an
+    axle.cells.Cell or a Bench); returns (ok, reasons, results, figures by corner)."""
     workdir = Path(workdir)
     try:
-        d, expected = _prepare(netlist, verilog, workdir, stimulus, cell)
+        d, expected = _prepare(netlist, verilog, workdir, stimulus,
+                               bench(cell, vddl, _first(corners)))
     except GateError as exc:
         return False, [str(exc)], [], {}
+    return _gate(netlist, d, expected, workdir, vddl, corners, stimulus, with_figures)
+
+
+def _gate(netlist, d, expected, workdir, vddl, corners, stimulus, with_figures):
+    """The gate on a prepared Dut and its expected samples."""
+    workdir = Path(workdir)
 
     def one(name):
         corner = CORNERS[name]
@@ -560,10 +579,16 @@ def gate(netlist, verilog, workdir, vddl=VDDL_GATE, corners=tuple(CORNERS), stim
     return ok, reasons, results, figs
 
 
-def sweep(netlist, verilog, workdir, corners=tuple(CORNERS), stimulus=STIMULUS, cell=CELL):
+def sweep(netlist, verilog, workdir, corners=tuple(CORNERS), stimulus=STIMULUS, *, cell):
     """Minimum working VDDL per corner; returns ({corner: {"points", "least"}}, runs)."""
+    d, expected = _prepare(netlist, verilog, workdir, stimulus,
+                           bench(cell, corner=_first(corners)))
+    return _sweep(netlist, d, expected, workdir, corners, stimulus)
+
+
+def _sweep(netlist, d, expected, workdir, corners, stimulus):
+    """The sweep on a prepared Dut and its expected samples."""
     workdir = Path(workdir)
-    d, expected = _prepare(netlist, verilog, workdir, stimulus, cell)
     runs = []
 
     def one(job):
@@ -629,7 +654,7 @@ def main(argv=None):
         return status
 
     try:
-        b = bench(args.cell)
+        b = bench(args.cell, args.vddl)
         verilog = Path(args.verilog) if args.verilog else default_verilog()
     except GateError as exc:
         say("GATE FAIL %s: %s" % (args.cell, exc))
@@ -637,14 +662,19 @@ def main(argv=None):
     say("cell %s: netlist %s, model %s, stimulus %s on %s (%d toggles), %g MHz, load %g fF on %s"
         % (b.cell, args.netlist, verilog, "".join(map(str, STIMULUS)), b.data_input,
            toggles(STIMULUS), CLOCK_HZ / 1e6, LOAD_F * 1e15, b.data_output))
+    # the netlist read and the model run once, for the gate and the sweep
     try:
-        ports = netlist_ports(args.netlist, b)
-        tied = [p for p in ports if p.upper() in SUBSTRATE_PORTS]
-        say("ports by name: %s%s" % (" ".join(ports), "; %s tied to VSS" % ", ".join(tied) if tied else ""))
-    except GateError:
-        pass   # the gate below reports it
-    ok, reasons, results, figs = gate(args.netlist, verilog, workdir, args.vddl,
-                                      with_figures=(args.command == "sweep"), cell=b.cell)
+        d, expected = _prepare(args.netlist, verilog, workdir, STIMULUS, b)
+    except GateError as exc:
+        d, expected = None, None
+        ok, reasons, results, figs = False, [str(exc)], [], {}
+    else:
+        tied = [p for p in d.ports if p.upper() in SUBSTRATE_PORTS]
+        say("ports by name: %s%s" % (" ".join(d.ports),
+                                     "; %s tied to VSS" % ", ".join(tied) if tied else ""))
+        ok, reasons, results, figs = _gate(args.netlist, d, expected, workdir, args.vddl,
+                                           tuple(CORNERS), STIMULUS,
+                                           with_figures=(args.command == "sweep"))
     _print_gate(say, ok, reasons, results, args.vddl, b.cell)
     report = {"cell": b.cell,
               "gate": {"ok": ok, "reasons": reasons, "vddl": args.vddl,
@@ -652,7 +682,9 @@ def main(argv=None):
     status = 0 if ok else 1
     if args.command == "sweep":
         try:
-            swept, nruns = sweep(args.netlist, verilog, workdir, cell=b.cell)
+            if d is None:
+                raise GateError(reasons[0])
+            swept, nruns = _sweep(args.netlist, d, expected, workdir, tuple(CORNERS), STIMULUS)
         except GateError as exc:
             say("SWEEP FAIL %s: %s" % (b.cell, exc))
             swept, nruns, status = {}, 0, 1

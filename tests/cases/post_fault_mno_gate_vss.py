@@ -1,6 +1,6 @@
 """Deliberate test bug: ties the output pull-down's gate to ground in a COPY.
 
-damage(src, dst, output="X", ground="VSS") copies a SPICE netlist of a level
+damage(src, dst, output, ground) copies a SPICE netlist of a level
 shifter (kit MOS as X instances, nodes D G S B on the instance line) and
 rewires to `ground` the gate of every sg13_lv_nmos whose drain or source is
 the output net (the output inverter's NMOS, MNO in the schematic), so the
@@ -15,7 +15,7 @@ cannot silently miss.
 from pathlib import Path
 
 
-def damage(src, dst, output="X", ground="VSS"):
+def damage(src, dst, output, ground):
     lines = Path(src).read_text().splitlines()
     hits = 0
     for i, line in enumerate(lines):
