@@ -5,8 +5,8 @@
 #   AXLE_SHIFTERS  the Axle masters in the chain (read by the Tcl below)
 #   AXLE_GDS       the GDS file of each of them
 #   AXLE_LEF / AXLE_LIB  the Axle LEF and Liberty (every cell in each)
-#   AXLE_DIE_AREA / AXLE_CORE_AREA  the die, grown so that the shifter column
-#                  has one R0 double-height row for each shifter
+#   AXLE_DIE_AREA / AXLE_CORE_AREA  the die, grown so that it has n + 1 R0
+#                  double-height rows for n shifters (one per shifter above the first)
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 AXLE_ROOT := $(abspath $(BLOCK_DIR)/..)
 
@@ -14,11 +14,8 @@ export DESIGN_NAME     = axle_chain
 export DESIGN_NICKNAME = axle_chain
 export PLATFORM        = ihp-sg13g2
 
-export AXLE_LEF ?= $(AXLE_ROOT)/lib/axle.lef
+# Default for `make print-LIB_FILES` without axle.signoff.block (tests/test_sdc.py).
 export AXLE_LIB ?= $(AXLE_ROOT)/build/lib/axle_typ_1p20V_25C.lib
-export AXLE_VERILOG ?=
-export AXLE_SHIFTERS ?=
-export AXLE_GDS ?=
 
 export VERILOG_FILES = $(AXLE_VERILOG)
 export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
@@ -38,9 +35,7 @@ export LAYER_PARASITICS_FILE = $(PLATFORM_DIR)/setRC.tcl
 export DONT_USE_CELLS += $(AXLE_SHIFTERS)
 export DONT_BUFFER_PORTS = 1
 
-# The platform's power ring wants a core of 100 um or more.
-export AXLE_DIE_AREA  ?= 0 0 150 150
-export AXLE_CORE_AREA ?= 17.5 17.5 132.5 132.5
+# axle.signoff.block.floorplan: the platform's power ring wants a core of 100 um or more.
 export DIE_AREA  = $(AXLE_DIE_AREA)
 export CORE_AREA = $(AXLE_CORE_AREA)
 export PLACE_DENSITY = 0.30
@@ -57,4 +52,3 @@ export POST_PDN_TCL      = $(BLOCK_DIR)/restore_rows.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export OR_SEED = 42
-export NUM_CORES ?= 2

@@ -71,8 +71,7 @@ def signoff(chosen):
         assert s.get("lanes_per_cell") == LANES, s.get("lanes_per_cell")
         return s
     views = B.defaults(build=common.BUILD, lib_dir=common.LIB, chosen=chosen)
-    assert B.views_problems(views, chosen) == []
-    return B.run(WORK, views, chosen)
+    return B.run(WORK, views, chosen)       # its flow step reports missing views
 
 
 @pytest.mark.parametrize("step", ["flow", "pdn", "place", "cdl", "drc", "lvs", "sta"])
@@ -99,6 +98,13 @@ def test_results_rejudged(signoff, chosen):
     (lvsdb,) = (WORK / "lvs" / "run").glob("*.lvsdb")
     assert B.lvs_verdict(lvsdb, (WORK / "lvs.log").read_text())[0]
     assert B.sta_verdict((WORK / "sta.log").read_text(), signoff["views"]["lib"], chosen)[0]
+
+
+def test_sta_read_the_parasitics(signoff):
+    """OpenSTA timed the block with the flow's SPEF (a missing one fails the flow step)."""
+    script = (WORK / "sta.tcl").read_text().splitlines()
+    spef = B.results_dir(WORK) / "6_final.spef"
+    assert f"read_spef {spef}" in script and spef.is_file()
 
 
 def test_generated_chain_uses_every_cell(signoff, chosen):
@@ -182,43 +188,40 @@ def test_r0_rows_of_the_default_die():
     assert B.r0_rows(0.0) == 0
 
 
-def test_views_problems(tmp_path):
+def _views(tmp_path, cells):
+    """View files of these cells, all there (files are judged for existence only)."""
     views = {"lef": tmp_path / "a.lef", "lib": tmp_path / "a.lib",
-             "gds": {c.name: tmp_path / f"{c.name}.gds" for c in ALL},
-             "cdl": {c.name: c.cdl for c in ALL}}
-    assert B.views_problems(views, ALL)                        # nothing there
-    views["lef"].write_text("".join(f"MACRO {c.name}\nEND {c.name}\n" for c in ALL))
-    liberty_case.liberty(views["lib"], [c.name for c in ALL])
-    for c in ALL:
-        views["gds"][c.name].write_text("x")
-    assert B.views_problems(views, ALL) == []
-    for c in ALL:                                              # one cell's view missing
-        views["gds"][c.name].unlink()
-        assert any(c.name in p for p in B.views_problems(views, ALL))
-        views["gds"][c.name].write_text("x")
-        views["lef"].write_text("".join(f"MACRO {d.name}\nEND {d.name}\n" for d in ALL
-                                        if d is not c))
-        assert any(c.name in p for p in B.views_problems(views, ALL))
-        views["lef"].write_text("".join(f"MACRO {d.name}\nEND {d.name}\n" for d in ALL))
-        liberty_case.liberty(views["lib"], [d.name for d in ALL if d is not c])
-        assert any(c.name in p for p in B.views_problems(views, ALL))
-        liberty_case.liberty(views["lib"], [d.name for d in ALL])
+             "gds": {c.name: tmp_path / f"{c.name}.gds" for c in cells},
+             "cdl": {c.name: c.cdl for c in cells}}
+    for p in [views["lef"], views["lib"]] + list(views["gds"].values()):
+        p.write_text("x")
+    return views
 
 
-def _flow_vars(env, names):
-    """Values the flow sees, asked from OpenROAD-flow-scripts (make print-VAR)."""
-    import subprocess
-    out = subprocess.run(
-        ["make", "-s", "-f", str(B.FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={B.BLOCK / 'config.mk'}",
-         "WORK_HOME=/nonexistent-not-written"] + [f"print-{n}" for n in names],
-        capture_output=True, text=True, timeout=120, cwd="/tmp", env=dict(os.environ, **env))
-    vals = {}
-    for line in out.stdout.splitlines():
-        m = re.match(r"^(\w+): ?(.*)$", line)
-        if m:
-            vals[m.group(1)] = m.group(2).split()
-    assert out.returncode == 0 and set(names) <= set(vals), (out.returncode, out.stderr[-2000:])
-    return vals
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_views_problems_all_there(tmp_path, order):
+    assert B.views_problems(_views(tmp_path, _ordered(order)), _ordered(order)) == []
+
+
+@pytest.mark.parametrize("kind", ["lef", "lib"])
+def test_views_problems_library_view_missing(tmp_path, kind):
+    views = _views(tmp_path, ALL)
+    views[kind].unlink()
+    bad = B.views_problems(views, ALL)
+    assert len(bad) == 1 and str(views[kind]) in bad[0], bad
+
+
+@pytest.mark.parametrize("bad,order", ONE_FAILS)
+@pytest.mark.parametrize("kind", ["gds", "cdl"])
+def test_views_problems_one_cell_missing(tmp_path, bad, order, kind):
+    cells = _ordered(order)
+    views = _views(tmp_path, cells)
+    if kind == "gds":
+        views["gds"][bad].unlink()
+    else:
+        views["cdl"][bad] = tmp_path / "absent.cdl"
+    found = B.views_problems(views, cells)
+    assert len(found) == 1 and found[0].startswith(f"{bad} {kind} "), found
 
 
 @pytest.mark.parametrize("order", ["listed", "reversed"])
@@ -228,8 +231,8 @@ def test_cell_list_reaches_the_flow(tmp_path, order):
     cells = _ordered(order)
     views = B.defaults(build=tmp_path / "build", lib_dir=tmp_path / "lib", chosen=cells)
     env = B.flow_env(tmp_path / "run", views, cells)
-    v = _flow_vars(env, ["DONT_USE_CELLS", "ADDITIONAL_GDS", "GDS_FILES", "VERILOG_FILES",
-                         "DIE_AREA", "CORE_AREA", "ADDITIONAL_LEFS", "ADDITIONAL_TYP_LIBS"])
+    v = common.flow_vars(["DONT_USE_CELLS", "ADDITIONAL_GDS", "GDS_FILES", "VERILOG_FILES",
+                          "DIE_AREA", "CORE_AREA", "ADDITIONAL_LEFS", "ADDITIONAL_TYP_LIBS"], env)
     for c in cells:
         assert c.name in v["DONT_USE_CELLS"], c.name
         assert str(tmp_path / "build" / "gds" / f"{c.name}.gds") in v["GDS_FILES"], c.name
@@ -245,7 +248,7 @@ def test_cell_list_reaches_the_flow(tmp_path, order):
 def test_grown_die_reaches_the_flow(tmp_path):
     views = B.defaults(build=tmp_path, lib_dir=tmp_path, chosen=ALL)
     env = B.flow_env(tmp_path, views, ALL, lanes=8)        # more shifters than 150 um holds
-    v = _flow_vars(env, ["DIE_AREA", "CORE_AREA"])
+    v = common.flow_vars(["DIE_AREA", "CORE_AREA"], env)
     assert v["DIE_AREA"] == ["0", "0", "150", f"{B.die_height(8 * len(ALL)):g}"]
     assert float(v["DIE_AREA"][3]) > B.DIE_WIDTH
 
@@ -307,10 +310,24 @@ def test_flow_verdict_one_cell_off(tmp_path, bad, order, delta):
     assert all(c.name not in msg for c in cells if c.name != bad), msg
 
 
-def test_flow_verdict_missing_output(tmp_path):
+# every result a later step reads: the merged GDS (DRC, LVS), the database
+# (pdn, place, cdl), the netlist, constraints and parasitics (OpenSTA)
+FLOW_OUTPUTS = ["6_final.gds", "6_final.odb", "6_final.v", "6_final.sdc", "6_final.spef"]
+
+
+def test_flow_verdict_all_outputs_pass(tmp_path):
+    assert sorted(B.FLOW_OUTPUTS) == sorted(FLOW_OUTPUTS)
     res = netlist_case.results(tmp_path, [(c.name, LANES) for c in ALL])
-    (res / "6_final.gds").unlink()
-    assert not B.flow_verdict(res, ALL)[0]
+    assert sorted(p.name for p in res.iterdir()) == sorted(FLOW_OUTPUTS)
+    assert B.flow_verdict(res, ALL)[0]
+
+
+@pytest.mark.parametrize("name", FLOW_OUTPUTS)
+def test_flow_verdict_missing_output(tmp_path, name):
+    res = netlist_case.results(tmp_path, [(c.name, LANES) for c in ALL])
+    (res / name).unlink()
+    ok, msg = B.flow_verdict(res, ALL)
+    assert not ok and name in msg, msg
 
 
 def test_flow_verdict_garbled(tmp_path):
@@ -343,7 +360,9 @@ def test_pdn_verdict_unfinished_or_empty():
 
 
 # --- placement verdict -------------------------------------------------------------
-STRIPE = (45.22, 47.42)
+STRIPE = (45.22, 47.42)            # x range of the VDDL stripe, um
+STRIPE_Y = (18.68, 132.52)         # its y range
+TRACK_H = 0.3                      # height of a shifter's Metal2 VDDL track
 
 
 def _place_log(cells, bad=None, what=None, x0=40.8, x1=None):
@@ -367,17 +386,25 @@ def _place_log(cells, bad=None, what=None, x0=40.8, x1=None):
                     t1 = round(STRIPE[1] - 0.01, 6)
                 elif what == "track_right":     # track starts just inside the stripe
                     t0 = round(STRIPE[0] + 0.01, 6)
-                elif what == "track_above":     # track above the stripe's end
+                elif what == "track_above":     # track far above the stripe's end
                     y = 140.0
+                elif what == "track_below_start":   # track starts 0.01 below the stripe
+                    y = round(STRIPE_Y[0] - 0.01, 6)
+                elif what == "track_past_end":      # track ends 0.01 above the stripe
+                    y = round(STRIPE_Y[1] + 0.01 - TRACK_H, 6)
+                elif what == "track_at_start":      # track's bottom edge on the stripe's
+                    y = STRIPE_Y[0]
+                elif what == "track_at_end":        # track's top edge on the stripe's
+                    y = round(STRIPE_Y[1] - TRACK_H, 6)
                 elif what in ("no_track", "two_tracks"):
                     n_tracks = 0 if what == "no_track" else 2
                 elif what == "missing":
                     i += 1
                     continue
             lines.append(f"AXLE_SHIFTER u_ls_{i} {c.name} {orient} {row}")
-            lines += [f"AXLE_TRACK u_ls_{i} {t0} {t1} {y} {round(y + 0.3, 6)}"] * n_tracks
+            lines += [f"AXLE_TRACK u_ls_{i} {t0} {t1} {y} {round(y + TRACK_H, 6)}"] * n_tracks
             i += 1
-    lines.append(f"AXLE_VDDL_STRIPE {STRIPE[0]} {STRIPE[1]} 18.68 132.52")
+    lines.append(f"AXLE_VDDL_STRIPE {STRIPE[0]} {STRIPE[1]} {STRIPE_Y[0]} {STRIPE_Y[1]}")
     return "\n".join(lines + ["AXLE_PLACE_DONE", ""])
 
 
@@ -392,9 +419,28 @@ def test_place_verdict_track_edges_at_the_stripe_pass():
     assert B.place_verdict(_place_log(ALL, x1=STRIPE[1]), ALL)[0]
 
 
+@pytest.mark.parametrize("edge,order", [(c.name, order) for c in ALL
+                                        for order in ("listed", "reversed")])
+@pytest.mark.parametrize("what", ["track_at_start", "track_at_end"])
+def test_place_verdict_track_y_edge_at_the_stripe_passes(edge, order, what):
+    """A track edge exactly on each y end of the stripe is under it (the cases
+    0.01 um past each end fail in test_place_verdict_one_cell_fails)."""
+    cells = _ordered(order)
+    log = _place_log(cells, edge, what)
+    tracks = [[float(v) for v in l.split()[2:]] for l in log.splitlines()
+              if l.startswith("AXLE_TRACK ")]
+    if what == "track_at_start":
+        assert sum(t[2] == STRIPE_Y[0] for t in tracks) == 1, tracks
+    else:
+        assert sum(t[3] == STRIPE_Y[1] for t in tracks) == 1, tracks
+    ok, msg = B.place_verdict(log, cells)
+    assert ok, msg
+
+
 @pytest.mark.parametrize("bad,order", ONE_FAILS)
 @pytest.mark.parametrize("what", ["orient", "row", "off_row", "track_left", "track_right",
-                                  "track_above", "no_track", "two_tracks", "missing"])
+                                  "track_above", "track_below_start", "track_past_end",
+                                  "no_track", "two_tracks", "missing"])
 def test_place_verdict_one_cell_fails(bad, order, what):
     cells = _ordered(order)
     ok, msg = B.place_verdict(_place_log(cells, bad, what), cells)

@@ -16,7 +16,6 @@ Sources of each compared value:
 Every compared value has damaged copies just past it on each side.
 """
 import re
-import subprocess
 import tkinter
 from pathlib import Path
 
@@ -29,7 +28,6 @@ from axle.signoff import block as B
 
 REPO = common.ROOT
 SDC = REPO / "block" / "constraint.sdc"
-CONFIG = REPO / "block" / "config.mk"
 PDN = REPO / "block" / "pdn.tcl"
 FLOW_HOME = kit.flow_home()
 KIT_LIB = B.KIT_TYP_LIB
@@ -122,21 +120,6 @@ def lib_corner(path):
             float(str(lib["nom_temperature"])))
 
 
-def flow_vars(config, names):
-    out = subprocess.run(
-        ["make", "-s", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={config}",
-         "WORK_HOME=/nonexistent-not-written"] + [f"print-{n}" for n in names],
-        capture_output=True, text=True, timeout=120, cwd="/tmp")
-    vals = {}
-    for line in out.stdout.splitlines():
-        m = re.match(r"^(\w+): ?(.*)$", line)
-        if m:
-            vals[m.group(1)] = m.group(2).split()
-    missing = [n for n in names if n not in vals]
-    assert out.returncode == 0 and not missing, (out.returncode, missing, out.stderr[-2000:])
-    return vals
-
-
 # --- judging -----------------------------------------------------------------
 def sdc_findings(rec, kit):
     bad = []
@@ -219,8 +202,8 @@ def test_sdc_values(kit):
 
 
 def test_flow_corner_and_rc(tmp_path):
-    v = flow_vars(CONFIG, ["LIB_FILES", "LAYER_PARASITICS_FILE", "PLATFORM_DIR",
-                           "ADDITIONAL_SITES", "PLACE_SITE", "SDC_FILE"])
+    v = common.flow_vars(["LIB_FILES", "LAYER_PARASITICS_FILE", "PLATFORM_DIR",
+                          "ADDITIONAL_SITES", "PLACE_SITE", "SDC_FILE"])
     kit_libs = [l for l in v["LIB_FILES"] if "sg13g2_stdcell" in Path(l).name]
     assert len(kit_libs) == 1, v["LIB_FILES"]
     # the Axle Liberty's corner is judged once it exists; here the kit's and the name
@@ -232,7 +215,7 @@ def test_flow_corner_and_rc(tmp_path):
 
 
 def test_axle_liberty_corner():
-    lib = B.defaults(build=common.BUILD, lib_dir=common.LIB)["lib"]
+    lib = common.BUILD / "lib" / B.LIBERTY_NAME
     assert Path(lib).is_file(), f"{lib} missing: the Axle Liberty is not built yet"
     assert corner_findings([lib], [str(FLOW_HOME / "platforms/ihp-sg13g2/setRC.tcl")],
                            FLOW_HOME / "platforms/ihp-sg13g2") == []
@@ -241,7 +224,7 @@ def test_axle_liberty_corner():
 @pytest.mark.xfail(strict=True, reason="listed miss `block-sf-corner`: the block flow times the typical corner "
                    "only; the kit ships no Liberty at the slow-NMOS/fast-PMOS 1.32 V 0 C corner")
 def test_flow_has_snfp_corner():
-    v = flow_vars(CONFIG, ["LIB_FILES", "SLOW_LIB_FILES", "FAST_LIB_FILES"])
+    v = common.flow_vars(["LIB_FILES", "SLOW_LIB_FILES", "FAST_LIB_FILES"])
     corners = {lib_corner(l)[1:] for k in v for l in v[k] if Path(l).is_file()}
     assert SPEC_SNFP in corners
 

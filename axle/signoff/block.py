@@ -1,7 +1,7 @@
 """Block sign-off: route axle_chain with OpenROAD-flow-scripts, then check it.
 
-    python -m axle.signoff.block [--work DIR] [--cell C ...] [--build B] [--lef L]
-                                 [--lib B] [--gds G ...] [--keep]
+    python -m axle.signoff.block [--run-dir DIR] [--cell C ...] [--build B]
+                                 [--lef L] [--lib LIB] [--keep]
 
 The block uses every cell with the "block" view (axle.cells.with_view), or
 the cells named by --cell: LANES_PER_CELL lanes of each, every lane an Axle
@@ -41,6 +41,7 @@ from axle import template as T
 from axle.signoff import Verdict
 from axle.signoff import drc as drc_gate
 from axle.signoff import lvs as lvs_gate
+from axle.views.liberty import PG_TYPES
 
 REPO = Path(__file__).resolve().parents[2]
 BLOCK = REPO / "block"
@@ -60,13 +61,12 @@ DRC_CATEGORIES = drc_gate.FULL_CATEGORY_COUNT
 SUPPLY_NETS = ("VDD", "VSS", "VDDL")
 # the block's net for each supply role of a cell's description
 ROLE_NET = {"power": "VDD", "low supply": "VDDL", "ground": "VSS"}
-PG_TYPE = {"power": "primary_power", "low supply": "primary_power", "ground": "primary_ground"}
 # Floorplan: die width and core margin (the platform's power ring wants a
-# core of 100 um or more); the die grows upwards until the shifter column
-# has one R0 double-height row per shifter above the first.
+# core of 100 um or more); the die grows upwards until it has n + 1 R0
+# double-height rows for n shifters (the first stays free, one per shifter above).
 DIE_WIDTH = 150.0
 CORE_MARGIN = 17.5
-NUM_CORES = 3                 # the flow ran in 62-70 s on 3 cores, 74-77 s on 2
+NUM_CORES = 3                 # the flow's NUM_CORES: it ran in 62-70 s on 3 cores, 74-77 s on 2
 # Count limits, not seconds of any one machine: generous bounds so a hang fails.
 TIMEOUT_FLOW_S = 900
 TIMEOUT_CHECK_S = 300
@@ -100,9 +100,10 @@ def block_cells(names=None):
     return chosen
 
 
+# Not liberty.py's pin helpers: the verdicts' expectations share no code with the writer.
 def _supply_of(cell, domain):
     """The supply pin of a data pin's domain (VDDL for A, VDD for X)."""
-    found = [p.name for p in cell.pins if p.role in ("power", "low supply") and p.domain == domain]
+    found = [p.name for p in cell.supplies if p.role != "ground" and p.domain == domain]
     if len(found) != 1:
         raise axle_cells.CellError(f"{cell.name}: {len(found)} supply pins of domain {domain}")
     return found[0]
@@ -169,7 +170,9 @@ def r0_rows(die_height):
 
 
 def die_height(n_shifters):
-    """Die height for a column of n shifters on R0 rows above the first one."""
+    """Die height for a column of n shifters on R0 rows above the first one.
+    A grown die went through the whole flow once, in a development run: 8
+    shifters, die 150 x 165.12 um, every step passed."""
     h = DIE_WIDTH
     while r0_rows(h) < n_shifters + 1:
         h = round(h + 2 * T.CELL_HEIGHT, 6)
@@ -177,6 +180,7 @@ def die_height(n_shifters):
 
 
 def floorplan(n_shifters):
+    """DIE_AREA and CORE_AREA of the flow for n shifters (die_height)."""
     h = die_height(n_shifters)
     die = f"0 0 {DIE_WIDTH:g} {h:g}"
     core = f"{CORE_MARGIN:g} {CORE_MARGIN:g} {DIE_WIDTH - CORE_MARGIN:g} {round(h - CORE_MARGIN, 6):g}"
@@ -195,7 +199,8 @@ def defaults(build=REPO / "build", lib_dir=REPO / "lib", chosen=None):
 
 
 def views_problems(views, chosen):
-    """What is missing from the views for these cells (empty when all is there)."""
+    """The view files missing for these cells (empty when all are there); what
+    they hold is judged by liberty_verdict, sta_verdict and the flow."""
     bad = []
     for k in ("lef", "lib"):
         if not Path(views[k]).is_file():
@@ -205,14 +210,6 @@ def views_problems(views, chosen):
             p = views[k].get(c.name)
             if p is None or not Path(p).is_file():
                 bad.append(f"{c.name} {k} {p} missing")
-    if bad:
-        return bad
-    lef, lib = Path(views["lef"]).read_text(), Path(views["lib"]).read_text()
-    for c in chosen:
-        if not re.search(rf"^\s*MACRO\s+{re.escape(c.name)}\s*$", lef, re.M):
-            bad.append(f"no MACRO {c.name} in {views['lef']}")
-        if not re.search(rf"\bcell\s*\(\s*\"?{re.escape(c.name)}\"?\s*\)", lib):
-            bad.append(f"no cell ({c.name}) in {views['lib']}")
     return bad
 
 
@@ -232,11 +229,16 @@ def results_dir(work):
 
 
 # --- verdicts (pure functions of files; the tests feed them damaged copies) ---
-def flow_verdict(res, chosen, lanes=LANES_PER_CELL):
-    """The routed netlist holds `lanes` instances of each cell."""
+# what the checks read from the flow's results (the SPEF: OpenSTA's parasitics)
+FLOW_OUTPUTS = ("6_final.gds", "6_final.odb", "6_final.v", "6_final.sdc", "6_final.spef")
+
+
+def flow_verdict(res, chosen):
+    """Every output the checks read is there, and the routed netlist holds
+    LANES_PER_CELL instances of each cell."""
+    lanes = LANES_PER_CELL
     res = Path(res)
-    need = ["6_final.gds", "6_final.odb", "6_final.v", "6_final.sdc"]
-    missing = [n for n in need if not (res / n).is_file()]
+    missing = [n for n in FLOW_OUTPUTS if not (res / n).is_file()]
     if missing:
         return False, f"flow outputs missing: {missing}"
     masters = Counter(re.findall(r"^\s*(\S+)\s+\S+\s*\(", (res / "6_final.v").read_text(), re.M))
@@ -260,7 +262,7 @@ def pdn_verdict(log_text, nets=SUPPLY_NETS):
     return True, "check_power_grid passes on " + ", ".join(nets)
 
 
-def place_verdict(log_text, chosen, lanes=LANES_PER_CELL):
+def place_verdict(log_text, chosen):
     """Each shifter sits R0 on an R0 double-height row, and a VDDL TopMetal1
     stripe lies over its one Metal2 VDDL track (inside the track's x range,
     across its y range).  Reads the AXLE_SHIFTER / AXLE_TRACK /
@@ -289,8 +291,8 @@ def place_verdict(log_text, chosen, lanes=LANES_PER_CELL):
     if not stripes:
         return False, "no VDDL stripe on TopMetal1"
     counts = Counter(master for master, _, _ in shifters.values())
-    bad = [f"{counts.get(c.name, 0)} {c.name} instances, want {lanes}" for c in chosen
-           if counts.get(c.name, 0) != lanes]
+    bad = [f"{counts.get(c.name, 0)} {c.name} instances, want {LANES_PER_CELL}" for c in chosen
+           if counts.get(c.name, 0) != LANES_PER_CELL]
     for name, (master, orient, row) in shifters.items():
         if orient != "R0" or row != "R0":
             bad.append(f"{name} ({master}) {orient} on row {row}, want R0 on an R0 {T.SITE_NAME} row")
@@ -312,7 +314,7 @@ def place_verdict(log_text, chosen, lanes=LANES_PER_CELL):
                   f"the VDDL stripe x {stripes[0][0]}..{stripes[0][1]}")
 
 
-def cdl_verdict(cdl_text, chosen, lanes=LANES_PER_CELL):
+def cdl_verdict(cdl_text, chosen):
     """The routed netlist carries VDDL as a real net, and every instance of each
     cell has its supplies on VDD/VDDL/VSS in the cell's own port order (its
     description's pins; write_cdl writes the schematic's .SUBCKT order)."""
@@ -325,8 +327,8 @@ def cdl_verdict(cdl_text, chosen, lanes=LANES_PER_CELL):
     bad, total = [], 0
     for cell in chosen:
         inst = re.findall(rf"^(X\S+) (.*) {re.escape(cell.name)}\s*$", text, re.M)
-        if len(inst) != lanes:
-            bad.append(f"{len(inst)} {cell.name} instances, want {lanes}")
+        if len(inst) != LANES_PER_CELL:
+            bad.append(f"{len(inst)} {cell.name} instances, want {LANES_PER_CELL}")
             continue
         total += len(inst)
         for name, conns in inst:
@@ -386,7 +388,7 @@ def _liberty_cell_problems(groups, cell):
         if _attr(c, k) != v:
             bad.append(f"{cell.name} {k} = {_attr(c, k)}, want {v}")
     pg = {str(p.args[0]).strip('"'): _attr(p, "pg_type") for p in c.get_groups("pg_pin")}
-    want_pg = {p.name: PG_TYPE[p.role] for p in cell.pins if p.role in PG_TYPE}
+    want_pg = {p.name: PG_TYPES[p.role] for p in cell.supplies}
     if pg != want_pg:
         bad.append(f"{cell.name} pg_pins {pg}, want {want_pg}")
     pins = {str(p.args[0]).strip('"'): p for p in c.get_groups("pin")}
@@ -426,8 +428,17 @@ def liberty_verdict(lib_path, chosen):
         bad += _liberty_cell_problems(groups, cell)
     if bad:
         return False, "; ".join(bad)
-    return True, (", ".join(c.name for c in chosen) + ": level shifter LH, input related_power_pin "
-                  "and input_signal_level VDDL, output related_power_pin VDD")
+    return True, ("is_level_shifter, level_shifter_type LH, pg_pin types as described; "
+                  + "; ".join(_liberty_checked(c) for c in chosen))
+
+
+def _liberty_checked(cell):
+    """What _liberty_cell_problems found right in one cell, in words."""
+    ins = ", ".join(f"{p.name} related_power_pin and input_signal_level "
+                    f"{_supply_of(cell, p.domain)}" for p in cell.inputs)
+    outs = ", ".join(f"{p.name} related_power_pin {_supply_of(cell, p.domain)}"
+                     for p in cell.outputs)
+    return f"{cell.name}: {ins}, {outs}, related_ground_pin {_ground_of(cell)}"
 
 
 def sta_verdict(log_text, lib_path, chosen):
@@ -446,11 +457,10 @@ def sta_verdict(log_text, lib_path, chosen):
             bad.append(f"report_lib_cell printed no {cell.name}")
             continue
         lines = m.group(1).splitlines()
-        for p in cell.pins:
-            if p.role in PG_TYPE:
-                line = f" {p.name} {'ground' if p.role == 'ground' else 'power'}"
-                if line not in lines:
-                    bad.append(f"report_lib_cell {cell.name}: no '{line.strip()}' pg pin")
+        for p in cell.supplies:
+            line = f" {p.name} {'ground' if p.role == 'ground' else 'power'}"
+            if line not in lines:
+                bad.append(f"report_lib_cell {cell.name}: no '{line.strip()}' pg pin")
     if bad:
         return False, "; ".join(bad)
     wns = re.search(r"^wns max (\S+)", log_text, re.M)
@@ -489,32 +499,32 @@ def flow_make_env(base, axle_env):
     return env
 
 
-def step_flow(work, views, chosen, clean=True, cores=NUM_CORES, lanes=LANES_PER_CELL):
+def step_flow(work, views, chosen, clean=True):
     bad = views_problems(views, chosen)
     if bad:
         return False, "; ".join(bad), 0
     if clean and (Path(work) / "flow").exists():
         shutil.rmtree(Path(work) / "flow")
     (Path(work) / "flow").mkdir(parents=True, exist_ok=True)
-    axle_env = flow_env(work, views, chosen, lanes)
+    axle_env = flow_env(work, views, chosen)
     verilog = Path(axle_env["AXLE_VERILOG"])
     verilog.parent.mkdir(parents=True, exist_ok=True)
-    text = chain_verilog(chosen, lanes)
+    text = chain_verilog(chosen)
     if not verilog.is_file() or verilog.read_text() != text:   # --keep reuses synthesis
         verilog.write_text(text)
     env = flow_make_env(os.environ, axle_env)
     cmd = ["make", "-f", str(FLOW_HOME / "Makefile"),
            f"DESIGN_CONFIG={BLOCK / 'config.mk'}", f"WORK_HOME={Path(work) / 'flow'}",
-           f"NUM_CORES={cores}"]
+           f"NUM_CORES={NUM_CORES}"]
     rc, secs = _run(cmd, Path(work) / "flow.log", TIMEOUT_FLOW_S, cwd=str(Path(work) / "flow"),
                     env=env)
     if rc != 0:
         return False, f"flow exited {rc} (see flow.log)", secs
-    ok, msg = flow_verdict(results_dir(work), chosen, lanes)
+    ok, msg = flow_verdict(results_dir(work), chosen)
     return ok, msg, secs
 
 
-def _openroad(script, log, work, views):
+def _openroad(script, log, work):
     tcl = Path(work) / (Path(log).stem + ".tcl")
     tcl.write_text(script)
     return _run(["openroad", "-no_init", "-exit", str(tcl)], log, TIMEOUT_CHECK_S)
@@ -557,7 +567,7 @@ puts AXLE_PLACE_DONE
 """
 
 
-def step_pdn(work, views, chosen, lanes=LANES_PER_CELL):
+def step_pdn(work, chosen):
     """check_power_grid on each supply, and the shifters' placement under the
     VDDL stripe, from one OpenROAD run on 6_final.odb.  Two verdicts."""
     res = results_dir(work)
@@ -568,15 +578,15 @@ def step_pdn(work, views, chosen, lanes=LANES_PER_CELL):
     script += PLACE_DUMP_TCL % {"masters": " ".join(c.name for c in chosen),
                                 "site": T.SITE_NAME, "track": T.VDDL_TRACK_LAYER}
     log = Path(work) / "pdn.log"
-    rc, secs = _openroad(script, log, work, views)
+    rc, secs = _openroad(script, log, work)
     text = log.read_text() if log.is_file() else ""
     out = []
-    for ok, msg in (pdn_verdict(text), place_verdict(text, chosen, lanes)):
+    for ok, msg in (pdn_verdict(text), place_verdict(text, chosen)):
         out.append((ok and rc == 0, msg if rc == 0 else f"openroad exited {rc}: {msg}", secs))
     return out
 
 
-def step_cdl(work, views, chosen, lanes=LANES_PER_CELL):
+def step_cdl(work, views, chosen):
     res = results_dir(work)
     routed = Path(work) / "lvs" / f"{DESIGN}_routed.cdl"
     routed.parent.mkdir(parents=True, exist_ok=True)
@@ -584,11 +594,11 @@ def step_cdl(work, views, chosen, lanes=LANES_PER_CELL):
     masters = " ".join(str(p) for p in [KIT_CDL] + schematics)
     script = (f"read_db {res / '6_final.odb'}\n"
               f"write_cdl -include_fillers -masters {{{masters}}} {routed}\n")
-    rc, secs = _openroad(script, Path(work) / "cdl.log", work, views)
+    rc, secs = _openroad(script, Path(work) / "cdl.log", work)
     if rc != 0 or not routed.is_file():
         return False, f"write_cdl failed ({rc})", secs
     text = routed.read_text()
-    ok, msg = cdl_verdict(text, chosen, lanes)
+    ok, msg = cdl_verdict(text, chosen)
     full = Path(work) / "lvs" / f"{DESIGN}.cdl"
     full.write_text("\n".join(p.read_text() for p in [KIT_CDL] + schematics) + "\n" + text)
     return ok, msg, secs
@@ -674,7 +684,6 @@ def finish_lvs(work, proc, t0):
 def step_sta(work, views, chosen):
     res = results_dir(work)
     script = Path(work) / "sta.tcl"
-    spef = res / "6_final.spef"
     script.write_text(
         f"read_liberty {KIT_TYP_LIB}\n"
         f"read_liberty {views['lib']}\n"
@@ -682,8 +691,8 @@ def step_sta(work, views, chosen):
         + f"read_verilog {res / '6_final.v'}\n"
         f"link_design {DESIGN}\n"
         f"read_sdc {res / '6_final.sdc'}\n"
-        + (f"read_spef {spef}\n" if spef.is_file() else "")
-        + "report_checks -path_delay max\n"
+        f"read_spef {res / '6_final.spef'}\n"
+        "report_checks -path_delay max\n"
         "report_wns\n"
         "report_tns\n"
         "puts AXLE_STA_DONE\n")
@@ -697,10 +706,10 @@ def _jsonable(v):
     return {k: str(x) for k, x in v.items()} if isinstance(v, dict) else str(v)
 
 
-def run(work, views, chosen, clean=True, cores=NUM_CORES, lanes=LANES_PER_CELL):
+def run(work, views, chosen, clean=True):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    summary = {"cells": [c.name for c in chosen], "lanes_per_cell": lanes,
+    summary = {"cells": [c.name for c in chosen], "lanes_per_cell": LANES_PER_CELL,
                "views": {k: _jsonable(v) for k, v in views.items()}, "steps": {}}
 
     def record(name, ok, msg, secs):
@@ -708,12 +717,12 @@ def run(work, views, chosen, clean=True, cores=NUM_CORES, lanes=LANES_PER_CELL):
         print(f"{name:5s} {'PASS' if ok else 'FAIL'} {secs:7.1f}s  {msg}", flush=True)
 
     try:
-        record("flow", *step_flow(work, views, chosen, clean, cores, lanes))
+        record("flow", *step_flow(work, views, chosen, clean))
         if summary["steps"]["flow"]["pass"]:
-            pdn, place = step_pdn(work, views, chosen, lanes)
+            pdn, place = step_pdn(work, chosen)
             record("pdn", *pdn)
             record("place", *place)
-            record("cdl", *step_cdl(work, views, chosen, lanes))
+            record("cdl", *step_cdl(work, views, chosen))
             drc = start_drc(work)
             lvs = start_lvs(work) if summary["steps"]["cdl"]["pass"] else None
             record("sta", *step_sta(work, views, chosen))
@@ -732,7 +741,8 @@ def run(work, views, chosen, clean=True, cores=NUM_CORES, lanes=LANES_PER_CELL):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--work", "--run-dir", dest="work", default=str(REPO / "build" / "block"))
+    ap.add_argument("--run-dir", dest="work", default=str(REPO / "build" / "block"),
+                    help="run folder (default build/block)")
     ap.add_argument("--cell", action="append", default=None,
                     help="a cell of the block (repeatable); default: every cell with the "
                          f"{VIEW!r} view")
@@ -740,11 +750,6 @@ def main(argv=None):
                     help="build folder of the Liberty and the GDS files")
     ap.add_argument("--lef", help="default: lib/axle.lef")
     ap.add_argument("--lib", help=f"default: BUILD/lib/{LIBERTY_NAME}")
-    ap.add_argument("--gds", action="append", default=[],
-                    help="a cell's GDS, named <cell>.gds (repeatable); default BUILD/gds/<cell>.gds")
-    ap.add_argument("--cores", type=int, default=NUM_CORES, help="NUM_CORES of the flow")
-    ap.add_argument("--lanes", type=int, default=LANES_PER_CELL,
-                    help=f"lanes of each cell (default {LANES_PER_CELL})")
     ap.add_argument("--keep", action="store_true", help="reuse finished flow stages")
     a = ap.parse_args(argv)
     chosen = block_cells(a.cell)
@@ -752,14 +757,9 @@ def main(argv=None):
     for k in ("lef", "lib"):
         if getattr(a, k):
             views[k] = Path(getattr(a, k))
-    for g in a.gds:
-        name = Path(g).name[:-len(".gds")] if g.endswith(".gds") else None
-        if name not in views["gds"]:
-            ap.error(f"--gds {g}: not <cell>.gds of a block cell {sorted(views['gds'])}")
-        views["gds"][name] = Path(g)
     views = {k: ({n: Path(p).resolve() for n, p in v.items()} if isinstance(v, dict)
                  else Path(v).resolve()) for k, v in views.items()}
-    s = run(a.work, views, chosen, clean=not a.keep, cores=a.cores, lanes=a.lanes)
+    s = run(a.work, views, chosen, clean=not a.keep)
     return 0 if s["pass"] else 1
 
 

@@ -1,7 +1,8 @@
 """Routed netlists for the block's per-cell verdicts, written here.
 
 `results(folder, counts)`: a flow result folder whose 6_final.v holds the
-given number of instances of each master ((master, n) pairs, in that order).
+given number of instances of each master ((master, n) pairs, in that order);
+the other results the checks read (GDS, odb, SDC, SPEF) are stand-ins.
 `routed_cdl(cells, lanes, ...)`: a write_cdl-like netlist of axle_chain with
 `lanes` instances of each cell, connections in the order of the .SUBCKT line
 of the cell's hand schematic (not its description); supply pins connect to
@@ -10,15 +11,16 @@ puts `net` on that pin of the cell's first instance; `count=(cell, n)` writes
 n instances of that cell; `wrap=True` breaks each instance line with a '+'
 continuation as write_cdl does for long lines.
 """
-import re
 from pathlib import Path
+
+from axle.char.ngspice import subckt_ports
 
 SUPPLIES = ("VDD", "VDDL", "VSS")
 
 
 def results(folder, counts):
     folder = Path(folder)
-    for f in ("6_final.gds", "6_final.odb", "6_final.sdc"):
+    for f in ("6_final.gds", "6_final.odb", "6_final.sdc", "6_final.spef"):
         (folder / f).write_text("x")
     lines, i = [], 0
     for master, n in counts:
@@ -31,20 +33,12 @@ def results(folder, counts):
     return folder
 
 
-def subckt_ports(cdl_path, name):
-    """Port order of `.SUBCKT name ...` in a hand schematic."""
-    text = re.sub(r"\n\+", " ", Path(cdl_path).read_text())
-    m = re.search(rf"^\.SUBCKT\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
-    assert m, f"no .SUBCKT {name} in {cdl_path}"
-    return m.group(1).split()
-
-
 def routed_cdl(cells, lanes, wrong=None, count=None, wrap=False):
     out = [".SUBCKT axle_chain clk d_l[0] q[0] rst_n VSS VDD", "+ VDDL",
            "X_10_ _02_ cap\\[2\\] cap_n\\[1\\] VDD VSS sg13g2_xor2_1"]
     i = 0
     for cell in cells:
-        ports = subckt_ports(cell.cdl, cell.name)
+        ports = subckt_ports(Path(cell.cdl).read_text(), cell.name)
         n = count[1] if count and count[0] == cell.name else lanes
         for k in range(n):
             nets = []
