@@ -165,8 +165,8 @@ result files and has planted faults that must be caught (`tests/faults/`,
   the deck log. The deck sees the cell as a user connects it: it runs on a
   copy whose only texts are the pin names placed on the shapes the LEF writer
   exposes as pins (so an open between the Metal2 VDDL track and the Metal1
-  VDDL net fails), and pieces of one signal pin that the cell does not join
-  fail.
+  VDDL net fails), and a piece of a pin that the cell does not join to the
+  rest of it (to a rail of its name, for VDD and VSS) fails.
 - The specification's deliberate test bugs in the generator
   (`tests/faults/lsup/gen_*.patch`, each applied to a copy, which then draws
   every cell of the family): each must fail LVS on every cell.
