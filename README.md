@@ -95,7 +95,8 @@ CDL's comments).
 
 Post-layout (klayout-pex capacitance extraction), 1 MHz, 2 fF load, delay and
 energy at VDDL 0.6 V. Printed by the cell stage of `.ci/run` on a fresh clone
-of commit 9518215 (the sweep of `tests/test_postlayout.py`, the same as
+of commit f198f9e, the same as at 9518215 (the sweep of
+`tests/test_postlayout.py`, the same as
 `build/venv/axle/bin/python -m axle.signoff.postlayout sweep --cell C --netlist build/pex/C.spice`):
 
 | cell | corner | VDD | T | minimum working VDDL | delay A rise / fall to X | energy per transition | static power A=0 / A=1 |
@@ -110,7 +111,7 @@ sg13g2_stdcell_typ_1p20V_25C.lib, input transition 0.174 ns, load 0.039 pF
 per unit of drive (the kit's tables scale their load index with the drive,
 and so do Axle's), made by
 `build/venv/axle/bin/python -m axle.views.kit_compare --lib lib/axle_typ_1p20V_25C.lib`
-at commit 9518215. A buffer is the kit cell a level-up shifter takes the
+at commit f198f9e (the same at 9518215). A buffer is the kit cell a level-up shifter takes the
 place of; the kit has no level shifter. Leakage is the worst input state for
 Axle, the kit's own figure for the kit.
 
@@ -189,18 +190,19 @@ result files and has planted faults that must be caught (`tests/faults/`,
 ### CI time
 
 `d=$(mktemp -d); git clone . $d; cd $d; HOME=$(mktemp -d) bash .ci/run` at
-commit 9518215, on this 8-core machine with nothing else running: green in
-660 s. Setup (apt, the three venvs) 80 s; `make lib` 61 s, the two cells built
-side by side (layout, extraction, characterisation: axle_lsup_1 1 + 6 + 33 s,
-axle_lsup_4 4 + 7 + 49 s); cell stage 396 s, its three processes side by side
-(library part 285 s, axle_lsup_1 340 s, axle_lsup_4 396 s); block stage 123 s;
+commit f198f9e, on this 8-core machine with nothing else running: green in
+554 s. Setup (apt, the three venvs) 75 s; `make lib` 65 s, the two cells built
+side by side (layout, extraction, characterisation: axle_lsup_1 1 + 7 + 35 s,
+axle_lsup_4 4 + 7 + 53 s); cell stage 301 s, its three processes side by side
+(library part 231 s, axle_lsup_1 250 s, axle_lsup_4 301 s); block stage 113 s;
 bookkeeping 0 s.
 
 So a shifter costs about one minute of build (characterisation runs two
-ngspice at once) and 6 to 7 minutes of one test process, which uses one or two
+ngspice at once) and 4 to 5 minutes of one test process, which uses one or two
 cores. The cell stage runs half the core count's processes at once (4 here):
-at this cost, 4 more cells add about 7 minutes to the cell stage. This is a projection from the two cells above,
-not a run; flops will cost more (sequential characterisation).
+at this cost, 4 more cells add about 5 minutes to the cell stage. This is a
+projection from the two cells above, not a run; flops will cost more
+(sequential characterisation).
 
 ## Libraries used, and what for
 
