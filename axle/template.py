@@ -52,6 +52,20 @@ VDDL_TRACK_LAYER = "Metal2"
 VDDL_TRACK_Y = 6.93       # centre
 VDDL_TRACK_WIDTH = 0.30
 
+# --- device rows and channel tracks of each half (axle/rows.py) ------------
+# Distances d from the half's VSS rail: the bottom half is at y = d, the top
+# half (a kit row turned over) at y = CELL_HEIGHT - d.
+ROW_N_EDGE = 0.50         # NMOS Activ edge on the VSS side (pSD.j from the tie's pSD)
+ROW_P_EDGE = 3.28         # PMOS Activ edge on the VDD side (clear of the ntap row)
+# Named Metal1 tracks between the rows, one TRACK_WIDTH wire each (it holds a
+# Via1), centres TRACK_PITCH apart (width plus M1.b).  A track is usable only
+# where the Activ beside it keeps its clearance, which the builder checks: c0
+# lies over NMOS of at most 0.35 um, c1 over NMOS of 0.74 um, c2 under PMOS of
+# 1.12 um, c4 and c5 only where no PMOS is (the top half's island side).
+TRACK_WIDTH = 0.21
+TRACK_PITCH = 0.39
+TRACKS = {f"c{i}": round(1.115 + i * TRACK_PITCH, 3) for i in range(6)}
+
 # --- pins -------------------------------------------------------------------
 PIN_LAYER = "Metal1"
 

@@ -1,0 +1,810 @@
+"""Row builder: places a double-height cell's devices from a recipe and routes them.
+
+A cell is two halves, each a kit row: the bottom half has VSS at y=0 and VDD
+at the middle rail, the top half is the same row turned over (template).  A
+half holds an NMOS row along its VSS rail, a PMOS row along its VDD rail and
+any extra rows its family adds (the VDDL island of the shifters); between the
+rows run the template's named Metal1 tracks.
+
+The recipe (cell.yaml, layout.halves) gives, per half:
+  n, p, <extra row>: strips, left to right.  A strip is a list of device names
+      (or {x: um, devices: [...]} to start it no further left than x); its
+      devices share diffusion in that order, each turned so that it shares a
+      net with its neighbour ("~NAME" tries drain-left first).  A device with
+      ng fingers is drawn as ng gates on one strip.
+  tracks: {net: track name} for every net the half connects other than VDD
+      and VSS (the terminals of those run to their rails).
+  unpaired: devices whose gates keep their own columns.
+and for the cell: pins {net: half} (the pin is the net's track in that half)
+and joins {net: x} (where a net in both halves crosses on Metal2; found here
+when not given).
+
+What the builder decides: device orientation; x positions, with the P and N
+gates of one gate net paired on one GatPoly column (longest common sequence of
+the two rows' gate nets) and strips moved right where a pair needs it; shared
+diffusion contacted unless the net is a two-device series node; gate contacts
+on the net's track; each diffusion terminal to its track on a Metal1 stub, or
+through Via1 and a Metal2 jumper where a stub would touch another net; where
+a net of both halves crosses.  It checks before it returns: every schematic
+device drawn exactly once; no two nets on one stretch of track and every
+track clear of other nets' Metal1 and of the rails; spacing on GatPoly,
+Metal1, Metal2 and Via1 (between nets and within one), routing inside the
+side edges by half a spacing, gate contacts Cnt.e from Activ (the rule values
+the drawing uses).  A recipe that breaks one is an error naming the nets; the
+kit's DRC and LVS judge the result.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from axle import cells
+from axle import rules as R
+from axle import template as T
+from axle.draw import snap
+
+SUPPLIES = ("VDD", "VSS")
+POLY_PAD = R.CNT + 2 * R.CNT_GAT_ENC            # GatPoly pad round a gate contact
+PAD_M1_HALF = R.CNT / 2 + R.M1_ENDCAP_CNT       # Metal1 over a gate contact, along the track
+VIA_M1_HALF = R.V1 / 2 + R.V1_M1_ENDCAP         # Metal1 round a Via1, along the track
+M2_HALF = R.V1 / 2 + R.V1_M2_SIDE               # Metal2 round a Via1, across the wire
+M2_END = R.V1 / 2 + R.M2_ENDCAP_V1              # Metal2 round a Via1, along the pad
+END_LEN = R.CNT_ACT_ENC + R.CNT + R.CNT_ACT_TO_GAT
+MID_LEN = 2 * R.CNT_ACT_TO_GAT + R.CNT
+STEP_LEN = MID_LEN + R.GAT_TO_ACT
+ROW_MARGIN = snap(R.ACT_SPACE / 2)              # Activ to the cell edge: Act.b with a neighbour
+RAIL_CLEAR = T.RAIL_WIDTH / 2 + R.M1_WIDE_SPACE + T.TRACK_WIDTH / 2
+JOIN_APART = 0.6        # preferred gap between a crossing and other nets' Metal2 (coupling)
+EDGE_M1 = R.M1_SPACE / 2    # routing keeps half the spacing rule inside the cell's side edges
+EDGE_M2 = R.M2_SPACE / 2
+
+
+class RecipeError(ValueError):
+    """A recipe the builder cannot draw; the message names the devices or nets."""
+
+
+# --------------------------------------------------------------------------
+# placement
+# --------------------------------------------------------------------------
+
+@dataclass
+class Gate:
+    dev: str
+    finger: int
+    net: str
+    w: float
+    l: float
+    row: "Row" = None
+    x0: float = 0.0
+    partner: "Gate" = None
+    neck: float = None          # x of the GatPoly column into the channel
+
+    @property
+    def x1(self):
+        return self.x0 + self.l
+
+    @property
+    def xc(self):
+        return self.x0 + self.l / 2
+
+
+@dataclass
+class Term:
+    net: str
+    contacted: bool
+    end: bool
+    left: Gate = None
+    right: Gate = None
+    row: "Row" = None
+    x0: float = 0.0
+    length: float = 0.0
+    xc: float = None
+    cy: list = field(default_factory=list)
+    pads_near: bool = False      # the neighbouring gates' contacts are less than a pad apart in y
+
+    @property
+    def x1(self):
+        return self.x0 + self.length
+
+    def min_length(self):
+        if self.end:
+            return END_LEN
+        if self.contacted:
+            return STEP_LEN if self.left.w != self.right.w else MID_LEN
+        short = min(self.left.l, self.right.l, POLY_PAD)
+        need = max(R.GAT_SPACE, POLY_PAD / 2 + R.GAT_SPACE - short / 2)
+        if self.left.w != self.right.w:
+            # the wider gate's diffusion keeps Act.c before it steps down, Gat.d short of the other gate
+            need = max(need, R.ACT_SD_EXT + R.GAT_TO_ACT)
+        if self.pads_near:
+            # the two gates' contacts sit on neighbouring tracks: pads side by side
+            need = max(need, POLY_PAD + R.GAT_SPACE - (self.left.l + self.right.l) / 2)
+        return snap(need)
+
+
+@dataclass
+class Row:
+    """One device row: Activ from `base` growing by W in direction `grow`
+    (+1 up, -1 down); the channel lies on the grow side; `rail` is the y its
+    supply terminals run to (None: the family connects them)."""
+    name: str
+    kind: str
+    base: float
+    grow: int
+    rail: float | None
+    x0: float = ROW_MARGIN                          # no strip starts further left
+    strips: list = field(default_factory=list)     # [(min x, [Term, Gate, Term, ...])]
+
+    def activ_y(self, w):
+        return tuple(sorted((self.base, self.base + self.grow * w)))
+
+    def inner(self, w):
+        return self.base + self.grow * w
+
+    def gates(self):
+        return [e for _x, s in self.strips for e in s if isinstance(e, Gate)]
+
+    def terms(self):
+        return [e for _x, s in self.strips for e in s if isinstance(e, Term)]
+
+
+def _finger_nets(dev, drain_left):
+    a, b = (dev.d, dev.s) if drain_left else (dev.s, dev.d)
+    return [a if i % 2 == 0 else b for i in range(dev.ng + 1)]
+
+
+def orient(devs, prefer):
+    """Terminal nets of each device, left to right, so that neighbours share a net."""
+    def search(i, prev):
+        if i == len(devs):
+            return []
+        for drain_left in ((True, False) if prefer[i] else (False, True)):
+            nets = _finger_nets(devs[i], drain_left)
+            if prev is None or nets[0] == prev:
+                rest = search(i + 1, nets[-1])
+                if rest is not None:
+                    return [nets] + rest
+        return None
+    found = search(0, None)
+    if found is None:
+        raise RecipeError("strip " + " ".join(d.name for d in devs) + ": neighbours share no diffusion net")
+    return found
+
+
+def series_nodes(devices, ports):
+    """Nets that only join two one-finger diffusion terminals: drawn uncontacted."""
+    count, gates = {}, {d.g for d in devices.values()}
+    for d in devices.values():
+        for net in (d.s, d.d):
+            count[net] = count.get(net, 0) + (1 if d.ng == 1 else 2)
+    return {n for n, c in count.items() if c == 2 and n not in gates and n not in ports and n not in SUPPLIES}
+
+
+def make_strip(names, devices, row, series):
+    devs, prefer = [], []
+    for name in names:
+        drain_left = name.startswith("~")
+        name = name.lstrip("~").upper()
+        if name not in devices:
+            raise RecipeError(f"row {row.name}: no device {name} in the schematic")
+        dev = devices[name]
+        if (dev.kind == "p") != (row.kind == "p"):
+            raise RecipeError(f"{name} is {'P' if dev.kind == 'p' else 'N'}MOS, row {row.name} is not")
+        devs.append(dev)
+        prefer.append(drain_left)
+    nets = orient(devs, prefer)
+    elems = [Term(nets[0][0], True, True, row=row)]
+    for dev, seq in zip(devs, nets):
+        for i in range(dev.ng):
+            g = Gate(dev.name, i, dev.g, snap(dev.w / dev.ng), dev.l, row=row)
+            elems[-1].right = g
+            elems.append(g)
+            elems.append(Term(seq[i + 1], True, False, left=g, row=row))
+    elems[-1].end = True
+    for t in elems[1:-1]:
+        if isinstance(t, Term):
+            t.contacted = t.net not in series
+    return elems
+
+
+def pairs(p_gates, n_gates):
+    """Non-crossing P/N gate pairs of one net: the longest common sequence of gate nets."""
+    a, b = [g.net for g in p_gates], [g.net for g in n_gates]
+    m, n = len(a), len(b)
+    L = [[0] * (n + 1) for _ in range(m + 1)]
+    for i in range(m - 1, -1, -1):
+        for j in range(n - 1, -1, -1):
+            L[i][j] = L[i + 1][j + 1] + 1 if a[i] == b[j] else max(L[i + 1][j], L[i][j + 1])
+    out, i, j = [], 0, 0
+    while i < m and j < n:
+        if a[i] == b[j]:
+            out.append((p_gates[i], n_gates[j]))
+            i, j = i + 1, j + 1
+        elif L[i + 1][j] != L[i][j + 1]:
+            i, j = (i + 1, j) if L[i + 1][j] > L[i][j + 1] else (i, j + 1)
+        else:
+            # equal either way: pass over the gate whose net comes later in the other row
+            ahead_a = b.index(a[i], j) - j if a[i] in b[j:] else n
+            ahead_b = a.index(b[j], i) - i if b[j] in a[i:] else m
+            i, j = (i + 1, j) if ahead_a >= ahead_b else (i, j + 1)
+    return out
+
+
+class Cursor:
+    """Places one row's elements left to right at their least lengths."""
+
+    def __init__(self, row):
+        self.items = []
+        for xmin, strip in row.strips:
+            self.items.append(("start", xmin))
+            self.items.extend(("elem", e) for e in strip)
+        self.i = 0
+        self.x = 0.0
+        self.prev = None     # last placed element
+
+    def place_until(self, stop=None):
+        while self.i < len(self.items):
+            kind, e = self.items[self.i]
+            if kind == "elem" and e is stop:
+                return
+            if kind == "start":
+                gap = R.ACT_SPACE if self.prev is not None else 0.0
+                self.x = snap(max(self.x + gap, e))
+            else:
+                e.x0 = self.x
+                if isinstance(e, Term):
+                    e.length = e.min_length()
+                    self.x = snap(self.x + e.length)
+                else:
+                    self.x = snap(self.x + e.l)
+                self.prev = e
+            self.i += 1
+
+    def push(self, delta):
+        """Move the next gate right by delta: grow the terminal before it, or
+        move a strip's first terminal (the gap before the strip grows)."""
+        t = self.prev            # a strip's terminals and gates alternate: a Term
+        if t.end:
+            t.x0 = snap(t.x0 + delta)
+        else:
+            t.length = snap(t.length + delta)
+        self.x = snap(self.x + delta)
+
+
+def place_rows(p, n, unpaired=()):
+    """x positions of a half's P and N rows, paired gates on one column
+    (devices named in `unpaired` keep their own columns)."""
+    cp, cn = Cursor(p), Cursor(n)
+    free = [[g for g in r.gates() if g.dev not in unpaired] for r in (p, n)]
+    for gp, gn in pairs(*free):
+        cp.place_until(gp)
+        cn.place_until(gn)
+        want = max(cp.x + gp.l / 2, cn.x + gn.l / 2)
+        for c, g in ((cp, gp), (cn, gn)):
+            d = snap(want - (c.x + g.l / 2))
+            if d > 0:
+                c.push(d)
+        gp.partner, gn.partner = gn, gp
+    cp.place_until()
+    cn.place_until()
+
+
+# --------------------------------------------------------------------------
+# the builder
+# --------------------------------------------------------------------------
+
+class Half:
+    def __init__(self, name, top):
+        self.name, self.top = name, top
+        self.rows = {}
+        self.tracks = {}        # net -> track name
+
+    def y(self, d):
+        return snap(T.CELL_HEIGHT - d) if self.top else snap(d)
+
+    def track_y(self, net):
+        name = self.tracks[net]
+        if name not in T.TRACKS:
+            raise RecipeError(f"{self.name}: track {name} of {net} is not a template track")
+        return self.y(T.TRACKS[name])
+
+
+class Builder:
+    """Draws one cell's device rows and their routing onto a Canvas.
+
+    The family module makes one, adds its extra rows (add_row), calls place()
+    and draw_devices(), draws what is its own (wells, ties, supply straps)
+    with put() so the spacing checks see it, then calls route() and check().
+    An extra row's terminals on a net with no track (its own supply) are left
+    to the family."""
+
+    def __init__(self, cell, canvas, width):
+        self.cell, self.cv, self.width = cell, canvas, width
+        self.devices = cells.devices(cell)
+        self.ports = [p.name for p in cell.pins]
+        self.recipe = cell.layout.get("halves")
+        if not isinstance(self.recipe, dict) or set(self.recipe) - {"bottom", "top"}:
+            raise RecipeError(f"{cell.name}: layout.halves must hold 'bottom' and/or 'top'")
+        self.halves = {"bottom": Half("bottom", False), "top": Half("top", True)}
+        for h in self.halves.values():
+            self._std_rows(h)
+        self.shapes = {}         # layer -> net -> Region (what the spacing check compares)
+        self.gate_contacts = []  # (net, x, y): kept Cnt.e from Activ
+
+    # ----- rows ------------------------------------------------------------
+    def _std_rows(self, h):
+        n_edge, p_edge = h.y(T.ROW_N_EDGE), h.y(T.ROW_P_EDGE)
+        vss, vdd = h.y(0.0), h.y(T.KIT_ROW_HEIGHT)
+        up, down = (-1, 1) if h.top else (1, -1)
+        h.rows["n"] = Row("n", "n", n_edge, up, vss)
+        h.rows["p"] = Row("p", "p", p_edge, down, vdd)
+
+    def add_row(self, half, name, kind, base, grow, rail=None, x0=ROW_MARGIN):
+        """An extra row of the family's; its strips start no further left than x0."""
+        self.halves[half].rows[name] = Row(name, kind, base, grow, rail, x0=x0)
+
+    def place(self):
+        series = series_nodes(self.devices, self.ports)
+        for hname, h in self.halves.items():
+            spec = self.recipe.get(hname) or {}
+            unknown = set(spec) - set(h.rows) - {"tracks", "unpaired"}
+            if unknown:
+                raise RecipeError(f"{hname}: no row {sorted(unknown)}")
+            for rname, row in h.rows.items():
+                for strip in spec.get(rname) or []:
+                    if isinstance(strip, dict):
+                        xmin, names = float(strip.get("x", 0.0)), strip.get("devices")
+                    else:
+                        xmin, names = 0.0, strip
+                    if not names:
+                        raise RecipeError(f"{hname}.{rname}: empty strip")
+                    row.strips.append((max(xmin, row.x0), make_strip(names, self.devices, row, series)))
+            h.tracks = {str(k).upper(): str(v) for k, v in (spec.get("tracks") or {}).items()}
+            for row in h.rows.values():
+                for t in row.terms():
+                    if not t.contacted and t.left and t.right and t.left.net != t.right.net:
+                        ya, yb = (T.TRACKS.get(h.tracks.get(g.net)) for g in (t.left, t.right))
+                        t.pads_near = ya is not None and yb is not None and \
+                            abs(ya - yb) < POLY_PAD + R.GAT_SPACE - 1e-9
+            unpaired = {str(d).upper() for d in spec.get("unpaired") or []}
+            if unpaired - set(self.devices):
+                raise RecipeError(f"{hname}: unpaired names no device {sorted(unpaired - set(self.devices))}")
+            place_rows(h.rows["p"], h.rows["n"], unpaired)
+            for rname, row in h.rows.items():
+                if rname not in ("p", "n"):
+                    Cursor(row).place_until()
+        for h, row in self.rows():
+            for _x, s in row.strips:
+                if s[-1].x1 > self.width - ROW_MARGIN + 1e-9:
+                    raise RecipeError(f"{h.name}.{row.name}: strip ends at {s[-1].x1:.3f} um, past the "
+                                      f"cell's {self.width:.2f} um less {ROW_MARGIN}; placement:\n"
+                                      + self.describe())
+        self._check_placed()
+
+    def _check_placed(self):
+        placed = self.fingers()
+        for name, dev in self.devices.items():
+            got = placed.get(name, [])
+            if len(got) != dev.ng:
+                raise RecipeError(f"{self.cell.name}: {name} has {dev.ng} finger(s) in the schematic, "
+                                  f"{len(got)} placed")
+        extra = set(placed) - set(self.devices)
+        if extra:
+            raise RecipeError(f"placed devices not in the schematic: {sorted(extra)}")
+
+    def describe(self):
+        """The placement, one strip a line (for recipe work)."""
+        out = []
+        for h, r in self.rows():
+            for _x, s in r.strips:
+                out.append(f"{h.name}.{r.name}: " + " ".join(
+                    f"{e.net}[{e.x0:.3f}-{e.x1:.3f}]" if isinstance(e, Term) else f"{e.dev}({e.net})@{e.x0:.3f}"
+                    for e in s))
+        return "\n".join(out)
+
+    def fingers(self):
+        """{device: [channel box (x0, y0, x1, y1) of each drawn finger]}."""
+        out = {}
+        for _h, row in self.rows():
+            for g in row.gates():
+                y0, y1 = row.activ_y(g.w)
+                out.setdefault(g.dev, []).append((snap(g.x0), snap(y0), snap(g.x1), snap(y1)))
+        return out
+
+    def rows(self):
+        return [(h, r) for h in self.halves.values() for r in h.rows.values()]
+
+    # ----- drawing helpers -------------------------------------------------
+    def put(self, layer, net, x0, y0, x1, y1):
+        """Draw a box and remember its net for the spacing check."""
+        self.cv.box(layer, x0, y0, x1, y1)
+        if net is not None and layer in ("GatPoly", "Metal1", "Metal2", "Via1"):
+            x0, x1 = sorted((snap(x0), snap(x1)))
+            y0, y1 = sorted((snap(y0), snap(y1)))
+            box = db.Box(T.dbu(x0), T.dbu(y0), T.dbu(x1), T.dbu(y1))
+            self.shapes.setdefault(layer, {}).setdefault(net, db.Region()).insert(box)
+
+    def via1(self, net, x, y, m1="v", m2="h"):
+        h = R.V1 / 2
+        self.put("Via1", net, x - h, y - h, x + h, y + h)
+        for layer, d, side, end in (("Metal1", m1, R.V1_M1_SIDE, R.V1_M1_ENDCAP),
+                                    ("Metal2", m2, R.V1_M2_SIDE, R.M2_ENDCAP_V1)):
+            ex, ey = (side, end) if d == "v" else (end, side)
+            self.put(layer, net, x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+
+    def poly_contact(self, net, x, y):
+        p = POLY_PAD / 2
+        self.put("GatPoly", net, x - p, y - p, x + p, y + p)
+        self.cv.cont(x, y)
+        self.gate_contacts.append((net, x, y))
+        self.put("Metal1", net, x - PAD_M1_HALF, y - R.CNT / 2, x + PAD_M1_HALF, y + R.CNT / 2)
+
+    # ----- devices ---------------------------------------------------------
+    def draw_devices(self):
+        for h, row in self.rows():
+            for _x, strip in row.strips:
+                for e in strip:
+                    if isinstance(e, Gate):
+                        y0, y1 = row.activ_y(e.w)
+                        self.cv.box("Activ", e.x0, y0, e.x1, y1)
+                        self.put("GatPoly", e.net, e.x0, y0 - R.GAT_ENDCAP, e.x1, y1 + R.GAT_ENDCAP)
+                    else:
+                        self._draw_term(row, e)
+
+    def _draw_term(self, row, t):
+        ws = [g.w for g in (t.left, t.right) if g is not None]
+        wmin, wmax = min(ws), max(ws)
+        y0, y1 = row.activ_y(wmin)
+        self.cv.box("Activ", t.x0, y0, t.x1, y1)
+        if wmax > wmin:
+            # the wider gate's side: its contact, or Act.c of diffusion past its gate,
+            # ending Gat.d short of the narrower gate's end cap
+            ty0, ty1 = row.activ_y(wmax)
+            reach = t.length - R.GAT_TO_ACT if t.contacted else min(R.ACT_SD_EXT, t.length - R.GAT_TO_ACT)
+            if t.left is not None and t.left.w == wmax:
+                self.cv.box("Activ", t.x0, ty0, t.x0 + reach, ty1)
+            else:
+                self.cv.box("Activ", t.x1 - reach, ty0, t.x1, ty1)
+        if not t.contacted:
+            return
+        if t.left is None:
+            t.xc = t.x0 + R.CNT_ACT_ENC + R.CNT / 2
+        elif t.right is None:
+            t.xc = t.x1 - R.CNT_ACT_ENC - R.CNT / 2
+        elif wmax > wmin:
+            t.xc = (t.x0 + R.CNT_ACT_TO_GAT + R.CNT / 2 if t.left.w == wmax
+                    else t.x1 - R.CNT_ACT_TO_GAT - R.CNT / 2)
+        else:
+            t.xc = (t.x0 + t.x1) / 2
+        t.xc = snap(t.xc)
+        cy0, cy1 = row.activ_y(wmax)
+        t.cy = contact_column(cy0, cy1)
+        for y in t.cy:
+            self.cv.cont(t.xc, y)
+        self.put("Metal1", t.net, t.xc - R.CNT / 2, t.cy[0] - R.CNT / 2 - R.M1_ENDCAP_CNT,
+                 t.xc + R.CNT / 2, t.cy[-1] + R.CNT / 2 + R.M1_ENDCAP_CNT)
+        if t.net in SUPPLIES:
+            if row.rail is None:
+                raise RecipeError(f"row {row.name}: {t.net} terminal with no rail")
+            self.put("Metal1", t.net, t.xc - R.CNT / 2, t.cy[0], t.xc + R.CNT / 2, row.rail)
+
+    @staticmethod
+    def bar_end(row, t):
+        """(y of the bar's channel end, y of the contact nearest the channel)."""
+        c = t.cy[-1] if row.grow > 0 else t.cy[0]
+        return c + row.grow * (R.CNT / 2 + R.M1_ENDCAP_CNT), c
+
+    # ----- routing ---------------------------------------------------------
+    def _gate_columns(self, h):
+        """Per gate column of the half: (net, x, poly y from, width, gates)."""
+        cols = []
+        done = set()
+        for row in h.rows.values():
+            for g in row.gates():
+                if id(g) in done:
+                    continue
+                done.add(id(g))
+                if g.partner is not None:
+                    done.add(id(g.partner))
+                if g.l > POLY_PAD:
+                    g.neck = self._neck(h, g)
+                    x, wide = g.neck, POLY_PAD
+                else:
+                    x, wide = g.xc, g.l
+                cols.append((g, x, wide))
+        return cols
+
+    def _neck(self, h, g):
+        """x of a long gate's GatPoly column into the channel: nearest its centre
+        with no gate of the other row within GatPoly spacing."""
+        others = [o for r in h.rows.values() if r is not g.row for o in r.gates()]
+        half = POLY_PAD / 2
+        lo, hi = g.x0 + half, g.x1 - half
+        steps = int(round((hi - lo) / 0.005))
+
+        def extent(o):      # the other gate's column with its contact pad
+            return (o.x0, o.x1) if o.l > POLY_PAD else (min(o.x0, o.xc - half), max(o.x1, o.xc + half))
+        for k in sorted(range(steps + 1), key=lambda k: abs(lo + k * 0.005 - g.xc)):
+            x = snap(lo + k * 0.005)
+            if all(extent(o)[1] + R.GAT_SPACE <= x - half + 1e-9 or extent(o)[0] - R.GAT_SPACE >= x + half - 1e-9
+                   for o in others if o.net != g.net):
+                return x
+        raise RecipeError(f"{g.dev}: no place for its gate contact column clear of the other row")
+
+    def _conns(self):
+        """Every connection point of each half: (half, net) -> list of dicts."""
+        conns = {}
+
+        def add(h, net, **kw):
+            if net not in h.tracks:
+                raise RecipeError(f"{h.name}: net {net} ({kw.get('what')}) has no track")
+            conns.setdefault((h.name, net), []).append(kw)
+
+        for h in self.halves.values():
+            for g, x, wide in self._gate_columns(h):
+                add(h, g.net, kind="gate", x=x, wide=wide, gate=g, what=g.dev, half=PAD_M1_HALF)
+            for row in h.rows.values():
+                for t in row.terms():
+                    if not t.contacted or t.net in SUPPLIES:
+                        continue
+                    if row.rail is None and t.net not in h.tracks:
+                        continue         # an extra row's own supply: the family connects it
+                    add(h, t.net, kind="term", x=t.xc, row=row, term=t, what=f"terminal at x={t.xc:.3f}",
+                        half=VIA_M1_HALF)
+        return conns
+
+    def route(self):
+        conns = self._conns()
+        both = sorted({n for (hn, n) in conns if hn == "bottom"} & {n for (hn, n) in conns if hn == "top"})
+        joins = {str(k).upper(): float(v) for k, v in (self.cell.layout.get("joins") or {}).items()}
+        for net in set(joins) - set(both):
+            raise RecipeError(f"joins: {net} is not in both halves")
+        for net, x in joins.items():
+            for hn in ("bottom", "top"):
+                conns[(hn, net)].append(dict(kind="join", x=x, half=VIA_M1_HALF))
+        # track segments
+        segs = {}
+        for (hn, net), cs in conns.items():
+            h = self.halves[hn]
+            x0 = min(c["x"] - c["half"] for c in cs)
+            x1 = max(c["x"] + c["half"] for c in cs)
+            need = R.M1_AREA / T.TRACK_WIDTH          # M1.d on a lone pad
+            if x1 - x0 < need:
+                xm = (x0 + x1) / 2
+                x0, x1 = xm - need / 2, xm + need / 2
+            # half of M1.b inside the cell edges, so that any neighbour keeps M1.b
+            shift = max(EDGE_M1 - x0, 0.0) - max(x1 - (self.width - EDGE_M1), 0.0)
+            segs[(hn, net)] = [snap(x0 + shift), snap(x1 + shift), h.track_y(net)]
+        self._check_tracks(segs)
+        self.segs = segs
+        for (hn, net), (x0, x1, y) in segs.items():
+            self.put("Metal1", net, x0, y - T.TRACK_WIDTH / 2, x1, y + T.TRACK_WIDTH / 2)
+        # gate columns and their contacts
+        for (hn, net), cs in conns.items():
+            y = segs[(hn, net)][2]
+            for c in cs:
+                if c["kind"] == "gate":
+                    self._gate_to_track(c, y)
+        # diffusion terminals: a Metal1 stub where clear, else Via1 and Metal2
+        for (hn, net), cs in sorted(conns.items(), key=lambda kv: kv[0]):
+            y = segs[(hn, net)][2]
+            for c in cs:
+                if c["kind"] == "term":
+                    self._term_to_track(net, c, y)
+        # nets in both halves cross on Metal2, placed last where everything else is known
+        for net in both:
+            if net not in joins:
+                joins[net] = self._join_x(net, conns)
+            self._draw_join(net, joins[net])
+        self.joins = joins
+        # pins: the net's track in the named half
+        for net, hn in (self.cell.layout.get("pins") or {}).items():
+            net = str(net).upper()
+            if (hn, net) not in segs:
+                raise RecipeError(f"pin {net}: no track in the {hn} half")
+            x0, x1, y = segs[(hn, net)]
+            self.cv.box("Metal1.pin", x0, y - T.TRACK_WIDTH / 2, x1, y + T.TRACK_WIDTH / 2)
+            self.cv.label("Metal1.text", net, snap((x0 + x1) / 2), y)
+
+    def _join_pieces(self, net, x):
+        """Metal1 track stretches and the Metal2 wire of a crossing at x."""
+        m1 = []
+        for hn in ("bottom", "top"):
+            x0, x1, y = self.segs[(hn, net)]
+            a, b = min(x0, x - VIA_M1_HALF), max(x1, x + VIA_M1_HALF)
+            m1.append((a, y - T.TRACK_WIDTH / 2, b, y + T.TRACK_WIDTH / 2))
+        yb, yt = self.segs[("bottom", net)][2], self.segs[("top", net)][2]
+        m2 = (x - M2_END, yb - M2_HALF, x + M2_END, yt + M2_HALF)
+        return m1, m2
+
+    def _join_x(self, net, conns):
+        """Where a net in both halves crosses on Metal2: the x nearest the middle
+        of its two track spans' overlap (or of the gap between them) where the
+        stretched tracks keep M1.b and the wire Mn.b from every other net."""
+        spans = {}
+        for hn in ("bottom", "top"):
+            xs = [c["x"] for c in conns[(hn, net)]]
+            spans[hn] = (min(xs), max(xs))
+        lo = max(s[0] for s in spans.values())
+        hi = min(s[1] for s in spans.values())
+        want = (lo + hi) / 2
+        edge = max(EDGE_M1 + VIA_M1_HALF, EDGE_M2 + M2_END)
+        x_lo = max(min(s[0] for s in spans.values()) - 1.0, edge)
+        x_hi = min(max(s[1] for s in spans.values()) + 1.0, self.width - edge)
+        steps = int(round((x_hi - x_lo) / 0.005))
+        order = sorted(range(steps + 1), key=lambda k: abs(x_lo + k * 0.005 - want))
+        # first keep JOIN_APART from other nets' Metal2 (a long parallel wire couples), then Mn.b
+        for m2_space in (JOIN_APART, R.M2_SPACE):
+            for k in order:
+                x = snap(x_lo + k * 0.005)
+                m1, m2 = self._join_pieces(net, x)
+                vias = [box_region((x - R.V1 / 2, y - R.V1 / 2, x + R.V1 / 2, y + R.V1 / 2))
+                        for y in (self.segs[("bottom", net)][2], self.segs[("top", net)][2])]
+                if all(self._clear("Metal1", net, box_region(b), R.M1_SPACE) for b in m1) and \
+                        self._clear("Metal2", net, box_region(m2), m2_space, own_gaps=False) and \
+                        self._clear("Metal2", net, box_region(m2), R.M2_SPACE) and \
+                        all(self._via_free(net, v) for v in vias):
+                    return x
+        raise RecipeError(f"{net}: no x for its Metal2 crossing between the halves")
+
+    def _via_free(self, net, via):
+        """A Via1 may go here: on one of its own net's (shared), or V1.b from every via."""
+        own = self.shapes.get("Via1", {}).get(net)
+        if own is not None and (via - own).is_empty():
+            return True
+        return self._clear("Via1", None, via, R.V1_SPACE)
+
+    def _draw_join(self, net, x):
+        m1, _m2 = self._join_pieces(net, x)
+        for box in m1:
+            self.put("Metal1", net, *box)
+        yb, yt = self.segs[("bottom", net)][2], self.segs[("top", net)][2]
+        self.via1(net, x, yb, m1="h")
+        self.via1(net, x, yt, m1="h")
+        self.put("Metal2", net, x - R.M2_W / 2, yb, x + R.M2_W / 2, yt)
+
+    def _gate_to_track(self, c, y):
+        g, x, wide = c["gate"], c["x"], c["wide"]
+        net = g.net
+        edge = g.row.inner(g.w)
+        if g.partner is not None:
+            other = g.partner.row.inner(g.partner.w)
+            self.put("GatPoly", net, x - wide / 2, min(edge, other), x + wide / 2, max(edge, other))
+        else:
+            self.put("GatPoly", net, x - wide / 2, min(edge, y), x + wide / 2, max(edge, y))
+        self.poly_contact(net, self._pad_x(net, x, wide, y), y)
+
+    def _pad_x(self, net, x, wide, y):
+        """x of a gate contact on its column: centred, or moved along the pad's
+        overhang (the pad still covers the column) to keep Cnt.e from Activ."""
+        activ = db.Region(self.cv.cell.shapes(self.cv.li["Activ"])).merged()
+        room = max(0.0, (POLY_PAD - wide) / 2)
+        c = R.CNT / 2 + R.CNT_GAT_TO_ACT
+        for k in sorted(range(-int(round(room / 0.005)), int(round(room / 0.005)) + 1), key=abs):
+            xp = snap(x + k * 0.005)
+            near = db.Region(db.Box(T.dbu(xp - c) + 1, T.dbu(y - c) + 1, T.dbu(xp + c) - 1, T.dbu(y + c) - 1))
+            if (near & activ).is_empty():
+                return xp
+        return x        # none clear: the check reports it
+
+    def _term_to_track(self, net, c, y):
+        row, t = c["row"], c["term"]
+        end, cyn = self.bar_end(row, t)
+        self._stub_or_jump(net, t.xc, end, cyn, y)
+
+    def _stub_or_jump(self, net, x, y_end, y_via, y_track):
+        lo, hi = sorted((y_end, y_track))
+        stub = db.Region(db.Box(T.dbu(x - R.CNT / 2), T.dbu(lo), T.dbu(x + R.CNT / 2), T.dbu(hi)))
+        if self._clear("Metal1", net, stub, R.M1_SPACE):
+            self.put("Metal1", net, x - R.CNT / 2, lo, x + R.CNT / 2, hi)
+            return
+        self.via1(net, x, y_via, m1="v")
+        # the bar's Via1 pad widened to M1.d: a one-contact bar and pad alone are smaller
+        wide = math.ceil(R.M1_AREA / (R.V1 + 2 * R.V1_M1_ENDCAP) / 2 / 0.005) * 0.005
+        self.put("Metal1", net, x - wide, y_via - R.V1 / 2 - R.V1_M1_ENDCAP, x + wide,
+                 y_via + R.V1 / 2 + R.V1_M1_ENDCAP)
+        self.via1(net, x, y_track, m1="h")
+        a, b = sorted((y_via, y_track))
+        grow = max(0.0, (R.M2_AREA / R.M2_W - (b - a)) / 2)    # Mn.d on a short jumper
+        self.put("Metal2", net, x - R.M2_W / 2, a - grow, x + R.M2_W / 2, b + grow)
+
+    def _clear(self, layer, net, region, space, own_gaps=True):
+        """True if `region`, drawn for `net`, keeps `space` from every other
+        net's shapes and (own_gaps) leaves no new gap under `space` to its own net's."""
+        near = region.sized(T.dbu(space) - 1)
+        for other, r in self.shapes.get(layer, {}).items():
+            if other != net and not (r & near).is_empty():
+                return False
+        own = self.shapes.get(layer, {}).get(net)
+        if own_gaps and own is not None and not (own & near).is_empty():
+            before = own.merged().space_check(T.dbu(space)).polygons()
+            after = (own + region).merged().space_check(T.dbu(space)).polygons()
+            if not ((after - before) & near).is_empty():
+                return False
+        return True
+
+    def _check_tracks(self, segs):
+        """Tracks clear of the rails (M1.e); no two nets overlap on one track."""
+        problems = []
+        by_track = {}
+        for (hn, net), (x0, x1, y) in segs.items():
+            by_track.setdefault((hn, y), []).append((x0, x1, net))
+            for _net, yc in T.RAILS:
+                if abs(y - yc) < RAIL_CLEAR - 1e-9:
+                    problems.append(f"{hn}: track of {net} at y={y:.3f} within {RAIL_CLEAR:.3f} of a rail")
+            box = box_region((x0, y - T.TRACK_WIDTH / 2, x1, y + T.TRACK_WIDTH / 2))
+            if not self._clear("Metal1", net, box, R.M1_SPACE, own_gaps=False):   # stubs close its own
+                problems.append(f"{hn}: track of {net} at y={y:.3f} ({x0:.3f}-{x1:.3f}) within M1.b of "
+                                f"another net's Metal1 (a bar or the family's)")
+        for (hn, y), ss in by_track.items():
+            ss.sort()
+            for (a0, a1, na), (b0, b1, nb) in zip(ss, ss[1:]):
+                if b0 < a1 + R.M1_SPACE - 1e-9:
+                    problems.append(f"{hn}: {na} and {nb} overlap on the track at y={y:.3f} "
+                                    f"({a0:.3f}-{a1:.3f}, {b0:.3f}-{b1:.3f})")
+        if problems:
+            raise RecipeError("\n".join(sorted(set(problems))))
+
+    # ----- final check -----------------------------------------------------
+    def check(self):
+        """Per-net spacing on the routing layers, at the rule values drawn to."""
+        problems = []
+        for layer, space in (("GatPoly", R.GAT_SPACE), ("Metal1", R.M1_SPACE), ("Metal2", R.M2_SPACE),
+                             ("Via1", R.V1_SPACE)):
+            every = db.Region()
+            for r in self.shapes.get(layer, {}).values():
+                every += r
+            for ep in every.merged().space_check(T.dbu(space)).each():
+                c = ep.bbox().center()
+                problems.append(f"{layer}: shapes closer than {space} um near "
+                                f"({c.x * T.DBU_UM:.3f}, {c.y * T.DBU_UM:.3f})")
+            nets = sorted(self.shapes.get(layer, {}).items())
+            merged = {n: r.merged() for n, r in nets}
+            for i, (na, _) in enumerate(nets):
+                grown = merged[na].sized(T.dbu(space) - 1)
+                for nb, _ in nets[i + 1:]:
+                    hit = grown & merged[nb]
+                    if not hit.is_empty():
+                        b = hit.bbox()
+                        problems.append(f"{layer}: {na} and {nb} closer than {space} um near "
+                                        f"({b.center().x * T.DBU_UM:.3f}, {b.center().y * T.DBU_UM:.3f})")
+        for layer, edge, keep in (("Metal1", EDGE_M1, SUPPLIES), ("Metal2", EDGE_M2, ("VDDL",))):
+            inner = box_region((edge, -1.0, self.width - edge, T.CELL_HEIGHT + 1.0))
+            for net, r in self.shapes.get(layer, {}).items():
+                if net not in keep and not (r - inner).is_empty():
+                    b = (r - inner).bbox()
+                    problems.append(f"{layer}: {net} within {edge} um of the cell's side edge near "
+                                    f"({b.center().x * T.DBU_UM:.3f}, {b.center().y * T.DBU_UM:.3f})")
+        vias = db.Region()
+        for r in self.shapes.get("Via1", {}).values():
+            vias += r
+        for v in vias.merged().each():
+            b = v.bbox()
+            if not v.is_box() or b.width() != T.dbu(R.V1) or b.height() != T.dbu(R.V1):
+                problems.append(f"Via1: overlapping vias near ({b.center().x * T.DBU_UM:.3f}, "
+                                f"{b.center().y * T.DBU_UM:.3f})")
+        activ = db.Region(self.cv.cell.shapes(self.cv.li["Activ"])).merged()
+        for net, x, y in self.gate_contacts:
+            c = R.CNT / 2 + R.CNT_GAT_TO_ACT
+            near = db.Region(db.Box(T.dbu(x - c) + 1, T.dbu(y - c) + 1, T.dbu(x + c) - 1, T.dbu(y + c) - 1))
+            if not (near & activ).is_empty():
+                problems.append(f"gate contact of {net} at ({x:.3f}, {y:.3f}) within Cnt.e of Activ")
+        if problems:
+            raise RecipeError("\n".join(problems))
+
+
+def box_region(box):
+    x0, y0, x1, y1 = box
+    return db.Region(db.Box(T.dbu(x0), T.dbu(y0), T.dbu(x1), T.dbu(y1)))
+
+
+def contact_column(y0, y1):
+    """Centres of a column of contacts inside Activ [y0, y1] (Cnt.b, Cnt.c)."""
+    h = y1 - y0 - 2 * R.CNT_ACT_ENC
+    n = max(1, int((h + R.CNT_SPACE + 1e-9) // (R.CNT + R.CNT_SPACE)))
+    span = n * R.CNT + (n - 1) * R.CNT_SPACE
+    first = y0 + (y1 - y0 - span) / 2 + R.CNT / 2
+    return [snap(first + i * (R.CNT + R.CNT_SPACE)) for i in range(n)]

@@ -1,0 +1,194 @@
+"""The row builder (axle/rows.py): every schematic device drawn exactly once,
+and the builder's own rules refusing recipes it cannot draw.
+
+test_every_device_drawn_once compares three sources: the hand schematic
+(device, fingers, W per finger, L), the builder's map of drawn fingers, and
+the channel regions (Activ and GatPoly) of the built GDS.  Each device must
+own exactly its ng channels, each of the schematic's W and L, each one a
+channel of the GDS, and the GDS may hold no channel that no device owns.
+"""
+
+import importlib
+
+import klayout.db as db
+import pytest
+
+from axle import cells, rows
+from axle import template as T
+from axle.draw import Canvas
+from common import gds, need
+
+
+def build(cell):
+    family = importlib.import_module(f"axle.{cell.family}")
+    return family.build(cell).builder
+
+
+def channels(path, name):
+    """Channel boxes of the GDS (x0, y0, x1, y1) um: Activ under GatPoly."""
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.cell(name)
+    act = db.Region(top.begin_shapes_rec(ly.layer(*T.LAYERS["Activ"]))).merged()
+    poly = db.Region(top.begin_shapes_rec(ly.layer(*T.LAYERS["GatPoly"]))).merged()
+    out = []
+    for p in (act & poly).merged().each():
+        b = p.bbox()
+        assert p.is_box(), f"channel region {p} is not a rectangle"
+        out.append(tuple(round(v * T.DBU_UM, 3) for v in (b.left, b.bottom, b.right, b.top)))
+    return out
+
+
+def problems(devices, drawn, gds_channels):
+    """What breaks 'every schematic device drawn exactly once' (empty: nothing)."""
+    out = []
+    owner = {}
+    for name, dev in devices.items():
+        boxes = drawn.get(name, [])
+        if len(boxes) != dev.ng:
+            out.append(f"{name}: {len(boxes)} finger(s) drawn, schematic ng={dev.ng}")
+        for box in boxes:
+            w, l = round(box[3] - box[1], 3), round(box[2] - box[0], 3)
+            if abs(w - dev.w / dev.ng) > 1e-6 or abs(l - dev.l) > 1e-6:
+                out.append(f"{name}: finger {box} is W={w} L={l}, schematic W={dev.w / dev.ng:g} L={dev.l:g}")
+            if box in owner:
+                out.append(f"{name}: finger {box} also belongs to {owner[box]}")
+            owner[box] = name
+            if box not in gds_channels:
+                out.append(f"{name}: finger {box} is no channel of the GDS")
+    for name in set(drawn) - set(devices):
+        out.append(f"{name}: drawn, not in the schematic")
+    for box in gds_channels:
+        if box not in owner:
+            out.append(f"channel {box} of the GDS belongs to no schematic device")
+    return out
+
+
+@pytest.fixture(scope="module")
+def drawn(cell):
+    b = build(cell)
+    return cells.devices(cell), b.fingers(), channels(need(gds(cell), "cell GDS"), cell.name)
+
+
+def test_every_device_drawn_once(drawn):
+    assert problems(*drawn) == []
+
+
+def test_a_missing_device_is_seen(drawn):
+    devices, fingers, chans = drawn
+    name = next(iter(fingers))
+    assert any(name in p for p in problems(devices, {k: v for k, v in fingers.items() if k != name}, chans))
+
+
+def test_a_device_drawn_twice_is_seen(drawn):
+    devices, fingers, chans = drawn
+    a, b = list(fingers)[:2]
+    twice = dict(fingers, **{b: fingers[b] + fingers[a][:1]})
+    assert problems(devices, twice, chans)
+
+
+def test_an_unowned_channel_is_seen(drawn):
+    devices, fingers, chans = drawn
+    assert problems(devices, fingers, chans + [(0.0, 0.0, 0.13, 0.3)])
+
+
+def test_a_channel_of_other_length_is_seen(drawn):
+    devices, fingers, chans = drawn
+    name = next(n for n, d in devices.items() if d.l < 1)
+    x0, y0, x1, y1 = fingers[name][0]
+    longer = dict(fingers, **{name: [(x0, y0, round(x1 + 0.005, 3), y1)] + fingers[name][1:]})
+    assert any("L=" in p for p in problems(devices, longer, chans))
+
+
+# --- the builder's own rules ---------------------------------------------------
+
+def dev(name, kind, d, g, s, w=0.3, l=0.13, ng=1):
+    return cells.Device(name, kind, d, g, s, "VSS" if kind == "n" else "VDD", w, l, ng)
+
+
+def test_strip_neighbours_must_share_a_net():
+    a, b = dev("MA", "n", "X", "G", "VSS"), dev("MB", "n", "Y", "G", "Z")
+    with pytest.raises(rows.RecipeError, match="share no diffusion"):
+        rows.orient([a, b], [False, False])
+    assert rows.orient([a, dev("MC", "n", "Y", "G", "X")], [False, False]) == [["VSS", "X"], ["X", "Y"]]
+
+
+def test_series_node_only_between_two_one_finger_devices():
+    devs = {d.name: d for d in (dev("MA", "n", "N1", "A", "VSS"), dev("MB", "n", "Y", "B", "N1"),
+                                dev("MC", "n", "Y", "N1", "VSS"))}
+    assert rows.series_nodes({k: devs[k] for k in ("MA", "MB")}, ["Y"]) == {"N1"}
+    assert rows.series_nodes(devs, ["Y"]) == set()      # N1 also drives a gate
+
+
+def test_pairs_follow_the_longest_common_sequence_without_crossing():
+    def gates(nets):
+        return [rows.Gate(f"M{i}", 0, n, 0.3, 0.13) for i, n in enumerate(nets)]
+    p, n = gates(["A", "B", "C"]), gates(["B", "A", "C"])
+    got = [(a.net, b.net) for a, b in rows.pairs(p, n)]
+    assert len(got) == 2 and got[-1] == ("C", "C")
+    idx_p = [p.index(a) for a, _ in rows.pairs(p, n)]
+    idx_n = [n.index(b) for _, b in rows.pairs(p, n)]
+    assert idx_p == sorted(idx_p) and idx_n == sorted(idx_n)
+
+
+@pytest.fixture
+def scratch_cell(tmp_path, monkeypatch):
+    """A copy of the first cell's folder whose description the test edits."""
+    import shutil
+    import yaml
+    name = cells.names()[0]
+    shutil.copytree(cells.CELLS_DIR / name, tmp_path / name)
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path)
+
+    def edit(fn):
+        path = tmp_path / name / "cell.yaml"
+        d = yaml.safe_load(path.read_text())
+        fn(d["layout"])
+        path.write_text(yaml.safe_dump(d, sort_keys=False))
+        return cells.load(name)
+    return edit
+
+
+def test_device_left_out_of_the_recipe_fails(scratch_cell):
+    def drop(layout):
+        strips = layout["halves"]["top"]["n"]
+        strips[0] = strips[0][1:] if isinstance(strips[0], list) else strips[0]
+    cell = scratch_cell(drop)
+    with pytest.raises(rows.RecipeError, match="placed"):
+        build(cell)
+
+
+def test_device_drawn_twice_fails(scratch_cell):
+    def twice(layout):
+        layout["halves"]["top"]["n"].append(["MNI"])
+    cell = scratch_cell(twice)
+    with pytest.raises(rows.RecipeError, match="MNI has 1 finger"):
+        build(cell)
+
+
+def test_net_without_a_track_fails(scratch_cell):
+    def untrack(layout):
+        layout["halves"]["bottom"]["tracks"].pop("QC")
+    cell = scratch_cell(untrack)
+    with pytest.raises(rows.RecipeError, match="QC .*has no track"):
+        build(cell)
+
+
+def test_two_nets_on_one_track_fail(scratch_cell):
+    def clash(layout):
+        t = layout["halves"]["bottom"]["tracks"]
+        t["QC"] = t["OUT"]
+    cell = scratch_cell(clash)
+    with pytest.raises(rows.RecipeError, match="overlap on the track"):
+        build(cell)
+
+
+def test_spacing_check_sees_one_planted_shape():
+    cell = cells.load(cells.names()[0])
+    b = rows.Builder(cell, Canvas("t"), 2.0)
+    b.put("Metal2", "A", 0.0, 0.0, 0.2, 1.0)
+    b.put("Metal2", "B", 0.2 + 0.21, 0.0, 0.61, 1.0)      # exactly Mn.b apart
+    b.check()
+    b.put("Metal2", "B", 0.2 + 0.205, 0.0, 0.41, 1.0)     # 5 nm closer
+    with pytest.raises(rows.RecipeError, match="Metal2: A and B"):
+        b.check()
