@@ -62,8 +62,7 @@ $(VENV)/.done: requirements/axle.txt requirements/lclayout.txt requirements/kpex
 
 gds: $(GDS)
 $(BUILD)/gds/%.gds: $(VENV)/.done $(LAYOUT_SRC) cells/%/cell.yaml cells/$$*/$$*.cdl
-	@t0=$$SECONDS; $(PY) -m axle.layout --cell $* --out $(BUILD)/gds \
-	  --lclayout-python $(VENV)/lclayout/bin/python; \
+	@t0=$$SECONDS; $(PY) -m axle.layout --cell $* --out $(BUILD)/gds; \
 	  echo "=== cell $* layout $$((SECONDS - t0)) s"
 
 lef: $(LEF)

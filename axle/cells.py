@@ -30,6 +30,10 @@ ROLES = ("data input", "data output", "power", "ground", "low supply")
 # the roles of supply pins; every other pin carries data
 SUPPLY_ROLES = ("power", "low supply", "ground")
 VIEWS = ("layout", "lef", "extraction", "liberty", "verilog", "block")
+# figures a cell's drawing may aim at, judged on its post-layout sweep at the
+# library's VDDL (mos_tt unless named): area, both delays, energy per
+# transition, and the minimum working VDDL at each corner
+TARGETS = ("area_um2", "delay_s", "energy_J", "min_vddl_tt_V", "min_vddl_sf_V")
 # the module of each family: axle/<family>.py draws it, axle/char/<family>.py
 # characterises it
 FAMILIES = ("lsup",)
@@ -60,6 +64,7 @@ class Cell:
     layout: dict = field(default_factory=dict)
     liberty: dict = field(default_factory=dict)
     faults: tuple = ()                # names of the family faults run on this cell
+    targets: dict = field(default_factory=dict)   # figures the drawing aims at (see TARGETS)
 
     @property
     def folder(self) -> Path:
@@ -151,7 +156,7 @@ def load(name) -> Cell:
     if len({p.name for p in pins}) != len(pins):
         raise CellError(f"{where}: a pin name repeats")
     views = tuple(_need(d, "views", where))
-    for key in ("layout", "liberty"):
+    for key in ("layout", "liberty", "targets"):
         if not isinstance(d.get(key) or {}, dict):
             raise CellError(f"{where}: '{key}' is not a mapping")
     unknown = [v for v in views if v not in VIEWS]
@@ -160,7 +165,11 @@ def load(name) -> Cell:
     cell = Cell(name=name, kind=kind, family=family, drive=int(_need(d, "drive", where)),
                 description=str(_need(d, "description", where)).strip(), pins=tuple(pins),
                 function=dict(_need(d, "function", where)), views=views, layout=dict(d.get("layout") or {}),
-                liberty=dict(d.get("liberty") or {}), faults=tuple(d.get("faults") or ()))
+                liberty=dict(d.get("liberty") or {}), faults=tuple(d.get("faults") or ()),
+                targets=dict(d.get("targets") or {}))
+    for key, value in cell.targets.items():
+        if key not in TARGETS or isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise CellError(f"{where}: target {key}: {value!r} (targets are {TARGETS}, positive numbers)")
     outputs = {p.name for p in cell.outputs}
     if set(cell.function) != outputs:
         raise CellError(f"{where}: function given for {sorted(cell.function)}, outputs are "
@@ -187,6 +196,42 @@ def all_cells() -> list:
 
 def with_view(view) -> list:
     return [c for c in all_cells() if view in c.views]
+
+
+@dataclass(frozen=True)
+class Device:
+    """One device of a hand schematic: its kind ('p' or 'n'), nets, W and L (um), fingers."""
+    name: str
+    kind: str
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    ng: int
+
+
+def devices(cell: Cell) -> dict:
+    """{device name as in the CDL (MP1 ...): Device} in the schematic's order,
+    read with the kit-MOS reader (net names upper-cased, as the reader does)."""
+    from axle.signoff import pex
+
+    try:
+        netlist = pex.read_netlist(cell.cdl)   # kept alive while its circuit is read
+        circuit = pex.find_circuit(netlist, cell.name)
+    except pex.PexError as exc:
+        raise CellError(f"{cell.cdl}: {exc}") from None
+    out = {}
+    for dev in circuit.each_device():
+        model = dev.device_class().name.upper()
+        if model not in pex.MOS_MODELS:
+            raise CellError(f"{cell.cdl}: {dev.expanded_name()} is not a kit MOS device")
+        nets = [dev.net_for_terminal(t).name for t in ("D", "G", "S", "B")]
+        out["M" + dev.expanded_name().upper()] = Device(
+            "M" + dev.expanded_name().upper(), "p" if "PMOS" in model else "n", *nets,
+            round(dev.parameter("W"), 6), round(dev.parameter("L"), 6), int(dev.parameter("NG")))
+    return out
 
 
 def device_sizes(cell: Cell) -> dict:

@@ -54,6 +54,12 @@ MAX_DEVICES = 16
 ROUTER_MAX_ITERATIONS = 1000
 
 
+def lclayout_python():
+    """lclayout's own venv (klayout 0.29.12 pinned there): $AXLE_LCLAYOUT_PYTHON or build/venv."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    return os.environ.get("AXLE_LCLAYOUT_PYTHON") or os.path.join(root, "build/venv/lclayout/bin/python")
+
+
 class LclayoutError(RuntimeError):
     """lclayout could not draw the sub-cell, or its output broke a convention."""
 

@@ -16,7 +16,6 @@ import sys
 
 import pytest
 
-from axle.layout import lclayout_python
 from axle.signoff.lvs import run_lvs
 from common import FAULTS, ROOT
 
@@ -45,8 +44,7 @@ def draw_copy(cell, tmp, patch=None):
         r = subprocess.run(["patch", "-p1", "--fuzz=0", "-d", str(src), "-i", str(patch)],
                            capture_output=True, text=True)
         assert r.returncode == 0, f"{patch.name} does not apply: {r.stdout}{r.stderr}"
-    env = dict(os.environ, PYTHONPATH=str(src), AXLE_LCLAYOUT_PYTHON=lclayout_python(),
-               AXLE_CELLS_DIR=str(src / "cells"))
+    env = dict(os.environ, PYTHONPATH=str(src), AXLE_CELLS_DIR=str(src / "cells"))
     r = subprocess.run([sys.executable, "-m", "axle.layout", "--cell", cell.name,
                         "--out", str(tmp / "gds")], env=env, capture_output=True, text=True,
                        cwd=tmp)

@@ -18,7 +18,7 @@ sys.path.insert(0, str(REPO))
 from axle import lclayout_run as run  # noqa: E402
 from axle import kit  # noqa: E402
 from axle import template as t  # noqa: E402
-from axle.layout import lclayout_python  # noqa: E402
+from axle.lclayout_run import lclayout_python  # noqa: E402
 from axle.signoff import drc, lvs  # noqa: E402
 
 LCLAYOUT_PYTHON = lclayout_python()

@@ -95,8 +95,9 @@ def test_vddl_island_spacing_and_track(cell):
     a, b = (db.Region(p) for p in parts)
     # NW.b1: PWell between NWells on different nets
     assert a.separation_check(b, T.dbu(T.NW_B1)).is_empty()
-    island = min(parts, key=lambda p: p.bbox().left).bbox()
+    island = island_and_main(parts)[0].bbox()
     assert island.left >= T.dbu(T.VDDL_ISLAND_MIN_EDGE)
+    assert island.right <= w_of(c, ly) - T.dbu(T.VDDL_ISLAND_MIN_EDGE)
     m2 = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["Metal2"]))).merged()
     w = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["prBoundary"]))).bbox().width()
     track = db.Box(0, T.dbu(T.VDDL_TRACK_Y - T.VDDL_TRACK_WIDTH / 2),
@@ -104,11 +105,22 @@ def test_vddl_island_spacing_and_track(cell):
     assert (db.Region(track) - m2).is_empty(), "VDDL Metal2 track not drawn across the cell"
 
 
+def island_and_main(parts):
+    """The VDDL island (the NWell wholly in the top half) and the VDD NWell."""
+    top = [p for p in parts if p.bbox().bottom >= T.dbu(T.KIT_ROW_HEIGHT)]
+    assert len(top) == 1, f"expected one NWell wholly in the top half, got {len(top)}"
+    return top[0], next(p for p in parts if p is not top[0])
+
+
+def w_of(c, ly):
+    return db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["prBoundary"]))).bbox().width()
+
+
 def test_island_check_fails_when_too_close(cell):
-    """The NW.b1 check above must see an island moved 5 nm too close."""
+    """The NW.b1 check above must see the island moved 5 nm towards the VDD
+    NWell below it (the floorplan puts it exactly NW.b1 above)."""
     ly, c = cell_layout(cell)
     nw = db.Region(c.begin_shapes_rec(ly.layer(*T.LAYERS["NWell"]))).merged()
-    parts = sorted(nw.each(), key=lambda p: p.bbox().left)
-    island = db.Region(parts[0]).moved(T.dbu(0.005), 0)
-    main = db.Region(parts[1])
-    assert not island.separation_check(main, T.dbu(T.NW_B1)).is_empty()
+    island, main = (db.Region(p) for p in island_and_main(list(nw.each())))
+    assert island.separation_check(main, T.dbu(T.NW_B1)).is_empty()
+    assert not island.moved(0, -T.dbu(0.005)).separation_check(main, T.dbu(T.NW_B1)).is_empty()

@@ -1,4 +1,5 @@
 * Main branch of axle_lsup_1 without the long-channel MP1: MN1, MN4, MP2, MP4, MN2.
+* The sizes are axle_lsup_1's before its present resizing: a fixed group for measuring lclayout.
 .SUBCKT axle_lsup_1_s_main OUT QA QB QC AN VDD VSS
 MN1 n1 AN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN4 QA QB n1 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1

@@ -1,5 +1,6 @@
-* All VDD-domain minimum-length devices of axle_lsup_1 (cells/axle_lsup_1/axle_lsup_1.cdl):
+* All VDD-domain minimum-length devices of axle_lsup_1:
 * everything except the long-channel MP1 (gate QA, drain QA) and the VDDL inverter MPI/MNI.
+* The sizes are axle_lsup_1's before its present resizing: a fixed group for measuring lclayout.
 .SUBCKT axle_lsup_1_s_vdd X A AN QA VDD VSS
 MN1 n1 AN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN4 QA QB n1 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
