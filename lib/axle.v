@@ -21,7 +21,7 @@ module axle_lsup_1 (
 `endif
 
 	specify
-		(A => X) = (1.32387, 2.34203);
+		(A => X) = (1.1471, 1.38476);
 	endspecify
 
 endmodule
@@ -50,7 +50,7 @@ module axle_lsup_4 (
 `endif
 
 	specify
-		(A => X) = (1.42261, 2.4266);
+		(A => X) = (1.2532, 1.48707);
 	endspecify
 
 endmodule

@@ -52,19 +52,19 @@ library (axle_typ_1p20V_25C) {
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (axle_lsup_1) {
-    area : 83.4624;
+    area : 61.6896;
     cell_footprint : "lsup";
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (0.35, 0.8);
     output_voltage_range (1.2, 1.2);
-    cell_leakage_power : 225.395;
+    cell_leakage_power : 256.873;
     leakage_power () {
-      value : 181.824;
+      value : 172.832;
       when : "!A";
     }
     leakage_power () {
-      value : 225.395;
+      value : 256.873;
       when : "A";
     }
     pg_pin (VDD) {
@@ -95,52 +95,52 @@ library (axle_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.15381, 1.27489, 1.32601, 1.40023, 1.51955, 1.71754, 2.04753", \
-            "1.20278, 1.32387, 1.37499, 1.44926, 1.56858, 1.76656, 2.09655", \
-            "1.25152, 1.3726, 1.42373, 1.49799, 1.61731, 1.81529, 2.14529", \
-            "1.34942, 1.4705, 1.52162, 1.59588, 1.7152, 1.91319, 2.24318", \
-            "1.54524, 1.66629, 1.71741, 1.79167, 1.911, 2.10898, 2.43897", \
-            "1.93518, 2.05624, 2.10736, 2.18162, 2.30095, 2.49892, 2.82892", \
-            "2.7144, 2.83552, 2.88666, 2.96094, 3.08027, 3.27825, 3.60824" \
+            "0.999312, 1.09827, 1.14373, 1.21533, 1.33428, 1.53241, 1.86262", \
+            "1.04818, 1.1471, 1.19258, 1.26417, 1.38311, 1.58124, 1.91145", \
+            "1.09691, 1.19581, 1.24129, 1.31288, 1.43183, 1.62996, 1.96016", \
+            "1.19494, 1.29383, 1.33931, 1.4109, 1.52984, 1.72797, 2.05818", \
+            "1.39133, 1.49023, 1.5357, 1.6073, 1.72624, 1.92437, 2.25458", \
+            "1.78303, 1.88192, 1.9274, 1.99899, 2.11794, 2.31607, 2.64627", \
+            "2.56353, 2.66247, 2.70795, 2.77955, 2.89849, 3.09662, 3.42682" \
           );
         }
         rise_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0653969, 0.150426, 0.199871, 0.289465, 0.452853, 0.736656, 1.21495", \
-            "0.0654759, 0.150441, 0.199862, 0.289448, 0.452852, 0.736656, 1.21495", \
-            "0.0654723, 0.150435, 0.199839, 0.289435, 0.452855, 0.736653, 1.21495", \
-            "0.0654364, 0.150414, 0.19986, 0.289451, 0.452846, 0.736653, 1.21495", \
-            "0.0653917, 0.150409, 0.199814, 0.289431, 0.452849, 0.736648, 1.21495", \
-            "0.0653795, 0.15041, 0.19983, 0.289444, 0.452854, 0.736649, 1.21495", \
-            "0.0655001, 0.150478, 0.199926, 0.28951, 0.452877, 0.736665, 1.21495" \
+            "0.0512295, 0.127409, 0.180959, 0.27754, 0.447165, 0.734009, 1.21321", \
+            "0.0512181, 0.12736, 0.18096, 0.277538, 0.447159, 0.734011, 1.21321", \
+            "0.0511784, 0.12735, 0.180971, 0.27754, 0.447163, 0.73401, 1.21321", \
+            "0.0512427, 0.127341, 0.180956, 0.277538, 0.447157, 0.73401, 1.2132", \
+            "0.0511665, 0.12736, 0.180964, 0.277534, 0.447162, 0.734008, 1.2132", \
+            "0.051211, 0.127388, 0.180946, 0.277527, 0.447165, 0.734009, 1.2132", \
+            "0.05122, 0.127423, 0.180959, 0.277551, 0.447167, 0.73401, 1.21321" \
           );
         }
         cell_fall (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "2.18935, 2.29724, 2.34332, 2.40905, 2.50966, 2.67087, 2.93552", \
-            "2.23414, 2.34203, 2.38812, 2.45385, 2.55446, 2.71566, 2.98031", \
-            "2.27883, 2.38672, 2.4328, 2.49853, 2.59914, 2.76035, 3.025", \
-            "2.36983, 2.47771, 2.52379, 2.58953, 2.69013, 2.85134, 3.11599", \
-            "2.55583, 2.6637, 2.70978, 2.77551, 2.87612, 3.03732, 3.30197", \
-            "2.93505, 3.04292, 3.089, 3.15473, 3.25534, 3.41654, 3.68119", \
-            "3.7055, 3.81337, 3.85945, 3.92518, 4.02579, 4.18699, 4.45165" \
+            "1.2439, 1.33742, 1.37978, 1.44217, 1.54013, 1.69953, 1.96296", \
+            "1.29128, 1.38476, 1.42712, 1.48951, 1.58746, 1.74686, 2.01029", \
+            "1.3382, 1.43166, 1.47401, 1.5364, 1.63436, 1.79375, 2.05719", \
+            "1.43253, 1.526, 1.56835, 1.63074, 1.72869, 1.88809, 2.15152", \
+            "1.62257, 1.71602, 1.75837, 1.82076, 1.91871, 2.07811, 2.34154", \
+            "2.00497, 2.09843, 2.14078, 2.20317, 2.30112, 2.46052, 2.72395", \
+            "2.76882, 2.86229, 2.90463, 2.96702, 3.06498, 3.22437, 3.4878" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0683815, 0.135575, 0.175241, 0.242824, 0.361765, 0.567919, 0.919314", \
-            "0.0683687, 0.135572, 0.175214, 0.242818, 0.36176, 0.56792, 0.919314", \
-            "0.0683794, 0.135567, 0.175218, 0.242812, 0.36176, 0.567919, 0.919314", \
-            "0.0683584, 0.13553, 0.175233, 0.242818, 0.361754, 0.567918, 0.919313", \
-            "0.068392, 0.135551, 0.175203, 0.242811, 0.361752, 0.56792, 0.919313", \
-            "0.0683893, 0.135556, 0.17519, 0.242808, 0.361752, 0.567919, 0.919314", \
-            "0.0683579, 0.135515, 0.175224, 0.242811, 0.361748, 0.567917, 0.919314" \
+            "0.0518016, 0.117444, 0.158601, 0.228615, 0.350769, 0.560345, 0.916091", \
+            "0.0517711, 0.117432, 0.158576, 0.228609, 0.350765, 0.560341, 0.91609", \
+            "0.0518101, 0.117411, 0.15857, 0.228615, 0.350759, 0.560334, 0.916088", \
+            "0.0517685, 0.11742, 0.158565, 0.228601, 0.350759, 0.560338, 0.916089", \
+            "0.0518078, 0.117405, 0.158565, 0.228606, 0.350753, 0.56033, 0.916087", \
+            "0.0517977, 0.11741, 0.158572, 0.228599, 0.350744, 0.560331, 0.916085", \
+            "0.0517782, 0.11741, 0.158562, 0.228586, 0.350754, 0.560337, 0.91609" \
           );
         }
       }
@@ -150,26 +150,26 @@ library (axle_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0190068, 0.0186596, 0.0186901, 0.0187496, 0.0188235, 0.0188907, 0.0189411", \
-            "0.0190006, 0.0186527, 0.0186836, 0.0187432, 0.0188165, 0.0188849, 0.0189353", \
-            "0.0189937, 0.0186462, 0.0186766, 0.0187365, 0.0188106, 0.0188778, 0.0189282", \
-            "0.0189805, 0.0186335, 0.0186641, 0.018724, 0.0187981, 0.0188653, 0.0189157", \
-            "0.0189566, 0.0186094, 0.0186401, 0.0186999, 0.018773, 0.0188414, 0.0188918", \
-            "0.0189027, 0.0185554, 0.0185862, 0.0186461, 0.0187191, 0.0187875, 0.0188379", \
-            "0.0188193, 0.0184715, 0.0185019, 0.0185619, 0.0186362, 0.0187034, 0.0187538" \
+            "0.0177534, 0.0176826, 0.0177511, 0.0178335, 0.0179125, 0.0179764, 0.0180218", \
+            "0.0177441, 0.0176729, 0.0177426, 0.017824, 0.0179042, 0.0179675, 0.0180127", \
+            "0.0177371, 0.0176666, 0.0177355, 0.0178167, 0.0178962, 0.0179602, 0.0180055", \
+            "0.0177253, 0.0176531, 0.017723, 0.0178041, 0.0178845, 0.0179478, 0.0179927", \
+            "0.0177067, 0.017635, 0.0177051, 0.0177865, 0.0178666, 0.0179299, 0.0179755", \
+            "0.0176744, 0.0176029, 0.0176715, 0.017754, 0.0178344, 0.0178975, 0.0179412", \
+            "0.0176107, 0.0175391, 0.0176075, 0.0176904, 0.0177706, 0.0178325, 0.0178769" \
           );
         }
         fall_power (POWER_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0243912, 0.0238772, 0.0239083, 0.0239729, 0.0240518, 0.0241249, 0.0241818", \
-            "0.0243774, 0.0238635, 0.0238946, 0.0239591, 0.0240381, 0.0241112, 0.024168", \
-            "0.024368, 0.0238541, 0.0238852, 0.0239497, 0.0240287, 0.0241018, 0.0241586", \
-            "0.0243548, 0.0238409, 0.0238719, 0.0239365, 0.0240155, 0.0240887, 0.0241455", \
-            "0.0243374, 0.0238231, 0.0238541, 0.0239187, 0.0239976, 0.0240707, 0.0241276", \
-            "0.024318, 0.0238036, 0.0238346, 0.0238992, 0.0239781, 0.0240513, 0.0241082", \
-            "0.0243006, 0.0237864, 0.0238174, 0.0238819, 0.0239609, 0.024034, 0.0240908" \
+            "0.0220565, 0.0219666, 0.0220622, 0.0221641, 0.0222489, 0.0223052, 0.0223365", \
+            "0.0220489, 0.0219596, 0.0220551, 0.0221569, 0.0222418, 0.022298, 0.0223293", \
+            "0.0220445, 0.0219545, 0.0220501, 0.0221519, 0.0222367, 0.0222929, 0.0223242", \
+            "0.0220364, 0.0219469, 0.0220424, 0.0221442, 0.022229, 0.0222853, 0.0223165", \
+            "0.0220267, 0.0219365, 0.022032, 0.0221338, 0.0222186, 0.0222748, 0.0223061", \
+            "0.0220146, 0.0219243, 0.0220198, 0.0221216, 0.0222064, 0.0222626, 0.0222939", \
+            "0.0220002, 0.02191, 0.0220054, 0.0221072, 0.022192, 0.0222483, 0.0222796" \
           );
         }
       }
@@ -177,9 +177,9 @@ library (axle_typ_1p20V_25C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00446364;
-      rise_capacitance : 0.00448803;
-      fall_capacitance : 0.00443924;
+      capacitance : 0.00399795;
+      rise_capacitance : 0.00401973;
+      fall_capacitance : 0.00397616;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
       related_power_pin : VDDL;
@@ -187,19 +187,19 @@ library (axle_typ_1p20V_25C) {
     }
   }
   cell (axle_lsup_4) {
-    area : 127.008;
+    area : 79.8336;
     cell_footprint : "lsup";
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (0.35, 0.8);
     output_voltage_range (1.2, 1.2);
-    cell_leakage_power : 550.216;
+    cell_leakage_power : 541.222;
     leakage_power () {
-      value : 550.216;
+      value : 541.222;
       when : "!A";
     }
     leakage_power () {
-      value : 500.067;
+      value : 531.534;
       when : "A";
     }
     pg_pin (VDD) {
@@ -230,52 +230,52 @@ library (axle_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "1.30261, 1.37362, 1.41709, 1.48842, 1.60755, 1.80584, 2.13618", \
-            "1.3516, 1.42261, 1.4661, 1.53747, 1.65659, 1.85489, 2.18522", \
-            "1.40033, 1.47134, 1.51483, 1.5862, 1.70533, 1.90361, 2.23395", \
-            "1.49822, 1.56924, 1.61274, 1.68409, 1.80322, 2.00151, 2.33185", \
-            "1.69402, 1.76504, 1.80852, 1.87988, 1.99902, 2.19731, 2.52765", \
-            "2.08397, 2.15499, 2.19847, 2.26983, 2.38897, 2.58726, 2.91759", \
-            "2.86325, 2.93425, 2.97775, 3.04911, 3.16823, 3.36653, 3.69686" \
+            "1.13255, 1.20437, 1.24785, 1.31923, 1.43836, 1.63666, 1.967", \
+            "1.18137, 1.2532, 1.29671, 1.36808, 1.48721, 1.68551, 2.01585", \
+            "1.23008, 1.30192, 1.34542, 1.41679, 1.53592, 1.73423, 2.06456", \
+            "1.3281, 1.39994, 1.44344, 1.51481, 1.63393, 1.83224, 2.16258", \
+            "1.5245, 1.59633, 1.63983, 1.71121, 1.83034, 2.02864, 2.35898", \
+            "1.91618, 1.98801, 2.03152, 2.10289, 2.22203, 2.42032, 2.75066", \
+            "2.69667, 2.7685, 2.81201, 2.88338, 3.00252, 3.20081, 3.53115" \
           );
         }
         rise_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0283616, 0.110114, 0.171345, 0.27396, 0.446458, 0.734123, 1.21364", \
-            "0.0283575, 0.110114, 0.171352, 0.273975, 0.446458, 0.734123, 1.21364", \
-            "0.0283754, 0.110113, 0.171339, 0.273976, 0.446454, 0.734123, 1.21364", \
-            "0.0283383, 0.110111, 0.171336, 0.273973, 0.446458, 0.734123, 1.21364", \
-            "0.0283934, 0.11011, 0.171352, 0.27397, 0.446457, 0.734122, 1.21364", \
-            "0.0284058, 0.11009, 0.171352, 0.273973, 0.446457, 0.734123, 1.21364", \
-            "0.0282795, 0.110114, 0.17133, 0.273973, 0.446453, 0.73412, 1.21364" \
+            "0.0257855, 0.107883, 0.169189, 0.271876, 0.444381, 0.732052, 1.21156", \
+            "0.0258236, 0.107881, 0.1692, 0.27188, 0.444383, 0.732047, 1.21157", \
+            "0.0258209, 0.107881, 0.169207, 0.271879, 0.444384, 0.732049, 1.21157", \
+            "0.025778, 0.107883, 0.169208, 0.271882, 0.444376, 0.732046, 1.21157", \
+            "0.025826, 0.107872, 0.169191, 0.271877, 0.444378, 0.732052, 1.21156", \
+            "0.0257716, 0.107881, 0.169192, 0.271874, 0.444384, 0.73205, 1.21157", \
+            "0.0257858, 0.107882, 0.169194, 0.271877, 0.444383, 0.732051, 1.21157" \
           );
         }
         cell_fall (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "2.32194, 2.38182, 2.41684, 2.47385, 2.56878, 2.72668, 2.98967", \
-            "2.36674, 2.4266, 2.46163, 2.51864, 2.61357, 2.77147, 3.03446", \
-            "2.41142, 2.47129, 2.50632, 2.56332, 2.65825, 2.81616, 3.07914", \
-            "2.50241, 2.56228, 2.59731, 2.65432, 2.74925, 2.90715, 3.17013", \
-            "2.6884, 2.74827, 2.7833, 2.8403, 2.93523, 3.09313, 3.35612", \
-            "3.06762, 3.12749, 3.16252, 3.21952, 3.31445, 3.47235, 3.73534", \
-            "3.83809, 3.89795, 3.93298, 3.98999, 4.08492, 4.24282, 4.5058" \
+            "1.37914, 1.43971, 1.47473, 1.53174, 1.62667, 1.78457, 2.04756", \
+            "1.4265, 1.48707, 1.52209, 1.57909, 1.67402, 1.83192, 2.09491", \
+            "1.47339, 1.53397, 1.56899, 1.62599, 1.72092, 1.87882, 2.14181", \
+            "1.56774, 1.62831, 1.66333, 1.72033, 1.81526, 1.97317, 2.23616", \
+            "1.75776, 1.81835, 1.85336, 1.91036, 2.00529, 2.1632, 2.42618", \
+            "2.14017, 2.20076, 2.23578, 2.29277, 2.38771, 2.54561, 2.80859", \
+            "2.90408, 2.96465, 2.99967, 3.05667, 3.1516, 3.30951, 3.5725" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0236276, 0.0858999, 0.130904, 0.206726, 0.334636, 0.548229, 0.904338", \
-            "0.023618, 0.0858997, 0.130929, 0.206725, 0.334637, 0.548227, 0.904338", \
-            "0.0236315, 0.0859053, 0.130927, 0.20673, 0.334637, 0.548226, 0.904338", \
-            "0.0235941, 0.0858955, 0.130929, 0.206725, 0.334637, 0.548227, 0.904338", \
-            "0.0236178, 0.0858968, 0.130899, 0.206728, 0.334636, 0.54823, 0.90434", \
-            "0.0236271, 0.0858976, 0.130929, 0.206726, 0.334637, 0.548227, 0.904338", \
-            "0.0235879, 0.0858993, 0.130929, 0.206727, 0.334637, 0.548226, 0.904337" \
+            "0.0215411, 0.0841696, 0.129336, 0.205217, 0.333167, 0.546755, 0.902876", \
+            "0.0215425, 0.0841695, 0.129336, 0.205217, 0.333167, 0.546755, 0.902876", \
+            "0.0214892, 0.0842072, 0.129336, 0.205216, 0.333163, 0.54676, 0.902873", \
+            "0.0215412, 0.0841665, 0.129334, 0.205216, 0.333167, 0.546754, 0.902876", \
+            "0.0214968, 0.0842103, 0.129338, 0.205218, 0.333163, 0.546761, 0.902872", \
+            "0.0215267, 0.0842167, 0.129345, 0.205226, 0.333161, 0.546762, 0.902873", \
+            "0.0215374, 0.0841777, 0.129338, 0.205224, 0.333165, 0.54676, 0.902873" \
           );
         }
       }
@@ -285,26 +285,26 @@ library (axle_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0444659, 0.0459908, 0.0463328, 0.0465703, 0.0467491, 0.0468403, 0.0468991", \
-            "0.0444589, 0.0459778, 0.046321, 0.0465718, 0.0467338, 0.046837, 0.0468922", \
-            "0.044456, 0.0459718, 0.0463042, 0.046567, 0.0467278, 0.0468118, 0.0468742", \
-            "0.0444366, 0.0459652, 0.0463048, 0.0465448, 0.0467236, 0.0468136, 0.0468761", \
-            "0.0444184, 0.0459411, 0.0462771, 0.0465063, 0.0467007, 0.0467907, 0.0468483", \
-            "0.0443647, 0.045887, 0.0462242, 0.0464534, 0.0466478, 0.0467366, 0.0467918", \
-            "0.0442839, 0.0457843, 0.0461443, 0.0463843, 0.0465379, 0.0466387, 0.0466975" \
+            "0.0416281, 0.0433876, 0.0437412, 0.0439863, 0.0441506, 0.0442501, 0.044315", \
+            "0.0416224, 0.0433806, 0.0437312, 0.0439797, 0.0441427, 0.044243, 0.0443048", \
+            "0.0416151, 0.0433736, 0.0437248, 0.0439726, 0.0441351, 0.0442305, 0.0442978", \
+            "0.0416009, 0.0433591, 0.0437156, 0.0439603, 0.044098, 0.0442244, 0.0442855", \
+            "0.0415878, 0.043341, 0.0436953, 0.0439408, 0.0441106, 0.044204, 0.044268", \
+            "0.0415492, 0.0433107, 0.0436624, 0.0439088, 0.044071, 0.04417, 0.0442343", \
+            "0.0414841, 0.0432459, 0.0435978, 0.0438445, 0.0439932, 0.044106, 0.0441636" \
           );
         }
         fall_power (POWER_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.004, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
           values ( \
-            "0.0506583, 0.0524729, 0.0527766, 0.0530004, 0.0531513, 0.0532444, 0.0532953", \
-            "0.0506461, 0.0524584, 0.0527628, 0.052983, 0.0531328, 0.0532273, 0.0532808", \
-            "0.0506351, 0.0524488, 0.0527534, 0.0529734, 0.0531249, 0.0532181, 0.0532685", \
-            "0.0506217, 0.0524373, 0.0527412, 0.0529615, 0.0531118, 0.0532063, 0.0532591", \
-            "0.0506041, 0.0524195, 0.0527232, 0.052947, 0.0530917, 0.0531859, 0.05324", \
-            "0.0505846, 0.0523984, 0.0527023, 0.0529232, 0.0530729, 0.0531675, 0.0532203", \
-            "0.0505669, 0.0523822, 0.0526867, 0.0529069, 0.0530566, 0.0531514, 0.0532046" \
+            "0.046474, 0.048559, 0.0488734, 0.0490936, 0.0492304, 0.0493143, 0.0493629", \
+            "0.0464678, 0.0485516, 0.0488659, 0.0490861, 0.0492228, 0.0493068, 0.0493561", \
+            "0.0464606, 0.0485483, 0.0488598, 0.0490827, 0.0492205, 0.0493034, 0.0493544", \
+            "0.0464542, 0.0485396, 0.0488539, 0.0490748, 0.0492108, 0.0492947, 0.0493449", \
+            "0.0464429, 0.04853, 0.0488423, 0.0490646, 0.0492019, 0.0492861, 0.0493365", \
+            "0.0464327, 0.0485184, 0.0488304, 0.0490524, 0.0491897, 0.0492744, 0.0493249", \
+            "0.0464201, 0.0485018, 0.048818, 0.0490388, 0.0491754, 0.0492605, 0.0493072" \
           );
         }
       }
@@ -312,9 +312,9 @@ library (axle_typ_1p20V_25C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00446343;
-      rise_capacitance : 0.00448754;
-      fall_capacitance : 0.00443931;
+      capacitance : 0.00401424;
+      rise_capacitance : 0.00403563;
+      fall_capacitance : 0.00399286;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
       related_power_pin : VDDL;

@@ -16,19 +16,21 @@
 * VDDL 0.6 V, this chain at 0.156 pF against axle_lsup_1 at 0.039 pF:
 * mos_tt 1.164 / 1.694 ns (A rise / fall to X) against 1.106 / 1.643 ns;
 * mos_sf static power 0.82 nW with A low.  A weak keeper on OUT instead
-* (0.3/0.13 um PMOS gated by X) held OUT but slowed the rise by 10%.
+* (0.3/0.13 um PMOS gated by X) held OUT but slowed the rise by 10%.  These
+* runs used the core's earlier sizes (MP1 0.3/2.0 um; MPI, MN1, MN5 and MP7
+* 0.30 um; MN2 0.90 um); the reasoning for the buffer does not rest on them.
 .SUBCKT axle_lsup_4 X A VDD VDDL VSS
 *.PININFO A:I X:O VDD:B VDDL:B VSS:B
 * input inverter, VDDL island
-MPI AN A VDDL VDDL sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MPI AN A VDDL VDDL sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MNI AN A VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 * main branch: dynamic mirror MP1 -> MP2, MN4 gated by QB, MN1 by IN
-MN1 n1 AN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN1 n1 AN VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 MN4 QA QB n1 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MP1 QA QA VDD VDD sg13_lv_pmos m=1 w=300.00n l=2.00u ng=1
+MP1 QA QA VDD VDD sg13_lv_pmos m=1 w=300.00n l=1.00u ng=1
 MP2 n2 QA VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MP4 OUT QC n2 VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MN2 OUT QC VSS VSS sg13_lv_nmos m=1 w=900.00n l=130.00n ng=1
+MN2 OUT QC VSS VSS sg13_lv_nmos m=1 w=350.00n l=130.00n ng=1
 * MP3/MN3: gate of MN4; MN3 driven from the input
 MP3 QB OUT VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN3 QB AN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
@@ -36,9 +38,9 @@ MN3 QB AN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP6 QD QD VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN6 QD OUT n3 VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN7 n3 A VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MP7 QE QD VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MP7 QE QD VDD VDD sg13_lv_pmos m=1 w=400.00n l=130.00n ng=1
 MP5 QC AN QE VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MN5 QC AN VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
+MN5 QC AN VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
 * output stage, VDD domain: axle_lsup_1's inverter, then a drive-4 buffer
 MPO X1 OUT VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MNO X1 OUT VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1

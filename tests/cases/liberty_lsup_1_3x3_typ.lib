@@ -52,19 +52,19 @@ library (liberty_lsup_1_3x3_typ) {
     index_2 ("0.001, 0.0648, 0.2592");
   }
   cell (axle_lsup_1) {
-    area : 83.4624;
+    area : 61.6896;
     cell_footprint : "lsup";
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (0.35, 0.8);
     output_voltage_range (1.2, 1.2);
-    cell_leakage_power : 225.407;
+    cell_leakage_power : 256.874;
     leakage_power () {
-      value : 181.824;
+      value : 172.833;
       when : "!A";
     }
     leakage_power () {
-      value : 225.407;
+      value : 256.874;
       when : "A";
     }
     pg_pin (VDD) {
@@ -95,36 +95,36 @@ library (liberty_lsup_1_3x3_typ) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.839508, 1.08196, 1.61614", \
-            "1.03518, 1.27756, 1.81173", \
-            "1.62025, 1.86261, 2.39678" \
+            "0.719393, 0.919787, 1.45484", \
+            "0.914822, 1.11524, 1.65029", \
+            "1.50258, 1.703, 2.23805" \
           );
         }
         rise_transition (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.0583436, 0.287795, 1.05109", \
-            "0.0583374, 0.287793, 1.05109", \
-            "0.058342, 0.28779, 1.05109" \
+            "0.0415557, 0.272864, 1.04837", \
+            "0.0415498, 0.272858, 1.04836", \
+            "0.0415594, 0.272861, 1.04836" \
           );
         }
         cell_fall (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "1.41175, 1.61339, 2.04561", \
-            "1.59766, 1.79925, 2.23148", \
-            "2.17485, 2.37643, 2.80866" \
+            "0.866968, 1.04625, 1.47589", \
+            "1.05486, 1.23414, 1.66378", \
+            "1.62856, 1.80783, 2.23747" \
           );
         }
         fall_transition (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.057574, 0.232606, 0.795983", \
-            "0.0575843, 0.232594, 0.795982", \
-            "0.0575638, 0.232587, 0.795983" \
+            "0.0419843, 0.219812, 0.796461", \
+            "0.0419441, 0.219802, 0.796467", \
+            "0.0419971, 0.219795, 0.796466" \
           );
         }
       }
@@ -134,18 +134,18 @@ library (liberty_lsup_1_3x3_typ) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.0136221, 0.0134332, 0.0135791", \
-            "0.0136009, 0.0134118, 0.0135581", \
-            "0.0135228, 0.0133331, 0.0134771" \
+            "0.0126205, 0.0128267, 0.0129518", \
+            "0.0125896, 0.0127952, 0.0129222", \
+            "0.0125348, 0.0127392, 0.0128641" \
           );
         }
         fall_power (POWER_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.0179089, 0.0176741, 0.017859", \
-            "0.0178745, 0.0176397, 0.0178248", \
-            "0.0178541, 0.0176191, 0.0178042" \
+            "0.0148532, 0.0151061, 0.0152599", \
+            "0.014817, 0.0150692, 0.015223", \
+            "0.0147902, 0.0150424, 0.0151964" \
           );
         }
       }
@@ -153,9 +153,9 @@ library (liberty_lsup_1_3x3_typ) {
     pin (A) {
       direction : input;
       max_transition : 1.263;
-      capacitance : 0.00180811;
-      rise_capacitance : 0.00183221;
-      fall_capacitance : 0.00178402;
+      capacitance : 0.00231808;
+      rise_capacitance : 0.00234155;
+      fall_capacitance : 0.00229461;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
       related_power_pin : VDDL;

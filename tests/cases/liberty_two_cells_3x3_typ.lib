@@ -52,19 +52,19 @@ library (liberty_two_cells_3x3_typ) {
     index_2 ("0.001, 0.0648, 0.2592");
   }
   cell (axle_lsup_1) {
-    area : 83.4624;
+    area : 61.6896;
     cell_footprint : "lsup";
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (0.35, 0.8);
     output_voltage_range (1.2, 1.2);
-    cell_leakage_power : 225.407;
+    cell_leakage_power : 256.874;
     leakage_power () {
-      value : 181.824;
+      value : 172.833;
       when : "!A";
     }
     leakage_power () {
-      value : 225.407;
+      value : 256.874;
       when : "A";
     }
     pg_pin (VDD) {
@@ -95,36 +95,36 @@ library (liberty_two_cells_3x3_typ) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.839508, 1.08196, 1.61614", \
-            "1.03518, 1.27756, 1.81173", \
-            "1.62025, 1.86261, 2.39678" \
+            "0.719393, 0.919787, 1.45484", \
+            "0.914822, 1.11524, 1.65029", \
+            "1.50258, 1.703, 2.23805" \
           );
         }
         rise_transition (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.0583436, 0.287795, 1.05109", \
-            "0.0583374, 0.287793, 1.05109", \
-            "0.058342, 0.28779, 1.05109" \
+            "0.0415557, 0.272864, 1.04837", \
+            "0.0415498, 0.272858, 1.04836", \
+            "0.0415594, 0.272861, 1.04836" \
           );
         }
         cell_fall (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "1.41175, 1.61339, 2.04561", \
-            "1.59766, 1.79925, 2.23148", \
-            "2.17485, 2.37643, 2.80866" \
+            "0.866968, 1.04625, 1.47589", \
+            "1.05486, 1.23414, 1.66378", \
+            "1.62856, 1.80783, 2.23747" \
           );
         }
         fall_transition (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.057574, 0.232606, 0.795983", \
-            "0.0575843, 0.232594, 0.795982", \
-            "0.0575638, 0.232587, 0.795983" \
+            "0.0419843, 0.219812, 0.796461", \
+            "0.0419441, 0.219802, 0.796467", \
+            "0.0419971, 0.219795, 0.796466" \
           );
         }
       }
@@ -134,18 +134,18 @@ library (liberty_two_cells_3x3_typ) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.0136221, 0.0134332, 0.0135791", \
-            "0.0136009, 0.0134118, 0.0135581", \
-            "0.0135228, 0.0133331, 0.0134771" \
+            "0.0126205, 0.0128267, 0.0129518", \
+            "0.0125896, 0.0127952, 0.0129222", \
+            "0.0125348, 0.0127392, 0.0128641" \
           );
         }
         fall_power (POWER_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.0179089, 0.0176741, 0.017859", \
-            "0.0178745, 0.0176397, 0.0178248", \
-            "0.0178541, 0.0176191, 0.0178042" \
+            "0.0148532, 0.0151061, 0.0152599", \
+            "0.014817, 0.0150692, 0.015223", \
+            "0.0147902, 0.0150424, 0.0151964" \
           );
         }
       }
@@ -153,9 +153,9 @@ library (liberty_two_cells_3x3_typ) {
     pin (A) {
       direction : input;
       max_transition : 1.263;
-      capacitance : 0.00180811;
-      rise_capacitance : 0.00183221;
-      fall_capacitance : 0.00178402;
+      capacitance : 0.00231808;
+      rise_capacitance : 0.00234155;
+      fall_capacitance : 0.00229461;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
       related_power_pin : VDDL;
@@ -163,19 +163,19 @@ library (liberty_two_cells_3x3_typ) {
     }
   }
   cell (axle_lsup_4) {
-    area : 127.008;
+    area : 79.8336;
     cell_footprint : "lsup";
     is_level_shifter : true;
     level_shifter_type : LH;
     input_voltage_range (0.35, 0.8);
     output_voltage_range (1.2, 1.2);
-    cell_leakage_power : 551.661;
+    cell_leakage_power : 542.667;
     leakage_power () {
-      value : 551.661;
+      value : 542.667;
       when : "!A";
     }
     leakage_power () {
-      value : 498.346;
+      value : 529.813;
       when : "A";
     }
     pg_pin (VDD) {
@@ -206,36 +206,36 @@ library (liberty_two_cells_3x3_typ) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.948416, 1.00238, 1.13711", \
-            "1.14405, 1.19801, 1.33274", \
-            "1.72911, 1.78307, 1.9178" \
+            "0.81314, 0.866821, 1.00155", \
+            "1.0086, 1.06229, 1.19701", \
+            "1.59636, 1.65004, 1.78476" \
           );
         }
         rise_transition (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.0179599, 0.0758743, 0.268494", \
-            "0.0179445, 0.0758744, 0.268495", \
-            "0.0179337, 0.0758737, 0.268501" \
+            "0.0173232, 0.0757025, 0.268489", \
+            "0.0173284, 0.0756674, 0.268487", \
+            "0.0173258, 0.0757031, 0.268485" \
           );
         }
         cell_fall (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "1.50493, 1.5506, 1.65846", \
-            "1.69082, 1.73649, 1.84434", \
-            "2.268, 2.31367, 2.42153" \
+            "0.949961, 0.995425, 1.10325", \
+            "1.13784, 1.18333, 1.29114", \
+            "1.71153, 1.75703, 1.86484" \
           );
         }
         fall_transition (TIMING_DELAY_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.0148389, 0.0594243, 0.201667", \
-            "0.0148428, 0.0593964, 0.201677", \
-            "0.0148397, 0.059409, 0.201673" \
+            "0.0144279, 0.0593141, 0.201664", \
+            "0.014437, 0.0593128, 0.201673", \
+            "0.0144389, 0.0592586, 0.20167" \
           );
         }
       }
@@ -245,18 +245,18 @@ library (liberty_two_cells_3x3_typ) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.0317336, 0.0330344, 0.033698", \
-            "0.0317114, 0.0330145, 0.0336781", \
-            "0.031632, 0.0329342, 0.0336002" \
+            "0.0309146, 0.0323402, 0.0329632", \
+            "0.0308838, 0.0323059, 0.032932", \
+            "0.0308284, 0.0322546, 0.0328765" \
           );
         }
         fall_power (POWER_3x3) {
           index_1 ("0.0186, 0.3294, 1.263");
           index_2 ("0.001, 0.0648, 0.2592");
           values ( \
-            "0.0356609, 0.0372918, 0.037903", \
-            "0.0356271, 0.0372573, 0.0378653", \
-            "0.0356061, 0.0372371, 0.0378486" \
+            "0.0328037, 0.0345291, 0.0350816", \
+            "0.0327645, 0.0344914, 0.0350435", \
+            "0.0327388, 0.0344701, 0.0350247" \
           );
         }
       }
@@ -264,9 +264,9 @@ library (liberty_two_cells_3x3_typ) {
     pin (A) {
       direction : input;
       max_transition : 1.263;
-      capacitance : 0.00180825;
-      rise_capacitance : 0.00183242;
-      fall_capacitance : 0.00178408;
+      capacitance : 0.00231824;
+      rise_capacitance : 0.00234177;
+      fall_capacitance : 0.00229472;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
       related_power_pin : VDDL;
