@@ -527,3 +527,52 @@ def test_edge_without_output_crossing_fails():
     wave[pl.V_OUT] = np.full_like(wave["time"], TT.vdd)
     with pytest.raises(pl.GateError, match="does not cross"):
         pl.edge_figures(wave, TT, 0.6, stim, {0: 0.0, 1: 0.0})
+
+
+# --- the drawing's targets (cell.yaml targets) -----------------------------------
+# Targets a cell's drawing misses today, each a row of UNMET.md with its figure.
+# The test passes only while exactly these are missed: a target newly met or
+# newly missed fails it, so UNMET.md cannot go stale.
+MISSED_TARGETS = {
+    "axle_lsup_1": {"delay_s": "listed miss `lsup-1-slow-edge`",
+                    "energy_J": "listed miss `lsup-1-energy`"},
+}
+
+
+def test_targets_missed_are_the_listed_ones(cell, swept):
+    _, text, report = swept
+    got = {t["target"]: t for t in report.get("targets", [])}
+    assert set(got) == set(cell.targets), text
+    missed = {name for name, t in got.items() if not t["met"]}
+    assert missed == set(MISSED_TARGETS.get(cell.name, {})), text
+
+
+def _target_cell(**targets):
+    return dataclasses.replace(cells.load(cells.names()[0]), targets=targets)
+
+
+def _figs(rise, fall, energy):
+    return {"tt": {"delay_rise_s": rise, "delay_fall_s": fall, "energy_per_transition_J": energy}}
+
+
+def test_targets_judged_just_past_each_limit():
+    c = _target_cell(delay_s=1.2e-9, energy_J=20e-15, min_vddl_tt_V=0.29, min_vddl_sf_V=0.35)
+    ok = {n: m for n, _v, _l, m in pl.judge_targets(c, _figs(1.2e-9, 1.1e-9, 20e-15), {"tt": 0.29, "sf": 0.35})}
+    assert all(ok.values()), ok
+    for figs, minima, name in [
+            (_figs(1.201e-9, 1.1e-9, 20e-15), {"tt": 0.29, "sf": 0.35}, "delay_s"),
+            (_figs(1.1e-9, 1.201e-9, 20e-15), {"tt": 0.29, "sf": 0.35}, "delay_s"),   # either edge
+            (_figs(1.1e-9, 1.1e-9, 20.01e-15), {"tt": 0.29, "sf": 0.35}, "energy_J"),
+            (_figs(1.1e-9, 1.1e-9, 19e-15), {"tt": 0.30, "sf": 0.35}, "min_vddl_tt_V"),
+            (_figs(1.1e-9, 1.1e-9, 19e-15), {"tt": 0.29, "sf": 0.36}, "min_vddl_sf_V")]:
+        verdict = {n: m for n, _v, _l, m in pl.judge_targets(c, figs, minima)}
+        assert [n for n, m in verdict.items() if not m] == [name], (name, verdict)
+
+
+def test_target_area_from_sites_and_unmeasured_figure_is_missed():
+    area = _target_cell().layout["sites"] * 0.48 * 7.56
+    for limit, met in ((area + 0.001, True), (area - 0.001, False)):
+        (_, got, _, ok), = pl.judge_targets(_target_cell(area_um2=limit), {}, {})
+        assert got == pytest.approx(area) and ok is met
+    (_, value, _, met), = pl.judge_targets(_target_cell(energy_J=1.0), {}, {})
+    assert value is None and not met

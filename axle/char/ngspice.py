@@ -180,7 +180,9 @@ def run_deck(workdir: Path, name: str, deck: str, required, optional=(),
     workdir = Path(workdir)
     deck_path = workdir / f"{name}.sp"
     deck_path.write_text(deck)
-    env = kit.tool_env()
+    # .meas results with 12 digits: ngspice's default 6 leave a step of up to
+    # 1e-5 of the value, coarser than figures are compared at
+    env = kit.tool_env(NGSPICE_MEAS_PRECISION="12")
     exe = shutil.which("ngspice")
     if exe is None:
         raise NgspiceError("ngspice not found")

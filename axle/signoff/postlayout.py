@@ -277,6 +277,9 @@ def deck(netlist_file, d, corner, vddl, source_in, analysis):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        # 12 digits: at 9, two time points beside an input breakpoint print
+        # alike and the strictly increasing time check refuses a good run
+        "set numdgt=12",
         analysis,
         "wrdata out.txt %s" % " ".join(VECTORS),
         "quit",
@@ -719,7 +722,37 @@ def main(argv=None):
                            for n, s in swept.items()}
         report["sweep_runs"] = nruns
         report["figures"] = figs
+        cell = cell_list.load(b.cell)
+        if cell.targets:
+            verdicts = judge_targets(cell, figs, minima)
+            say("targets of %s's drawing (%s):" % (b.cell, "tt" if "tt" in figs else "no tt figures"))
+            for name, value, limit, met in verdicts:
+                say("  %-14s %-12s limit %-10s %s" % (name, "none" if value is None else "%.4g" % value,
+                                                      "%.4g" % limit, "met" if met else "MISSED"))
+            report["targets"] = [{"target": n, "value": v, "limit": lim, "met": m}
+                                 for n, v, lim, m in verdicts]
     return finish(report, status)
+
+
+def target_figures(cell, figs, minima):
+    """{target: measured value or None} of the cell's drawing: its area, the
+    greater of the two delays and the energy per transition at mos_tt, and the
+    minimum working VDDL at each corner."""
+    from axle import template
+    tt = figs.get("tt") or {}
+    delays = [tt.get("delay_rise_s"), tt.get("delay_fall_s")]
+    return {"area_um2": template.cell_width(cell.layout["sites"]) * template.CELL_HEIGHT,
+            "delay_s": None if None in delays else greatest(delays),
+            "energy_J": tt.get("energy_per_transition_J"),
+            "min_vddl_tt_V": minima.get("tt"), "min_vddl_sf_V": minima.get("sf")}
+
+
+def judge_targets(cell, figs, minima):
+    """[(target, value, limit, met)] for each of the cell's targets: met when the
+    figure is at most the limit; a figure that was not measured is not met."""
+    got = target_figures(cell, figs, minima)
+    return [(name, got[name], limit, got[name] is not None and got[name] <= limit)
+            for name, limit in sorted(cell.targets.items())]
 
 
 if __name__ == "__main__":
