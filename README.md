@@ -38,9 +38,11 @@ folder holds what is particular to one cell:
   layout reads every W, L and ng from it);
 - `cell.yaml`, its description: kind, family, drive, pins in the .SUBCKT order
   with direction, supply domain and role, the logic function, the views it
-  gets, its layout recipe (width in sites, where the output stage goes, which
-  devices lclayout draws), its Liberty input voltage range, and the fixed list
-  of the family's planted faults run on it;
+  gets, its layout recipe for the row builder (width in sites; per row half,
+  the strips of devices left to right, the channel track of each net, the
+  devices kept off a shared P/N gate column; where the pins are), its Liberty
+  input voltage range, and the fixed list of the family's planted faults run
+  on it;
 - `faults/`, faults planted on this cell alone (none yet).
 
 Adding a cell of an existing family is a new folder; `axle/cells.py` reads it
@@ -49,17 +51,19 @@ module (`axle/<family>.py`) and one characteriser (`axle/char/<family>.py`).
 
 | cell | function | size | supplies |
 |---|---|---|---|
-| axle_lsup_1 | X = A, level-up shifter, drive 1 | 11.04 um x 7.56 um (23 sites) | A on VDDL, X on VDD |
-| axle_lsup_4 | X = A, level-up shifter, drive 4 | 16.80 um x 7.56 um (35 sites) | A on VDDL, X on VDD |
+| axle_lsup_1 | X = A, level-up shifter, drive 1 | 8.16 um x 7.56 um (17 sites, 61.69 um2) | A on VDDL, X on VDD |
+| axle_lsup_4 | X = A, level-up shifter, drive 4 | 10.56 um x 7.56 um (22 sites, 79.83 um2) | A on VDDL, X on VDD |
 
 axle_lsup_1 is the contention-reduced shifter of "A High-Speed and
 Power-Efficient Voltage Level Shifter for Dual-Supply Applications", Section
 III (dynamic mirror MP1/MP2, MP4, the auxiliary stage MP5-MP7/MN5-MN7 that
 lifts the gate of MN2, MN3 driven from the input), re-sized for sg13_lv_nmos
-and sg13_lv_pmos with the sizing method of its Section IV: MP1 long (L 2 um)
-for a large mirror ratio, MP2 (W 1.0 um) and MN2 (W 0.9 um) stronger,
-everything else minimum (W 0.30 um, L 0.13 um). The hand schematic, with the
-reasoning for how the MP5/MN5 inverter is supplied, is
+and sg13_lv_pmos with the sizing method of its Section IV: MP1 long (0.3/1.0
+um) for a large mirror ratio, MP2 (W 1.0 um) stronger, and the devices whose
+gates swing only to VDDL wider (MPI 0.6 um, MN1 and MN5 0.6 um, the paper's own
+reason for a strong MN2), MN2 0.35 um, MP7 0.4 um, everything else minimum (W
+0.30 um, L 0.13 um). The hand schematic, with the reasoning and the
+schematic-plus-estimate runs behind each size, is
 `cells/axle_lsup_1/axle_lsup_1.cdl`. A's inverter (MPI/MNI) sits in a VDDL
 NWell island tied with ntap1; VDDL reaches the cell on its own Metal2 track.
 
@@ -74,56 +78,77 @@ CDL's comments).
 
 ### Who drew what
 
-- LibreCell's lclayout (0.0.18, with `axle/lclayout_tech.py`, a technology file
-  written here from the kit's rule values) drew each cell's output stage, the
-  devices its description lists under `layout.output_stage`: axle_lsup_1's
-  inverter MPO/MNO (4 sites), axle_lsup_4's inverter and buffer
-  MPO/MNO/MPB/MNB/MPX/MNX (16 sites; a schematic device with ng=N is drawn as
-  N fingers). Its technology file rounds the contacted gate pitch (0.51 um) up
-  to two sites (0.96 um), which is why the buffer is wide.
-- klayout.db (`axle/lsup.py` with `axle/draw.py`) drew everything else: both
-  row halves and their routing, the long-channel MP1, the VDDL island with its
-  ntap1 tie and MPI, the Metal2 VDDL strap, the rails and ties, and it
-  stitches lclayout's output stage in (over a Metal2 hop where the stage's own
-  Metal1 stands between OUT and its input).
-- lclayout also draws the other minimum-length groups of the shifter on their
-  own (DRC- and LVS-clean in `tests/test_lclayout.py`), but they are not
-  stitched in, and MP1 is beyond its fixed gate pitch (UNMET.md,
-  `lclayout-share`).
+- The row builder (`axle/rows.py`, klayout.db) drew every device and wire of
+  both cells from the recipe in `cell.yaml` and the sizes in the CDL: it turns
+  each device so that a strip's neighbours share diffusion, pairs the P and N
+  gates of one net on one GatPoly column (the longest common sequence of the
+  two rows' gate nets, strips moved right where a pair needs it), leaves a
+  two-device series node uncontacted, contacts each gate on its net's named
+  Metal1 track of the template, joins each diffusion terminal to its track
+  with a Metal1 stub or, where a stub would touch another net, a Via1 and a
+  Metal2 jumper, and crosses between the halves on Metal2 where both tracks
+  and the wire keep their spacing. It refuses a recipe it cannot draw (a
+  device placed twice or not at all, two nets on one stretch of track, a
+  spacing below the rule it draws to) before the kit's decks see the GDS.
+- The family module (`axle/lsup.py`, klayout.db) drew what is particular to
+  the shifters: the VDDL island (MPI across it, its ntap1 tie, its NWell
+  NW.b1 from every VDD NWell), the VDD NWell and pSD of the PMOS row, the
+  rails with their ties, and the VDDL Metal2 track with its strap.
+- LibreCell's lclayout drew nothing of these cells. Measured with lclayout
+  0.0.18 on the shifters' device groups (UNMET.md, `lclayout-share`): at the
+  technology file's 0.96 um gate pitch it draws them DRC- and LVS-clean but
+  about twice as wide as the builder's rows (the auxiliary stage 3.84 um
+  against about 2.0 um, axle_lsup_4's buffer 7.68 against 3.4 um); at finer
+  pitches it leaves spacing errors or does not finish routing. Its driver and
+  technology file stay, with their tests (`tests/test_lclayout.py`), for
+  the row halves of later cells.
+
+The floorplan (`axle/lsup.py`): the bottom half is an ordinary row, every
+VDD-domain PMOS in its P row; the top half holds the VDDL island, whose NWell
+sits NW.b1 above the bottom row's NWell (which therefore stops NW.c above the
+PMOS, with no tie under the VDD rail near the island), and NMOS only, so up to
+six channel tracks are free there. Nets of both halves cross on Metal2.
 
 ### Figures
 
 Post-layout (klayout-pex capacitance extraction), 1 MHz, 2 fF load, delay and
 energy at VDDL 0.6 V. Printed by the cell stage of `.ci/run` on a fresh clone
-of commit f198f9e, the same as at 9518215 (the sweep of
-`tests/test_postlayout.py`, the same as
+of commit COMMIT (the sweep of `tests/test_postlayout.py`, the same as
 `build/venv/axle/bin/python -m axle.signoff.postlayout sweep --cell C --netlist build/pex/C.spice`):
 
 | cell | corner | VDD | T | minimum working VDDL | delay A rise / fall to X | energy per transition | static power A=0 / A=1 |
 |---|---|---|---|---|---|---|---|
-| axle_lsup_1 | mos_tt | 1.20 V | 25 C | 0.29 V | 1190 ps / 2174 ps | 23.3 fJ | 182 pW / 225 pW |
-| axle_lsup_1 | mos_sf | 1.32 V | 0 C | 0.35 V | 1754 ps / 2390 ps | 28.5 fJ | 389 pW / 121 pW |
-| axle_lsup_4 | mos_tt | 1.20 V | 25 C | 0.29 V | 1326 ps / 2294 ps | 49.2 fJ | 550 pW / 500 pW |
-| axle_lsup_4 | mos_sf | 1.32 V | 0 C | 0.34 V | 1886 ps / 2497 ps | 59.8 fJ | 823 pW / 463 pW |
+| axle_lsup_1 | mos_tt | 1.20 V | 25 C | 0.26 V | 1033 ps / 1266 ps | 21.6 fJ | 173 pW / 257 pW |
+| axle_lsup_1 | mos_sf | 1.32 V | 0 C | 0.34 V | 1511 ps / 1327 ps | 26.1 fJ | 626 pW / 122 pW |
+| axle_lsup_4 | mos_tt | 1.20 V | 25 C | 0.26 V | 1156 ps / 1391 ps | 45.7 fJ | 541 pW / 532 pW |
+| axle_lsup_4 | mos_sf | 1.32 V | 0 C | 0.34 V | 1631 ps / 1456 ps | 55.5 fJ | 1060 pW / 463 pW |
+
+axle_lsup_1's drawing aims at (its `cell.yaml`, judged and printed by the same
+sweep): area at most 65 um2 (61.69, met), both delays at most 1.2 ns at mos_tt
+(the fall, 1266 ps, is not met), energy per transition at most 20 fJ (21.6 fJ,
+not met), minimum working VDDL no higher than the earlier drawing's 0.29 V tt
+and 0.35 V sf (0.26 V and 0.34 V, met). The earlier drawing (23 sites, 83.46
+um2, the sizes before this resizing) measured 1190 ps / 2174 ps and 23.3 fJ
+at mos_tt. The two misses are rows of UNMET.md.
 
 Against the kit, from `lib/axle_typ_1p20V_25C.lib` (VDDL 0.6 V) and
 sg13g2_stdcell_typ_1p20V_25C.lib, input transition 0.174 ns, load 0.039 pF
 per unit of drive (the kit's tables scale their load index with the drive,
 and so do Axle's), made by
 `build/venv/axle/bin/python -m axle.views.kit_compare --lib lib/axle_typ_1p20V_25C.lib`
-at commit f198f9e (the same at 9518215). A buffer is the kit cell a level-up shifter takes the
+at commit COMMIT. A buffer is the kit cell a level-up shifter takes the
 place of; the kit has no level shifter. Leakage is the worst input state for
 Axle, the kit's own figure for the kit.
 
 | cell | area um2 | load pF | delay rise / fall ns | leakage pW |
 |---|---|---|---|---|
-| axle_lsup_1 | 83.46 | 0.039 | 1.424 / 2.433 | 225.4 |
+| axle_lsup_1 | 61.69 | 0.039 | 1.241 / 1.474 | 256.9 |
 | sg13g2_buf_1 | 7.26 | 0.039 | 0.214 / 0.199 | 110.3 |
-| axle_lsup_4 | 127.01 | 0.156 | 1.515 / 2.506 | 550.2 |
+| axle_lsup_4 | 79.83 | 0.156 | 1.345 / 1.569 | 541.2 |
 | sg13g2_buf_4 | 14.52 | 0.156 | 0.265 / 0.227 | 337.4 |
 
-At four times the load, axle_lsup_4 is 6% (rise) and 3% (fall) slower than
-axle_lsup_1 at its load, and 1.5 times its area. The reference shifters the
+At four times the load, axle_lsup_4 is 8% (rise) and 6% (fall) slower than
+axle_lsup_1 at its load, and 1.3 times its area. The reference shifters the
 specification wants printed beside these figures are not laid out yet
 (UNMET.md).
 
@@ -133,7 +158,7 @@ specification wants printed beside these figures are not laid out yet
 |---|---|---|
 | schematic | `cells/<cell>/<cell>.cdl` | the hand schematic, not derived from the layout |
 | description | `cells/<cell>/cell.yaml` | written with the schematic; read by `axle/cells.py` |
-| layout | `build/gds/<cell>.gds` (not committed) | `axle/layout.py`, which calls the family's module (`axle/lsup.py`) |
+| layout | `build/gds/<cell>.gds` (not committed) | `axle/layout.py`, which calls the family's module (`axle/lsup.py`), which draws with the row builder (`axle/rows.py`) |
 | LEF | `lib/axle.lef` (every cell) | `axle/views/lef.py`, from each GDS and `axle/template.py` |
 | extracted netlist | `build/pex/<cell>.spice` (not committed) | `axle/signoff/pex.py` (klayout-pex) |
 | characterisation | `build/char/<cell>_tt.json` (not committed) | `axle/char` (`python -m axle.char`), the family's characteriser `axle/char/lsup.py`, ngspice on the extracted netlist |
@@ -171,11 +196,18 @@ result files and has planted faults that must be caught (`tests/faults/`,
 - The specification's deliberate test bugs in the generator
   (`tests/faults/lsup/gen_*.patch`, each applied to a copy, which then draws
   every cell of the family): each must fail LVS on every cell.
+- Row builder: every device of the hand schematic drawn exactly once, each
+  finger at the schematic's W and L, each a channel (Activ under GatPoly) of
+  the built GDS, and no channel of the GDS owned by no device
+  (`tests/test_rows.py`, with a device left out, one drawn twice, an unowned
+  channel and a finger 5 nm longer planted); recipes the builder must refuse.
 - XOR of Activ, GatPoly and Metal1 against every kit cell.
 - LEF against each layout and the template; committed LEF equal to the built
   one; one cell's macro damaged while the others stay whole must fail.
 - Post-layout simulation of each cell at mos_tt/1.2 V/25 C and mos_sf/1.32 V/0 C
-  against its Verilog model in Icarus; minimum working VDDL at both corners.
+  against its Verilog model in Icarus; minimum working VDDL at both corners;
+  the drawing's targets in `cell.yaml` (axle_lsup_1: area, delays, energy,
+  minimum VDDL) judged and printed, the misses exactly those UNMET.md lists.
 - Liberty: committed figures within 1% (or 0.5 ps) of the rebuilt ones (one
   cell off while the other is right must fail), both arcs of each cell
   re-simulated independently on its extracted netlist within 5% or 2 ps.
@@ -206,10 +238,12 @@ projection from the two cells above, not a run; flops will cost more
 
 ## Libraries used, and what for
 
-- KLayout's Python module (klayout.db): layout drawing and stitching, the XOR,
+- KLayout's Python module (klayout.db): the row builder and the family's
+  layout, the XOR,
   reading DRC/LVS result databases; the kit's KLayout DRC and LVS decks judge.
-- LibreCell lclayout 0.0.18 (its own venv with klayout 0.29.12): the output
-  stages' layout.
+- LibreCell lclayout 0.0.18 (its own venv with klayout 0.29.12): draws no part
+  of the present cells (see "Who drew what"); its driver and technology file
+  are tested on the shifters' device groups for the row halves of later cells.
 - klayout-pex 0.6.12 (Python 3.12 venv): parasitic capacitance extraction.
 - ngspice with the kit's PSP models: characterisation, post-layout simulation.
 - liberty-parser (PyPI): reading Liberty files in the checks and the

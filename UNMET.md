@@ -24,8 +24,10 @@ expected failure names its row by key (`tests/test_unmet.py` checks that).
 - `block-icarus-chain`: the Icarus test of the routed chain ("Use case 3") is not written.
 - `pex-capacitance-only`: extraction is klayout-pex's capacitance mode: no wire resistance and no well junction capacitance are in the post-layout netlist.
 - `lef-antenna-partial`: the LEF carries ANTENNAGATEAREA and ANTENNADIFFAREA only, no partial metal areas or ratios.
-- `lclayout-share`: lclayout draws only the output inverter MPO/MNO of each shifter (axle_lsup_1, axle_lsup_4). It draws the other minimum-length groups cleanly on their own (tests/test_lclayout.py), but stitching them into the double-height floorplan needs routing between its pins and the hand-drawn rows that is not written; MP1 (L 2 um) is beyond its fixed gate pitch.
-- `area-left-zone`: the lower half of the VDDL-island column (4.76 um x 3.78 um) holds no device in either shifter; axle_lsup_1 is 11.04 um x 7.56 um (83.46 um2) and axle_lsup_4 13.92 um x 7.56 um (105.24 um2), neither compacted. axle_lsup_4's four-finger output inverter takes 10 sites because the lclayout technology file rounds the contacted gate pitch (0.51 um) up to two sites (0.96 um).
+- `lclayout-share`: lclayout draws no part of axle_lsup_1 or axle_lsup_4; the row builder (axle/rows.py) draws every device. Measured with lclayout 0.0.18 on the shifters' device groups: at the technology file's 0.96 um gate pitch it draws them DRC- and LVS-clean but about twice as wide as the builder's rows (auxiliary stage 3.84 um against about 2.0 um; axle_lsup_4's output buffer 7.68 um against 3.4 um); at 0.72 um no group routed, at 0.57-0.60 um (the floor its off-line diffusion contacts leave under Gat.d) only with Metal2 and wires as wide as its 0.30 um pads did two of three groups come out clean, and the nine-device VDD group did not; it draws one gate length (no long MP1) and one supply pair (no VDDL island).
+
+- `lsup-1-slow-edge`: axle_lsup_1's drawing misses its delay target: post-layout at mos_tt 1.2 V 25 C, VDDL 0.6 V, 2 fF, A falling to X falling takes 1266 ps against 1.2 ns (A rising: 1033 ps). The wiring capacitance on AN, OUT, QA and QC is what stands between (8.9 fF extracted in all): the hand schematic with 0.7 of the earlier layout's extracted capacitance simulated at 1158 ps and 19.7 fJ (the runs in its comments); this floorplan's nets that cross between the halves on Metal2 (AN, OUT, QA, QB, QD) keep it near 1.0.
+- `lsup-1-energy`: axle_lsup_1's energy per transition, post-layout at mos_tt 1.2 V 25 C, VDDL 0.6 V, 2 fF, is 21.56 fJ against the drawing's target of 20 fJ; as for `lsup-1-slow-edge`, the wiring capacitance is what is over.
 
 ## Faults of the specification not built
 - `fault-scan-se-d`: "SE and D are swapped on the scan flop" is not built: the scan flop does not exist.
