@@ -5,10 +5,10 @@ hand schematic from the recipe in its description (layout.halves, pins,
 joins).  This module adds what is particular to the family:
 
   bottom half:  NMOS row along VSS, PMOS row along VDD (every VDD-domain PMOS)
-  top half:     the VDDL island on the left (MPI drawn across it, its ntap1 tie
-                above it), NMOS row along the top VSS rail right of and left
-                of the island; PMOS only right of the island at NW.b1 (the
-                kit's NWell band there), so up to six channel tracks are free
+  top half:     the VDDL island where the recipe's island strip puts it (MPI
+                drawn across it, its ntap1 tie above it), NMOS row along the
+                top VSS rail beside it; PMOS only at NW.b1 from it (the kit's
+                NWell band there), so up to six channel tracks are free
 
 The island (net VDDL) keeps NW.b1 from every VDD NWell: from a left
 neighbour's (template.VDDL_ISLAND_MIN_EDGE), from the bottom row's PMOS NWell
@@ -32,7 +32,6 @@ from axle.draw import Canvas, snap
 
 ISLAND_DEVICE = "MPI"          # the family's one VDDL-domain PMOS
 PTAP_ACTIV_EDGE = T.TAP_ACTIV_HALF      # the substrate tie under a VSS rail reaches this far in
-NW_F = 0.24                    # NW.f min. NWell space to substrate tie, SG13G2 Layout Rules, Section 5.1
 P_NWELL_TOP = T.ROW_P_EDGE + R.NW_ENC_PACT      # bottom half: the PMOS row's NWell ends here
 NTAP_NWELL_TOP = T.KIT_ROW_HEIGHT + T.TAP_ACTIV_HALF + R.NW_ENC_NTAP
 
@@ -58,13 +57,21 @@ class Island:
         self.tap_w = max(self.tap_h, math.ceil(R.ACT_AREA / self.tap_h / 0.01 - 1e-6) * 0.01)
         self.tap_y1 = snap(self.tap_y0 + self.tap_h)
         self.y1 = snap(self.tap_y1 + R.NW_ENC_NTAP)
-        limit = T.CELL_HEIGHT - PTAP_ACTIV_EDGE - NW_F
+        limit = T.CELL_HEIGHT - PTAP_ACTIV_EDGE - R.NW_TO_PTAP
         if self.y1 > limit + 1e-9:
             raise rows.RecipeError(f"{ISLAND_DEVICE} W={dev.w} um: the island reaches y={self.y1:.3f}, "
                                    f"past {limit:.3f} (NW.f from the tie under the top rail)")
 
     def row(self, b):
         b.add_row("top", "island", "p", base=self.act_y1, grow=-1, rail=None, x0=self.act_x0)
+
+
+def island_strip(b):
+    """The island row's one strip, [AN term, MPI, VDDL term]."""
+    strips = b.halves["top"].rows["island"].strips
+    if len(strips) != 1:
+        raise rows.RecipeError(f"{b.cell.name}: the island row holds {len(strips)} strips, the family draws one")
+    return strips[0][1]
 
 
 def island_box(strip, isl):
@@ -110,7 +117,8 @@ def vdd_tap_start(island):
 
 
 def wells(b, width, isl, tap_x0):
-    """NWell and pSD of the PMOS rows, the island's NWell, pSD and tie."""
+    """NWell and pSD of the PMOS rows, the island's NWell, pSD and tie; checks
+    NW.b1 between the island and every VDD NWell and NW.d to every NMOS."""
     cv = b.cv
     vdd_nwell = []
     for hname, h in b.halves.items():
@@ -143,17 +151,15 @@ def wells(b, width, isl, tap_x0):
         cv.box("NWell", *box)
 
     # island: MPI's pSD, the tie above it, the NWell round both
-    row = b.halves["top"].rows["island"]
-    (_x, strip), = row.strips
-    t_an, t_vddl = strip[0], strip[-1]
+    strip = island_strip(b)
+    t_vddl = strip[-1]
     if t_vddl.net != "VDDL":
         raise rows.RecipeError(f"{ISLAND_DEVICE}: draw it with VDDL on the right ('~{ISLAND_DEVICE}' flips it)")
     cv.box("pSD", strip[0].x0 - R.PSD_ENC_ACT_NW, isl.act_y0 - R.PSD_ENC_PGATE,
            strip[-1].x1 + R.PSD_ENC_ACT_NW, isl.psd_y1)
     xt = t_vddl.xc
     cv.box("Activ", xt - isl.tap_w / 2, isl.tap_y0, xt + isl.tap_w / 2, isl.tap_y1)
-    y_tap = (isl.tap_y0 + isl.tap_y1) / 2
-    cv.cont(xt, y_tap)
+    cv.cont(xt, (isl.tap_y0 + isl.tap_y1) / 2)
     island = island_box(strip, isl)
     cv.box("NWell", *island)
     for box in vdd_nwell:
@@ -171,13 +177,11 @@ def wells(b, width, isl, tap_x0):
                 if box_distance((s[0].x0, y0, s[-1].x1, y1), box) < R.RULES_UM["NW_d"] - 1e-9:
                     raise rows.RecipeError(f"{h.name}.{r.name} strip at x={s[0].x0:.3f}: NMOS Activ within "
                                            f"NW.d of the NWell {box}")
-    return island, y_tap
 
 
-def vddl_strap(b, width, isl, y_tap):
+def vddl_strap(b, width):
     """MPI's source and the island tie on one Metal1 bar, up to the VDDL Metal2 track."""
-    (_x, strip), = b.halves["top"].rows["island"].strips
-    t = strip[-1]
+    t = island_strip(b)[-1]
     xt = t.xc
     b.put("Metal1", "VDDL", xt - R.CNT / 2, t.cy[0] - R.CNT / 2 - R.M1_ENDCAP_CNT,
           xt + R.CNT / 2, T.VDDL_TRACK_Y)
@@ -189,7 +193,7 @@ def vddl_strap(b, width, isl, y_tap):
 
 
 def build(cell):
-    """Draw `cell` (an axle.cells.Cell of this family); returns the Canvas and the builder."""
+    """Draw `cell` (an axle.cells.Cell of this family); returns the Canvas, its builder as cv.builder."""
     width = cell.layout["sites"] * T.SITE_WIDTH
     cv = Canvas(cell.name)
     cv.box("prBoundary", 0, 0, width, T.CELL_HEIGHT)
@@ -199,11 +203,10 @@ def build(cell):
     b.place()
     b.draw_devices()
     # the VDD ties start where their NWell keeps NW.b1 from the island
-    (_x, strip), = b.halves["top"].rows["island"].strips
-    tap_x0 = vdd_tap_start(island_box(strip, isl))
+    tap_x0 = vdd_tap_start(island_box(island_strip(b), isl))
     tap_rows(b, width, tap_x0)
-    island, y_tap = wells(b, width, isl, tap_x0)
-    vddl_strap(b, width, isl, y_tap)
+    wells(b, width, isl, tap_x0)
+    vddl_strap(b, width)
     b.route()
     b.check()
     cv.builder = b

@@ -599,7 +599,6 @@ class Builder:
             if net not in joins:
                 joins[net] = self._join_x(net, conns)
             self._draw_join(net, joins[net])
-        self.joins = joins
         # pins: the net's track in the named half
         for net, hn in (self.cell.layout.get("pins") or {}).items():
             net = str(net).upper()
@@ -697,8 +696,7 @@ class Builder:
 
     def _stub_or_jump(self, net, x, y_end, y_via, y_track):
         lo, hi = sorted((y_end, y_track))
-        stub = db.Region(db.Box(T.dbu(x - R.CNT / 2), T.dbu(lo), T.dbu(x + R.CNT / 2), T.dbu(hi)))
-        if self._clear("Metal1", net, stub, R.M1_SPACE):
+        if self._clear("Metal1", net, box_region((x - R.CNT / 2, lo, x + R.CNT / 2, hi)), R.M1_SPACE):
             self.put("Metal1", net, x - R.CNT / 2, lo, x + R.CNT / 2, hi)
             return
         self.via1(net, x, y_via, m1="v")
@@ -750,7 +748,9 @@ class Builder:
 
     # ----- final check -----------------------------------------------------
     def check(self):
-        """Per-net spacing on the routing layers, at the rule values drawn to."""
+        """Spacing on GatPoly, Metal1, Metal2 and Via1 (within a net and between
+        nets), routing half a spacing inside the side edges, Via1 shapes whole,
+        gate contacts Cnt.e from Activ: the rule values the drawing uses."""
         problems = []
         for layer, space in (("GatPoly", R.GAT_SPACE), ("Metal1", R.M1_SPACE), ("Metal2", R.M2_SPACE),
                              ("Via1", R.V1_SPACE)):

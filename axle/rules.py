@@ -13,6 +13,7 @@ RULES_UM = {
     "NW_c": 0.31,    # NW.c  min. NWell enclosure of P+Activ, Section 5.1
     "NW_d": 0.31,    # NW.d  min. NWell space to external N+Activ, Section 5.1
     "NW_e": 0.24,    # NW.e  min. NWell enclosure of NWell tie, Section 5.1
+    "NW_f": 0.24,    # NW.f  min. NWell space to substrate tie, Section 5.1
     "Act_b": 0.21,   # Act.b min. Activ space or notch, Section 5.5
     "Act_c": 0.23,   # Act.c min. Activ drain/source extension, Section 5.5
     "Act_d": 0.122,  # Act.d min. Activ area, Section 5.5
@@ -65,6 +66,7 @@ PSD_ENC_ACT_NW = RULES_UM["pSD_c"]
 PSD_ENC_PGATE = RULES_UM["pSD_i"]
 NW_ENC_PACT = RULES_UM["NW_c"]
 NW_ENC_NTAP = RULES_UM["NW_e"]
+NW_TO_PTAP = RULES_UM["NW_f"]
 CNT = RULES_UM["Cnt_a"]
 CNT_SPACE = RULES_UM["Cnt_b"]
 CNT_ACT_ENC = RULES_UM["Cnt_c"]

@@ -186,9 +186,20 @@ def test_two_nets_on_one_track_fail(scratch_cell):
 def test_spacing_check_sees_one_planted_shape():
     cell = cells.load(cells.names()[0])
     b = rows.Builder(cell, Canvas("t"), 2.0)
-    b.put("Metal2", "A", 0.0, 0.0, 0.2, 1.0)
-    b.put("Metal2", "B", 0.2 + 0.21, 0.0, 0.61, 1.0)      # exactly Mn.b apart
+    b.put("Metal2", "A", 0.5, 0.0, 0.7, 1.0)
+    b.put("Metal2", "B", 0.7 + 0.21, 0.0, 1.11, 1.0)      # exactly Mn.b apart
     b.check()
-    b.put("Metal2", "B", 0.2 + 0.205, 0.0, 0.41, 1.0)     # 5 nm closer
+    b.put("Metal2", "B", 0.7 + 0.205, 0.0, 0.91, 1.0)     # 5 nm closer
     with pytest.raises(rows.RecipeError, match="Metal2: A and B"):
+        b.check()
+
+
+def test_routing_near_a_side_edge_fails():
+    cell = cells.load(cells.names()[0])
+    b = rows.Builder(cell, Canvas("t"), 2.0)
+    b.put("Metal1", "A", rows.EDGE_M1, 1.0, 0.5, 1.2)
+    b.put("Metal1", "B", 1.5, 1.0, 2.0 - rows.EDGE_M1, 1.2)
+    b.check()
+    b.put("Metal1", "B", 1.5, 1.0, 2.0 - rows.EDGE_M1 + 0.005, 1.2)
+    with pytest.raises(rows.RecipeError, match="Metal1: B within"):
         b.check()
