@@ -113,7 +113,7 @@ six channel tracks are free there. Nets of both halves cross on Metal2.
 
 Post-layout (klayout-pex capacitance extraction), 1 MHz, 2 fF load, delay and
 energy at VDDL 0.6 V. Printed by the cell stage of `.ci/run` on a fresh clone
-of commit COMMIT (the sweep of `tests/test_postlayout.py`, the same as
+of commit 0df20ca (the sweep of `tests/test_postlayout.py`, the same as
 `build/venv/axle/bin/python -m axle.signoff.postlayout sweep --cell C --netlist build/pex/C.spice`):
 
 | cell | corner | VDD | T | minimum working VDDL | delay A rise / fall to X | energy per transition | static power A=0 / A=1 |
@@ -136,7 +136,7 @@ sg13g2_stdcell_typ_1p20V_25C.lib, input transition 0.174 ns, load 0.039 pF
 per unit of drive (the kit's tables scale their load index with the drive,
 and so do Axle's), made by
 `build/venv/axle/bin/python -m axle.views.kit_compare --lib lib/axle_typ_1p20V_25C.lib`
-at commit COMMIT. A buffer is the kit cell a level-up shifter takes the
+at commit 0df20ca. A buffer is the kit cell a level-up shifter takes the
 place of; the kit has no level shifter. Leakage is the worst input state for
 Axle, the kit's own figure for the kit.
 
@@ -222,17 +222,18 @@ result files and has planted faults that must be caught (`tests/faults/`,
 ### CI time
 
 `d=$(mktemp -d); git clone . $d; cd $d; HOME=$(mktemp -d) bash .ci/run` at
-commit f198f9e, on this 8-core machine with nothing else running: green in
-554 s. Setup (apt, the three venvs) 75 s; `make lib` 65 s, the two cells built
-side by side (layout, extraction, characterisation: axle_lsup_1 1 + 7 + 35 s,
-axle_lsup_4 4 + 7 + 53 s); cell stage 301 s, its three processes side by side
-(library part 231 s, axle_lsup_1 250 s, axle_lsup_4 301 s); block stage 113 s;
-bookkeeping 0 s.
+commit 0df20ca, on this 8-core machine: green in 782 s. Setup (apt, the three
+venvs) 77 s; `make lib` 74 s, the two cells built side by side (layout,
+extraction, characterisation: axle_lsup_1 0 + 7 + 41 s, axle_lsup_4 0 + 9 +
+63 s); cell stage 426 s, its three processes side by side (library part 329 s,
+axle_lsup_1 358 s, axle_lsup_4 426 s); block stage 205 s; bookkeeping 0 s.
+The run of f198f9e (the earlier drawing) took 554 s, its cell stage 301 s and
+block stage 113 s; what makes this run slower was not measured.
 
 So a shifter costs about one minute of build (characterisation runs two
-ngspice at once) and 4 to 5 minutes of one test process, which uses one or two
+ngspice at once) and 6 to 7 minutes of one test process, which uses one or two
 cores. The cell stage runs half the core count's processes at once (4 here):
-at this cost, 4 more cells add about 5 minutes to the cell stage. This is a
+at this cost, 4 more cells add about 7 minutes to the cell stage. This is a
 projection from the two cells above, not a run; flops will cost more
 (sequential characterisation).
 
