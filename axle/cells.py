@@ -235,19 +235,8 @@ def devices(cell: Cell) -> dict:
 
 
 def device_sizes(cell: Cell) -> dict:
-    """{device name as in the CDL (MP1 ...): (W um, L um, ng)} from the hand
-    schematic, read with the project's kit-MOS reader (axle.signoff.pex), which
-    keeps ng and drops the element letter M from the names."""
-    from axle.signoff import pex
-
-    try:
-        netlist = pex.read_netlist(cell.cdl)   # kept alive while its circuit is read
-        circuit = pex.find_circuit(netlist, cell.name)
-    except pex.PexError as exc:
-        raise CellError(f"{cell.cdl}: {exc}") from None
-    return {"M" + dev.expanded_name().upper():
-            (round(dev.parameter("W"), 6), round(dev.parameter("L"), 6), int(dev.parameter("NG")))
-            for dev in circuit.each_device()}
+    """{device name as in the CDL (MP1 ...): (W um, L um, ng)}, from devices()."""
+    return {name: (d.w, d.l, d.ng) for name, d in devices(cell).items()}
 
 
 def main(argv):

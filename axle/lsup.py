@@ -194,7 +194,7 @@ def vddl_strap(b, width):
 
 def build(cell):
     """Draw `cell` (an axle.cells.Cell of this family); returns the Canvas, its builder as cv.builder."""
-    width = cell.layout["sites"] * T.SITE_WIDTH
+    width = T.cell_width(cell.layout["sites"])
     cv = Canvas(cell.name)
     cv.box("prBoundary", 0, 0, width, T.CELL_HEIGHT)
     b = rows.Builder(cell, cv, width)

@@ -46,6 +46,16 @@ def load(path):
     return module
 
 
+def scratch_cell(tmp_path, monkeypatch):
+    """A copy of the first cell's folder in a cells folder of its own, which
+    axle.cells then reads: (folder, name)."""
+    import shutil
+    name = cells.names()[0]
+    shutil.copytree(cells.CELLS_DIR / name, tmp_path / name)
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path)
+    return tmp_path / name, name
+
+
 def described(name, pins, function):
     """A description made here (not under cells/) for a case netlist."""
     return cells.Cell(name=name, kind="level shifter", family="lsup", drive=1, description="case",

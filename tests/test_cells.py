@@ -3,12 +3,11 @@ description reader's refusals, and no cell named in the build and CI scripts
 (adding a cell adds a folder and nothing else)."""
 
 import re
-import shutil
 
 import pytest
 
 from axle import cells
-from common import ROOT
+from common import ROOT, scratch_cell
 
 # the scripts that must not name a cell: the list comes from cells/
 NO_CELL_NAMES = ["Makefile", ".ci/run", "tests/run_stages.sh", "tests/conftest.py"]
@@ -63,10 +62,7 @@ def test_no_cell_is_named_in_the_build_and_ci_scripts(script):
 @pytest.fixture
 def scratch(tmp_path, monkeypatch):
     """A copy of one cell folder in a cells folder of its own."""
-    name = cells.names()[0]
-    shutil.copytree(ROOT / "cells" / name, tmp_path / name)
-    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path)
-    return tmp_path / name, name
+    return scratch_cell(tmp_path, monkeypatch)
 
 
 def test_scratch_copy_loads(scratch):

@@ -12,11 +12,12 @@ import importlib
 
 import klayout.db as db
 import pytest
+import yaml
 
 from axle import cells, rows
 from axle import template as T
 from axle.draw import Canvas
-from common import gds, need
+from common import gds, need, scratch_cell
 
 
 def build(cell):
@@ -132,16 +133,12 @@ def test_pairs_follow_the_longest_common_sequence_without_crossing():
 
 
 @pytest.fixture
-def scratch_cell(tmp_path, monkeypatch):
-    """A copy of the first cell's folder whose description the test edits."""
-    import shutil
-    import yaml
-    name = cells.names()[0]
-    shutil.copytree(cells.CELLS_DIR / name, tmp_path / name)
-    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path)
+def scratch_recipe(tmp_path, monkeypatch):
+    """Edit the layout recipe of a copy of the first cell: edit(fn) -> the Cell."""
+    folder, name = scratch_cell(tmp_path, monkeypatch)
 
     def edit(fn):
-        path = tmp_path / name / "cell.yaml"
+        path = folder / "cell.yaml"
         d = yaml.safe_load(path.read_text())
         fn(d["layout"])
         path.write_text(yaml.safe_dump(d, sort_keys=False))
@@ -149,36 +146,36 @@ def scratch_cell(tmp_path, monkeypatch):
     return edit
 
 
-def test_device_left_out_of_the_recipe_fails(scratch_cell):
+def test_device_left_out_of_the_recipe_fails(scratch_recipe):
     def drop(layout):
         strips = layout["halves"]["top"]["n"]
         strips[0] = strips[0][1:] if isinstance(strips[0], list) else strips[0]
-    cell = scratch_cell(drop)
+    cell = scratch_recipe(drop)
     with pytest.raises(rows.RecipeError, match="placed"):
         build(cell)
 
 
-def test_device_drawn_twice_fails(scratch_cell):
+def test_device_drawn_twice_fails(scratch_recipe):
     def twice(layout):
         layout["halves"]["top"]["n"].append(["MNI"])
-    cell = scratch_cell(twice)
+    cell = scratch_recipe(twice)
     with pytest.raises(rows.RecipeError, match="MNI has 1 finger"):
         build(cell)
 
 
-def test_net_without_a_track_fails(scratch_cell):
+def test_net_without_a_track_fails(scratch_recipe):
     def untrack(layout):
         layout["halves"]["bottom"]["tracks"].pop("QC")
-    cell = scratch_cell(untrack)
+    cell = scratch_recipe(untrack)
     with pytest.raises(rows.RecipeError, match="QC .*has no track"):
         build(cell)
 
 
-def test_two_nets_on_one_track_fail(scratch_cell):
+def test_two_nets_on_one_track_fail(scratch_recipe):
     def clash(layout):
         t = layout["halves"]["bottom"]["tracks"]
         t["QC"] = t["OUT"]
-    cell = scratch_cell(clash)
+    cell = scratch_recipe(clash)
     with pytest.raises(rows.RecipeError, match="overlap on the track"):
         build(cell)
 

@@ -738,10 +738,10 @@ def target_figures(cell, figs, minima):
     """{target: measured value or None} of the cell's drawing: its area, the
     greater of the two delays and the energy per transition at mos_tt, and the
     minimum working VDDL at each corner."""
-    from axle import template
+    from axle.views.liberty import area_um2
     tt = figs.get("tt") or {}
     delays = [tt.get("delay_rise_s"), tt.get("delay_fall_s")]
-    return {"area_um2": template.cell_width(cell.layout["sites"]) * template.CELL_HEIGHT,
+    return {"area_um2": area_um2(cell),
             "delay_s": None if None in delays else greatest(delays),
             "energy_J": tt.get("energy_per_transition_J"),
             "min_vddl_tt_V": minima.get("tt"), "min_vddl_sf_V": minima.get("sf")}
