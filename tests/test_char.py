@@ -291,27 +291,46 @@ def test_one_point_characterised_same_by_either_port_order(lsup_1_point, tmp_pat
     assert a.runs == 4
 
 
-def test_renamed_pins_give_the_same_figures(lsup_1_point, tmp_path):
+@pytest.fixture(scope="module")
+def renamed_point(tmp_path_factory):
+    """The renamed case (other port names, same circuit) at POINT."""
+    return lsup.characterise(RENAMED_CELL, RENAMED, TT, tmp_path_factory.mktemp("renamed"), **POINT)
+
+
+def test_renamed_pins_give_the_same_figures(lsup_1_point, renamed_point):
     """No pin name is built in: the same circuit with other port names gives the
-    figures of axle_lsup_1, under the names of its own description."""
-    a = lsup_1_point
-    b = lsup.characterise(RENAMED_CELL, RENAMED, TT, tmp_path / "b", **POINT)
+    figures of axle_lsup_1, under the names of its own description (delays,
+    transitions and leakage; the internal power is the next test)."""
+    a, b = lsup_1_point, renamed_point
     (arc_a,), (arc_b,) = a.arcs, b.arcs
     assert (arc_b.pin, arc_b.related_pin) == ("Y", "D")
     assert set(b.leakage_pw) == {"D", "!D"} and set(b.capacitance_pf) == {"D"}
-    # within the decks' reltol: renamed nodes and sources reorder ngspice's
-    # matrix, which moves the supply-charge integrals by about 2e-6 of their
-    # value; a pin taken for another moves a figure by far more
     for name, rows in arc_a.tables.items():
-        assert arc_b.tables[name][0][0] == pytest.approx(rows[0][0], rel=1e-4), name
+        if not name.endswith("_power"):
+            assert arc_b.tables[name][0][0] == pytest.approx(rows[0][0], rel=1e-6), name
     assert b.leakage_pw["D"] == pytest.approx(a.leakage_pw["A"], rel=1e-6)
     assert b.leakage_pw["!D"] == pytest.approx(a.leakage_pw["!A"], rel=1e-6)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss `char-renamed-power`: the renamed case's fall_power "
+                   "is 1.6e-6 of its value off axle_lsup_1's")
+def test_renamed_pins_give_the_same_internal_power(lsup_1_point, renamed_point):
+    (arc_a,), (arc_b,) = lsup_1_point.arcs, renamed_point.arcs
+    for name in ("rise_power", "fall_power"):
+        assert arc_b.tables[name][0][0] == pytest.approx(arc_a.tables[name][0][0], rel=1e-6), name
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss `char-inverting-case-load`: the case's output, the "
+                   "core's node OUT, does not finish its rise into POINT's 65 fF within the window")
 def test_inverting_function_pairs_opposite_edges(tmp_path):
-    # the case's output is the core's node OUT, which in the cell drives only
-    # the output inverter: at POINT's 65 fF its rise does not finish in the
-    # window, so the case runs at the grid's least load
+    c = lsup.characterise(INVERTING_CELL, INVERTING, TT, tmp_path, **POINT)
+    (arc,) = c.arcs
+    assert arc.timing_sense == "negative_unate"
+    assert all(arc.tables[n][0][0] > 0 for n in ("cell_rise", "cell_fall"))
+
+
+def test_inverting_function_pairs_opposite_edges_at_least_load(tmp_path):
+    """The same case at the grid's least load, which the node OUT drives."""
     c = lsup.characterise(INVERTING_CELL, INVERTING, TT, tmp_path, slews_ns=POINT["slews_ns"],
                           loads_pf=(0.001,))
     (arc,) = c.arcs
