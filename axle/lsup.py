@@ -21,6 +21,7 @@ only: A and X on their Metal1 tracks, VDDL on the Metal2 track, VDD and VSS
 on the rails.
 """
 
+import itertools
 import math
 
 import klayout.db as db
@@ -192,12 +193,12 @@ def vddl_strap(b, width):
     b.cv.label("Metal2.text", "VDDL", width / 2, T.VDDL_TRACK_Y)
 
 
-def build(cell):
-    """Draw `cell` (an axle.cells.Cell of this family); returns the Canvas, its builder as cv.builder."""
+def draw(cell, tracks=None):
+    """Everything but the routing: a Builder placed, its devices, wells, ties and strap drawn."""
     width = T.cell_width(cell.layout["sites"])
     cv = Canvas(cell.name)
     cv.box("prBoundary", 0, 0, width, T.CELL_HEIGHT)
-    b = rows.Builder(cell, cv, width)
+    b = rows.Builder(cell, cv, width, tracks)
     isl = Island(b)
     isl.row(b)
     b.place()
@@ -207,7 +208,39 @@ def build(cell):
     tap_rows(b, width, tap_x0)
     wells(b, width, isl, tap_x0)
     vddl_strap(b, width)
-    b.route()
-    b.check()
-    cv.builder = b
-    return cv
+    return cv, b
+
+
+# candidates tried, per half, when the recipe names no tracks for it
+TRACK_TRIES = 40
+
+
+def build(cell):
+    """Draw `cell` (an axle.cells.Cell of this family); returns the Canvas, its builder as cv.builder.
+    A half whose recipe names no tracks gets them from rows.track_candidates: the
+    cheapest assignment that the builder then routes and checks clean."""
+    halves = cell.layout.get("halves") or {}
+    auto = [hn for hn in ("bottom", "top") if not (halves.get(hn) or {}).get("tracks")]
+    if not auto:
+        cv, b = draw(cell)
+        b.route()
+        b.check()
+        cv.builder = b
+        return cv
+    _cv, b0 = draw(cell, {hn: {} for hn in auto})
+    per_half = [rows.track_candidates(b0, hn, TRACK_TRIES) for hn in auto]
+    combos = sorted(itertools.product(*[range(len(c)) for c in per_half]), key=sum)
+    last = None
+    for combo in combos[:TRACK_TRIES]:
+        tracks = {hn: per_half[i][k] for i, (hn, k) in enumerate(zip(auto, combo))}
+        cv, b = draw(cell, tracks)
+        try:
+            b.route()
+            b.check()
+        except rows.RecipeError as exc:
+            last = exc
+            continue
+        cv.builder = b
+        return cv
+    raise rows.RecipeError(f"{cell.name}: none of the {min(len(combos), TRACK_TRIES)} cheapest track "
+                           f"assignments routes clean; the last: {last}")

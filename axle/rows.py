@@ -311,6 +311,9 @@ class Half:
             raise RecipeError(f"{self.name}: track {name} of {net} is not a template track")
         return self.y(T.TRACKS[name])
 
+    def track_y_of(self, name):
+        return self.y(T.TRACKS[name])
+
 
 class Builder:
     """Draws one cell's device rows and their routing onto a Canvas.
@@ -321,8 +324,10 @@ class Builder:
     An extra row's terminals on a net with no track (its own supply) are left
     to the family."""
 
-    def __init__(self, cell, canvas, width):
+    def __init__(self, cell, canvas, width, tracks=None):
+        """tracks: {half: {net: track}} in place of the recipe's (found by track_candidates)."""
         self.cell, self.cv, self.width = cell, canvas, width
+        self.given_tracks = tracks or {}
         self.devices = cells.devices(cell)
         self.ports = [p.name for p in cell.pins]
         self.recipe = cell.layout.get("halves")
@@ -362,7 +367,8 @@ class Builder:
                     if not names:
                         raise RecipeError(f"{hname}.{rname}: empty strip")
                     row.strips.append((max(xmin, row.x0), make_strip(names, self.devices, row, series)))
-            h.tracks = {str(k).upper(): str(v) for k, v in (spec.get("tracks") or {}).items()}
+            h.tracks = dict(self.given_tracks.get(hname) or
+                            {str(k).upper(): str(v) for k, v in (spec.get("tracks") or {}).items()})
             for row in h.rows.values():
                 for t in row.terms():
                     if not t.contacted and t.left and t.right and t.left.net != t.right.net:
@@ -539,8 +545,6 @@ class Builder:
         conns = {}
 
         def add(h, net, **kw):
-            if net not in h.tracks:
-                raise RecipeError(f"{h.name}: net {net} ({kw.get('what')}) has no track")
             conns.setdefault((h.name, net), []).append(kw)
 
         for h in self.halves.values():
@@ -550,14 +554,22 @@ class Builder:
                 for t in row.terms():
                     if not t.contacted or t.net in SUPPLIES:
                         continue
-                    if row.rail is None and t.net not in h.tracks:
+                    if row.rail is None and not self._routed_elsewhere(h, t.net):
                         continue         # an extra row's own supply: the family connects it
                     add(h, t.net, kind="term", x=t.xc, row=row, term=t, what=f"terminal at x={t.xc:.3f}",
                         half=VIA_M1_HALF)
         return conns
 
+    def _routed_elsewhere(self, h, net):
+        """A net of an extra row's terminal that a gate or a rail row's terminal also has."""
+        return any(g.net == net for r in h.rows.values() for g in r.gates()) or \
+            any(t.net == net and t.contacted for r in h.rows.values() if r.rail is not None for t in r.terms())
+
     def route(self):
         conns = self._conns()
+        for (hn, net), cs in conns.items():
+            if net not in self.halves[hn].tracks:
+                raise RecipeError(f"{hn}: net {net} ({cs[0]['what']}) has no track")
         both = sorted({n for (hn, n) in conns if hn == "bottom"} & {n for (hn, n) in conns if hn == "top"})
         joins = {str(k).upper(): float(v) for k, v in (self.cell.layout.get("joins") or {}).items()}
         for net in set(joins) - set(both):
@@ -808,3 +820,167 @@ def contact_column(y0, y1):
     span = n * R.CNT + (n - 1) * R.CNT_SPACE
     first = y0 + (y1 - y0 - span) / 2 + R.CNT / 2
     return [snap(first + i * (R.CNT + R.CNT_SPACE)) for i in range(n)]
+
+
+# --------------------------------------------------------------------------
+# channel tracks found for a recipe that names none
+# --------------------------------------------------------------------------
+
+PAD_HALF = POLY_PAD / 2
+TRACK_HALF = T.TRACK_WIDTH / 2
+
+
+def track_candidates(b, half, limit=200):
+    """Track assignments {net: track} for `half` of a placed and drawn builder,
+    cheapest first (the length of the stubs and gate columns to the tracks,
+    and a Metal2 jumper counted as a long stub), at most `limit` of them.
+
+    Each keeps the rules the builder checks later, as far as they follow from
+    the placement: no two nets on one stretch of track; a track clear of the
+    rails, of other nets' bars and of Activ at its gate contacts; a terminal
+    that cannot take a Metal2 jumper (its Via1 would be too near the family's
+    Metal2) reaches its track without crossing another net's; a P and an N
+    gate of different nets that overlap in x contact their tracks apart; two
+    gates side by side across a shared, uncontacted diffusion contact their
+    tracks two tracks apart.  What only the drawing shows (the crossings
+    between the halves) the builder judges on each candidate."""
+    h = b.halves[half]
+    conns = {net: cs for (hn, net), cs in b._conns().items() if hn == half}
+    names = sorted(T.TRACKS, key=lambda t: T.TRACKS[t])
+    ys = {t: h.track_y_of(t) for t in names}
+    activ = db.Region(b.cv.cell.shapes(b.cv.li["Activ"])).merged()
+
+    span = {}
+    for net, cs in conns.items():
+        x0 = min(c["x"] - c["half"] for c in cs)
+        x1 = max(c["x"] + c["half"] for c in cs)
+        need = R.M1_AREA / T.TRACK_WIDTH
+        if x1 - x0 < need:
+            xm = (x0 + x1) / 2
+            x0, x1 = xm - need / 2, xm + need / 2
+        span[net] = (x0, x1)
+
+    def gate_ok(c, y):
+        g = c["gate"]
+        edges = [g.row.inner(g.w)] + ([g.partner.row.inner(g.partner.w)] if g.partner else [])
+        if g.partner is not None:
+            if not min(edges) + PAD_HALF < y < max(edges) - PAD_HALF:
+                return False
+        elif (y - edges[0]) * g.row.grow <= PAD_HALF:
+            return False
+        room = max(0.0, (POLY_PAD - c["wide"]) / 2)
+        half_c = R.CNT / 2 + R.CNT_GAT_TO_ACT
+        for k in range(-int(round(room / 0.005)), int(round(room / 0.005)) + 1):
+            xp = c["x"] + k * 0.005
+            near = db.Box(T.dbu(xp - half_c) + 1, T.dbu(y - half_c) + 1, T.dbu(xp + half_c) - 1,
+                          T.dbu(y + half_c) - 1)
+            if (db.Region(near) & activ).is_empty():
+                return True
+        return False
+
+    def term_ok(c, y):
+        end, _ = b.bar_end(c["row"], c["term"])
+        return (y - end) * c["row"].grow > 0
+
+    domain = {}
+    for net, cs in conns.items():
+        ok = []
+        for t in names:
+            y = ys[t]
+            if any(abs(y - yc) < RAIL_CLEAR - 1e-9 for _n, yc in T.RAILS):
+                continue
+            x0, x1 = span[net]
+            if not b._clear("Metal1", net, box_region((x0, y - TRACK_HALF, x1, y + TRACK_HALF)), R.M1_SPACE,
+                            own_gaps=False):
+                continue
+            if all(gate_ok(c, y) if c["kind"] == "gate" else term_ok(c, y) for c in cs):
+                ok.append(t)
+        if not ok:
+            raise RecipeError(f"{half}: no channel track suits {net}")
+        domain[net] = ok
+
+    # terminals, with whether a Metal2 jumper can start at their bar
+    terms = []
+    for net, cs in conns.items():
+        for c in cs:
+            if c["kind"] != "term":
+                continue
+            end, y_via = b.bar_end(c["row"], c["term"])
+            pad = box_region((c["x"] - M2_END, y_via - M2_HALF, c["x"] + M2_END, y_via + M2_HALF))
+            terms.append((net, c["x"], end, b._clear("Metal2", net, pad, R.M2_SPACE, own_gaps=False)))
+
+    def crosses(y_end, y_to, y_other):
+        lo, hi = sorted((y_end, y_to))
+        return y_other + TRACK_HALF + R.M1_SPACE > lo and y_other - TRACK_HALF - R.M1_SPACE < hi - TRACK_HALF
+
+    reach = R.CNT / 2 + R.M1_SPACE + TRACK_HALF       # a stub and another net's track end
+    gates = [(c["gate"], c["x"], c["wide"]) for cs in conns.values() for c in cs if c["kind"] == "gate"]
+
+    def conflict(a, ta, bn, tb):
+        """True if net a on track ta and net bn on track tb break a rule."""
+        ya, yb = ys[ta], ys[tb]
+        (a0, a1), (b0, b1) = span[a], span[bn]
+        if ta == tb and not (a1 + R.M1_SPACE <= b0 or b1 + R.M1_SPACE <= a0):
+            return True
+        for net, x, end, jump in terms:
+            if jump:
+                continue
+            if net == a and b0 - reach < x < b1 + reach and crosses(end, ya, yb):
+                return True
+            if net == bn and a0 - reach < x < a1 + reach and crosses(end, yb, ya):
+                return True
+        for ga, xa, wa in gates:
+            if ga.net != a:
+                continue
+            for gb, xb, wb in gates:
+                if gb.net != bn:
+                    continue
+                near_x = abs(xa - xb) < max(wa, POLY_PAD) / 2 + max(wb, POLY_PAD) / 2 + R.GAT_SPACE
+                if not near_x:
+                    continue
+                if ga.partner is None and gb.partner is None and ga.row.kind != gb.row.kind:
+                    # columns from opposite rows: the one from the P row contacts nearer the P row
+                    gp, yp, yn = (ga, ya, yb) if ga.row.kind == "p" else (gb, yb, ya)
+                    if (yp - yn) * -gp.row.grow < POLY_PAD + R.GAT_SPACE - 1e-9:
+                        return True
+                elif abs(ya - yb) < POLY_PAD + R.GAT_SPACE - 1e-9:
+                    return True
+        return False
+
+    order = sorted(conns, key=lambda n: -(span[n][1] - span[n][0]))
+
+    def cost_of(net, t):
+        y = ys[t]
+        total = 0.0
+        for c in conns[net]:
+            if c["kind"] == "gate":
+                g = c["gate"]
+                total += min(abs(y - g.row.inner(g.w)), abs(y - (g.partner.row.inner(g.partner.w)
+                                                                   if g.partner else g.row.inner(g.w))))
+            else:
+                total += abs(y - b.bar_end(c["row"], c["term"])[0])
+        return total
+
+    for net in order:
+        domain[net].sort(key=lambda t: cost_of(net, t))
+    found = []
+    assign = {}
+
+    def search(i, cost):
+        if len(found) >= limit:
+            return
+        if i == len(order):
+            found.append((cost, dict(assign)))
+            return
+        net = order[i]
+        for t in domain[net]:
+            if any(conflict(net, t, other, tt) for other, tt in assign.items()):
+                continue
+            assign[net] = t
+            search(i + 1, cost + cost_of(net, t))
+            del assign[net]
+
+    search(0, 0.0)
+    if not found:
+        raise RecipeError(f"{half}: no assignment of channel tracks keeps the rules")
+    return [a for _c, a in sorted(found, key=lambda ca: ca[0])]
