@@ -26,7 +26,7 @@ CELLS_DIR = Path(os.environ.get("AXLE_CELLS_DIR", ROOT / "cells"))
 
 KINDS = ("level shifter", "flip-flop", "bench reference")
 DIRECTIONS = ("input", "output", "inout")
-ROLES = ("data input", "data output", "power", "ground", "low supply")
+ROLES = ("data input", "data output", "clock", "reset", "power", "ground", "low supply")
 # the roles of supply pins; every other pin carries data
 SUPPLY_ROLES = ("power", "low supply", "ground")
 VIEWS = ("layout", "lef", "extraction", "liberty", "verilog", "block")
@@ -36,7 +36,7 @@ VIEWS = ("layout", "lef", "extraction", "liberty", "verilog", "block")
 TARGETS = ("area_um2", "delay_s", "energy_J", "min_vddl_tt_V", "min_vddl_sf_V")
 # the module of each family: axle/<family>.py draws it, axle/char/<family>.py
 # characterises it
-FAMILIES = ("lsup",)
+FAMILIES = ("lsup", "lsdff")
 
 
 class CellError(ValueError):
@@ -240,11 +240,13 @@ def device_sizes(cell: Cell) -> dict:
 
 
 def main(argv):
-    """Print the cell list, one name a line (the stage runner reads it)."""
-    if argv:
-        raise SystemExit("usage: python -m axle.cells (no arguments)")
+    """Print the cell list, one name a line (the stage runner and the Makefile
+    read it); `--view V`: only the cells that get view V."""
+    if argv and (len(argv) != 2 or argv[0] != "--view" or argv[1] not in VIEWS):
+        raise SystemExit(f"usage: python -m axle.cells [--view V]  (V one of {VIEWS})")
     for name in names():
-        print(name)
+        if not argv or argv[1] in load(name).views:
+            print(name)
     return 0
 
 

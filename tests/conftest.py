@@ -5,8 +5,9 @@
     pytest --part cell --cell C tests/              only the tests of cell C
     pytest --part library tests/                    only the tests of no cell
 
-A test that takes the `cell` fixture (an axle.cells.Cell) runs once per cell;
-module-scoped fixtures that use it are built once per cell.  The stage runner
+A test that takes the `cell` fixture (an axle.cells.Cell) runs once per cell
+(once per cell its module's FOR_CELLS accepts); module-scoped fixtures that
+use it are built once per cell.  The stage runner
 (tests/run_stages.sh) runs each cell's part in a process of its own, beside
 one process for the library part, so that every test runs exactly once.
 """
@@ -45,6 +46,12 @@ def _parametrized_here(metafunc, name):
 def pytest_generate_tests(metafunc):
     if "cell" in metafunc.fixturenames and not _parametrized_here(metafunc, "cell"):
         chosen = cell_list(metafunc.config)
+        # a module whose gates apply to some cells only says which (FOR_CELLS, a
+        # predicate on axle.cells.Cell); tests/test_cells.py checks that every
+        # cell meets each gate its views call for
+        applies = getattr(metafunc.module, "FOR_CELLS", None)
+        if applies is not None:
+            chosen = [c for c in chosen if applies(c)]
         metafunc.parametrize("cell", chosen, ids=[c.name for c in chosen], scope="module")
 
 
