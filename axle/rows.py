@@ -982,5 +982,15 @@ def track_candidates(b, half, limit=200):
 
     search(0, 0.0)
     if not found:
-        raise RecipeError(f"{half}: no assignment of channel tracks keeps the rules")
+        # the densest place: the most nets whose spans cover one x, and the tracks they may use
+        best = (0, 0.0, [])
+        for x in sorted({v for sp in span.values() for v in sp}):
+            here = sorted(n for n, (a, c) in span.items() if a <= x <= c)
+            if len(here) > best[0]:
+                best = (len(here), x, here)
+        n, x, here = best
+        usable = sorted({t for net in here for t in domain[net]}, key=lambda t: T.TRACKS[t])
+        raise RecipeError(f"{half}: no assignment of channel tracks keeps the rules; at x={x:.3f} "
+                          f"{n} nets ({' '.join(here)}) share the tracks {' '.join(usable)}; "
+                          f"tracks each may use: " + "; ".join(f"{k} {','.join(domain[k])}" for k in here))
     return [a for _c, a in sorted(found, key=lambda ca: ca[0])]
