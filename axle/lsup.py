@@ -217,17 +217,19 @@ TRACK_TRIES = 40
 
 def build(cell):
     """Draw `cell` (an axle.cells.Cell of this family); returns the Canvas, its builder as cv.builder.
-    A half whose recipe names no tracks gets them from rows.track_candidates: the
-    cheapest assignment that the builder then routes and checks clean."""
-    halves = cell.layout.get("halves") or {}
-    auto = [hn for hn in ("bottom", "top") if not (halves.get(hn) or {}).get("tracks")]
+    A half whose recipe names the tracks of some of its nets only gets the others
+    from rows.track_candidates: the cheapest assignment that the builder then
+    routes and checks clean."""
+    cv, b0 = draw(cell)
+    nets = {}
+    for hn, net in b0._conns():
+        nets.setdefault(hn, set()).add(net)
+    auto = [hn for hn in ("bottom", "top") if nets.get(hn, set()) - set(b0.halves[hn].tracks)]
     if not auto:
-        cv, b = draw(cell)
-        b.route()
-        b.check()
-        cv.builder = b
+        b0.route()
+        b0.check()
+        cv.builder = b0
         return cv
-    _cv, b0 = draw(cell, {hn: {} for hn in auto})
     per_half = [rows.track_candidates(b0, hn, TRACK_TRIES) for hn in auto]
     combos = sorted(itertools.product(*[range(len(c)) for c in per_half]), key=sum)
     last = None

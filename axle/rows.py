@@ -57,7 +57,13 @@ MID_LEN = 2 * R.CNT_ACT_TO_GAT + R.CNT
 STEP_LEN = MID_LEN + R.GAT_TO_ACT
 ROW_MARGIN = snap(R.ACT_SPACE / 2)              # Activ to the cell edge: Act.b with a neighbour
 RAIL_CLEAR = T.RAIL_WIDTH / 2 + R.M1_WIDE_SPACE + T.TRACK_WIDTH / 2
+JUMP_COST = 2.0         # a Metal2 jumper, in um of stub, when tracks are chosen (rows.track_candidates)
 JOIN_APART = 0.6        # preferred gap between a crossing and other nets' Metal2 (coupling)
+JOIN_OPTIONS = 6        # places tried per crossing ...
+JOIN_STEP = 0.2         # ... at least this far apart
+JOIN_TRIES = 100        # crossings placed in all, at most, before the recipe is refused
+JOIN_GRID = 0.005       # the places looked at, along x ...
+JOIN_REACH = 1.5        # ... at most this far from the middle of the two spans' overlap or gap
 EDGE_M1 = R.M1_SPACE / 2    # routing keeps half the spacing rule inside the cell's side edges
 EDGE_M2 = R.M2_SPACE / 2
 
@@ -581,12 +587,9 @@ class Builder:
         segs = {}
         for (hn, net), cs in conns.items():
             h = self.halves[hn]
-            x0 = min(c["x"] - c["half"] for c in cs)
-            x1 = max(c["x"] + c["half"] for c in cs)
-            need = R.M1_AREA / T.TRACK_WIDTH          # M1.d on a lone pad
-            if x1 - x0 < need:
-                xm = (x0 + x1) / 2
-                x0, x1 = xm - need / 2, xm + need / 2
+            # tracks found by track_candidates reach where the net crosses, as it assumed
+            other = conns.get(("top" if hn == "bottom" else "bottom", net))
+            x0, x1 = track_span(cs, other if hn in self.given_tracks and net not in joins else None)
             # half of M1.b inside the cell edges, so that any neighbour keeps M1.b
             shift = max(EDGE_M1 - x0, 0.0) - max(x1 - (self.width - EDGE_M1), 0.0)
             segs[(hn, net)] = [snap(x0 + shift), snap(x1 + shift), h.track_y(net)]
@@ -607,10 +610,17 @@ class Builder:
                 if c["kind"] == "term":
                     self._term_to_track(net, c, y)
         # nets in both halves cross on Metal2, placed last where everything else is known
-        for net in both:
-            if net not in joins:
-                joins[net] = self._join_x(net, conns)
-            self._draw_join(net, joins[net])
+        if self.given_tracks:
+            # tracks found by track_candidates: the nets with the least room cross
+            # first (the shortest overlap of their two spans); a recipe's own
+            # tracks keep the order by name its crossings were drawn with
+            def room(net):
+                spans = [(min(c["x"] for c in conns[(hn, net)]), max(c["x"] for c in conns[(hn, net)]))
+                         for hn in ("bottom", "top")]
+                return min(s[1] for s in spans) - max(s[0] for s in spans)
+            both = sorted(both, key=lambda n: (room(n), n))
+        for net, x in self._place_joins(both, conns, joins).items():
+            self._draw_join(net, x)
         # pins: the net's track in the named half
         for net, hn in (self.cell.layout.get("pins") or {}).items():
             net = str(net).upper()
@@ -631,10 +641,65 @@ class Builder:
         m2 = (x - M2_END, yb - M2_HALF, x + M2_END, yt + M2_HALF)
         return m1, m2
 
-    def _join_x(self, net, conns):
-        """Where a net in both halves crosses on Metal2: the x nearest the middle
-        of its two track spans' overlap (or of the gap between them) where the
-        stretched tracks keep M1.b and the wire Mn.b from every other net."""
+    def _place_joins(self, nets, conns, given):
+        """x of each crossing: the recipe's, else one of _join_options, tried in
+        order with a return to an earlier net's next option when a later net
+        finds none (at most JOIN_TRIES placements tried)."""
+        chosen, tries, deepest = {}, [0], [0, {}]
+
+        def reserve(net, x):
+            m1, m2 = self._join_pieces(net, x)
+            for box in m1:
+                self.shapes.setdefault("Metal1", {}).setdefault(net, db.Region()).insert(box_region(box))
+            self.shapes.setdefault("Metal2", {}).setdefault(net, db.Region()).insert(box_region(m2))
+            for y in (self.segs[("bottom", net)][2], self.segs[("top", net)][2]):
+                via = (x - R.V1 / 2, y - R.V1 / 2, x + R.V1 / 2, y + R.V1 / 2)
+                self.shapes.setdefault("Via1", {}).setdefault(net, db.Region()).insert(box_region(via))
+
+        def place(i):
+            if i == len(nets):
+                return True
+            net = nets[i]
+            if i >= deepest[0]:
+                deepest[:] = [i, dict(chosen)]
+            options = [given[net]] if net in given else self._join_options(net, conns)
+            for x in options:
+                tries[0] += 1
+                if tries[0] > JOIN_TRIES:
+                    return False
+                saved = {layer: {n: r.dup() for n, r in per.items()} for layer, per in self.shapes.items()}
+                reserve(net, x)
+                chosen[net] = x
+                if place(i + 1):
+                    return True
+                self.shapes = saved
+                del chosen[net]
+            return False
+
+        saved = {layer: {n: r.dup() for n, r in per.items()} for layer, per in self.shapes.items()}
+        ok = place(0)
+        self.shapes = saved          # _draw_join draws them for real
+        if not ok:
+            i, placed = deepest
+            raise RecipeError(f"{nets[i]}: no x for its Metal2 crossing between the halves (after "
+                              f"{', '.join(f'{n} at {x}' for n, x in placed.items()) or 'none'}; "
+                              f"{min(tries[0], JOIN_TRIES)} placements tried)")
+        return chosen
+
+    def _join_options(self, net, conns):
+        """Where a net in both halves may cross on Metal2, best first: x nearest the
+        middle of its two track spans' overlap (or of the gap between them) where
+        the stretched tracks keep M1.b and the wire Mn.b (JOIN_APART where it can)
+        from every other net; options JOIN_STEP apart at least."""
+        found = []
+        for x in self._join_xs(net, conns):
+            if all(abs(x - f) >= JOIN_STEP for f in found):
+                found.append(x)
+                if len(found) == JOIN_OPTIONS:
+                    break
+        return found
+
+    def _join_xs(self, net, conns):
         spans = {}
         for hn in ("bottom", "top"):
             xs = [c["x"] for c in conns[(hn, net)]]
@@ -645,12 +710,13 @@ class Builder:
         edge = max(EDGE_M1 + VIA_M1_HALF, EDGE_M2 + M2_END)
         x_lo = max(min(s[0] for s in spans.values()) - 1.0, edge)
         x_hi = min(max(s[1] for s in spans.values()) + 1.0, self.width - edge)
-        steps = int(round((x_hi - x_lo) / 0.005))
-        order = sorted(range(steps + 1), key=lambda k: abs(x_lo + k * 0.005 - want))
+        steps = int(round((x_hi - x_lo) / JOIN_GRID))
+        order = sorted((k for k in range(steps + 1) if abs(x_lo + k * JOIN_GRID - want) <= JOIN_REACH),
+                       key=lambda k: abs(x_lo + k * JOIN_GRID - want))
         # first keep JOIN_APART from other nets' Metal2 (a long parallel wire couples), then Mn.b
         for m2_space in (JOIN_APART, R.M2_SPACE):
             for k in order:
-                x = snap(x_lo + k * 0.005)
+                x = snap(x_lo + k * JOIN_GRID)
                 m1, m2 = self._join_pieces(net, x)
                 vias = [box_region((x - R.V1 / 2, y - R.V1 / 2, x + R.V1 / 2, y + R.V1 / 2))
                         for y in (self.segs[("bottom", net)][2], self.segs[("top", net)][2])]
@@ -658,8 +724,7 @@ class Builder:
                         self._clear("Metal2", net, box_region(m2), m2_space, own_gaps=False) and \
                         self._clear("Metal2", net, box_region(m2), R.M2_SPACE) and \
                         all(self._via_free(net, v) for v in vias):
-                    return x
-        raise RecipeError(f"{net}: no x for its Metal2 crossing between the halves")
+                    yield x
 
     def _via_free(self, net, via):
         """A Via1 may go here: on one of its own net's (shared), or V1.b from every via."""
@@ -706,16 +771,38 @@ class Builder:
         end, cyn = self.bar_end(row, t)
         self._stub_or_jump(net, t.xc, end, cyn, y)
 
+    def via_y(self, net, x, y_via, y_track):
+        """y of a jumper's Via1 on a terminal's bar: the contact nearest the channel
+        when its Metal2 pad keeps Mn.b from other nets' Metal2 (the VDDL strap over
+        the top N row), else the nearest y toward the track where it does (the bar
+        then runs on in Metal1); None if there is none."""
+        step = 0.005 if y_track > y_via else -0.005
+        for k in range(int(abs(y_track - y_via) / 0.005) + 1):
+            y = snap(y_via + k * step)
+            pad = box_region((x - M2_END, y - M2_HALF, x + M2_END, y + M2_HALF))
+            if self._clear("Metal2", net, pad, R.M2_SPACE, own_gaps=False):
+                return y
+        return None
+
     def _stub_or_jump(self, net, x, y_end, y_via, y_track):
         lo, hi = sorted((y_end, y_track))
         if self._clear("Metal1", net, box_region((x - R.CNT / 2, lo, x + R.CNT / 2, hi)), R.M1_SPACE):
             self.put("Metal1", net, x - R.CNT / 2, lo, x + R.CNT / 2, hi)
             return
-        self.via1(net, x, y_via, m1="v")
-        # the bar's Via1 pad widened to M1.d: a one-contact bar and pad alone are smaller
-        wide = math.ceil(R.M1_AREA / (R.V1 + 2 * R.V1_M1_ENDCAP) / 2 / 0.005) * 0.005
-        self.put("Metal1", net, x - wide, y_via - R.V1 / 2 - R.V1_M1_ENDCAP, x + wide,
-                 y_via + R.V1 / 2 + R.V1_M1_ENDCAP)
+        y_jump = self.via_y(net, x, y_via, y_track)
+        if y_jump is not None and y_jump != y_via:
+            # the bar runs on to a Via1 whose Metal1 end caps lie across the bar, so
+            # that it reaches no further toward the next track than it must
+            lo, hi = sorted((y_end, y_jump))
+            self.put("Metal1", net, x - R.CNT / 2, lo, x + R.CNT / 2, hi)
+            self.via1(net, x, y_jump, m1="h")
+            y_via = y_jump
+        else:
+            self.via1(net, x, y_via, m1="v")
+            # the bar's Via1 pad widened to M1.d: a one-contact bar and pad alone are smaller
+            wide = math.ceil(R.M1_AREA / (R.V1 + 2 * R.V1_M1_ENDCAP) / 2 / 0.005) * 0.005
+            self.put("Metal1", net, x - wide, y_via - R.V1 / 2 - R.V1_M1_ENDCAP, x + wide,
+                     y_via + R.V1 / 2 + R.V1_M1_ENDCAP)
         self.via1(net, x, y_track, m1="h")
         a, b = sorted((y_via, y_track))
         grow = max(0.0, (R.M2_AREA / R.M2_W - (b - a)) / 2)    # Mn.d on a short jumper
@@ -808,6 +895,26 @@ class Builder:
             raise RecipeError("\n".join(problems))
 
 
+def track_span(cs, other=None):
+    """(x0, x1) of a net's track in one half: over its connections `cs`, at least
+    M1.d long; for a net of both halves whose spans do not overlap (`other`: its
+    connections in the other half), on to the middle of the gap, where it crosses
+    (Builder._join_options looks there first)."""
+    x0 = min(c["x"] - c["half"] for c in cs)
+    x1 = max(c["x"] + c["half"] for c in cs)
+    if other:
+        lo = max(min(c["x"] for c in other), min(c["x"] for c in cs))
+        hi = min(max(c["x"] for c in other), max(c["x"] for c in cs))
+        if lo > hi:
+            xj = (lo + hi) / 2
+            x0, x1 = min(x0, xj - VIA_M1_HALF), max(x1, xj + VIA_M1_HALF)
+    need = R.M1_AREA / T.TRACK_WIDTH          # M1.d on a lone pad
+    if x1 - x0 < need:
+        xm = (x0 + x1) / 2
+        x0, x1 = xm - need / 2, xm + need / 2
+    return x0, x1
+
+
 def box_region(box):
     x0, y0, x1, y1 = box
     return db.Region(db.Box(T.dbu(x0), T.dbu(y0), T.dbu(x1), T.dbu(y1)))
@@ -831,8 +938,8 @@ TRACK_HALF = T.TRACK_WIDTH / 2
 
 
 def track_candidates(b, half, limit=200):
-    """Track assignments {net: track} for `half` of a placed and drawn builder,
-    cheapest first (the length of the stubs and gate columns to the tracks,
+    """Track assignments {net: track} for `half` of a placed and drawn builder
+    (keeping the tracks its recipe names), cheapest first (the length of the stubs and gate columns to the tracks,
     and a Metal2 jumper counted as a long stub), at most `limit` of them.
 
     Each keeps the rules the builder checks later, as far as they follow from
@@ -850,15 +957,8 @@ def track_candidates(b, half, limit=200):
     ys = {t: h.track_y_of(t) for t in names}
     activ = db.Region(b.cv.cell.shapes(b.cv.li["Activ"])).merged()
 
-    span = {}
-    for net, cs in conns.items():
-        x0 = min(c["x"] - c["half"] for c in cs)
-        x1 = max(c["x"] + c["half"] for c in cs)
-        need = R.M1_AREA / T.TRACK_WIDTH
-        if x1 - x0 < need:
-            xm = (x0 + x1) / 2
-            x0, x1 = xm - need / 2, xm + need / 2
-        span[net] = (x0, x1)
+    other = {net: cs for (hn, net), cs in b._conns().items() if hn != half}
+    span = {net: track_span(cs, other.get(net)) for net, cs in conns.items()}
 
     def gate_ok(c, y):
         g = c["gate"]
@@ -897,23 +997,51 @@ def track_candidates(b, half, limit=200):
                 ok.append(t)
         if not ok:
             raise RecipeError(f"{half}: no channel track suits {net}")
+        if net in h.tracks:
+            # the recipe names this net's track: the search keeps it
+            if h.tracks[net] not in ok:
+                raise RecipeError(f"{half}: the recipe's track {h.tracks[net]} for {net} breaks the "
+                                  f"placement's rules (it may use {','.join(ok)})")
+            ok = [h.tracks[net]]
         domain[net] = ok
 
-    # terminals, with whether a Metal2 jumper can start at their bar
+    # terminals, with how far toward the channel the Metal1 of a jumper from their
+    # bar reaches: its Via1 pad on the bar, or the bar run on to where its Via1
+    # may go (Builder.via_y); none may go: the stub runs to the track
     terms = []
+    channel = (h.y(T.TRACKS["c0"]) + h.y(T.TRACKS["c5"])) / 2
     for net, cs in conns.items():
         for c in cs:
             if c["kind"] != "term":
                 continue
             end, y_via = b.bar_end(c["row"], c["term"])
-            pad = box_region((c["x"] - M2_END, y_via - M2_HALF, c["x"] + M2_END, y_via + M2_HALF))
-            terms.append((net, c["x"], end, b._clear("Metal2", net, pad, R.M2_SPACE, own_gaps=False)))
+            y_jump = b.via_y(net, c["x"], y_via, channel)
+            toward = math.copysign(1.0, channel - y_via)
+            if y_jump == y_via:
+                reach_m1 = y_via + toward * (R.V1 / 2 + R.V1_M1_ENDCAP)
+            elif y_jump is None:
+                reach_m1 = math.inf
+            else:
+                reach_m1 = y_jump + toward * (R.V1 / 2 + R.V1_M1_SIDE)
+            terms.append((net, c["x"], end, reach_m1))
 
     def crosses(y_end, y_to, y_other):
         lo, hi = sorted((y_end, y_to))
         return y_other + TRACK_HALF + R.M1_SPACE > lo and y_other - TRACK_HALF - R.M1_SPACE < hi - TRACK_HALF
 
     reach = R.CNT / 2 + R.M1_SPACE + TRACK_HALF       # a stub and another net's track end
+    # gates either side of an uncontacted series node: on different tracks the
+    # builder lengthens the node for their pads (Term.pads_near) when it redraws
+    stretchable = {frozenset((id(t.left), id(t.right))) for row in h.rows.values() for t in row.terms()
+                   if not t.contacted and t.left and t.right}
+
+    def stub_crosses(end, y_track, reach_m1, y_other):
+        """A terminal's Metal1 toward its track comes within M1.b of another track:
+        the stub to the track, or the bar run on to a jumper's Via1 (reach_m1)."""
+        if reach_m1 == math.inf or abs(y_track - end) <= abs(reach_m1 - end):
+            return crosses(end, y_track, y_other)
+        lo, hi = sorted((end, reach_m1))
+        return y_other + TRACK_HALF + R.M1_SPACE > lo and y_other - TRACK_HALF - R.M1_SPACE < hi
     gates = [(c["gate"], c["x"], c["wide"]) for cs in conns.values() for c in cs if c["kind"] == "gate"]
 
     def conflict(a, ta, bn, tb):
@@ -922,12 +1050,10 @@ def track_candidates(b, half, limit=200):
         (a0, a1), (b0, b1) = span[a], span[bn]
         if ta == tb and not (a1 + R.M1_SPACE <= b0 or b1 + R.M1_SPACE <= a0):
             return True
-        for net, x, end, jump in terms:
-            if jump:
-                continue
-            if net == a and b0 - reach < x < b1 + reach and crosses(end, ya, yb):
+        for net, x, end, reach_m1 in terms:
+            if net == a and b0 - reach < x < b1 + reach and stub_crosses(end, ya, reach_m1, yb):
                 return True
-            if net == bn and a0 - reach < x < a1 + reach and crosses(end, yb, ya):
+            if net == bn and a0 - reach < x < a1 + reach and stub_crosses(end, yb, reach_m1, ya):
                 return True
         for ga, xa, wa in gates:
             if ga.net != a:
@@ -943,9 +1069,18 @@ def track_candidates(b, half, limit=200):
                     gp, yp, yn = (ga, ya, yb) if ga.row.kind == "p" else (gb, yb, ya)
                     if (yp - yn) * -gp.row.grow < POLY_PAD + R.GAT_SPACE - 1e-9:
                         return True
-                elif abs(ya - yb) < POLY_PAD + R.GAT_SPACE - 1e-9:
+                elif abs(ya - yb) < POLY_PAD + R.GAT_SPACE - 1e-9 and \
+                        not (ta != tb and frozenset((id(ga), id(gb))) in stretchable):
                     return True
         return False
+
+    def jumpers(a, ta, bn, tb):
+        """Terminals of a and bn whose stubs would cross the other's track: each a jumper."""
+        ya, yb = ys[ta], ys[tb]
+        (a0, a1), (b0, b1) = span[a], span[bn]
+        return sum(1 for net, x, end, _r in terms
+                   if (net == a and b0 - reach < x < b1 + reach and crosses(end, ya, yb)) or
+                   (net == bn and a0 - reach < x < a1 + reach and crosses(end, yb, ya)))
 
     order = sorted(conns, key=lambda n: -(span[n][1] - span[n][0]))
 
@@ -959,12 +1094,15 @@ def track_candidates(b, half, limit=200):
                                                                    if g.partner else g.row.inner(g.w))))
             else:
                 total += abs(y - b.bar_end(c["row"], c["term"])[0])
+        if net in other:
+            total += abs(y - T.KIT_ROW_HEIGHT)      # its Metal2 crossing, to the middle rail
         return total
 
     for net in order:
         domain[net].sort(key=lambda t: cost_of(net, t))
     found = []
     assign = {}
+    deepest = [-1, None]      # the furthest net the search reached and what blocked it
 
     def search(i, cost):
         if len(found) >= limit:
@@ -973,24 +1111,27 @@ def track_candidates(b, half, limit=200):
             found.append((cost, dict(assign)))
             return
         net = order[i]
+        if i > deepest[0]:
+            deepest[:] = [i, {t: sorted(o for o, tt in assign.items() if conflict(net, t, o, tt))
+                              for t in domain[net]}]
+        options = []
         for t in domain[net]:
             if any(conflict(net, t, other, tt) for other, tt in assign.items()):
                 continue
+            extra = JUMP_COST * sum(jumpers(net, t, other, tt) for other, tt in assign.items())
+            options.append((cost_of(net, t) + extra, t))
+        for c, t in sorted(options):
             assign[net] = t
-            search(i + 1, cost + cost_of(net, t))
+            search(i + 1, cost + c)
             del assign[net]
 
     search(0, 0.0)
     if not found:
-        # the densest place: the most nets whose spans cover one x, and the tracks they may use
-        best = (0, 0.0, [])
-        for x in sorted({v for sp in span.values() for v in sp}):
-            here = sorted(n for n, (a, c) in span.items() if a <= x <= c)
-            if len(here) > best[0]:
-                best = (len(here), x, here)
-        n, x, here = best
-        usable = sorted({t for net in here for t in domain[net]}, key=lambda t: T.TRACKS[t])
-        raise RecipeError(f"{half}: no assignment of channel tracks keeps the rules; at x={x:.3f} "
-                          f"{n} nets ({' '.join(here)}) share the tracks {' '.join(usable)}; "
-                          f"tracks each may use: " + "; ".join(f"{k} {','.join(domain[k])}" for k in here))
+        # the furthest the search got: the net it could not place and, per track, the nets in its way
+        i, blocked = deepest
+        raise RecipeError(f"{half}: no assignment of channel tracks keeps the rules; {order[i]} "
+                          f"(after {' '.join(order[:i]) or 'none'}) finds every track it may use taken: "
+                          + "; ".join(f"{t} by {','.join(o) or '?'}" for t, o in blocked.items())
+                          + "; tracks each may use: "
+                          + "; ".join(f"{n} {','.join(domain[n])}" for n in order[:i + 1]))
     return [a for _c, a in sorted(found, key=lambda ca: ca[0])]
