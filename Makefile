@@ -24,6 +24,12 @@ VENV  ?= $(CURDIR)/build/venv
 PY    := $(VENV)/axle/bin/python
 BUILD := $(CURDIR)/build
 CELLS := $(patsubst cells/%/cell.yaml,%,$(sort $(wildcard cells/*/cell.yaml)))
+# the cells characterised into Liberty: those whose description lists the view
+# (a flip-flop has layout, LEF and its hand model before its Liberty arcs)
+LIB_CELLS := $(shell python3 -m axle.cells --view liberty || echo MAKE_CELL_LIST_FAILED)
+ifneq ($(filter MAKE_CELL_LIST_FAILED,$(LIB_CELLS)),)
+$(error cannot read the cell list: python3 -m axle.cells --view liberty failed)
+endif
 VDDL  := 0.60
 CORNER := tt
 # klayout-pex needs Python 3.12: the one on PATH, else pyenv's (PYENV_ROOT)
@@ -33,7 +39,7 @@ PY311 ?= $(shell command -v python3.11)
 
 GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
 PEX     := $(CELLS:%=$(BUILD)/pex/%.spice)
-CHAR    := $(CELLS:%=$(BUILD)/char/%_$(CORNER).json)
+CHAR    := $(LIB_CELLS:%=$(BUILD)/char/%_$(CORNER).json)
 LEF     := $(BUILD)/lef/axle.lef
 LIBERTY := $(BUILD)/lib/axle_typ_1p20V_25C.lib
 VERILOG := $(BUILD)/verilog/axle.v
@@ -88,7 +94,7 @@ $(LIBERTY): $(CHAR) axle/views/liberty.py $(DESCRIPTIONS)
 	$(PY) -m axle.views.liberty --char $(CHAR) --out $@
 
 verilog: $(VERILOG)
-$(VERILOG): $(LIBERTY) axle/views/verilog.py $(DESCRIPTIONS)
+$(VERILOG): $(LIBERTY) axle/views/verilog.py $(DESCRIPTIONS) $(wildcard cells/*/*.v)
 	mkdir -p $(dir $@)
 	$(PY) -m axle.views.verilog --lib $(LIBERTY) --out $@
 

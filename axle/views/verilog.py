@@ -3,7 +3,9 @@
     python -m axle.views.verilog --lib L --out V [--point 1,1]
 
 One module per cell of the library whose description (axle/cells.py) has the
-"verilog" view, in the library's order.  Ports, their directions and each
+"verilog" view, in the library's order; after them, each cell with the verilog
+view and no Liberty view yet (a flip-flop before its characterisation) as its
+hand-written model, cells/<cell>/<cell>.v.  Ports, their directions and each
 output's function come from the description (the function read with
 liberty-parser and written as a Verilog expression); each specify path's
 rise and fall delays are the Liberty cell_rise and cell_fall of that arc at
@@ -116,6 +118,18 @@ def module_text(cell, exprs, delays, point, lib_name) -> str:
     return "\n".join(lines)
 
 
+def hand_model(cell) -> str:
+    """The model of a cell with no Liberty yet: cells/<cell>/<cell>.v, whose own
+    header says where its specify values come from."""
+    path = cell.folder / f"{cell.name}.v"
+    if not path.is_file():
+        raise CheckError(f"{cell.name}: no Liberty view and no model {path}")
+    text = path.read_text()
+    if f"module {cell.name}" not in text:
+        raise CheckError(f"{path}: no module {cell.name}")
+    return text
+
+
 def write(lib_path, out_path, point=DEFAULT_POINT, descriptions=None):
     """Modules of every library cell with the verilog view; returns the text."""
     lib = read_library(lib_path)
@@ -143,6 +157,8 @@ def write(lib_path, out_path, point=DEFAULT_POINT, descriptions=None):
         parts.append(module_text(cell, exprs, delays, point, Path(lib_path).name))
     if not parts:
         raise CheckError(f"{lib_path}: no cell of the library has the verilog view")
+    parts += [hand_model(c) for c in cell_list.with_view("verilog")
+              if "liberty" not in c.views and c.name not in names]
     text = "\n".join(parts)
     Path(out_path).parent.mkdir(parents=True, exist_ok=True)
     Path(out_path).write_text(text)
