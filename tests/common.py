@@ -26,6 +26,11 @@ def pex(cell):
     return BUILD / "pex" / f"{_name(cell)}.spice"
 
 
+def clocked(cell):
+    """A cell with a clock pin (a flip-flop): the gates of clocked cells apply."""
+    return bool(cell.pins_of("clock"))
+
+
 def need(path, what="input"):
     """A missing input fails the test that needs it (never a skip)."""
     path = Path(path)

@@ -1,5 +1,6 @@
 """Post-extraction functional gate and VDDL sweep (axle.signoff.postlayout),
-per cell of the list.
+per cell of the list without a clock pin (the shifters; a clocked cell's
+gate is tests/test_postlayout_flop.py's).
 
 The gate's own run: the cell's extracted netlist (common.pex(cell),
 build/pex/<cell>.spice or under $AXLE_BUILD) is compared in ngspice, at the
@@ -31,6 +32,8 @@ import pytest
 from axle import cells
 from axle.char import ngspice as ng
 from axle.signoff import pex, postlayout as pl
+
+FOR_CELLS = lambda cell: not common.clocked(cell)  # noqa: E731
 
 MODEL = Path(os.environ.get("AXLE_VERILOG", common.LIB / "axle.v"))
 BROKEN_MODEL = common.CASES / "post_broken_model.v"
@@ -103,10 +106,13 @@ def swept(cell, extracted, model, tmp_path_factory):
     text = buf.getvalue()
     print(text)
     assert (workdir / "sweep.txt").read_text() == text
-    # kept for the CI log: the stage runner prints it after this stage
-    report = common.BUILD / "postlayout" / cell.name / "sweep.txt"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(text)
+    # kept for the CI log (the stage runner prints it after this stage) and,
+    # the JSON report, for the sweep of a clocked cell, which prints the
+    # reference shifter's minima beside its own
+    kept = common.BUILD / "postlayout" / cell.name
+    kept.mkdir(parents=True, exist_ok=True)
+    (kept / "sweep.txt").write_text(text)
+    shutil.copyfile(workdir / "sweep.json", kept / "sweep.json")
     return rc, text, json.loads((workdir / "sweep.json").read_text())
 
 
