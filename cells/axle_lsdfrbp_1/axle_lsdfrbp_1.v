@@ -2,16 +2,24 @@
 // active-low reset (RESET_B low: Q=0, Q_N=1).  D in the VDDL domain; CLK,
 // RESET_B, Q, Q_N in the VDD domain.  Logic only: the supplies VDD, VDDL and
 // VSS of the .SUBCKT are left out, as the kit's flop models leave theirs.
-// Figures: schematic runs of the hand schematic (ngspice, mos_tt, VDD 1.2 V,
-// 25 C, VDDL 0.6 V, 100 ps input ramps, 2 fF on Q and on Q_N); ns.
-// Path delays: 50% to 50%, the greatest over the functional bench's edges.
-// Timing-check limits: one scan run (timing.py) at 50 ps (25 ps for the
-// widths) steps: setup the least D-to-CLK offset from which every greater
-// one takes D with CLK->Q at most 10% above its settled value; hold the
-// least time after CLK from which a D change leaves Q within 10% of VDD
-// (negative: D may change before the edge); recovery and removal the same
-// for the release of RESET_B; widths the narrowest pulse (50% to 50%) from
-// which every wider one works.  Not measured at other corners or slews.
+// The specify values are from a first measured run on the hand schematic
+// (not an extraction), mos_tt, VDD 1.2 V, 25 C, VDDL 0.6 V, 100 ps input
+// ramps, 2 fF on Q and on Q_N; ns.  The next issue takes them from the
+// Liberty instead.
+// Path delays: the tt delays printed by
+//   python -m axle.signoff.postlayout gate --cell axle_lsdfrbp_1 \
+//       --netlist cells/axle_lsdfrbp_1/axle_lsdfrbp_1.cdl
+// (50% of the CLK or RESET_B ramp to 50% of VDD, the greatest over the
+// clocked bench's edges that move the output).
+// Timing-check limits: one scan run on the same schematic at the same
+// conditions by a script outside the project's commands (not kept), at
+// 50 ps steps (25 ps for the widths): setup the least D-to-CLK offset from
+// which every greater one takes D with CLK->Q at most 10% above its settled
+// value; hold the least time after CLK from which a D change leaves Q
+// within 10% of VDD (negative: D may change before the edge); recovery and
+// removal the same for the release of RESET_B; widths the narrowest pulse
+// (50% to 50%) from which every wider one works.  Not measured at other
+// corners or slews.
 // Icarus Verilog parses the timing checks but does not perform them (its
 // warning says so): the delayed_* nets become copies of the pins and the
 // notifier never changes there.
