@@ -11,9 +11,10 @@ sweep report in the build folder (tests/test_postlayout.py keeps it there,
 so the shifter's part runs before this one; a missing report fails).  The
 netlist, the model or the cell's module missing fails.  Planted faults
 (cells/<cell>/faults/*.patch, each applied with patch(1) to a copy of the
-hand schematic) fail the gate at both corners.  About 24 ngspice runs of the
-clocked bench: the sweep command's gate (2) and walk (about 16), the three
-faults at two corners (6).
+hand schematic) fail the gate at both corners.  About 26 ngspice runs of the
+clocked bench: the sweep command's gate (2) and walk (18 on the hand
+schematic), the three faults at two corners (6); the garbled netlist stops
+two more at their netlist.
 
 The reductions the sweep prints (least_working_vddl, worst_minimum for the
 limiting corner, greatest for the delays) are tested on unequal inputs in
@@ -43,7 +44,7 @@ def _by_corner(results):
     return {r["corner"] if isinstance(r, dict) else r.corner: r for r in results}
 
 
-def _items(b, p):
+def _items(p):
     """(output, time s) of each item, in the order of the sample lists."""
     return [(o, t) for t in p.samples for o in p.outputs]
 
@@ -210,7 +211,7 @@ def test_planted_fault_fails_at_both_corners(cell, model, fault, tmp_path):
     assert not ok and len(results) == 2, reasons
     b = pl.bench(cell)
     p = pl.plan(STIM, b)
-    items = _items(b, p)
+    items = _items(p)
     for r in results:
         # the comparison fails, not the simulation
         assert not r.ok and "model" in r.reason and not r.reason.startswith("simulation"), r.reason
@@ -370,15 +371,19 @@ def test_short_stimulus_is_refused(cell, extracted, model, tmp_path):
     pl.check_clocked(dataclasses.replace(STIM, data=STIM.data[:pl.MIN_CYCLES]))
 
 
-@pytest.mark.parametrize("change, why", [
-    ("no high-phase pulse", "no reset pulse inside a clock-high phase"),
-    ("no low-phase pulse", "no reset pulse inside a clock-low phase"),
-    ("pulse across an edge", "not asserted and released between two clock edges"),
-    ("pulse over a sample", "not asserted and released between two clock edges"),
-    ("D never falls", "does not both rise and fall"),
-    ("no single 0", "no single and held value 0"),
-])
-def test_stimulus_without_a_required_event_is_refused(change, why):
+REFUSED = {
+    "no high-phase pulse": "no reset pulse inside a clock-high phase",
+    "no low-phase pulse": "no reset pulse inside a clock-low phase",
+    "pulse across an edge": "not asserted and released between two clock edges",
+    "pulse over a sample": "not asserted and released between two clock edges",
+    "D never falls": "does not both rise and fall",
+    "no single 0": "no single and held value 0",
+}
+
+
+@pytest.mark.parametrize("change", sorted(REFUSED))
+def test_stimulus_without_a_required_event_is_refused(change):
+    why = REFUSED[change]
     resets, data = list(STIM.resets), list(STIM.data)
     if change == "no high-phase pulse":
         resets = resets[:2]
