@@ -219,8 +219,9 @@ def test_planted_fault_fails_at_both_corners(cell, model, fault, tmp_path):
         print(fault, r.corner, r.reason, len(differ))
         if fault == "q_stuck":
             q, qn = b.data_outputs
+            # Q_N is the inverse of Q in this schematic: it stays high
             assert {r.samples[i] for i, (o, _) in enumerate(items) if o == q} == {"0"}
-            assert all(r.samples[i] == r.expected[i] for i, (o, _) in enumerate(items) if o == qn)
+            assert {r.samples[i] for i, (o, _) in enumerate(items) if o == qn} == {"1"}
         elif fault == "reset_ignored":
             # only the samples between a reset's assertion and the next rising
             # clock edge differ, and every pulse after the start shows

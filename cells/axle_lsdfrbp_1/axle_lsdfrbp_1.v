@@ -11,8 +11,11 @@
 //       --netlist cells/axle_lsdfrbp_1/axle_lsdfrbp_1.cdl
 // (50% of the CLK or RESET_B ramp to 50% of VDD, the greatest over the
 // clocked bench's edges that move the output).
-// Timing-check limits: one scan run on the same schematic at the same
-// conditions by a script outside the project's commands (not kept), at
+// Timing-check limits: one scan run on an earlier revision of the schematic
+// (before the master's devices and MPT were narrowed to 0.30 um, the clock
+// inverters folded, the slave keeper's stack reordered and Q_N taken from Q;
+// not re-run since) at the same conditions by a script outside the
+// project's commands (not kept), at
 // 50 ps steps (25 ps for the widths): setup the least D-to-CLK offset from
 // which every greater one takes D with CLK->Q at most 10% above its settled
 // value; hold the least time after CLK from which a D change leaves Q
@@ -72,10 +75,10 @@ module axle_lsdfrbp_1 (Q, Q_N, CLK, D, RESET_B);
     // CLK->Q (rise, fall), CLK->Q_N (rise, fall); RESET_B->Q fall and
     // RESET_B->Q_N rise (the other entry of each pair never occurs and
     // repeats the one that does)
-    (posedge CLK => (Q : D)) = (0.168, 0.177);
-    (posedge CLK => (Q_N : D)) = (0.262, 0.256);
-    (negedge RESET_B => (Q : 1'b0)) = (0.151, 0.151);
-    (negedge RESET_B => (Q_N : 1'b0)) = (0.234, 0.234);
+    (posedge CLK => (Q : D)) = (0.200, 0.230);
+    (posedge CLK => (Q_N : D)) = (0.270, 0.234);
+    (negedge RESET_B => (Q : 1'b0)) = (0.160, 0.160);
+    (negedge RESET_B => (Q_N : 1'b0)) = (0.192, 0.192);
     $setuphold (posedge CLK, posedge D, 0.750, -0.650, notifier,,, delayed_CLK, delayed_D);
     $setuphold (posedge CLK, negedge D, 0.850, -0.750, notifier,,, delayed_CLK, delayed_D);
     $recrem (posedge RESET_B, posedge CLK, 0.000, 0.050, notifier,,, delayed_RESET_B, delayed_CLK);
