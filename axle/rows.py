@@ -12,12 +12,13 @@ The recipe (cell.yaml, layout.halves) gives, per half:
       devices share diffusion in that order, each turned so that it shares a
       net with its neighbour ("~NAME" tries drain-left first).  A device with
       ng fingers is drawn as ng gates on one strip.
-  tracks: {net: track name} for every net the half connects other than VDD
-      and VSS (the terminals of those run to their rails).
+  tracks: {net: track name} for the nets the half connects other than VDD
+      and VSS (the terminals of those run to their rails); the nets it leaves
+      out get theirs from track_candidates (the family module tries them).
   unpaired: devices whose gates keep their own columns.
 and for the cell: pins {net: half} (the pin is the net's track in that half)
-and joins {net: x} (where a net in both halves crosses on Metal2; found here
-when not given).
+and joins {net: x} (where a net in both halves crosses on Metal2: the nearest
+clear x to the one given, else to the middle of its two spans' overlap or gap).
 
 What the builder decides: device orientation; x positions, with the P and N
 gates of one gate net paired on one GatPoly column (longest common sequence of
@@ -618,9 +619,11 @@ class Builder:
                 spans = [(min(c["x"] for c in conns[(hn, net)]), max(c["x"] for c in conns[(hn, net)]))
                          for hn in ("bottom", "top")]
                 return min(s[1] for s in spans) - max(s[0] for s in spans)
-            both = sorted(both, key=lambda n: (room(n), n))
+            both = sorted(both, key=lambda n: (n not in joins, room(n), n))
         for net, x in self._place_joins(both, conns, joins).items():
             self._draw_join(net, x)
+        # a net's jumpers and crossing side by side closer than Mn.b: the gap filled
+        self._fill_own_gaps("Metal2", R.M2_SPACE, R.M2_W)
         # pins: the net's track in the named half
         for net, hn in (self.cell.layout.get("pins") or {}).items():
             net = str(net).upper()
@@ -629,6 +632,35 @@ class Builder:
             x0, x1, y = segs[(hn, net)]
             self.cv.box("Metal1.pin", x0, y - T.TRACK_WIDTH / 2, x1, y + T.TRACK_WIDTH / 2)
             self.cv.label("Metal1.text", net, snap((x0 + x1) / 2), y)
+
+    def _own_via_near(self, net, x, y):
+        """x of the net's Via1 on the track at y closer to x than V1.b allows another, or None."""
+        own = self.shapes.get("Via1", {}).get(net)
+        if own is None:
+            return None
+        h = R.V1 / 2
+        spot = box_region((x - h, y - h, x + h, y + h)).sized(T.dbu(R.V1_SPACE) - 1)
+        hit = (own & spot).merged()
+        if hit.is_empty():
+            return None
+        return (own.merged().interacting(hit)).bbox().center().x * T.DBU_UM
+
+    def _fill_own_gaps(self, layer, space, width):
+        """Fill the gaps narrower than `space` between shapes of one net (the
+        kit's spacing rule sees them as one net's notch); the check judges the result."""
+        half = T.dbu(space) // 2 + 1
+        for net, r in list(self.shapes.get(layer, {}).items()):
+            merged = r.merged()
+            extra = merged.sized(half).sized(-half) - merged
+            for poly in extra.each():
+                b = poly.bbox()
+                x0, y0, x1, y1 = (v * T.DBU_UM for v in (b.left, b.bottom, b.right, b.top))
+                # a filling narrower than the wire width widened to it (Mn.a)
+                if y1 - y0 < width:
+                    y0, y1 = (y0 + y1 - width) / 2, (y0 + y1 + width) / 2
+                if x1 - x0 < width:
+                    x0, x1 = (x0 + x1 - width) / 2, (x0 + x1 + width) / 2
+                self.put(layer, net, x0, y0, x1, y1)
 
     def _join_pieces(self, net, x):
         """Metal1 track stretches and the Metal2 wire of a crossing at x."""
@@ -662,7 +694,7 @@ class Builder:
             net = nets[i]
             if i >= deepest[0]:
                 deepest[:] = [i, dict(chosen)]
-            options = [given[net]] if net in given else self._join_options(net, conns)
+            options = self._join_options(net, conns, given.get(net))
             for x in options:
                 tries[0] += 1
                 if tries[0] > JOIN_TRIES:
@@ -686,27 +718,28 @@ class Builder:
                               f"{min(tries[0], JOIN_TRIES)} placements tried)")
         return chosen
 
-    def _join_options(self, net, conns):
+    def _join_options(self, net, conns, want=None):
         """Where a net in both halves may cross on Metal2, best first: x nearest the
         middle of its two track spans' overlap (or of the gap between them) where
         the stretched tracks keep M1.b and the wire Mn.b (JOIN_APART where it can)
         from every other net; options JOIN_STEP apart at least."""
         found = []
-        for x in self._join_xs(net, conns):
+        for x in self._join_xs(net, conns, want):
             if all(abs(x - f) >= JOIN_STEP for f in found):
                 found.append(x)
                 if len(found) == JOIN_OPTIONS:
                     break
         return found
 
-    def _join_xs(self, net, conns):
+    def _join_xs(self, net, conns, want=None):
         spans = {}
         for hn in ("bottom", "top"):
             xs = [c["x"] for c in conns[(hn, net)]]
             spans[hn] = (min(xs), max(xs))
         lo = max(s[0] for s in spans.values())
         hi = min(s[1] for s in spans.values())
-        want = (lo + hi) / 2
+        if want is None:
+            want = (lo + hi) / 2
         edge = max(EDGE_M1 + VIA_M1_HALF, EDGE_M2 + M2_END)
         x_lo = max(min(s[0] for s in spans.values()) - 1.0, edge)
         x_hi = min(max(s[1] for s in spans.values()) + 1.0, self.width - edge)
@@ -803,7 +836,13 @@ class Builder:
             wide = math.ceil(R.M1_AREA / (R.V1 + 2 * R.V1_M1_ENDCAP) / 2 / 0.005) * 0.005
             self.put("Metal1", net, x - wide, y_via - R.V1 / 2 - R.V1_M1_ENDCAP, x + wide,
                      y_via + R.V1 / 2 + R.V1_M1_ENDCAP)
-        self.via1(net, x, y_track, m1="h")
+        near = self._own_via_near(net, x, y_track)
+        if near is None:
+            self.via1(net, x, y_track, m1="h")
+        else:
+            # too near the net's Via1 on that track for another: a Metal2 bar to it
+            self.put("Metal2", net, min(x, near) - M2_END, y_track - M2_HALF, max(x, near) + M2_END,
+                     y_track + M2_HALF)
         a, b = sorted((y_via, y_track))
         grow = max(0.0, (R.M2_AREA / R.M2_W - (b - a)) / 2)    # Mn.d on a short jumper
         self.put("Metal2", net, x - R.M2_W / 2, a - grow, x + R.M2_W / 2, b + grow)
@@ -958,7 +997,13 @@ def track_candidates(b, half, limit=200):
     activ = db.Region(b.cv.cell.shapes(b.cv.li["Activ"])).merged()
 
     other = {net: cs for (hn, net), cs in b._conns().items() if hn != half}
-    span = {net: track_span(cs, other.get(net)) for net, cs in conns.items()}
+    # a crossing the recipe places: its track reaches it, and no jumper may take its Metal2
+    joins = {str(k).upper(): float(v) for k, v in (b.cell.layout.get("joins") or {}).items()}
+    for net, x in joins.items():
+        if net in conns:
+            conns[net] = conns[net] + [dict(kind="join", x=x, half=VIA_M1_HALF)]
+    span = {net: track_span(cs, None if net in joins else other.get(net)) for net, cs in conns.items()}
+    join_near = 2 * M2_END + R.M2_SPACE
 
     def gate_ok(c, y):
         g = c["gate"]
@@ -993,7 +1038,7 @@ def track_candidates(b, half, limit=200):
             if not b._clear("Metal1", net, box_region((x0, y - TRACK_HALF, x1, y + TRACK_HALF)), R.M1_SPACE,
                             own_gaps=False):
                 continue
-            if all(gate_ok(c, y) if c["kind"] == "gate" else term_ok(c, y) for c in cs):
+            if all(gate_ok(c, y) if c["kind"] == "gate" else term_ok(c, y) for c in cs if c["kind"] != "join"):
                 ok.append(t)
         if not ok:
             raise RecipeError(f"{half}: no channel track suits {net}")
@@ -1050,6 +1095,11 @@ def track_candidates(b, half, limit=200):
         (a0, a1), (b0, b1) = span[a], span[bn]
         if ta == tb and not (a1 + R.M1_SPACE <= b0 or b1 + R.M1_SPACE <= a0):
             return True
+        for j, yj, m, ym in ((a, ya, bn, yb), (bn, yb, a, ya)):
+            if j in joins:
+                if any(net == m and abs(x - joins[j]) < join_near and crosses(end, ym, yj)
+                       for net, x, end, _r in terms):
+                    return True
         for net, x, end, reach_m1 in terms:
             if net == a and b0 - reach < x < b1 + reach and stub_crosses(end, ya, reach_m1, yb):
                 return True
@@ -1092,7 +1142,7 @@ def track_candidates(b, half, limit=200):
                 g = c["gate"]
                 total += min(abs(y - g.row.inner(g.w)), abs(y - (g.partner.row.inner(g.partner.w)
                                                                    if g.partner else g.row.inner(g.w))))
-            else:
+            elif c["kind"] == "term":
                 total += abs(y - b.bar_end(c["row"], c["term"])[0])
         if net in other:
             total += abs(y - T.KIT_ROW_HEIGHT)      # its Metal2 crossing, to the middle rail

@@ -38,7 +38,7 @@
 * 100 ps ramps, 2 fF on Q and on Q_N), from
 *   python -m axle.signoff.postlayout gate --cell axle_lsdfrbp_1 --netlist
 *   cells/axle_lsdfrbp_1/axle_lsdfrbp_1.cdl
-* on this revision: CLK->Q 200/230 ps rise/fall, CLK->Q_N 270/234 ps,
+* on this revision: CLK->Q 198/228 ps rise/fall, CLK->Q_N 267/232 ps,
 * RESET_B->Q 160 ps.  From one scan on the previous revision (0.40-0.50 um
 * master and MPT, Q_N = !S2; not re-run on this one): setup 0.75/0.85 ns
 * (D rising/falling), hold -0.65/-0.75 ns; axle_lsup_1 driving
@@ -64,11 +64,12 @@ MN7 n3 D VSS VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MP7 QE QD VDD VDD sg13_lv_pmos m=1 w=400.00n l=130.00n ng=1
 MP5 QC AN QE VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
 MN5 QC AN VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=1
-* --- clock: CKN = !CLK, CKP = !CKN; each drives four latch gates
+* --- clock: CKN = !CLK, CKP = !CKN; each drives four latch gates.  Folded
+* in two: the NMOS 0.60 um so that each finger keeps Cnt.c (0.30 um Activ)
 MPK1 CKN CLK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=2
-MNK1 CKN CLK VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=2
+MNK1 CKN CLK VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=2
 MPK2 CKP CKN VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=2
-MNK2 CKP CKN VSS VSS sg13_lv_nmos m=1 w=400.00n l=130.00n ng=2
+MNK2 CKP CKN VSS VSS sg13_lv_nmos m=1 w=600.00n l=130.00n ng=2
 * --- master input: clocked inverter M1 = !OUT while CLK is low.  Data
 * devices on the rails, clock devices at M1, so M1's swing couples into OUT
 * only through the series nodes.

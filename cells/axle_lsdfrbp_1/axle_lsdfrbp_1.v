@@ -75,8 +75,8 @@ module axle_lsdfrbp_1 (Q, Q_N, CLK, D, RESET_B);
     // CLK->Q (rise, fall), CLK->Q_N (rise, fall); RESET_B->Q fall and
     // RESET_B->Q_N rise (the other entry of each pair never occurs and
     // repeats the one that does)
-    (posedge CLK => (Q : D)) = (0.200, 0.230);
-    (posedge CLK => (Q_N : D)) = (0.270, 0.234);
+    (posedge CLK => (Q : D)) = (0.198, 0.228);
+    (posedge CLK => (Q_N : D)) = (0.267, 0.232);
     (negedge RESET_B => (Q : 1'b0)) = (0.160, 0.160);
     (negedge RESET_B => (Q_N : 1'b0)) = (0.192, 0.192);
     $setuphold (posedge CLK, posedge D, 0.750, -0.650, notifier,,, delayed_CLK, delayed_D);
