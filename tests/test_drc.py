@@ -1,6 +1,7 @@
 """DRC gate: the kit's run_drc.py (density off) on each cell, on an abutment
-array of each cell, on damaged copies, and with a stand-in script that breaks
-one output.
+array of each cell (beside its own mirror image, the library's other drawn
+cells and kit cells, in both row orientations), on damaged copies, and with a
+stand-in script that breaks one output.
 
 Cells under test: the `cell` fixture (every cell, or --cell); each cell's GDS
 is build/gds/<cell>.gds.  A missing GDS fails these tests; it is never skipped.
@@ -11,6 +12,7 @@ import sys
 
 import pytest
 
+from axle import cells
 from axle.signoff import drc
 from common import CASES, FAULTS, gds, need
 
@@ -42,10 +44,15 @@ def test_cell_passes(cell, good_run):
     assert verdict.counts["_categories"] == drc.FULL_CATEGORY_COUNT
 
 
+def neighbours(cell):
+    """The library's other drawn cells, each abutted to this one in the array."""
+    return [(need(gds(c), f"{c.name} GDS"), c.name) for c in cells.with_view("layout") if c.name != cell.name]
+
+
 def test_abutment_array_passes(cell, tmp_path):
     cell_gds = need(gds(cell), "cell GDS")
     out = tmp_path / "array.gds"
-    top = drc.make_abutment_array(cell_gds, cell.name, out)
+    top = drc.make_abutment_array(cell_gds, cell.name, out, neighbours=neighbours(cell))
     verdict = drc.run_drc(out, top, tmp_path / "run")
     assert verdict.ok, verdict.summary()
 
@@ -55,7 +62,7 @@ def test_abutment_array_has_both_orientations_and_kit_cells(cell, tmp_path):
     import klayout.db as db
 
     out = tmp_path / "array.gds"
-    top = drc.make_abutment_array(cell_gds, cell.name, out)
+    top = drc.make_abutment_array(cell_gds, cell.name, out, neighbours=neighbours(cell))
     layout = db.Layout()
     layout.read(str(out))
     insts = list(layout.cell(top).each_inst())
@@ -64,6 +71,8 @@ def test_abutment_array_has_both_orientations_and_kit_cells(cell, tmp_path):
     assert len(ours) >= 6
     assert {i.trans.is_mirror() for i in ours} == {False, True}
     assert {i.cell.name for i in kit} == {"sg13g2_inv_1", "sg13g2_dfrbp_1"}
+    others = {n for _g, n in neighbours(cell)}
+    assert others and {i.cell.name for i in insts} >= others
     assert {i.trans.is_mirror() for i in kit} == {False, True}
 
 

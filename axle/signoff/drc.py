@@ -146,8 +146,12 @@ def _width_dbu(cell, layout):
 
 
 def make_abutment_array(cell_gds, cell, out_gds, kit_cells=("sg13g2_inv_1", "sg13g2_dfrbp_1"),
-                        columns=("R0", "R0", "MY", "R0"), top_name=None):
+                        columns=("R0", "R0", "MY", "R0"), top_name=None, neighbours=()):
     """Write an array of `cell` beside kit cells to out_gds; returns the top cell name.
+
+    neighbours: (gds, name) of other double-height cells of the library, each
+    placed once after the cell's columns in every pair (so it abuts the cell on
+    its left and the next neighbour or the kit cells on its right).
 
     Two double-height row pairs: the lower placed R0, the upper MX (VSS on the
     outer rails, VDD in the middle, as OpenROAD places a SYMMETRY X Y cell on a
@@ -169,6 +173,12 @@ def make_abutment_array(cell_gds, cell, out_gds, kit_cells=("sg13g2_inv_1", "sg1
     top = out.create_cell(top_name or f"{cell}_abut_array")
     ours = out.create_cell(cell)
     ours.copy_tree(src_cell)
+    doubles = [ours]
+    for nb_gds, nb_name in neighbours:
+        nb_src, nb_cell = read_layout(nb_gds, nb_name)
+        nb = out.create_cell(nb_name)
+        nb.copy_tree(nb_cell)
+        doubles.append(nb)
     kit_in_out = {}
     for name in kit_cells:
         kc = kit.cell(name)
@@ -190,7 +200,7 @@ def make_abutment_array(cell_gds, cell, out_gds, kit_cells=("sg13g2_inv_1", "sg1
     def place(c, x_left, y_base, mirror_x, mirror_y=False):
         """Place c so that its boundary spans x_left.. and its rows start at y_base."""
         cx0, cw = _width_dbu(c, out)
-        rows = h if c is ours else kh
+        rows = h if c in doubles else kh
         # MX maps y -> -y: shift up by the cell height to land on y_base
         ty = y_base + (rows if mirror_x else 0)
         if mirror_y:   # MY maps x -> -x
@@ -211,6 +221,8 @@ def make_abutment_array(cell_gds, cell, out_gds, kit_cells=("sg13g2_inv_1", "sg1
         for orient in columns:
             place(ours, x, y, mx, orient == "MY")
             x += w
+        for nb in doubles[1:]:
+            x += place(nb, x, y, mx)
         right = x
         for kit_row in range(2):
             ky = y + kit_row * kh
