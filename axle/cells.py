@@ -241,12 +241,22 @@ def device_sizes(cell: Cell) -> dict:
 
 def main(argv):
     """Print the cell list, one name a line (the stage runner and the Makefile
-    read it); `--view V`: only the cells that get view V."""
-    if argv and (len(argv) != 2 or argv[0] != "--view" or argv[1] not in VIEWS):
-        raise SystemExit(f"usage: python -m axle.cells [--view V]  (V one of {VIEWS})")
+    read it); `--view V`: only the cells that get view V; `--kind K`: only the
+    cells of kind K (the stage runner's sequential cells: --kind flip-flop);
+    both: the cells that meet both."""
+    import argparse
+
+    ap = argparse.ArgumentParser(prog="python -m axle.cells", description="the cell list")
+    ap.add_argument("--view", choices=VIEWS, help="only the cells that get this view")
+    ap.add_argument("--kind", choices=KINDS, help="only the cells of this kind")
+    args = ap.parse_args(argv)
     for name in names():
-        if not argv or argv[1] in load(name).views:
-            print(name)
+        cell = load(name) if args.view or args.kind else None
+        if args.view and args.view not in cell.views:
+            continue
+        if args.kind and cell.kind != args.kind:
+            continue
+        print(name)
     return 0
 
 
