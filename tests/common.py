@@ -31,6 +31,14 @@ def clocked(cell):
     return bool(cell.pins_of("clock"))
 
 
+def has_view(view):
+    """The FOR_CELLS of a module whose gates apply to the cells that get `view`."""
+    def applies(cell):
+        return view in cell.views
+    applies.__name__ = applies.__qualname__ = f"has_view({view!r})"
+    return applies
+
+
 def need(path, what="input"):
     """A missing input fails the test that needs it (never a skip)."""
     path = Path(path)
@@ -51,11 +59,14 @@ def load(path):
     return module
 
 
-def scratch_cell(tmp_path, monkeypatch):
-    """A copy of the first cell's folder in a cells folder of its own, which
-    axle.cells then reads: (folder, name)."""
+def scratch_cell(tmp_path, monkeypatch, pick):
+    """A copy of the folder of the first cell (in name order) that `pick`, a
+    predicate on axle.cells.Cell, accepts, in a cells folder of its own, which
+    axle.cells then reads: (folder, name).  A test picks by the property its
+    edits need, never by a cell's name."""
     import shutil
-    name = cells.names()[0]
+    name = next((n for n in cells.names() if pick(cells.load(n))), None)
+    assert name is not None, f"no cell of the library meets {pick.__doc__ or pick.__name__}"
     shutil.copytree(cells.CELLS_DIR / name, tmp_path / name)
     monkeypatch.setattr(cells, "CELLS_DIR", tmp_path)
     return tmp_path / name, name

@@ -23,7 +23,11 @@ from axle.char import __main__ as char_main
 from axle.char import lsup
 from axle.char import ngspice as ng
 from axle.views import liberty
-from common import CASES, INVERTING, INVERTING_CELL, RENAMED, RENAMED_CELL, ROOT
+from common import CASES, INVERTING, INVERTING_CELL, RENAMED, RENAMED_CELL, ROOT, has_view
+
+# characterisation into Liberty arcs: the cells with the liberty view
+# (tests/test_cells.py checks that no such cell is left out)
+FOR_CELLS = has_view("liberty")
 
 LSUP_1 = cells.load("axle_lsup_1")
 SCHEMATIC = LSUP_1.cdl

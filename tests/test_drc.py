@@ -12,7 +12,11 @@ import sys
 import pytest
 
 from axle.signoff import drc
-from common import CASES, FAULTS, gds, need
+from common import CASES, FAULTS, gds, has_view, need
+
+# the kit's DRC on each cell's GDS: the cells with the layout view (tests/test_cells.py
+# checks that no such cell is left out)
+FOR_CELLS = has_view("layout")
 
 DAMAGE = FAULTS / "gds_damage.py"
 STUB = CASES / "drc_stub_deck.py"

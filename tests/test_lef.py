@@ -18,7 +18,11 @@ from axle import template as T
 from axle.views import lef
 
 from axle import cells as library
-from common import LIB, gds, need
+from common import LIB, gds, has_view, need
+
+# each cell's macro of the library LEF: the cells with the lef view (tests/test_cells.py
+# checks that no such cell is left out)
+FOR_CELLS = has_view("lef")
 
 REPO = Path(__file__).resolve().parents[1]
 COMMITTED = LIB / "axle.lef"

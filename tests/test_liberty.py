@@ -36,6 +36,10 @@ from axle.char import check
 from axle.views import liberty
 from common import CASES, INVERTING, INVERTING_CELL, RENAMED, RENAMED_CELL, ROOT
 
+# each cell's group of the Liberty: the cells with the liberty view
+# (tests/test_cells.py checks that no such cell is left out)
+FOR_CELLS = common.has_view("liberty")
+
 TWO = CASES / "liberty_two_cells_3x3_typ.lib"
 ONE = CASES / "liberty_lsup_1_3x3_typ.lib"
 TWO_CELLS = ("axle_lsup_1", "axle_lsup_4")

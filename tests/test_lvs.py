@@ -13,7 +13,11 @@ import sys
 import pytest
 
 from axle.signoff import lvs
-from common import CASES, FAULTS, gds, need
+from common import CASES, FAULTS, gds, has_view, need
+
+# LVS of each cell's GDS against its hand schematic: the cells with the layout view (tests/test_cells.py
+# checks that no such cell is left out)
+FOR_CELLS = has_view("layout")
 
 GDS_DAMAGE = FAULTS / "gds_damage.py"
 CDL_DAMAGE = FAULTS / "cdl_damage.py"

@@ -19,6 +19,10 @@ import pytest
 from axle import cells, kit
 from axle.signoff import pex
 
+# each cell's extraction: the cells with the extraction view (tests/test_cells.py
+# checks that no such cell is left out)
+FOR_CELLS = common.has_view("extraction")
+
 KIT_STDCELL = kit.stdcell()
 KIT_GDS = KIT_STDCELL / "gds" / "sg13g2_stdcell.gds"
 KIT_CDL = KIT_STDCELL / "cdl" / "sg13g2_stdcell.cdl"

@@ -33,7 +33,12 @@ from axle import cells
 from axle.char import ngspice as ng
 from axle.signoff import pex, postlayout as pl
 
-FOR_CELLS = lambda cell: not common.clocked(cell)  # noqa: E731
+
+def FOR_CELLS(cell):
+    """The post-layout gate of the cells with the extraction view and no clock
+    pin (a clocked cell's is tests/test_postlayout_flop.py)."""
+    return "extraction" in cell.views and not common.clocked(cell)
+
 
 MODEL = Path(os.environ.get("AXLE_VERILOG", common.LIB / "axle.v"))
 BROKEN_MODEL = common.CASES / "post_broken_model.v"
@@ -554,7 +559,9 @@ def test_targets_missed_are_the_listed_ones(cell, swept):
 
 
 def _target_cell(**targets):
-    return dataclasses.replace(cells.load(cells.names()[0]), targets=targets)
+    # the first cell this gate applies to (the sweep that judges targets is its)
+    first = next(c for c in cells.all_cells() if FOR_CELLS(c))
+    return dataclasses.replace(first, targets=targets)
 
 
 def _figs(rise, fall, energy):

@@ -34,7 +34,12 @@ import pytest
 
 from axle.signoff import postlayout as pl
 
-FOR_CELLS = common.clocked
+
+def FOR_CELLS(cell):
+    """The clocked post-layout gate of the cells with the extraction view and a
+    clock pin (tests/test_postlayout.py has the others)."""
+    return "extraction" in cell.views and common.clocked(cell)
+
 
 STIM = pl.CLOCKED_STIMULUS
 FAULTS = ("q_stuck", "reset_ignored", "clock_negedge")

@@ -4,14 +4,12 @@ The LEF has its own gate in test_lef.py.  Here, per cell (the `cell`
 fixture): the committed Liberty's figures of the cell within the
 specification's 1% (or 0.5 ps) of the rebuilt ones; both arcs (cell_rise,
 cell_fall) of each of its timing arcs re-simulated independently on its
-extracted netlist (build/pex/<cell>.spice) within 5% or 2 ps; its committed
-Verilog module equal to the generated one; both ends of its
-input_voltage_range pass the post-layout gate.  Over the whole library: the
-same regen over every cell, structure exact, and the committed Verilog equal
-to the generated file.
+extracted netlist (build/pex/<cell>.spice) within 5% or 2 ps; both ends of
+its input_voltage_range pass the post-layout gate.  Over the whole library:
+the same regen over every cell, structure exact.  The committed Verilog is
+checked in test_release_verilog.py (its cells are those with the verilog
+view, some of them with no Liberty yet).
 """
-
-import re
 
 import pytest
 from liberty.parser import parse_liberty
@@ -19,10 +17,13 @@ from liberty.parser import parse_liberty
 import common
 from axle.char import check
 
+# the committed Liberty's figures of each cell: the cells with the liberty
+# view (tests/test_cells.py checks that no such cell is left out)
+FOR_CELLS = common.has_view("liberty")
+
 LIB = common.LIB / "axle_typ_1p20V_25C.lib"
 BUILT_LIB = common.BUILD / "lib" / "axle_typ_1p20V_25C.lib"
 VERILOG = common.LIB / "axle.v"
-BUILT_VERILOG = common.BUILD / "verilog" / "axle.v"
 
 
 def _liberty_cells(path):
@@ -57,22 +58,6 @@ def test_arcs_resimulated_on_extracted_netlist(cell, tmp_path):
     results = check.resim_cell(common.need(LIB, "committed Liberty"), netlist, tmp_path, cell=cell)
     print("\n".join(map(str, results)))
     assert results and all(res.ok for res in results), "\n".join(map(str, results))
-
-
-def _module(path, name):
-    text = common.need(path, "Verilog").read_text()
-    found = re.findall(rf"(// {name}:.*?`endcelldefine\n)", text, re.S)
-    assert len(found) == 1, f"{path}: {len(found)} modules {name}"
-    return found[0]
-
-
-def test_committed_verilog_module_equals_generated(cell):
-    assert "verilog" in cell.views
-    assert _module(VERILOG, cell.name) == _module(BUILT_VERILOG, cell.name)
-
-
-def test_committed_verilog_equals_generated():
-    assert common.need(VERILOG).read_text() == common.need(BUILT_VERILOG).read_text()
 
 
 def liberty_input_range(cell):

@@ -12,7 +12,11 @@ import klayout.db as db
 from axle import kit
 from axle import template as T
 
-from common import gds, need
+from common import gds, has_view, need
+
+# measured on each cell's GDS: the cells with the layout view (tests/test_cells.py
+# checks that no such cell is left out)
+FOR_CELLS = has_view("layout")
 
 KIT = kit.stdcell()
 

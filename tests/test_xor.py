@@ -13,7 +13,11 @@ import pytest
 
 from axle import template
 from axle.signoff import kit_stdcell_gds, kit_stdcell_lef, xor
-from common import FAULTS, gds, need
+from common import FAULTS, gds, has_view, need
+
+# each cell's GDS against the kit's cells: the cells with the layout view (tests/test_cells.py
+# checks that no such cell is left out)
+FOR_CELLS = has_view("layout")
 
 DAMAGE = FAULTS / "gds_damage.py"
 KIT_CELL = "sg13g2_dfrbp_1"
