@@ -8,6 +8,7 @@ own exactly its ng channels, each of the schematic's W and L, each one a
 channel of the GDS, and the GDS may hold no channel that no device owns.
 """
 
+import dataclasses
 import importlib
 
 import klayout.db as db
@@ -17,7 +18,11 @@ import yaml
 from axle import cells, rows
 from axle import template as T
 from axle.draw import Canvas
-from common import gds, need, scratch_cell
+from common import gds, has_view, need, scratch_cell
+
+# the row builder draws each cell's layout: the cells with the layout view (tests/test_cells.py
+# checks that no such cell is left out)
+FOR_CELLS = has_view("layout")
 
 
 def build(cell):
@@ -132,10 +137,35 @@ def test_pairs_follow_the_longest_common_sequence_without_crossing():
     assert idx_p == sorted(idx_p) and idx_n == sorted(idx_n)
 
 
+def tracks_both_halves(cell):
+    """a recipe that names channel tracks in both halves (the recipe cases
+    below edit the named tracks of the bottom half and the top's strips)"""
+    halves = cell.layout.get("halves") or {}
+    return {"bottom", "top"} <= set(halves) and all(halves[h].get("tracks") for h in ("bottom", "top"))
+
+
+def recipe_cell():
+    """The first cell (in name order) whose recipe names tracks in both halves."""
+    found = [c for c in cells.all_cells() if tracks_both_halves(c)]
+    assert found, "no cell's recipe names tracks in both halves"
+    return found[0]
+
+
+def test_recipe_cases_pick_by_tracks_in_both_halves():
+    """A recipe with one half left to the track search is not picked."""
+    cell = recipe_cell()
+    assert tracks_both_halves(cell)
+    for half in ("bottom", "top"):
+        halves = {h: dict(v) for h, v in cell.layout["halves"].items()}
+        halves[half].pop("tracks")
+        assert not tracks_both_halves(dataclasses.replace(cell, layout={**cell.layout, "halves": halves}))
+
+
 @pytest.fixture
 def scratch_recipe(tmp_path, monkeypatch):
-    """Edit the layout recipe of a copy of the first cell: edit(fn) -> the Cell."""
-    folder, name = scratch_cell(tmp_path, monkeypatch)
+    """Edit the layout recipe of a copy of the first cell whose recipe names
+    tracks in both halves: edit(fn) -> the Cell."""
+    folder, name = scratch_cell(tmp_path, monkeypatch, tracks_both_halves)
 
     def edit(fn):
         path = folder / "cell.yaml"
@@ -181,7 +211,7 @@ def test_two_nets_on_one_track_fail(scratch_recipe):
 
 
 def test_spacing_check_sees_one_planted_shape():
-    cell = cells.load(cells.names()[0])
+    cell = recipe_cell()
     b = rows.Builder(cell, Canvas("t"), 2.0)
     b.put("Metal2", "A", 0.5, 0.0, 0.7, 1.0)
     b.put("Metal2", "B", 0.7 + 0.21, 0.0, 1.11, 1.0)      # exactly Mn.b apart
@@ -192,7 +222,7 @@ def test_spacing_check_sees_one_planted_shape():
 
 
 def test_routing_near_a_side_edge_fails():
-    cell = cells.load(cells.names()[0])
+    cell = recipe_cell()
     b = rows.Builder(cell, Canvas("t"), 2.0)
     b.put("Metal1", "A", rows.EDGE_M1, 1.0, 0.5, 1.2)
     b.put("Metal1", "B", 1.5, 1.0, 2.0 - rows.EDGE_M1, 1.2)
