@@ -22,6 +22,11 @@ from axle import cells
 from axle.char.check import CheckError
 from axle.views import liberty, verilog
 
+# each cell's module as written from the Liberty: the cells with the liberty
+# view (a cell with no Liberty yet gets its hand model, checked with the
+# committed views in tests/test_release_verilog.py)
+FOR_CELLS = common.has_view("liberty")
+
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "liberty_two_cells_3x3_typ.lib"
 ONE = ROOT / "tests" / "cases" / "liberty_lsup_1_3x3_typ.lib"
@@ -61,9 +66,55 @@ def delays_match(v_path, lib_path, cell, point=verilog.DEFAULT_POINT):
     return specify_delays(Path(v_path).read_text(), cell) == liberty_point(lib_path, cell, point)
 
 
+def hand_modelled():
+    """The cells of the list with the verilog view and no Liberty view yet:
+    the writer appends their hand models after the library's modules."""
+    return [c.name for c in cells.with_view("verilog") if "liberty" not in c.views]
+
+
 def test_one_module_per_library_cell_in_library_order(tmp_path):
     text = verilog.write(CASE, tmp_path / "m.v")
-    assert re.findall(r"^module (\w+) \(", text, re.M) == list(TWO_CELLS)
+    assert re.findall(r"^module (\w+) \(", text, re.M) == list(TWO_CELLS) + hand_modelled()
+
+
+@pytest.fixture
+def no_liberty_cell(tmp_path, monkeypatch):
+    """The case's two cells and a made-up one with the verilog view and no
+    Liberty, in a cells folder of their own: (name, its model's path)."""
+    for name in TWO_CELLS:
+        shutil.copytree(cells.CELLS_DIR / name, tmp_path / "cells" / name)
+    name = "axle_case_nolib"
+    folder = tmp_path / "cells" / name
+    shutil.copytree(cells.CELLS_DIR / TWO_CELLS[0], folder)
+    (folder / f"{TWO_CELLS[0]}.cdl").rename(folder / f"{name}.cdl")
+    for f in (folder / "cell.yaml", folder / f"{name}.cdl"):
+        f.write_text(f.read_text().replace(TWO_CELLS[0], name))
+    desc = folder / "cell.yaml"
+    (line,) = [l for l in desc.read_text().splitlines() if l.startswith("views:")]
+    desc.write_text(desc.read_text().replace(line, "views: [verilog]"))
+    model = folder / f"{name}.v"
+    model.write_text(f"// {name}: a case model\n`celldefine\nmodule {name} (X, A);\n"
+                     "  output X;\n  input A;\n  buf (X, A);\nendmodule\n`endcelldefine\n")
+    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path / "cells")
+    return name, model
+
+
+def test_cell_without_liberty_gets_its_hand_model(no_liberty_cell, tmp_path):
+    name, model = no_liberty_cell
+    text = verilog.write(CASE, tmp_path / "m.v")
+    assert re.findall(r"^module (\w+) \(", text, re.M) == list(TWO_CELLS) + [name]
+    assert text.endswith(model.read_text())
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_module"])
+def test_cell_without_liberty_and_without_its_model_fails(no_liberty_cell, tmp_path, damage):
+    name, model = no_liberty_cell
+    if damage == "missing":
+        model.unlink()
+    else:
+        model.write_text(model.read_text().replace(f"module {name}", "module axle_other"))
+    assert verilog.main(["--lib", str(CASE), "--out", str(tmp_path / "m.v")]) == 1
+    assert not (tmp_path / "m.v").exists()
 
 
 def test_specify_delays_equal_liberty(in_case, tmp_path):
@@ -128,7 +179,7 @@ def test_cell_without_the_verilog_view_gets_no_module(tmp_path):
     a, b = (cells.load(n) for n in TWO_CELLS)
     no_view = dataclasses.replace(b, views=tuple(v for v in b.views if v != "verilog"))
     text = verilog.write(CASE, tmp_path / "m.v", descriptions={a.name: a, b.name: no_view})
-    assert re.findall(r"^module (\w+) \(", text, re.M) == [a.name]
+    assert re.findall(r"^module (\w+) \(", text, re.M) == [a.name] + hand_modelled()
     with pytest.raises(CheckError):
         verilog.write(ONE, tmp_path / "o.v", descriptions={
             a.name: dataclasses.replace(a, views=("liberty",))})
