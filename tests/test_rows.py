@@ -193,11 +193,36 @@ def test_device_drawn_twice_fails(scratch_recipe):
         build(cell)
 
 
-def test_net_without_a_track_fails(scratch_recipe):
+def test_net_without_a_track_fails_in_route(scratch_recipe):
+    # the builder routes only what has a track (the family module fills the rest first)
     def untrack(layout):
         layout["halves"]["bottom"]["tracks"].pop("QC")
     cell = scratch_recipe(untrack)
+    _cv, b = importlib.import_module(f"axle.{cell.family}").draw(cell)
     with pytest.raises(rows.RecipeError, match="QC .*has no track"):
+        b.route()
+
+
+def test_net_left_out_gets_a_track_and_named_ones_stay(scratch_recipe):
+    named = {}
+
+    def untrack(layout):
+        t = layout["halves"]["top"]["tracks"]
+        t.pop("QD")
+        named.update({str(k).upper(): v for k, v in t.items()})
+    cell = scratch_recipe(untrack)
+    got = build(cell).halves["top"].tracks
+    assert "QD" in got
+    assert {n: got[n] for n in named} == named
+
+
+def test_named_track_that_breaks_the_rules_is_refused(scratch_recipe):
+    def misplace(layout):
+        t = layout["halves"]["top"]["tracks"]
+        t.pop("QD")               # the top half goes to the search ...
+        t["AN"] = "c0"            # ... with AN named on a track its stub cannot reach
+    cell = scratch_recipe(misplace)
+    with pytest.raises(rows.RecipeError, match="recipe's track c0 for AN breaks"):
         build(cell)
 
 

@@ -43,7 +43,9 @@ folder holds what is particular to one cell:
   devices kept off a shared P/N gate column; where the pins are), its Liberty
   input voltage range, and the fixed list of the family's planted faults run
   on it;
-- `faults/`, faults planted on this cell alone (none yet).
+- `faults/`, faults planted on this cell alone: deliberate test bugs as
+  patches to a copy of its hand schematic, run by its post-layout gate
+  (axle_lsdfrbp_1: Q stuck, reset ignored, the wrong clock edge).
 
 Adding a cell of an existing family is a new folder; `axle/cells.py` reads it
 and refuses a description that breaks its rules. A new family adds one layout
@@ -53,6 +55,7 @@ module (`axle/<family>.py`) and one characteriser (`axle/char/<family>.py`).
 |---|---|---|---|
 | axle_lsup_1 | X = A, level-up shifter, drive 1 | 8.16 um x 7.56 um (17 sites, 61.69 um2) | A on VDDL, X on VDD |
 | axle_lsup_4 | X = A, level-up shifter, drive 4 | 10.56 um x 7.56 um (22 sites, 79.83 um2) | A on VDDL, X on VDD |
+| axle_lsdfrbp_1 | D flip-flop, rising edge, asynchronous active-low reset, Q and Q_N | 14.88 um x 7.56 um (31 sites, 112.49 um2) | D on VDDL; CLK, RESET_B, Q, Q_N on VDD |
 
 axle_lsup_1 is the contention-reduced shifter of "A High-Speed and
 Power-Efficient Voltage Level Shifter for Dual-Supply Applications", Section
@@ -76,10 +79,24 @@ inverter's gate leakage pulled it down, and the cell drew 47 nW static at
 mos_sf (schematic runs; the numbers and the other variants tried are in the
 CDL's comments).
 
+axle_lsdfrbp_1 takes D through axle_lsup_1's shifter stage (its input
+inverter in the VDDL island and its core, without the output inverter: the
+master latch's clocked inverter takes the core's node OUT on its gates) into a
+1.2 V master-slave core designed here: two clock inverters, a clocked-inverter
+master with M2 = NAND(M1, RESET_B) and a clocked keeper, a transmission-gate
+slave with a clocked keeper that RESET_B opens while MPR2 pulls S1 high, Q =
+!S1 and Q_N = !Q. Pins and polarity are the kit's sg13g2_dfrbp_1's plus VDDL.
+The reasoning and the schematic runs are in `cells/axle_lsdfrbp_1/axle_lsdfrbp_1.cdl`,
+the Verilog model (a UDP with a notifier, `specify` paths and `$setuphold`,
+`$recrem`, `$width`) in `cells/axle_lsdfrbp_1/axle_lsdfrbp_1.v`; its Liberty is
+not made yet (UNMET.md), so `lib/axle.v` carries that hand model. Its area is
+2.14 times sg13g2_dfrbp_1's 52.62 um2 (the aim was 1.6 times, UNMET.md) and
+just under axle_lsup_1 and sg13g2_dfrbp_1 side by side (114.31 um2).
+
 ### Who drew what
 
 - The row builder (`axle/rows.py`, klayout.db) drew every device and wire of
-  both cells from the recipe in `cell.yaml` and the sizes in the CDL: it turns
+  the three cells from the recipe in `cell.yaml` and the sizes in the CDL: it turns
   each device so that a strip's neighbours share diffusion, pairs the P and N
   gates of one net on one GatPoly column (the longest common sequence of the
   two rows' gate nets, strips moved right where a pair needs it), leaves a
@@ -90,6 +107,15 @@ CDL's comments).
   and the wire keep their spacing. It refuses a recipe it cannot draw (a
   device placed twice or not at all, two nets on one stretch of track, a
   spacing below the rule it draws to) before the kit's decks see the GDS.
+  Where a recipe names the tracks of some nets only (axle_lsdfrbp_1), the
+  builder's track search (`rows.track_candidates`) finds the others: the
+  cheapest assignments that keep its rules as far as the placement shows them
+  (the crossings between the halves, preferred near the middle rail, and few
+  jumpers), each then routed and checked, the first clean one kept. A
+  terminal of the top NMOS row, under the VDDL strap, reaches a jumper whose
+  Via1 sits where its Metal2 clears the strap; jumpers meeting their net's
+  Via1 on a track share it; the crossings are placed with a bounded return to
+  earlier choices.
 - The family module (`axle/lsup.py`, klayout.db) drew what is particular to
   the shifters: the VDDL island (MPI across it, its ntap1 tie, its NWell
   NW.b1 from every VDD NWell), the VDD NWell and pSD of the PMOS row, the
@@ -103,11 +129,13 @@ CDL's comments).
   technology file stay, with their tests (`tests/test_lclayout.py`), for
   the row halves of later cells.
 
-The floorplan (`axle/lsup.py`): the bottom half is an ordinary row, every
-VDD-domain PMOS in its P row; the top half holds the VDDL island, whose NWell
+The floorplan (`axle/lsup.py`, which `axle/lsdff.py` uses for the flip-flops):
+the bottom half is an ordinary row, every VDD-domain PMOS in its P row; the top half holds the VDDL island, whose NWell
 sits NW.b1 above the bottom row's NWell (which therefore stops NW.c above the
 PMOS, with no tie under the VDD rail near the island), and NMOS only, so up to
-six channel tracks are free there. Nets of both halves cross on Metal2.
+six channel tracks are free there; the flip-flop's slave latch and outputs
+take the top half's P row right of the island (NW.b1 from it). Nets of both
+halves cross on Metal2.
 
 ### Figures
 
@@ -147,6 +175,21 @@ Axle, the kit's own figure for the kit.
 | axle_lsup_4 | 79.83 | 0.156 | 1.345 / 1.569 | 541.2 |
 | sg13g2_buf_4 | 14.52 | 0.156 | 0.265 / 0.227 | 337.4 |
 
+axle_lsdfrbp_1, post-layout (the same extraction), 2 fF on Q and on Q_N, 100
+ps input ramps, from its sweep (`python -m axle.signoff.postlayout sweep --cell
+axle_lsdfrbp_1 --netlist build/pex/axle_lsdfrbp_1.spice`, run by
+`tests/test_postlayout_flop.py` on commit d3ba8d4's drawing): the clocked gate
+passes at both corners at VDDL 0.6 V, and
+
+| corner | VDD | T | minimum working VDDL, 100 MHz clock | CLK->Q rise / fall | CLK->Q_N rise / fall | RESET_B->Q fall |
+|---|---|---|---|---|---|---|
+| mos_tt | 1.20 V | 25 C | 0.48 V | 304 ps / 318 ps | 369 ps / 348 ps | 210 ps |
+| mos_sf | 1.32 V | 0 C | 0.52 V | 248 ps / 257 ps | 292 ps / 285 ps | 166 ps |
+
+(delays at VDDL 0.6 V, the greatest over the bench's edges; axle_lsup_1's
+minimum at 1 MHz, printed beside it, is 0.26 V tt and 0.34 V sf). Its energy
+per clock and its setup and hold are not measured yet (UNMET.md).
+
 At four times the load, axle_lsup_4 is 8% (rise) and 6% (fall) slower than
 axle_lsup_1 at its load, and 1.3 times its area. The reference shifters the
 specification wants printed beside these figures are not laid out yet
@@ -158,12 +201,12 @@ specification wants printed beside these figures are not laid out yet
 |---|---|---|
 | schematic | `cells/<cell>/<cell>.cdl` | the hand schematic, not derived from the layout |
 | description | `cells/<cell>/cell.yaml` | written with the schematic; read by `axle/cells.py` |
-| layout | `build/gds/<cell>.gds` (not committed) | `axle/layout.py`, which calls the family's module (`axle/lsup.py`), which draws with the row builder (`axle/rows.py`) |
+| layout | `build/gds/<cell>.gds` (not committed) | `axle/layout.py`, which calls the family's module (`axle/lsup.py`; `axle/lsdff.py` draws with it), which draws with the row builder (`axle/rows.py`) |
 | LEF | `lib/axle.lef` (every cell) | `axle/views/lef.py`, from each GDS and `axle/template.py` |
 | extracted netlist | `build/pex/<cell>.spice` (not committed) | `axle/signoff/pex.py` (klayout-pex) |
-| characterisation | `build/char/<cell>_tt.json` (not committed) | `axle/char` (`python -m axle.char`), the family's characteriser `axle/char/lsup.py`, ngspice on the extracted netlist |
-| Liberty | `lib/axle_typ_1p20V_25C.lib` (every cell; mos_tt, VDD 1.2 V, VDDL 0.6 V, 25 C) | `axle/views/liberty.py`, from the per-cell characterisations |
-| Verilog | `lib/axle.v` (a module per cell) | `axle/views/verilog.py`; function from the description, specify delays from the Liberty |
+| characterisation | `build/char/<cell>_tt.json` (not committed) | `axle/char` (`python -m axle.char`), the family's characteriser `axle/char/lsup.py`, ngspice on the extracted netlist; only the cells whose description lists the liberty view (not axle_lsdfrbp_1 yet) |
+| Liberty | `lib/axle_typ_1p20V_25C.lib` (the shifters; mos_tt, VDD 1.2 V, VDDL 0.6 V, 25 C) | `axle/views/liberty.py`, from the per-cell characterisations |
+| Verilog | `lib/axle.v` (a module per cell) | `axle/views/verilog.py`; function from the description, specify delays from the Liberty; a cell with no Liberty yet: its hand model `cells/<cell>/<cell>.v` |
 | kit comparison | printed | `axle/views/kit_compare.py` |
 | block | `build/block/` (generated chain, not committed) | `axle/signoff/block.py` with `block/` |
 
@@ -177,12 +220,15 @@ paragraph. The cell stage runs one pytest process per cell (`--part cell
 --cell C`, every test that takes a cell) beside one for the tests of no cell
 (`--part library`), each in its own run folder under `build/test/`, at most
 half the cores' count at once; each prints its time. Then the block stage,
-then the bookkeeping of UNMET.md. Each gate reads its verdict from the tool's
+then the sequential stage (the cells of kind flip-flop, one process each, as
+the cell stage; after the cell stage because a flop's sweep prints
+axle_lsup_1's figure from its report), then the bookkeeping of UNMET.md. Each gate reads its verdict from the tool's
 result files and has planted faults that must be caught (`tests/faults/`,
 `tests/cases/`), on every cell:
 
 - DRC: the kit's `run_drc.py --no_density --mp=1`, on the cell and on an
-  abutment array with kit cells in both row orientations; verdict from the
+  abutment array with its mirror image, the library's other drawn cells and
+  kit cells in both row orientations; verdict from the
   result database (862 rule categories on this kit version).
 - LVS: the kit's `run_lvs.py --run_mode=deep` against the hand schematic, alone
   and inside a wrapper that instances the cell by position in the port order
@@ -194,8 +240,9 @@ result files and has planted faults that must be caught (`tests/faults/`,
   VDDL net fails), and a piece of a pin that the cell does not join to the
   rest of it (to a rail of its name, for VDD and VSS) fails.
 - The specification's deliberate test bugs in the generator
-  (`tests/faults/lsup/gen_*.patch`, each applied to a copy, which then draws
-  every cell of the family): each must fail LVS on every cell.
+  (`tests/faults/lsup/gen_*.patch`, each applied to a copy of the module that
+  draws the family, which then draws every cell drawn with it, the flip-flop
+  too): each must fail LVS on every cell.
 - Row builder: every device of the hand schematic drawn exactly once, each
   finger at the schematic's W and L, each a channel (Activ under GatPoly) of
   the built GDS, and no channel of the GDS owned by no device
@@ -208,6 +255,12 @@ result files and has planted faults that must be caught (`tests/faults/`,
   against its Verilog model in Icarus; minimum working VDDL at both corners;
   the drawing's targets in `cell.yaml` (axle_lsup_1: area, delays, energy,
   minimum VDDL) judged and printed, the misses exactly those UNMET.md lists.
+  A cell with a clock pin gets a clocked bench instead: 36 cycles of 100 MHz,
+  D changing on both edges, RESET_B pulsed in a clock-low and a clock-high
+  phase, Q and Q_N sampled before every clock edge against its model in
+  Icarus; its planted schematic faults (Q stuck, reset ignored, the wrong
+  clock edge) must fail at both corners; its minimum working VDDL at 100 MHz
+  is printed beside axle_lsup_1's at 1 MHz.
 - Liberty: committed figures within 1% (or 0.5 ps) of the rebuilt ones (one
   cell off while the other is right must fail), both arcs of each cell
   re-simulated independently on its extracted netlist within 5% or 2 ps.
