@@ -115,3 +115,28 @@ def flow_vars(names, env=None):
     missing = [n for n in names if n not in vals]
     assert out.returncode == 0 and not missing, (out.returncode, missing, out.stderr[-2000:])
     return vals
+
+
+def run_sweep(cell, netlist, model, workdir):
+    """The post-layout sweep command on `netlist`: (exit code, printout, JSON report).
+    Both reports are kept under BUILD/postlayout/<cell>/ for the CI log (the
+    stage runner prints them) and for a clocked cell's sweep, which prints the
+    reference shifter's minima beside its own."""
+    import contextlib
+    import io
+    import json
+    import shutil
+
+    from axle.signoff import postlayout as pl
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = pl.main(["sweep", "--cell", cell.name, "--netlist", str(netlist),
+                      "--verilog", str(model), "--workdir", str(workdir)])
+    text = buf.getvalue()
+    print(text)
+    assert (Path(workdir) / "sweep.txt").read_text() == text
+    kept = BUILD / "postlayout" / cell.name
+    kept.mkdir(parents=True, exist_ok=True)
+    (kept / "sweep.txt").write_text(text)
+    shutil.copyfile(Path(workdir) / "sweep.json", kept / "sweep.json")
+    return rc, text, json.loads((Path(workdir) / "sweep.json").read_text())

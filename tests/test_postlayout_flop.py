@@ -77,20 +77,7 @@ def model(cell):
 def swept(cell, extracted, model, tmp_path_factory):
     """The sweep command's printout and JSON report on the extracted netlist,
     the reference shifter's report read from its default place."""
-    workdir = tmp_path_factory.mktemp("sweep_%s" % cell.name)
-    buf = io.StringIO()
-    with contextlib.redirect_stdout(buf):
-        rc = pl.main(["sweep", "--cell", cell.name, "--netlist", str(extracted),
-                      "--verilog", str(model), "--workdir", str(workdir)])
-    text = buf.getvalue()
-    print(text)
-    assert (workdir / "sweep.txt").read_text() == text
-    # kept for the CI log: the stage runner prints it after this stage
-    kept = common.BUILD / "postlayout" / cell.name
-    kept.mkdir(parents=True, exist_ok=True)
-    (kept / "sweep.txt").write_text(text)
-    shutil.copyfile(workdir / "sweep.json", kept / "sweep.json")
-    return rc, text, json.loads((workdir / "sweep.json").read_text())
+    return common.run_sweep(cell, extracted, model, tmp_path_factory.mktemp("sweep_%s" % cell.name))
 
 
 def test_gate_passes_on_extracted_netlist(cell, swept):
