@@ -25,8 +25,11 @@ gates of one gate net paired on one GatPoly column (longest common sequence of
 the two rows' gate nets) and strips moved right where a pair needs it; shared
 diffusion contacted unless the net is a two-device series node; gate contacts
 on the net's track; each diffusion terminal to its track on a Metal1 stub, or
-through Via1 and a Metal2 jumper where a stub would touch another net; where
-a net of both halves crosses.  It checks before it returns: every schematic
+through Via1 and a Metal2 jumper where a stub would touch another net (the
+jumper's Via1 moved off the bar toward the track where the family's Metal2 is
+too near, and shared over a Metal2 bar with a Via1 of its net already on the
+track); where a net of both halves crosses (the nets with the least room
+first, with a bounded return to earlier choices).  It checks before it returns: every schematic
 device drawn exactly once; no two nets on one stretch of track and every
 track clear of other nets' Metal1 and of the rails; spacing on GatPoly,
 Metal1, Metal2 and Via1 (between nets and within one), routing inside the
@@ -622,8 +625,6 @@ class Builder:
             both = sorted(both, key=lambda n: (n not in joins, room(n), n))
         for net, x in self._place_joins(both, conns, joins).items():
             self._draw_join(net, x)
-        # a net's jumpers and crossing side by side closer than Mn.b: the gap filled
-        self._fill_own_gaps("Metal2", R.M2_SPACE, R.M2_W)
         # pins: the net's track in the named half
         for net, hn in (self.cell.layout.get("pins") or {}).items():
             net = str(net).upper()
@@ -644,23 +645,6 @@ class Builder:
         if hit.is_empty():
             return None
         return (own.merged().interacting(hit)).bbox().center().x * T.DBU_UM
-
-    def _fill_own_gaps(self, layer, space, width):
-        """Fill the gaps narrower than `space` between shapes of one net (the
-        kit's spacing rule sees them as one net's notch); the check judges the result."""
-        half = T.dbu(space) // 2 + 1
-        for net, r in list(self.shapes.get(layer, {}).items()):
-            merged = r.merged()
-            extra = merged.sized(half).sized(-half) - merged
-            for poly in extra.each():
-                b = poly.bbox()
-                x0, y0, x1, y1 = (v * T.DBU_UM for v in (b.left, b.bottom, b.right, b.top))
-                # a filling narrower than the wire width widened to it (Mn.a)
-                if y1 - y0 < width:
-                    y0, y1 = (y0 + y1 - width) / 2, (y0 + y1 + width) / 2
-                if x1 - x0 < width:
-                    x0, x1 = (x0 + x1 - width) / 2, (x0 + x1 + width) / 2
-                self.put(layer, net, x0, y0, x1, y1)
 
     def _join_pieces(self, net, x):
         """Metal1 track stretches and the Metal2 wire of a crossing at x."""
@@ -977,19 +961,25 @@ TRACK_HALF = T.TRACK_WIDTH / 2
 
 
 def track_candidates(b, half, limit=200):
-    """Track assignments {net: track} for `half` of a placed and drawn builder
-    (keeping the tracks its recipe names), cheapest first (the length of the stubs and gate columns to the tracks,
-    and a Metal2 jumper counted as a long stub), at most `limit` of them.
+    """Track assignments {net: track} for `half` of a placed and drawn builder,
+    keeping the tracks its recipe names, at most `limit` of them, cheapest
+    first: the length of the stubs and gate columns to the tracks, JUMP_COST
+    for each Metal2 jumper, and for a net of both halves the length of its
+    crossing to the middle rail.
 
     Each keeps the rules the builder checks later, as far as they follow from
     the placement: no two nets on one stretch of track; a track clear of the
     rails, of other nets' bars and of Activ at its gate contacts; a terminal
-    that cannot take a Metal2 jumper (its Via1 would be too near the family's
-    Metal2) reaches its track without crossing another net's; a P and an N
-    gate of different nets that overlap in x contact their tracks apart; two
-    gates side by side across a shared, uncontacted diffusion contact their
-    tracks two tracks apart.  What only the drawing shows (the crossings
-    between the halves) the builder judges on each candidate."""
+    reaches its track by a Metal1 stub, or by a jumper whose Via1 pad (on its
+    bar, or where the bar runs on to because the family's Metal2 is too near:
+    Builder.via_y) crosses no other net's track; a P and an N gate of
+    different nets that overlap in x contact their tracks apart; two gates
+    either side of a shared, uncontacted diffusion contact different tracks
+    (a redraw lengthens the diffusion when they are neighbours); no jumper of
+    another net where the recipe places a crossing.  A net of both halves
+    reaches where it crosses (track_span).  What only the drawing shows (where
+    the other crossings go, the jumpers' Metal2) the builder judges on each
+    candidate."""
     h = b.halves[half]
     conns = {net: cs for (hn, net), cs in b._conns().items() if hn == half}
     names = sorted(T.TRACKS, key=lambda t: T.TRACKS[t])
