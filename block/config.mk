@@ -2,9 +2,12 @@
 # axle.signoff.block runs the flow and sets, from the cell list (every cell
 # with the "block" view):
 #   AXLE_VERILOG   the chain's Verilog, generated into the run folder
-#   AXLE_SHIFTERS  the Axle masters in the chain (read by the Tcl below)
+#   AXLE_SHIFTERS  the Axle masters in the chain, shifters and level-shifting
+#                  flops (read by the Tcl below)
+#   AXLE_VDDL_INPUTS  master/pin of their VDDL-domain data inputs (keep_shifters.tcl)
 #   AXLE_GDS       the GDS file of each of them
-#   AXLE_LEF / AXLE_LIB  the Axle LEF and Liberty (every cell in each)
+#   AXLE_LEF / AXLE_LIB  the Axle LEF (every cell) and Liberty (the cells with
+#                  a Liberty view; the others are black boxes, untimed)
 #   AXLE_DIE_AREA / AXLE_CORE_AREA  the die, grown so that it has n + 1 R0
 #                  double-height rows for n shifters (one per shifter above the first)
 BLOCK_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))

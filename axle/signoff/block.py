@@ -4,24 +4,30 @@
                                  [--lef L] [--lib LIB] [--keep]
 
 The block uses every cell with the "block" view (axle.cells.with_view), or
-the cells named by --cell: LANES_PER_CELL lanes of each, every lane an Axle
-shifter into a kit flop.  The chain's Verilog is generated from that list into
-DIR/design/; the shifter masters, their GDS files and the die reach the flow's
-Tcl and block/config.mk through AXLE_* environment variables.
+the cells named by --cell: LANES_PER_CELL lanes of each.  A level shifter's
+lane is the shifter into a kit flop; a flip-flop's lane is the Axle flop fed
+straight from its VDDL-domain input, clock and reset from the chain's, both
+outputs used (pins by role from the description).  The chain's Verilog is
+generated from that list into DIR/design/; a cell with no Liberty view is
+declared there a black box that synthesis keeps.  The Axle masters, their GDS
+files and the die reach the flow's Tcl and block/config.mk through AXLE_*
+environment variables.
 
 Steps (each writes its verdict into DIR/summary.json; a step that cannot run
 fails):
   flow  make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk (ihp-sg13g2)
   pdn   OpenROAD check_power_grid on VDD, VSS and VDDL of 6_final.odb
-  place (same OpenROAD run) every shifter R0 on an R0 double-height row, its
-        Metal2 VDDL track under the VDDL TopMetal1 stripe
+  place (same OpenROAD run) every Axle instance R0 on an R0 double-height
+        row, its Metal2 VDDL track under the VDDL TopMetal1 stripe
   cdl   write_cdl of the routed netlist; LVS netlist = the kit's
         sg13g2_stdcell.cdl + every cell's hand schematic + the routed netlist
   drc   the kit's run_drc.py --no_density --mp=1 on the merged GDS
   lvs   the kit's run_lvs.py --run_mode=deep on the merged GDS (pin texts
         on datatype 16 copied to 25 first)
   sta   OpenSTA reads the kit and Axle Liberty files and the routed block;
-        liberty-parser reads each cell's level-shifter attributes
+        liberty-parser reads each cell's level-shifter attributes.  A cell
+        with no Liberty view is a black box to OpenSTA: nothing into or out
+        of it is timed, and the verdict and summary.json ("not_timed") say so
 """
 import argparse
 import json
@@ -56,7 +62,10 @@ LIBERTY_NAME = "axle_typ_1p20V_25C.lib"
 DESIGN = "axle_chain"
 VIEW = "block"                # the cells that get this view are the block's
 LANES_PER_CELL = 3            # lanes of each cell in the generated chain
-KIT_FLOP = "sg13g2_dfrbp_1"   # each lane's capture flop (Q and Q_N both used)
+KIT_FLOP = "sg13g2_dfrbp_1"   # a shifter lane's capture flop (Q and Q_N both used)
+LANE_KINDS = ("level shifter", "flip-flop")
+# a flop lane's outputs by their function in the description: true and complement
+FLOP_OUTPUTS = {"q": "IQ", "qn": "IQN"}
 DRC_CATEGORIES = drc_gate.FULL_CATEGORY_COUNT
 SUPPLY_NETS = ("VDD", "VSS", "VDDL")
 # the block's net for each supply role of a cell's description
@@ -88,16 +97,69 @@ def block_cells(names=None):
     if not chosen:
         raise axle_cells.CellError(f"no cell has the {VIEW!r} view")
     for c in chosen:
-        if c.kind != "level shifter":
-            raise axle_cells.CellError(f"{c.name}: the chain holds level shifters only, "
-                                       f"not a {c.kind}")
-        if len(c.inputs) != 1 or len(c.outputs) != 1:
-            raise axle_cells.CellError(f"{c.name}: a lane needs one data input and one output")
         roles = sorted(p.role for p in c.pins if p.role in ROLE_NET)
         if roles != sorted(ROLE_NET):
             raise axle_cells.CellError(f"{c.name}: supply roles {roles}, want one each of "
                                        f"{sorted(ROLE_NET)}")
+        lane_pins(c)
     return chosen
+
+
+def _low_domain(cell):
+    return cell.pins_of("low supply")[0].domain
+
+
+def lane_pins(cell):
+    """The pins a lane connects, by role from the description (never by name):
+    a level shifter {"d": its input, "q": its output}; a flip-flop also
+    {"clk", "rst", "qn"}, its outputs told apart by their functions (IQ, IQN).
+    The data input must be in the low supply's domain (the chain feeds it from
+    the VDDL side); a cell that does not fit a lane is an error."""
+    if cell.kind not in LANE_KINDS:
+        raise axle_cells.CellError(f"{cell.name}: the chain holds {' and '.join(LANE_KINDS)}s, "
+                                   f"not a {cell.kind}")
+    lows = cell.pins_of("low supply")
+    if len(lows) != 1:
+        raise axle_cells.CellError(f"{cell.name}: {len(lows)} low supply pins, want 1")
+    if len(cell.inputs) != 1:
+        raise axle_cells.CellError(f"{cell.name}: a lane needs one data input")
+    d = cell.inputs[0]
+    if d.domain != lows[0].domain:
+        raise axle_cells.CellError(f"{cell.name}: data input {d.name} in domain {d.domain}, "
+                                   f"want the low supply's {lows[0].domain}")
+    if cell.kind == "level shifter":
+        if len(cell.outputs) != 1:
+            raise axle_cells.CellError(f"{cell.name}: a lane needs one data input and one output")
+        return {"d": d.name, "q": cell.outputs[0].name}
+    pins = {"d": d.name}
+    for key, role in (("clk", "clock"), ("rst", "reset")):
+        found = cell.pins_of(role)
+        if len(found) != 1:
+            raise axle_cells.CellError(f"{cell.name}: {len(found)} {role} pins, want 1")
+        if found[0].domain == d.domain:
+            raise axle_cells.CellError(f"{cell.name}: {role} pin {found[0].name} in the data "
+                                       f"input's domain {d.domain}; the chain drives it from VDD")
+        pins[key] = found[0].name
+    if len(cell.outputs) != 2:
+        raise axle_cells.CellError(f"{cell.name}: {len(cell.outputs)} data outputs, want 2")
+    for key, fn in FLOP_OUTPUTS.items():
+        found = [p.name for p in cell.outputs if str(cell.function.get(p.name)).strip() == fn]
+        if len(found) != 1:
+            raise axle_cells.CellError(f"{cell.name}: {len(found)} data outputs of function "
+                                       f"{fn}, want 1 (functions {cell.function})")
+        pins[key] = found[0]
+    return pins
+
+
+def vddl_inputs(chosen):
+    """master/pin of every data input in a low-supply domain: the nets on them
+    come straight from the block's VDDL-domain ports and stay unbuffered."""
+    return [f"{c.name}/{p.name}" for c in chosen for p in c.inputs if p.domain == _low_domain(c)]
+
+
+def untimed(chosen):
+    """The cells with no Liberty view: OpenSTA has no timing model of them."""
+    return [c for c in chosen if "liberty" not in c.views]
 
 
 # Not liberty.py's pin helpers: the verdicts' expectations share no code with the writer.
@@ -114,15 +176,19 @@ def _ground_of(cell):
 
 
 def chain_verilog(chosen, lanes=LANES_PER_CELL):
-    """The chain's Verilog: `lanes` lanes of each cell, each lane a shifter into
-    a kit flop; a shift stage and a parity of kit logic follow."""
+    """The chain's Verilog: `lanes` lanes of each cell, a shifter lane a shifter
+    into a kit flop, a flop lane an Axle level-shifting flop fed straight from
+    its VDDL-domain input; a shift stage and a parity of kit logic follow.  A
+    cell with no Liberty is declared a black box (its data pins, from the
+    description) so that synthesis keeps the instance as written."""
     n = len(chosen) * lanes
     if n < 2:
         raise ValueError("the shift stage needs two lanes or more")
     out = [f"// {DESIGN}: generated by axle.signoff.block from the cell list; do not edit.",
-           f"// {n} VDDL-domain inputs, each through an Axle level-up shifter into a kit",
-           f"// flop ({KIT_FLOP}); a shift stage and a parity of kit logic follow in",
-           "// the VDD domain.  Clock and reset are VDD-domain inputs.",
+           f"// {n} VDDL-domain inputs: a level shifter lane goes through an Axle",
+           f"// level-up shifter into a kit flop ({KIT_FLOP}), a flip-flop lane straight",
+           "// into an Axle level-shifting flop; a shift stage and a parity of kit logic",
+           "// follow in the VDD domain.  Clock and reset are VDD-domain inputs.",
            f"module {DESIGN} (",
            "    input  wire         clk,",
            "    input  wire         rst_n,",
@@ -130,7 +196,7 @@ def chain_verilog(chosen, lanes=LANES_PER_CELL):
            f"    output wire [{n - 1}:0] q,",
            "    output wire         parity",
            ");",
-           f"    wire [{n - 1}:0] d_h;             // shifted to VDD",
+           f"    wire [{n - 1}:0] d_h;             // shifted to VDD (shifter lanes)",
            f"    wire [{n - 1}:0] cap;",
            f"    wire [{n - 1}:0] cap_n;",
            f"    reg  [{n - 1}:0] stage;",
@@ -138,15 +204,19 @@ def chain_verilog(chosen, lanes=LANES_PER_CELL):
            "    // one lane per input (plain instance names for the power grid)"]
     i = 0
     for cell in chosen:
-        a, x = cell.inputs[0].name, cell.outputs[0].name
+        p = lane_pins(cell)
         for _ in range(lanes):
-            out.append(f"    {cell.name} u_ls_{i} (.{a}(d_l[{i}]), .{x}(d_h[{i}]));")
-            out.append(f"    {KIT_FLOP} u_cap_{i} (.CLK(clk), .D(d_h[{i}]), .RESET_B(rst_n), "
-                       f".Q(cap[{i}]), .Q_N(cap_n[{i}]));")
+            if cell.kind == "level shifter":
+                out.append(f"    {cell.name} u_ls_{i} (.{p['d']}(d_l[{i}]), .{p['q']}(d_h[{i}]));")
+                out.append(f"    {KIT_FLOP} u_cap_{i} (.CLK(clk), .D(d_h[{i}]), .RESET_B(rst_n), "
+                           f".Q(cap[{i}]), .Q_N(cap_n[{i}]));")
+            else:
+                out.append(f"    {cell.name} u_ls_{i} (.{p['clk']}(clk), .{p['d']}(d_l[{i}]), "
+                           f".{p['rst']}(rst_n), .{p['q']}(cap[{i}]), .{p['qn']}(cap_n[{i}]));")
             i += 1
     out += ["",
             "    // second stage: each lane takes its own capture XOR its neighbour's",
-            "    // inverted capture; every flop's Q_N is used, so LVS sees each kit pin",
+            "    // inverted capture; every flop's Q_N is used, so LVS sees each pin",
             "    always @(posedge clk or negedge rst_n)",
             f"        if (!rst_n) stage <= {n}'b0;",
             f"        else        stage <= cap ^ {{cap_n[{n - 2}:0], cap_n[{n - 1}]}};",
@@ -155,6 +225,14 @@ def chain_verilog(chosen, lanes=LANES_PER_CELL):
             "    assign parity = ^stage;",
             "endmodule",
             ""]
+    for cell in untimed(chosen):
+        data = [p for p in cell.pins if p.role not in ROLE_NET]
+        out += [f"// {cell.name} has no Liberty view: a black box for synthesis, its",
+                "// data pins in the description's order (supplies left out, as in its model)",
+                "(* blackbox *)",
+                f"module {cell.name} ({', '.join(p.name for p in data)});"]
+        out += [f"    {p.direction} {p.name};" for p in data]
+        out += ["endmodule", ""]
     return "\n".join(out)
 
 
@@ -263,11 +341,11 @@ def pdn_verdict(log_text, nets=SUPPLY_NETS):
 
 
 def place_verdict(log_text, chosen):
-    """Each shifter sits R0 on an R0 double-height row, and a VDDL TopMetal1
-    stripe lies over its one Metal2 VDDL track (inside the track's x range,
-    across its y range).  Reads the AXLE_SHIFTER / AXLE_TRACK /
+    """Each Axle instance (shifter or flop) sits R0 on an R0 double-height
+    row, and a VDDL TopMetal1 stripe lies over its one Metal2 VDDL track
+    (inside the track's x range, across its y range).  Reads the AXLE_SHIFTER / AXLE_TRACK /
     AXLE_VDDL_STRIPE lines that step_pdn's OpenROAD script prints from
-    6_final.odb (coordinates of placed R0 shifters, in um)."""
+    6_final.odb (coordinates of placed R0 Axle instances, in um)."""
     if "AXLE_PLACE_DONE" not in log_text:
         return False, "the placement dump did not finish"
     stripes, shifters, tracks = [], {}, {}
@@ -310,39 +388,63 @@ def place_verdict(log_text, chosen):
         bad.append(f"tracks of no listed shifter: {stray}")
     if bad:
         return False, "; ".join(bad[:6])
-    return True, (f"{len(shifters)} shifters R0 on R0 {T.SITE_NAME} rows, each VDDL track under "
+    return True, (f"{len(shifters)} Axle instances R0 on R0 {T.SITE_NAME} rows, each VDDL track under "
                   f"the VDDL stripe x {stripes[0][0]}..{stripes[0][1]}")
+
+
+def _net(name):
+    """A net as write_cdl names it on an instance line or on the .SUBCKT line
+    (bus brackets escaped on the one, not on the other)."""
+    return name.replace("\\", "")
 
 
 def cdl_verdict(cdl_text, chosen):
     """The routed netlist carries VDDL as a real net, and every instance of each
     cell has its supplies on VDD/VDDL/VSS in the cell's own port order (its
-    description's pins; write_cdl writes the schematic's .SUBCKT order)."""
+    description's pins; write_cdl writes the schematic's .SUBCKT order), its
+    data input of the low-supply domain on a port of the block (fed from the
+    VDDL side, nothing between), and each other data, clock and reset pin on a
+    net that reaches another pin or a port (so LVS sees every pin used)."""
     text = re.sub(r"\n\+", " ", cdl_text)          # join continuation lines
-    m = re.search(rf"^\.SUBCKT {DESIGN}\b(.*)$", text, re.M)
+    m = re.search(rf"^\.SUBCKT {DESIGN}\b(.*?)$(.*?)^\.ENDS", text, re.M | re.S)
     if not m:
         return False, f"no .SUBCKT {DESIGN}"
-    if "VDDL" not in m.group(1).split():
+    ports = {_net(w) for w in m.group(1).split()}
+    if "VDDL" not in ports:
         return False, "VDDL is not a port of the routed block"
+    lines = [l.split() for l in m.group(2).splitlines() if l.startswith("X")]
+    uses = Counter(_net(n) for w in lines for n in w[1:-1])
     bad, total = [], 0
     for cell in chosen:
-        inst = re.findall(rf"^(X\S+) (.*) {re.escape(cell.name)}\s*$", text, re.M)
+        inst = [w for w in lines if w[-1] == cell.name]
         if len(inst) != LANES_PER_CELL:
             bad.append(f"{len(inst)} {cell.name} instances, want {LANES_PER_CELL}")
             continue
         total += len(inst)
-        for name, conns in inst:
-            c = conns.split()
+        low = _low_domain(cell)
+        for w in inst:
+            name, c = w[0], [_net(n) for n in w[1:-1]]
             if len(c) != len(cell.ports):
                 bad.append(f"{name} ({cell.name}): {len(c)} connections, ports {cell.ports}")
                 continue
-            wrong = [f"{p.name} on {net}" for p, net in zip(cell.pins, c)
-                     if p.role in ROLE_NET and net != ROLE_NET[p.role]]
+            wrong = []
+            for pin, net in zip(cell.pins, c):
+                if pin.role in ROLE_NET:
+                    if net != ROLE_NET[pin.role]:
+                        wrong.append(f"{pin.name} on {net}")
+                elif pin.role == "data input" and pin.domain == low:
+                    if net not in ports or net in ROLE_NET.values():
+                        wrong.append(f"{pin.name} ({low} domain) on {net}, not a port of the block")
+                elif net in ROLE_NET.values():
+                    wrong.append(f"{pin.name} on supply {net}")
+                elif uses[net] < 2 and net not in ports:
+                    wrong.append(f"{pin.name} on {net}, which reaches no other pin")
             if wrong:
                 bad.append(f"{name} ({cell.name}): {', '.join(wrong)}")
     if bad:
-        return False, "shifter supplies wrong: " + "; ".join(bad[:6])
-    return True, (f"VDDL port and {total} shifters on VDD/VDDL/VSS ("
+        return False, "instance pins wrong: " + "; ".join(bad[:6])
+    return True, (f"VDDL port; {total} Axle instances on VDD/VDDL/VSS, VDDL-domain inputs on "
+                  "block ports, every other pin on a used net ("
                   + ", ".join(c.name for c in chosen) + ")")
 
 
@@ -414,7 +516,8 @@ def liberty_verdict(lib_path, chosen):
     """Each cell's level-shifter attributes in the Axle Liberty, read with
     liberty-parser: is_level_shifter, level_shifter_type LH, its pg_pins, and
     the related power/ground pins and input_signal_level of its data pins by
-    the domains of its description."""
+    the domains of its description.  Cells with no Liberty view are left out
+    (sta_verdict names them as not timed)."""
     from liberty.parser import parse_liberty
     try:
         lib = parse_liberty(Path(lib_path).read_text())
@@ -423,13 +526,17 @@ def liberty_verdict(lib_path, chosen):
     groups = {}
     for c in lib.get_groups("cell"):
         groups.setdefault(str(c.args[0]).strip('"'), []).append(c)
+    timed = [c for c in chosen if c not in untimed(chosen)]
     bad = []
-    for cell in chosen:
+    for cell in timed:
         bad += _liberty_cell_problems(groups, cell)
+    for cell in untimed(chosen):
+        if groups.get(cell.name):
+            bad.append(f"{cell.name} has no Liberty view but the Liberty holds it")
     if bad:
         return False, "; ".join(bad)
     return True, ("is_level_shifter, level_shifter_type LH, pg_pin types as described; "
-                  + "; ".join(_liberty_checked(c) for c in chosen))
+                  + "; ".join(_liberty_checked(c) for c in timed))
 
 
 def _liberty_checked(cell):
@@ -441,25 +548,89 @@ def _liberty_checked(cell):
     return f"{cell.name}: {ins}, {outs}, related_ground_pin {_ground_of(cell)}"
 
 
+BLACK_BOX_RE = re.compile(r"^Warning \d+: .* module (\S+) not found\. Creating black box for (\S+)\.$")
+UNCONSTRAINED_RE = re.compile(r"^Warning: There (?:are|is) (\d+) unconstrained endpoints?\.$")
+
+
+def _untimed_part(lines, chosen):
+    """(problems, words, endpoints) of what OpenSTA could not time: the black
+    boxes it made (only of cells with no Liberty view, LANES_PER_CELL of each),
+    and the unconstrained endpoints (each must lie in the fanout of such a
+    cell's output, printed by the script as AXLE_UNTIMED_FANOUT)."""
+    names = {c.name for c in untimed(chosen)}
+    bad, boxes, insts, fanout, endpoints = [], {}, {}, set(), []
+    i = 0
+    while i < len(lines):
+        line = lines[i]
+        m = BLACK_BOX_RE.match(line.strip())
+        u = UNCONSTRAINED_RE.match(line.strip())
+        w = line.split()
+        if m:
+            boxes.setdefault(m.group(1), []).append(m.group(2))
+        elif u:
+            n = int(u.group(1))
+            got = [l.strip() for l in lines[i + 1:i + 1 + n] if l.startswith("  ") and l.strip()]
+            if len(got) != n:
+                bad.append(f"check_setup named {len(got)} of {n} unconstrained endpoints")
+            endpoints += got
+            i += n
+        elif w[:1] == ["AXLE_UNTIMED_INST"] and len(w) == 3:
+            insts.setdefault(w[2], []).append(w[1])
+        elif w[:1] == ["AXLE_UNTIMED_FANOUT"] and len(w) == 3:
+            fanout.add(w[2])
+        elif w[:1] and w[0].startswith("AXLE_UNTIMED"):
+            bad.append(f"unparsed line: {line}")
+        i += 1
+    for master in sorted(set(boxes) - names):
+        bad.append(f"OpenSTA made a black box of {master}, a cell with a Liberty view or none of "
+                   f"the chain's")
+    for master in sorted(names):
+        if master not in boxes:
+            bad.append(f"{master} (no Liberty view): OpenSTA made no black box of it")
+        if len(insts.get(master, [])) != LANES_PER_CELL:
+            bad.append(f"{master}: {len(insts.get(master, []))} untimed instances listed, "
+                       f"want {LANES_PER_CELL}")
+    stray = [e for e in endpoints if e not in fanout]
+    if stray:
+        bad.append(f"unconstrained endpoints fed by no cell without Liberty: {stray[:5]}")
+    words = ""
+    if names:
+        listed = "; ".join(f"{m} {' '.join(sorted(insts.get(m, [])))}" for m in sorted(names))
+        words = (f"NOT TIMED (no Liberty view, black boxes to OpenSTA): {listed}: no setup, hold "
+                 f"or recovery check at their inputs and no path from their outputs; "
+                 f"{len(fanout)} endpoints lie in their outputs' fanout, "
+                 f"{len(endpoints)} with no timed path at all {endpoints}; "
+                 f"wns covers the timed paths only")
+    return bad, words, endpoints
+
+
 def sta_verdict(log_text, lib_path, chosen):
-    """OpenSTA finished without an error or warning, report_lib_cell printed
-    each cell with its pg pins, setup wns is not negative, and the Liberty's
-    level-shifter attributes hold for each cell."""
+    """OpenSTA finished without an error or warning (but the black boxes of
+    cells with no Liberty view and the unconstrained endpoints in their
+    fanout, which the verdict names as not timed), report_lib_cell printed
+    each cell with a Liberty view with its pg pins, setup wns is not negative,
+    and the Liberty's level-shifter attributes hold for each such cell."""
     if "AXLE_STA_DONE" not in log_text:
         return False, "OpenSTA did not finish the script"
-    errs = [l for l in log_text.splitlines() if re.match(r"\s*(Error|Warning)\b", l)]
+    lines = log_text.splitlines()
+    errs = [l for l in lines if re.match(r"\s*(Error|Warning)\b", l)
+            and not BLACK_BOX_RE.match(l.strip()) and not UNCONSTRAINED_RE.match(l.strip())]
     if errs:
         return False, f"OpenSTA: {errs[:5]}"
-    bad = []
+    bad, not_timed, endpoints = _untimed_part(lines, chosen)
+    if endpoints and not untimed(chosen):
+        bad.append(f"unconstrained endpoints {endpoints[:5]}")
     for cell in chosen:
+        if cell in untimed(chosen):
+            continue
         m = re.search(rf"^Cell {re.escape(cell.name)}\n(.*?)\n\n", log_text, re.M | re.S)
         if not m:
             bad.append(f"report_lib_cell printed no {cell.name}")
             continue
-        lines = m.group(1).splitlines()
+        found = m.group(1).splitlines()
         for p in cell.supplies:
             line = f" {p.name} {'ground' if p.role == 'ground' else 'power'}"
-            if line not in lines:
+            if line not in found:
                 bad.append(f"report_lib_cell {cell.name}: no '{line.strip()}' pg pin")
     if bad:
         return False, "; ".join(bad)
@@ -471,7 +642,8 @@ def sta_verdict(log_text, lib_path, chosen):
     ok, msg = liberty_verdict(lib_path, chosen)
     if not ok:
         return False, msg
-    return True, f"Liberty read, pg pins of each cell, wns {wns.group(1)}; {msg}"
+    head = f"{not_timed}. " if not_timed else ""
+    return True, f"{head}Liberty read, pg pins of each cell, wns {wns.group(1)}; {msg}"
 
 
 # --- steps -------------------------------------------------------------------
@@ -481,6 +653,7 @@ def flow_env(work, views, chosen, lanes=LANES_PER_CELL):
     die, core = floorplan(len(names) * lanes)
     return {"AXLE_VERILOG": str(Path(work) / "design" / f"{DESIGN}.v"),
             "AXLE_SHIFTERS": " ".join(names),
+            "AXLE_VDDL_INPUTS": " ".join(vddl_inputs(chosen)),
             "AXLE_LEF": str(views["lef"]), "AXLE_LIB": str(views["lib"]),
             "AXLE_GDS": " ".join(str(views["gds"][n]) for n in names),
             "AXLE_DIE_AREA": die, "AXLE_CORE_AREA": core}
@@ -681,13 +854,30 @@ def finish_lvs(work, proc, t0):
     return ok and rc == 0, msg if rc == 0 else f"run_lvs exited {rc}: {msg}", secs
 
 
+UNTIMED_TCL = """
+foreach inst [get_cells -filter "ref_name == %(master)s" *] {
+  puts "AXLE_UNTIMED_INST [get_full_name $inst] %(master)s"
+  foreach pin {%(outputs)s} {
+    set p [get_pins "[get_full_name $inst]/$pin"]
+    foreach load [get_pins -of_objects [get_nets -of_objects $p]] {
+      if { [get_full_name $load] == [get_full_name $p] } { continue }
+      foreach e [get_fanout -from $load -flat -endpoints_only] {
+        puts "AXLE_UNTIMED_FANOUT [get_full_name $p] [get_full_name $e]"
+      }
+    }
+  }
+}
+"""
+
+
 def step_sta(work, views, chosen):
     res = results_dir(work)
     script = Path(work) / "sta.tcl"
     script.write_text(
         f"read_liberty {KIT_TYP_LIB}\n"
         f"read_liberty {views['lib']}\n"
-        + "".join(f"report_lib_cell [get_lib_cells */{c.name}]\n" for c in chosen)
+        + "".join(f"report_lib_cell [get_lib_cells */{c.name}]\n" for c in chosen
+                  if c not in untimed(chosen))
         + f"read_verilog {res / '6_final.v'}\n"
         f"link_design {DESIGN}\n"
         f"read_sdc {res / '6_final.sdc'}\n"
@@ -695,7 +885,10 @@ def step_sta(work, views, chosen):
         "report_checks -path_delay max\n"
         "report_wns\n"
         "report_tns\n"
-        "puts AXLE_STA_DONE\n")
+        "check_setup -verbose -unconstrained_endpoints\n"
+        + "".join(UNTIMED_TCL % {"master": c.name, "outputs": " ".join(p.name for p in c.outputs)}
+                  for c in untimed(chosen))
+        + "puts AXLE_STA_DONE\n")
     log = Path(work) / "sta.log"
     rc, secs = _run(["sta", "-no_init", "-exit", str(script)], log, TIMEOUT_CHECK_S)
     ok, msg = sta_verdict(log.read_text() if log.is_file() else "", views["lib"], chosen)
@@ -734,8 +927,12 @@ def run(work, views, chosen, clean=True):
     want = ["flow", "pdn", "place", "cdl", "drc", "lvs", "sta"]
     summary["pass"] = "error" not in summary and all(
         summary["steps"].get(s, {}).get("pass") for s in want)
+    # what OpenSTA cannot time is never counted as met: named beside the verdict
+    summary["not_timed"] = [c.name for c in untimed(chosen)]
     (work / "summary.json").write_text(json.dumps(summary, indent=1))
-    print("block sign-off:", "PASS" if summary["pass"] else "FAIL")
+    print("block sign-off:", "PASS" if summary["pass"] else "FAIL",
+          f"(not timed, no Liberty: {', '.join(summary['not_timed'])})"
+          if summary["not_timed"] else "")
     return summary
 
 
