@@ -37,19 +37,29 @@ lvs_case = _case("block_lvs_case")
 drc_case = _case("block_drc_case")
 netlist_case = _case("block_netlist_case")
 liberty_case = _case("block_liberty_case")
+lane_case = _case("block_lane_case")
 
 # every cell with the block view: the per-cell made-up cases use them all
 ALL = B.block_cells()
 ONE_FAILS = [(c.name, order) for c in ALL for order in ("listed", "reversed")]
+# the cells with a Liberty view (the Liberty and report_lib_cell verdicts read
+# them), the flops (lanes of their own, no kit flop behind them)
+LIB_CELLS = [c for c in ALL if "liberty" in c.views]
+LIB_ONE_FAILS = [(c.name, order) for c in LIB_CELLS for order in ("listed", "reversed")]
+FLOPS = [c for c in ALL if c.kind == "flip-flop"]
+SHIFTERS = [c for c in ALL if c.kind == "level shifter"]
 
 
-def _ordered(order):
-    return list(ALL) if order == "listed" else list(reversed(ALL))
+def _ordered(order, cells=ALL):
+    return list(cells) if order == "listed" else list(reversed(cells))
 
 
 def test_per_cell_cases_have_two_cells():
-    """The one-cell-fails cases need another cell that passes."""
+    """The one-cell-fails cases need another cell that passes; the flop-lane
+    cases need a flop."""
     assert len(ALL) >= 2, [c.name for c in ALL]
+    assert len(LIB_CELLS) >= 2, [c.name for c in LIB_CELLS]
+    assert FLOPS, [c.name for c in ALL]
 
 
 # --- the product ---------------------------------------------------------------
@@ -144,10 +154,13 @@ def test_block_cells_refuses_bad_lists(monkeypatch):
         B.block_cells(["nokit_lsup_1"])
     with pytest.raises(cells.CellError):
         B.block_cells([ALL[0].name, ALL[0].name])
-    c = ALL[0]
+    c = SHIFTERS[0]
     odd = {
         "no block view": dataclasses.replace(c, views=tuple(v for v in c.views if v != "block")),
-        "a flop": dataclasses.replace(c, kind="flip-flop"),
+        "a shifter called a flop": dataclasses.replace(c, kind="flip-flop"),
+        "a bench reference": dataclasses.replace(c, kind="bench reference"),
+        "input on VDD": dataclasses.replace(c, pins=tuple(
+            dataclasses.replace(p, domain="VDD") if p.role == "data input" else p for p in c.pins)),
         "two inputs": dataclasses.replace(c, pins=c.pins + (cells.Pin("B", "input", "VDDL",
                                                                       "data input"),)),
         "no low supply": dataclasses.replace(c, pins=tuple(p for p in c.pins
@@ -160,6 +173,42 @@ def test_block_cells_refuses_bad_lists(monkeypatch):
             pytest.fail(what)
 
 
+def _flop_bad(what):
+    """A copy of the first flop's description with one thing a lane needs wrong."""
+    f = FLOPS[0]
+    pins = list(f.pins)
+    role = lambda r: [i for i, p in enumerate(pins) if p.role == r]
+    if what == "D on VDD":
+        pins[role("data input")[0]] = dataclasses.replace(pins[role("data input")[0]], domain="VDD")
+    elif what == "no Q_N":
+        qn = [p.name for p in f.outputs if f.function[p.name] == "IQN"][0]
+        return dataclasses.replace(f, pins=tuple(p for p in pins if p.name != qn),
+                                   function={k: v for k, v in f.function.items() if k != qn})
+    elif what == "both outputs IQ":
+        return dataclasses.replace(f, function={k: "IQ" for k in f.function})
+    elif what == "no reset":
+        return dataclasses.replace(f, pins=tuple(p for p in pins if p.role != "reset"))
+    elif what == "no clock":
+        return dataclasses.replace(f, pins=tuple(p for p in pins if p.role != "clock"))
+    elif what == "clock on VDDL":
+        pins[role("clock")[0]] = dataclasses.replace(pins[role("clock")[0]], domain="VDDL")
+    elif what == "two data inputs":
+        pins.append(B.axle_cells.Pin("D2", "input", "VDDL", "data input"))
+    return dataclasses.replace(f, pins=tuple(pins))
+
+
+@pytest.mark.parametrize("what", ["D on VDD", "no Q_N", "both outputs IQ", "no reset",
+                                  "no clock", "clock on VDDL", "two data inputs"])
+def test_block_cells_refuses_a_flop_without_a_lane(monkeypatch, what):
+    from axle import cells
+    bad = _flop_bad(what)
+    monkeypatch.setattr(B.axle_cells, "load", lambda name: bad)
+    with pytest.raises(cells.CellError):
+        B.block_cells([bad.name])
+    with pytest.raises(cells.CellError):
+        B.chain_verilog([bad] + SHIFTERS)
+
+
 def test_chain_verilog_lanes():
     text = B.chain_verilog(ALL)
     n = LANES * len(ALL)
@@ -167,9 +216,78 @@ def test_chain_verilog_lanes():
     for i, c in enumerate(ALL):
         names = re.findall(rf"^\s*{c.name} u_ls_(\d+) ", text, re.M)
         assert [int(k) for k in names] == list(range(i * LANES, (i + 1) * LANES))
-    assert len(re.findall(rf"^\s*{B.KIT_FLOP} u_cap_\d+ .*\.Q_N\(", text, re.M)) == n
+    # a kit flop behind each shifter lane only; every lane's Q_N is used
+    assert len(re.findall(rf"^\s*{B.KIT_FLOP} u_cap_\d+ .*\.Q_N\(", text, re.M)) == \
+        LANES * len(SHIFTERS)
+    assert len(re.findall(r"\(cap_n\[\d+\]\)", text)) == n
+    assert f"cap ^ {{cap_n[{n - 2}:0], cap_n[{n - 1}]}}" in text
     with pytest.raises(ValueError):
         B.chain_verilog(ALL[:1], lanes=1)
+
+
+def _lanes(text, cell):
+    """{lane: {pin: net}} of each instance of the cell in the chain's Verilog."""
+    out = {}
+    for i, conns in re.findall(rf"^\s*{cell.name} u_ls_(\d+) \((.*)\);$", text, re.M):
+        out[int(i)] = dict(re.findall(r"\.(\w+)\(([^)]*)\)", conns))
+    return out
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_chain_flop_lanes(order):
+    """Each flop lane: D straight from its VDDL-side input d_l[i] (no shifter,
+    no kit flop in the lane), CLK on clk, RESET_B on rst_n, Q and Q_N both to
+    the stage; every pin of the description connected.  The flop, having no
+    Liberty, is declared a black box with its data pins."""
+    cells = _ordered(order)
+    text = B.chain_verilog(cells)
+    for f in FLOPS:
+        lanes = _lanes(text, f)
+        assert len(lanes) == LANES, lanes
+        data = [p for p in f.pins if p.role not in B.ROLE_NET]
+        for i, conn in lanes.items():
+            assert set(conn) == {p.name for p in data}, conn
+            for p in data:
+                want = {"data input": f"d_l[{i}]", "clock": "clk", "reset": "rst_n"}.get(
+                    p.role, {"IQ": f"cap[{i}]", "IQN": f"cap_n[{i}]"}.get(f.function.get(p.name)))
+                assert conn[p.name] == want, (i, p, conn)
+            assert not re.search(rf"u_cap_{i} ", text), i
+            assert f"d_h[{i}]" not in text, i
+        if "liberty" not in f.views:
+            box = re.search(rf"\(\* blackbox \*\)\nmodule {f.name} \((.*)\);\n(.*?)endmodule",
+                            text, re.S)
+            assert box and box.group(1).split(", ") == [p.name for p in data], text
+            assert box.group(2).split() == " ".join(f"{p.direction} {p.name};"
+                                                    for p in data).split()
+    for c in SHIFTERS:
+        for i, conn in _lanes(text, c).items():
+            assert conn == {c.inputs[0].name: f"d_l[{i}]", c.outputs[0].name: f"d_h[{i}]"}
+            assert re.search(rf"{B.KIT_FLOP} u_cap_{i} \(.CLK\(clk\), .D\(d_h\[{i}\]\)", text)
+    assert "blackbox" not in B.chain_verilog(SHIFTERS)
+
+
+def test_chain_flop_pins_by_role():
+    """The chain takes a flop's pins by role and its outputs by function: with
+    every data pin renamed and the outputs listed the other way round in a copy
+    of the description, the lanes follow the copy."""
+    f = FLOPS[0]
+    new = {p.name: f"{p.name}_R" for p in f.pins if p.role not in B.ROLE_NET}
+    pins = tuple(dataclasses.replace(p, name=new.get(p.name, p.name)) for p in f.pins)
+    outs = [i for i, p in enumerate(pins) if p.role == "data output"]
+    pins = list(pins)
+    pins[outs[0]], pins[outs[1]] = pins[outs[1]], pins[outs[0]]
+    copy = dataclasses.replace(f, pins=tuple(pins),
+                               function={new[k]: v for k, v in f.function.items()})
+    text = B.chain_verilog([copy] + SHIFTERS)
+    lanes = _lanes(text, copy)
+    assert len(lanes) == LANES
+    iq = [new[k] for k, v in f.function.items() if v == "IQ"][0]
+    iqn = [new[k] for k, v in f.function.items() if v == "IQN"][0]
+    for i, conn in lanes.items():
+        assert conn[iq] == f"cap[{i}]" and conn[iqn] == f"cap_n[{i}]", conn
+        assert conn[new[f.inputs[0].name]] == f"d_l[{i}]"
+        assert conn[new[f.pins_of("clock")[0].name]] == "clk"
+        assert conn[new[f.pins_of("reset")[0].name]] == "rst_n"
 
 
 @pytest.mark.parametrize("n,height", [(1, 150.0), (7, 150.0), (8, 165.12), (9, 180.24)])
@@ -238,6 +356,8 @@ def test_cell_list_reaches_the_flow(tmp_path, order):
         assert str(tmp_path / "build" / "gds" / f"{c.name}.gds") in v["GDS_FILES"], c.name
     assert v["ADDITIONAL_GDS"] == [str(tmp_path / "build" / "gds" / f"{c.name}.gds") for c in cells]
     assert env["AXLE_SHIFTERS"].split() == [c.name for c in cells]
+    # every cell's one VDDL-domain input, by its description (keep_shifters.tcl)
+    assert env["AXLE_VDDL_INPUTS"].split() == [f"{c.name}/{c.inputs[0].name}" for c in cells]
     assert v["VERILOG_FILES"] == [str(tmp_path / "run" / "design" / f"{B.DESIGN}.v")]
     assert v["DIE_AREA"] == B.floorplan(LANES * len(cells))[0].split()
     assert v["CORE_AREA"] == B.floorplan(LANES * len(cells))[1].split()
@@ -361,7 +481,8 @@ def test_pdn_verdict_unfinished_or_empty():
 
 # --- placement verdict -------------------------------------------------------------
 STRIPE = (45.22, 47.42)            # x range of the VDDL stripe, um
-STRIPE_Y = (18.68, 132.52)         # its y range
+# its y range: over the column of LANES instances of every cell (132.52 for six)
+STRIPE_Y = (18.68, round(132.52 + 15.12 * (LANES * len(ALL) - 6), 6))
 TRACK_H = 0.3                      # height of a shifter's Metal2 VDDL track
 
 
@@ -387,7 +508,7 @@ def _place_log(cells, bad=None, what=None, x0=40.8, x1=None):
                 elif what == "track_right":     # track starts just inside the stripe
                     t0 = round(STRIPE[0] + 0.01, 6)
                 elif what == "track_above":     # track far above the stripe's end
-                    y = 140.0
+                    y = round(STRIPE_Y[1] + 7.48, 6)
                 elif what == "track_below_start":   # track starts 0.01 below the stripe
                     y = round(STRIPE_Y[0] - 0.01, 6)
                 elif what == "track_past_end":      # track ends 0.01 above the stripe
@@ -498,7 +619,8 @@ def test_cdl_verdict_no_vddl_port_fails(signoff, chosen):
 @pytest.mark.parametrize("wrap", [False, True])
 def test_cdl_verdict_case_good(order, wrap):
     cells = _ordered(order)
-    assert B.cdl_verdict(netlist_case.routed_cdl(cells, LANES, wrap=wrap), cells)[0]
+    ok, msg = B.cdl_verdict(lane_case.routed_cdl(cells, LANES, wrap=wrap), cells)
+    assert ok, msg
 
 
 @pytest.mark.parametrize("bad,order", ONE_FAILS)
@@ -506,7 +628,7 @@ def test_cdl_verdict_case_good(order, wrap):
                                    ("VSS", "VDD")])
 def test_cdl_verdict_one_cell_supply_wrong(bad, order, wrong):
     cells = _ordered(order)
-    text = netlist_case.routed_cdl(cells, LANES, wrong=(bad,) + wrong)
+    text = lane_case.routed_cdl(cells, LANES, wrong=(bad,) + wrong)
     ok, msg = B.cdl_verdict(text, cells)
     assert not ok and bad in msg, msg
 
@@ -515,9 +637,54 @@ def test_cdl_verdict_one_cell_supply_wrong(bad, order, wrong):
 @pytest.mark.parametrize("delta", [-1, +1])
 def test_cdl_verdict_one_cell_count_off(bad, order, delta):
     cells = _ordered(order)
-    text = netlist_case.routed_cdl(cells, LANES, count=(bad, LANES + delta))
+    text = lane_case.routed_cdl(cells, LANES, count=(bad, LANES + delta))
     ok, msg = B.cdl_verdict(text, cells)
     assert not ok and bad in msg, msg
+
+
+def _data_pins(names):
+    """(cell, pin) for every pin of these cells that is neither a supply nor
+    the VDDL-domain input: each must reach another pin."""
+    return [(c.name, p.name) for c in ALL if c.name in names for p in c.pins
+            if p.role not in B.ROLE_NET and p not in c.inputs]
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+@pytest.mark.parametrize("bad,pin", _data_pins([c.name for c in ALL]))
+def test_cdl_verdict_one_pin_dangling(order, bad, pin):
+    """One instance's pin (a flop's Q_N among them) on a net of its own, every
+    other pin used: the chain misses that pin, and the verdict names it."""
+    cells = _ordered(order)
+    ok, msg = B.cdl_verdict(lane_case.routed_cdl(cells, LANES, dangling=(bad, pin)), cells)
+    assert not ok and bad in msg and f"{pin} on " in msg, msg
+
+
+@pytest.mark.parametrize("bad,order", ONE_FAILS)
+@pytest.mark.parametrize("net", ["n_inner\\[0\\]", "VDDL", "VDD"])
+def test_cdl_verdict_vddl_input_not_from_a_port(bad, order, net):
+    """A VDDL-domain input fed from an inner net (a buffer between) or a supply fails."""
+    cells = _ordered(order)
+    c = next(c for c in cells if c.name == bad)
+    text = lane_case.routed_cdl(cells, LANES, wrong=(bad, c.inputs[0].name, net))
+    ok, msg = B.cdl_verdict(text, cells)
+    assert not ok and bad in msg, msg
+
+
+def test_cdl_verdict_flop_q_n_cut(signoff, chosen):
+    """The routed netlist with one flop's Q_N moved to a net of its own fails;
+    the real one passes (test_results_rejudged)."""
+    flops = [c for c in chosen if c.kind == "flip-flop"]
+    assert flops, [c.name for c in chosen]
+    f = flops[0]
+    qn = [p for p in f.outputs if f.function[p.name] == "IQN"][0]
+    joined = re.sub(r"\n\+", " ", _cdl(signoff))
+    line = re.search(rf"^X\S+ .* {f.name}\s*$", joined, re.M).group(0)
+    words = line.split()
+    idx = 1 + f.ports.index(qn.name)
+    bad = joined.replace(line, " ".join(words[:idx] + ["q_n_cut"] + words[idx + 1:]), 1)
+    assert bad != joined
+    ok, msg = B.cdl_verdict(bad, chosen)
+    assert not ok and f"{qn.name} on q_n_cut" in msg, msg
 
 
 # --- DRC verdict ----------------------------------------------------------------------
@@ -614,19 +781,80 @@ def test_sta_verdict_no_vddl_pg_pin_fails(signoff, chosen):
     assert not B.sta_verdict("", signoff["views"]["lib"], chosen)[0]
 
 
+UNTIMED_NAMES = [c.name for c in B.untimed(ALL)]
+UNTIMED_INSTS = {n: [f"u_ls_{k}" for k in range(LANES)] for n in UNTIMED_NAMES}
+UNTIMED_FANOUT = [(f"u_ls_0/{p}", f"stage[{k}]/D") for k, p in enumerate(("Q", "Q_N"))]
+UNTIMED_ENDPOINTS = ["stage[1]/D"]
+
+
+def _untimed_sta_log(cells, names=UNTIMED_NAMES, insts=UNTIMED_INSTS, fanout=UNTIMED_FANOUT,
+                     endpoints=UNTIMED_ENDPOINTS, drop=None):
+    """report_lib_cell of the Liberty cells, then the black-box lines of the others."""
+    log = liberty_case.sta_log([c.name for c in cells if c in LIB_CELLS], drop=drop)
+    extra = lane_case.untimed_log(names, insts, fanout, endpoints)
+    return log.replace("wns max", "\n".join(extra + ["wns max"]), 1)
+
+
+def test_untimed_cells_are_those_without_liberty():
+    assert UNTIMED_NAMES == [c.name for c in ALL if "liberty" not in c.views]
+    assert UNTIMED_NAMES, "no cell of the block lacks a Liberty view: the black-box cases test nothing"
+
+
 @pytest.mark.parametrize("order", ["listed", "reversed"])
 def test_sta_verdict_case_good(tmp_path, order):
+    """Passes, and says plainly what is not timed: the flops, by instance, and
+    the endpoints with no timed path."""
     cells = _ordered(order)
-    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in ALL])
-    assert B.sta_verdict(liberty_case.sta_log([c.name for c in cells]), lib, cells)[0]
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in LIB_CELLS])
+    ok, msg = B.sta_verdict(_untimed_sta_log(cells), lib, cells)
+    assert ok, msg
+    for n in UNTIMED_NAMES:
+        assert msg.startswith("NOT TIMED") and f"{n} u_ls_0 u_ls_1 u_ls_2" in msg, msg
+    assert "stage[1]/D" in msg and "wns covers the timed paths only" in msg, msg
 
 
-@pytest.mark.parametrize("bad,order", ONE_FAILS)
+def test_sta_verdict_shifters_alone_have_no_untimed_part(tmp_path):
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in LIB_CELLS])
+    ok, msg = B.sta_verdict(liberty_case.sta_log([c.name for c in LIB_CELLS]), lib, LIB_CELLS)
+    assert ok and "NOT TIMED" not in msg, msg
+
+
+@pytest.mark.parametrize("what", ["no black box", "black box of a Liberty cell",
+                                  "endpoint outside the fanout", "instance missing",
+                                  "endpoint list short", "garbled untimed line"])
+def test_sta_verdict_untimed_part_fails(tmp_path, what):
+    """What OpenSTA could not time must be the cells without Liberty and only
+    them: each damage fails."""
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in LIB_CELLS])
+    if what == "no black box":
+        log = _untimed_sta_log(ALL)
+        log = "\n".join(l for l in log.splitlines() if "Creating black box" not in l)
+    elif what == "black box of a Liberty cell":
+        log = _untimed_sta_log(ALL, names=UNTIMED_NAMES + [LIB_CELLS[0].name])
+    elif what == "endpoint outside the fanout":
+        log = _untimed_sta_log(ALL, endpoints=UNTIMED_ENDPOINTS + ["stage[7]/D"])
+    elif what == "instance missing":
+        log = _untimed_sta_log(ALL, insts={n: v[:-1] for n, v in UNTIMED_INSTS.items()})
+    elif what == "endpoint list short":
+        log = _untimed_sta_log(ALL).replace("There are 1 unconstrained", "There are 2 unconstrained")
+    else:
+        log = _untimed_sta_log(ALL).replace("AXLE_UNTIMED_FANOUT u_ls_0/Q ", "AXLE_UNTIMED_FANOUT ", 1)
+    assert not B.sta_verdict(log, lib, ALL)[0]
+
+
+def test_sta_verdict_unconstrained_endpoint_without_untimed_cells_fails(tmp_path):
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in LIB_CELLS])
+    log = liberty_case.sta_log([c.name for c in LIB_CELLS]).replace(
+        "wns max", "Warning: There are 1 unconstrained endpoints.\n  stage[1]/D\nwns max", 1)
+    assert not B.sta_verdict(log, lib, LIB_CELLS)[0]
+
+
+@pytest.mark.parametrize("bad,order", LIB_ONE_FAILS)
 @pytest.mark.parametrize("line", [" VDDL power", " VDD power", " VSS ground", None])
 def test_sta_verdict_one_cell_fails(tmp_path, bad, order, line):
     cells = _ordered(order)
-    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in ALL])
-    log = liberty_case.sta_log([c.name for c in cells], drop=(bad, line))
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in LIB_CELLS])
+    log = _untimed_sta_log(cells, drop=(bad, line))
     ok, msg = B.sta_verdict(log, lib, cells)
     assert not ok and bad in msg, msg
 
@@ -661,9 +889,17 @@ def test_liberty_verdict_missing_file(tmp_path):
 
 @pytest.mark.parametrize("order", ["listed", "reversed"])
 def test_liberty_verdict_case_good(tmp_path, order):
-    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in _ordered(order)])
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in _ordered(order, LIB_CELLS)])
     assert B.liberty_verdict(lib, ALL)[0]
     assert B.liberty_verdict(lib, list(reversed(ALL)))[0]
+
+
+def test_liberty_verdict_cell_without_liberty_view_in_the_liberty_fails(tmp_path):
+    """A cell described with no Liberty view must not be in the Liberty (its
+    timing would then be read from a group nobody described)."""
+    lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in ALL])
+    ok, msg = B.liberty_verdict(lib, ALL)
+    assert not ok and UNTIMED_NAMES[0] in msg, msg
 
 
 LIBERTY_DAMAGES = {
@@ -683,10 +919,10 @@ LIBERTY_DAMAGES = {
 }
 
 
-@pytest.mark.parametrize("bad,order", ONE_FAILS)
+@pytest.mark.parametrize("bad,order", LIB_ONE_FAILS)
 @pytest.mark.parametrize("damage", sorted(LIBERTY_DAMAGES))
 def test_liberty_verdict_one_cell_fails(tmp_path, bad, order, damage):
-    cells = _ordered(order)
+    cells = _ordered(order, LIB_CELLS)
     old, new = LIBERTY_DAMAGES[damage]
     lib = liberty_case.liberty(tmp_path / "case.lib", [c.name for c in cells],
                                damage=(bad, old, new))
