@@ -62,6 +62,7 @@ STEP_LEN = MID_LEN + R.GAT_TO_ACT
 ROW_MARGIN = snap(R.ACT_SPACE / 2)              # Activ to the cell edge: Act.b with a neighbour
 RAIL_CLEAR = T.RAIL_WIDTH / 2 + R.M1_WIDE_SPACE + T.TRACK_WIDTH / 2
 JUMP_COST = 2.0         # a Metal2 jumper, in um of stub, when tracks are chosen (rows.track_candidates)
+PIN_ACCESS = 0.3        # how far along a pin a router's Via1 finds room (the routed block judges it)
 JOIN_APART = 0.6        # preferred gap between a crossing and other nets' Metal2 (coupling)
 JOIN_OPTIONS = 6        # places tried per crossing ...
 JOIN_STEP = 0.2         # ... at least this far apart
@@ -630,9 +631,62 @@ class Builder:
             net = str(net).upper()
             if (hn, net) not in segs:
                 raise RecipeError(f"pin {net}: no track in the {hn} half")
-            x0, x1, y = segs[(hn, net)]
+            x0, x1, y = self._pin_access(net, segs[(hn, net)])
             self.cv.box("Metal1.pin", x0, y - T.TRACK_WIDTH / 2, x1, y + T.TRACK_WIDTH / 2)
             self.cv.label("Metal1.text", net, snap((x0 + x1) / 2), y)
+
+    def _pin_access(self, net, seg):
+        """A pin's track stretch (x0, x1, y), lengthened where it must be so that
+        a router's Via1 finds room on the pin: along PIN_ACCESS of its Metal1,
+        in x or in y, the Via1's Metal2 pad keeps Mn.b from every Metal2 shape
+        of the cell (the LEF shows them as obstructions)."""
+        x0, x1, y = seg
+        m2 = db.Region()
+        for r in self.shapes.get("Metal2", {}).values():
+            m2 += r
+        m2.merge()
+        rx, ry = R.V1 / 2 + R.V1_M2_SIDE + R.M2_SPACE, R.V1 / 2 + R.M2_ENDCAP_V1 + R.M2_SPACE
+
+        def open_at(x, yy):
+            return (box_region((x - rx, yy - ry, x + rx, yy + ry)) & m2).is_empty()
+
+        own = self.shapes["Metal1"][net].merged()
+        spots = []
+        b = own.bbox()
+        for gx in range(b.left, b.right + 1, 10):
+            for gy in range(b.bottom, b.top + 1, 10):
+                if not own.interacting(db.Region(db.Box(gx, gy, gx + 1, gy + 1))).is_empty() and \
+                        open_at(gx * T.DBU_UM, gy * T.DBU_UM):
+                    spots.append((gx * T.DBU_UM, gy * T.DBU_UM))
+        if spots and (max(p[0] for p in spots) - min(p[0] for p in spots) >= PIN_ACCESS - 1e-9 or
+                      max(p[1] for p in spots) - min(p[1] for p in spots) >= PIN_ACCESS - 1e-9):
+            return x0, x1, y
+        # else the track runs on to the nearest stretch open to a Via1, along
+        # Metal1 clear of other nets
+        lo, hi = EDGE_M1, self.width - EDGE_M1
+        xs = [snap(lo + k * 0.005) for k in range(int((hi - lo) / 0.005) + 1)]
+        windows, start, prev = [], None, None
+        for x in xs + [None]:
+            ok = x is not None and open_at(x, y)
+            if ok and start is None:
+                start = x
+            elif not ok and start is not None:
+                windows.append((start, prev))
+                start = None
+            prev = x
+        windows = [w for w in windows if w[1] - w[0] >= PIN_ACCESS - 1e-9]
+        for a, b_ in sorted(windows, key=lambda w: max(w[0] - x1, x0 - w[1], 0.0)):
+            if a >= x0:
+                n0, n1 = x0, max(x1, snap(a + PIN_ACCESS + VIA_M1_HALF))
+            else:
+                n0, n1 = min(x0, snap(b_ - PIN_ACCESS - VIA_M1_HALF)), x1
+            n0, n1 = max(n0, EDGE_M1), min(n1, self.width - EDGE_M1)
+            band = (n0, y - T.TRACK_WIDTH / 2, n1, y + T.TRACK_WIDTH / 2)
+            if self._clear("Metal1", net, box_region(band), R.M1_SPACE):
+                self.put("Metal1", net, *band)
+                return n0, n1, y
+        raise RecipeError(f"pin {net}: no stretch of its track where a router's Via1 keeps Mn.b "
+                          f"from the cell's Metal2")
 
     def _own_via_near(self, net, x, y):
         """x of the net's Via1 on the track at y closer to x than V1.b allows another, or None."""

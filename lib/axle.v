@@ -21,7 +21,7 @@ module axle_lsup_1 (
 `endif
 
 	specify
-		(A => X) = (1.15193, 1.38743);
+		(A => X) = (1.1471, 1.38476);
 	endspecify
 
 endmodule

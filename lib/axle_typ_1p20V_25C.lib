@@ -95,52 +95,52 @@ library (axle_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.00343, 1.1031, 1.14869, 1.22034, 1.33929, 1.53744, 1.86764", \
-            "1.05231, 1.15193, 1.19754, 1.26917, 1.38813, 1.58626, 1.91646", \
-            "1.10105, 1.20065, 1.24625, 1.31789, 1.43684, 1.63497, 1.96517", \
-            "1.19905, 1.29866, 1.34426, 1.4159, 1.53486, 1.73299, 2.06319", \
-            "1.39546, 1.49506, 1.54066, 1.6123, 1.73125, 1.92938, 2.25959", \
-            "1.78714, 1.88675, 1.93234, 2.00399, 2.12294, 2.32107, 2.65127", \
-            "2.56764, 2.66729, 2.7129, 2.78454, 2.90349, 3.10162, 3.43182" \
+            "0.999312, 1.09827, 1.14373, 1.21533, 1.33428, 1.53241, 1.86262", \
+            "1.04818, 1.1471, 1.19258, 1.26417, 1.38311, 1.58124, 1.91145", \
+            "1.09691, 1.19581, 1.24129, 1.31288, 1.43183, 1.62996, 1.96016", \
+            "1.19494, 1.29383, 1.33931, 1.4109, 1.52984, 1.72797, 2.05818", \
+            "1.39133, 1.49023, 1.5357, 1.6073, 1.72624, 1.92437, 2.25458", \
+            "1.78303, 1.88192, 1.9274, 1.99899, 2.11794, 2.31607, 2.64627", \
+            "2.56353, 2.66247, 2.70795, 2.77955, 2.89849, 3.09662, 3.42682" \
           );
         }
         rise_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0516735, 0.127977, 0.181425, 0.277813, 0.4473, 0.734097, 1.21328", \
-            "0.0516733, 0.127986, 0.181433, 0.277812, 0.447293, 0.734096, 1.21328", \
-            "0.0516654, 0.127977, 0.18143, 0.277811, 0.447297, 0.734095, 1.21328", \
-            "0.0516359, 0.127987, 0.181429, 0.277809, 0.447292, 0.734095, 1.21328", \
-            "0.0516493, 0.127958, 0.181421, 0.277807, 0.447295, 0.734094, 1.21327", \
-            "0.0516111, 0.127983, 0.181401, 0.277802, 0.447301, 0.734091, 1.21327", \
-            "0.0516456, 0.12799, 0.181427, 0.27782, 0.447309, 0.734097, 1.21328" \
+            "0.0512295, 0.127409, 0.180959, 0.27754, 0.447165, 0.734009, 1.21321", \
+            "0.0512181, 0.12736, 0.18096, 0.277538, 0.447159, 0.734011, 1.21321", \
+            "0.0511784, 0.12735, 0.180971, 0.27754, 0.447163, 0.73401, 1.21321", \
+            "0.0512427, 0.127341, 0.180956, 0.277538, 0.447157, 0.73401, 1.2132", \
+            "0.0511665, 0.12736, 0.180964, 0.277534, 0.447162, 0.734008, 1.2132", \
+            "0.051211, 0.127388, 0.180946, 0.277527, 0.447165, 0.734009, 1.2132", \
+            "0.05122, 0.127423, 0.180959, 0.277551, 0.447167, 0.73401, 1.21321" \
           );
         }
         cell_fall (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "1.24635, 1.34008, 1.38251, 1.44496, 1.54296, 1.70237, 1.96579", \
-            "1.29372, 1.38743, 1.42985, 1.4923, 1.5903, 1.74971, 2.01313", \
-            "1.34061, 1.43432, 1.47674, 1.53919, 1.63719, 1.7966, 2.06002", \
-            "1.43497, 1.52866, 1.57108, 1.63353, 1.73153, 1.89094, 2.15436", \
-            "1.62498, 1.71868, 1.7611, 1.82355, 1.92154, 2.08095, 2.34438", \
-            "2.0074, 2.10109, 2.14351, 2.20596, 2.30395, 2.46336, 2.72678", \
-            "2.77129, 2.86497, 2.90739, 2.96984, 3.06783, 3.22724, 3.49066" \
+            "1.2439, 1.33742, 1.37978, 1.44217, 1.54013, 1.69953, 1.96296", \
+            "1.29128, 1.38476, 1.42712, 1.48951, 1.58746, 1.74686, 2.01029", \
+            "1.3382, 1.43166, 1.47401, 1.5364, 1.63436, 1.79375, 2.05719", \
+            "1.43253, 1.526, 1.56835, 1.63074, 1.72869, 1.88809, 2.15152", \
+            "1.62257, 1.71602, 1.75837, 1.82076, 1.91871, 2.07811, 2.34154", \
+            "2.00497, 2.09843, 2.14078, 2.20317, 2.30112, 2.46052, 2.72395", \
+            "2.76882, 2.86229, 2.90463, 2.96702, 3.06498, 3.22437, 3.4878" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0519419, 0.117652, 0.158803, 0.228801, 0.35088, 0.560385, 0.916085", \
-            "0.0519213, 0.117641, 0.158796, 0.228784, 0.350868, 0.560385, 0.916084", \
-            "0.0519043, 0.117624, 0.158784, 0.228769, 0.350874, 0.560387, 0.916086", \
-            "0.051914, 0.117629, 0.158785, 0.228774, 0.350862, 0.560382, 0.916083", \
-            "0.0519033, 0.117617, 0.15877, 0.228762, 0.35087, 0.560384, 0.916086", \
-            "0.0518751, 0.117616, 0.158755, 0.228769, 0.35087, 0.560383, 0.916086", \
-            "0.0519283, 0.117618, 0.158772, 0.228772, 0.35086, 0.560378, 0.916084" \
+            "0.0518016, 0.117444, 0.158601, 0.228615, 0.350769, 0.560345, 0.916091", \
+            "0.0517711, 0.117432, 0.158576, 0.228609, 0.350765, 0.560341, 0.91609", \
+            "0.0518101, 0.117411, 0.15857, 0.228615, 0.350759, 0.560334, 0.916088", \
+            "0.0517685, 0.11742, 0.158565, 0.228601, 0.350759, 0.560338, 0.916089", \
+            "0.0518078, 0.117405, 0.158565, 0.228606, 0.350753, 0.56033, 0.916087", \
+            "0.0517977, 0.11741, 0.158572, 0.228599, 0.350744, 0.560331, 0.916085", \
+            "0.0517782, 0.11741, 0.158562, 0.228586, 0.350754, 0.560337, 0.91609" \
           );
         }
       }
@@ -150,26 +150,26 @@ library (axle_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0178233, 0.0177432, 0.0178125, 0.0178949, 0.0179739, 0.018038, 0.0180831", \
-            "0.0178139, 0.0177343, 0.0178035, 0.0178846, 0.017965, 0.018028, 0.0180741", \
-            "0.0178066, 0.0177271, 0.0177965, 0.0178771, 0.0179576, 0.0180207, 0.0180663", \
-            "0.0177942, 0.0177147, 0.017784, 0.017865, 0.0179453, 0.0180089, 0.0180547", \
-            "0.0177762, 0.0176971, 0.0177661, 0.0178471, 0.0179275, 0.0179904, 0.0180369", \
-            "0.0177426, 0.0176645, 0.0177322, 0.0178151, 0.0178942, 0.0179577, 0.0180032", \
-            "0.0176788, 0.0175996, 0.0176685, 0.0177512, 0.0178298, 0.0178935, 0.0179381" \
+            "0.0177534, 0.0176826, 0.0177511, 0.0178335, 0.0179125, 0.0179764, 0.0180218", \
+            "0.0177441, 0.0176729, 0.0177426, 0.017824, 0.0179042, 0.0179675, 0.0180127", \
+            "0.0177371, 0.0176666, 0.0177355, 0.0178167, 0.0178962, 0.0179602, 0.0180055", \
+            "0.0177253, 0.0176531, 0.017723, 0.0178041, 0.0178845, 0.0179478, 0.0179927", \
+            "0.0177067, 0.017635, 0.0177051, 0.0177865, 0.0178666, 0.0179299, 0.0179755", \
+            "0.0176744, 0.0176029, 0.0176715, 0.017754, 0.0178344, 0.0178975, 0.0179412", \
+            "0.0176107, 0.0175391, 0.0176075, 0.0176904, 0.0177706, 0.0178325, 0.0178769" \
           );
         }
         fall_power (POWER_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0221446, 0.0220529, 0.0221484, 0.0222502, 0.0223352, 0.0223915, 0.0224227", \
-            "0.0221381, 0.0220458, 0.0221413, 0.0222431, 0.022328, 0.0223843, 0.0224155", \
-            "0.0221324, 0.0220408, 0.0221362, 0.022238, 0.0223229, 0.0223792, 0.0224105", \
-            "0.0221249, 0.0220332, 0.0221285, 0.0222304, 0.0223153, 0.0223716, 0.0224028", \
-            "0.0221147, 0.0220227, 0.0221181, 0.0222199, 0.0223048, 0.0223611, 0.0223923", \
-            "0.0221026, 0.0220106, 0.022106, 0.0222078, 0.0222927, 0.022349, 0.0223801", \
-            "0.0220889, 0.0219963, 0.0220916, 0.0221933, 0.0222783, 0.0223346, 0.0223658" \
+            "0.0220565, 0.0219666, 0.0220622, 0.0221641, 0.0222489, 0.0223052, 0.0223365", \
+            "0.0220489, 0.0219596, 0.0220551, 0.0221569, 0.0222418, 0.022298, 0.0223293", \
+            "0.0220445, 0.0219545, 0.0220501, 0.0221519, 0.0222367, 0.0222929, 0.0223242", \
+            "0.0220364, 0.0219469, 0.0220424, 0.0221442, 0.022229, 0.0222853, 0.0223165", \
+            "0.0220267, 0.0219365, 0.022032, 0.0221338, 0.0222186, 0.0222748, 0.0223061", \
+            "0.0220146, 0.0219243, 0.0220198, 0.0221216, 0.0222064, 0.0222626, 0.0222939", \
+            "0.0220002, 0.02191, 0.0220054, 0.0221072, 0.022192, 0.0222483, 0.0222796" \
           );
         }
       }
@@ -177,8 +177,8 @@ library (axle_typ_1p20V_25C) {
     pin (A) {
       direction : input;
       max_transition : 2.5074;
-      capacitance : 0.00399797;
-      rise_capacitance : 0.00401977;
+      capacitance : 0.00399795;
+      rise_capacitance : 0.00401973;
       fall_capacitance : 0.00397616;
       input_signal_level : VDDL;
       level_shifter_data_pin : true;
