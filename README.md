@@ -265,12 +265,15 @@ result files and has planted faults that must be caught (`tests/faults/`,
   cell off while the other is right must fail), both arcs of each cell
   re-simulated independently on its extracted netlist within 5% or 2 ps.
 - Block: Yosys and OpenROAD-flow-scripts route a generated chain, three lanes
-  per shifter cell, each into an sg13g2_dfrbp_1 flop, with VDDL on its own
-  stripe; the merged GDS passes the kit's DRC and LVS, `check_power_grid`
-  passes on VDD, VSS and VDDL, every shifter sits on an R0 double-height row
-  with its VDDL track under the stripe, OpenSTA reads the Liberty; the SDC
-  and the flow's corner/RC pairs are compared with the specification's and the
-  template's values.
+  per cell: a shifter lane into an sg13g2_dfrbp_1 flop, a flip-flop lane
+  taking a VDDL-domain input on D directly (clock, reset, Q and Q_N all
+  used), with VDDL on its own stripe; the merged GDS passes the kit's DRC and
+  LVS, `check_power_grid` passes on VDD, VSS and VDDL, every Axle cell sits on
+  an R0 double-height row with its VDDL track under the stripe, OpenSTA reads
+  the Liberty; a cell with no Liberty yet (axle_lsdfrbp_1) is a black box to
+  Yosys and OpenSTA, and the sta verdict names what it therefore does not time
+  (UNMET.md, `block-flop-untimed`); the SDC and the flow's corner/RC pairs are
+  compared with the specification's and the template's values.
 
 ### CI time
 

@@ -22,7 +22,7 @@ expected failure names its row by key (`tests/test_unmet.py` checks that).
 ## Figures and views not met
 - `liberty-sf-corner`: Liberty is written at the typical corner only (mos_tt, 1.2 V, 25 C, VDDL 0.6 V); no slow-NMOS/fast-PMOS (1.32 V, 0 C) Liberty exists.
 - `block-sf-corner`: the block is timed at the typical corner only; the kit ships no Liberty at the specification's slow-NMOS/fast-PMOS 1.32 V 0 C corner (test `test_flow_has_snfp_corner`, expected to fail).
-- `block-every-cell`: the routed block ("Use case 3") uses every cell built so far (axle_lsup_1, axle_lsup_4); the specification wants every row cell of the library, and the flops do not exist yet.
+- `block-flop-untimed`: OpenSTA reads axle_lsdfrbp_1 in the routed block as a black box (it has no Liberty yet): no setup, hold or recovery check at its D, CLK and RESET_B and no path from its Q and Q_N; the block's sign-off says so in its sta verdict ("NOT TIMED ...") and its wns covers the other paths only.
 - `block-icarus-chain`: the Icarus test of the routed chain ("Use case 3") is not written.
 - `pex-capacitance-only`: extraction is klayout-pex's capacitance mode: no wire resistance and no well junction capacitance are in the post-layout netlist.
 - `lef-antenna-partial`: the LEF carries ANTENNAGATEAREA and ANTENNADIFFAREA only, no partial metal areas or ratios.
