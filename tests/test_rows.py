@@ -16,6 +16,7 @@ import pytest
 import yaml
 
 from axle import cells, rows
+from axle import rules as R
 from axle import template as T
 from axle.draw import Canvas
 from common import gds, has_view, need, scratch_cell
@@ -255,3 +256,47 @@ def test_routing_near_a_side_edge_fails():
     b.put("Metal1", "B", 1.5, 1.0, 2.0 - rows.EDGE_M1 + 0.005, 1.2)
     with pytest.raises(rows.RecipeError, match="Metal1: B within"):
         b.check()
+
+
+def _pin_seg(b, net):
+    return next(list(s) for (hn, n), s in b.segs.items() if n == net and b.cell.layout["pins"][net] == hn)
+
+
+def test_pin_with_room_for_a_via_is_kept():
+    b = build(recipe_cell())
+    net = next(iter(b.cell.layout["pins"]))
+    seg = _pin_seg(b, net)
+    assert list(b._pin_access(net, seg)) == seg
+
+
+def test_pin_under_metal2_runs_on_to_room():
+    b = build(recipe_cell())
+    net = next(iter(b.cell.layout["pins"]))
+    x0, x1, y = _pin_seg(b, net)
+    # planted: Metal2 of another net over the pin's stretch and 0.4 um beyond each end
+    b.put("Metal2", "PLANTED", x0 - 0.4, y - 1.0, x1 + 0.4, y + 1.0)
+    n0, n1, _ = b._pin_access(net, [x0, x1, y])
+    keep = R.V1 / 2 + R.V1_M2_SIDE + R.M2_SPACE        # a Via1's Metal2 pad and Mn.b, across x
+    # the track ran on past the planted Metal2 far enough for PIN_ACCESS of Via1 places
+    assert (n0 <= x0 - 0.4 - keep - rows.PIN_ACCESS + 1e-9 or
+            n1 >= x1 + 0.4 + keep + rows.PIN_ACCESS - 1e-9), (n0, n1)
+
+
+def test_pin_with_no_room_anywhere_is_refused():
+    b = build(recipe_cell())
+    net = next(iter(b.cell.layout["pins"]))
+    seg = _pin_seg(b, net)
+    b.put("Metal2", "PLANTED", -1.0, seg[2] - 1.0, b.width + 1.0, seg[2] + 1.0)
+    with pytest.raises(rows.RecipeError, match=f"pin {net}: no stretch"):
+        b._pin_access(net, seg)
+
+
+def test_jumper_via_moves_off_the_bar_only_as_far_as_metal2_needs():
+    b = rows.Builder(recipe_cell(), Canvas("t"), 4.0)
+    assert b.via_y("N", 2.0, 1.0, 2.5) == 1.0                  # nothing near: on the bar
+    b.put("Metal2", "STRAP", 0.0, 0.6, 4.0, 0.9)               # planted Metal2 under the bar
+    y = b.via_y("N", 2.0, 1.0, 2.5)
+    # the first y toward the track whose pad keeps Mn.b: exactly there, not further
+    assert y == pytest.approx(0.9 + R.M2_SPACE + rows.M2_HALF, abs=0.0051)
+    b.put("Metal2", "WALL", 0.0, 0.9, 4.0, 2.8)                # nothing clear up to the track
+    assert b.via_y("N", 2.0, 1.0, 2.5) is None
