@@ -220,7 +220,8 @@ def test_committed_lef_damage_fails(cell, tmp_path, kind, tag):
     need(COMMITTED, "committed LEF")
     gds_list, names = library_sources()
     text = COMMITTED.read_text()
-    bad = damage.move_pin(text, "X", 1.0, macro=cell.name) if kind == "move_pin" else \
+    out_pin = cell.pins_of("data output")[0].name      # by role: X, Q, ...
+    bad = damage.move_pin(text, out_pin, 1.0, macro=cell.name) if kind == "move_pin" else \
         damage.resize(text, 1, T.SITE_WIDTH, macro=cell.name)
     p = _write(tmp_path, bad)
     fails = lef.check(p, gds_list, names)
