@@ -62,8 +62,8 @@ endmodule
 // VSS of the .SUBCKT are left out, as the kit's flop models leave theirs.
 // The specify values are from a first measured run on the hand schematic
 // (not an extraction), mos_tt, VDD 1.2 V, 25 C, VDDL 0.6 V, 100 ps input
-// ramps, 2 fF on Q and on Q_N; ns.  The next issue takes them from the
-// Liberty instead.
+// ramps, 2 fF on Q and on Q_N; ns.  They are to come from the cell's
+// Liberty once it is characterised (UNMET.md, flop-lsdfrbp-1).
 // Path delays: the tt delays printed by
 //   python -m axle.signoff.postlayout gate --cell axle_lsdfrbp_1 \
 //       --netlist cells/axle_lsdfrbp_1/axle_lsdfrbp_1.cdl

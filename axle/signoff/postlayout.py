@@ -129,15 +129,15 @@ SUPPLY_VECTORS = ("i(vdd)", "i(vddl)")
 VECTORS = (V_IN, V_OUT) + SUPPLY_VECTORS     # the shifter bench's
 TOOL_TIMEOUT_S = ng.HANG_GUARD_S   # hang guard only; a time-out is a failure
 
-# The clocked bench (cells with a clock pin): the issue's clock of the
-# level-shifting flops, at least 32 cycles of it.
+# The clocked bench (cells with a clock pin): a 100 MHz clock, at least 32
+# cycles of it.
 CLOCKED_HZ = 100e6
 MIN_CYCLES = 32
 CLOCKED_SAMPLE_BEFORE_S = 0.5e-9
 # ngspice's step and largest step: half the input ramp
 CLOCKED_TRAN = ("10p", "50p")
 # The shifter whose minimum working VDDL at 1 MHz is printed beside a clocked
-# cell's (the issue of the first level-shifting flop asks for it).
+# cell's.
 REFERENCE_CELL = "axle_lsup_1"
 
 

@@ -8,9 +8,9 @@ expected failure names its row by key (`tests/test_unmet.py` checks that).
 ## Cells and rows of the specification not built
 - `ref-conventional`: the conventional cross-coupled shifter, a bench-only reference of "Use case 1", is not laid out, so the VDDL sweep does not print it beside the shifters.
 - `ref-wilson`: the Wilson-mirror shifter, the other bench-only reference of "Use case 1", is not laid out and not printed beside the shifters.
-- `flop-lsdfrbp-1`: axle_lsdfrbp_1 (reset) of "Use case 2" has no Liberty yet (the next issue): no setup, hold, clk-to-Q or internal power tables and no independent check of them, so its Verilog model's specify values come from a run on the hand schematic (path delays on the present revision; the timing-check limits from a scan of an earlier revision, not re-run) and OpenSTA does not time the paths through it in the block.
-- `flop-lsdfrbp-1-area`: axle_lsdfrbp_1 is drawn in 31 sites, 112.49 um2, against the issue's aim of at most 1.6 times sg13g2_dfrbp_1 (84.19 um2; it is 2.14 times); axle_lsup_1 and sg13g2_dfrbp_1 side by side take 114.31 um2. The row builder's single track per net and half and the Metal2 crossings between the halves (nine nets cross) are what the width goes to.
-- `flop-lsdfrbp-1-d-path`: the issue's aim of a D-to-latch path faster than axle_lsup_1 followed by sg13g2_dfrbp_1 is not shown: the only comparison (setup 0.75/0.85 ns against 0.80/0.95 ns, D rising/falling) was a schematic scan of an earlier revision of the flop, and no post-layout setup is measured before the Liberty exists.
+- `flop-lsdfrbp-1`: axle_lsdfrbp_1 (reset) of "Use case 2" has no Liberty yet: no setup, hold, clk-to-Q or internal power tables and no independent check of them, so its Verilog model's specify values come from a run on the hand schematic (path delays on the present revision; the timing-check limits from a scan of an earlier revision, not re-run) and OpenSTA does not time the paths through it in the block.
+- `flop-lsdfrbp-1-area`: axle_lsdfrbp_1 is drawn in 31 sites, 112.49 um2, against the aim of at most 1.6 times sg13g2_dfrbp_1 (84.19 um2; it is 2.14 times); axle_lsup_1 and sg13g2_dfrbp_1 side by side take 114.31 um2. The row builder's single track per net and half and the Metal2 crossings between the halves (nine nets cross) are what the width goes to.
+- `flop-lsdfrbp-1-d-path`: the aim of a D-to-latch path faster than axle_lsup_1 followed by sg13g2_dfrbp_1 is not shown: the only comparison (setup 0.75/0.85 ns against 0.80/0.95 ns, D rising/falling) was a schematic scan of an earlier revision of the flop, and no post-layout setup is measured before the Liberty exists.
 - `flop-lsdfsbp-1`: axle_lsdfsbp_1 (set) of "Use case 2" is not built.
 - `flop-lsedfrbp-1`: axle_lsedfrbp_1 (enable) of "Use case 2" is not built.
 - `flop-lssdfrbp-1`: axle_lssdfrbp_1 (scan) of "Use case 2" is not built.
