@@ -178,13 +178,14 @@ Axle, the kit's own figure for the kit.
 axle_lsdfrbp_1, post-layout (the same extraction), 2 fF on Q and on Q_N, 100
 ps input ramps, from its sweep (`python -m axle.signoff.postlayout sweep --cell
 axle_lsdfrbp_1 --netlist build/pex/axle_lsdfrbp_1.spice`, run by
-`tests/test_postlayout_flop.py` on commit d3ba8d4's drawing): the clocked gate
-passes at both corners at VDDL 0.6 V, and
+`tests/test_postlayout_flop.py`), printed by the sequential stage of `.ci/run`
+on a fresh clone of commit 48de860: the clocked gate passes at both corners at
+VDDL 0.6 V, and
 
 | corner | VDD | T | minimum working VDDL, 100 MHz clock | CLK->Q rise / fall | CLK->Q_N rise / fall | RESET_B->Q fall |
 |---|---|---|---|---|---|---|
-| mos_tt | 1.20 V | 25 C | 0.48 V | 304 ps / 318 ps | 369 ps / 348 ps | 210 ps |
-| mos_sf | 1.32 V | 0 C | 0.52 V | 248 ps / 257 ps | 292 ps / 285 ps | 166 ps |
+| mos_tt | 1.20 V | 25 C | 0.48 V | 306 ps / 319 ps | 370 ps / 349 ps | 210 ps |
+| mos_sf | 1.32 V | 0 C | 0.52 V | 249 ps / 257 ps | 293 ps / 286 ps | 166 ps |
 
 (delays at VDDL 0.6 V, the greatest over the bench's edges; axle_lsup_1's
 minimum at 1 MHz, printed beside it, is 0.26 V tt and 0.34 V sf). Its energy
@@ -278,20 +279,19 @@ result files and has planted faults that must be caught (`tests/faults/`,
 ### CI time
 
 `d=$(mktemp -d); git clone . $d; cd $d; HOME=$(mktemp -d) bash .ci/run` at
-commit 0df20ca, on this 8-core machine: green in 782 s. Setup (apt, the three
-venvs) 77 s; `make lib` 74 s, the two cells built side by side (layout,
-extraction, characterisation: axle_lsup_1 0 + 7 + 41 s, axle_lsup_4 0 + 9 +
-63 s); cell stage 426 s, its three processes side by side (library part 329 s,
-axle_lsup_1 358 s, axle_lsup_4 426 s); block stage 205 s; bookkeeping 0 s.
-The run of f198f9e (the earlier drawing) took 554 s, its cell stage 301 s and
-block stage 113 s; what makes this run slower was not measured.
+commit 48de860, on this 8-core machine: green in 986 s. Setup (apt, the three
+venvs) 66 s; `make lib` 57 s, the three cells built side by side (axle_lsdfrbp_1's
+layout about 9 s, its track search trying assignments, and its extraction
+13 s; it is not characterised); cell stage 309 s, its three processes side by
+side (library part 264 s, axle_lsup_1 267 s, axle_lsup_4 309 s); block stage
+117 s; sequential stage 437 s (axle_lsdfrbp_1 alone: its LVS faults,
+generator faults, abutment array and the clocked sweep of 20 runs); bookkeeping
+0 s. The run of 0df20ca (the two shifters only) took 782 s.
 
-So a shifter costs about one minute of build (characterisation runs two
-ngspice at once) and 6 to 7 minutes of one test process, which uses one or two
-cores. The cell stage runs half the core count's processes at once (4 here):
-at this cost, 4 more cells add about 7 minutes to the cell stage. This is a
-projection from the two cells above, not a run; flops will cost more
-(sequential characterisation).
+So a shifter costs about one minute of build and 5 minutes of one test
+process; the flip-flop, without characterisation, 7 minutes of one process,
+run after the block. Its Liberty (sequential characterisation) will add to
+both; this is a projection from the runs above, not a run.
 
 ## Libraries used, and what for
 
