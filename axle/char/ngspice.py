@@ -90,11 +90,14 @@ def instance(name: str, cell: str, ports: list[str], nets: dict[str, str]) -> st
     return f"{name} " + " ".join(nets[p] for p in ports) + f" {cell}"
 
 
-def header(corner: Corner, netlist_file: str, title: str) -> str:
+def header(corner: Corner, netlist_file, title: str) -> str:
+    """Deck head: title, the corner's models, the netlist (a file name, or a
+    list of them for a deck with several cells), temperature, options."""
+    files = [netlist_file] if isinstance(netlist_file, (str, Path)) else list(netlist_file)
     return "\n".join([
         f"* {title}",
         f".lib {MOS_LIB} {corner.models}",
-        f".include {netlist_file}",
+        *(f".include {f}" for f in files),
         f".temp {corner.temp_c:g}",
         OPTIONS,
     ]) + "\n"

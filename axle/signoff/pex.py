@@ -266,6 +266,20 @@ def extract(gds, cell, out, schematic=None, kpex=DEFAULT_KPEX, workdir=None):
     return facts
 
 
+def kit_views():
+    """(GDS, CDL) of the kit's standard cells, which extract_kit reads in place."""
+    lib = kit.stdcell()
+    return lib / "gds" / "sg13g2_stdcell.gds", lib / "cdl" / "sg13g2_stdcell.cdl"
+
+
+def extract_kit(cell, out, kpex=DEFAULT_KPEX, workdir=None):
+    """extract() of a kit standard cell from the kit's GDS, checked against the
+    kit's CDL; a cell the CDL does not hold fails before kpex runs."""
+    gds, cdl = kit_views()
+    find_circuit(read_netlist(cdl), cell)
+    return extract(gds, cell, out, cdl, kpex, workdir)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python -m axle.signoff.pex", description=__doc__.split("\n")[0])
     ap.add_argument("--gds", required=True)
