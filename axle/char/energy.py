@@ -281,6 +281,11 @@ class Member:
     netlist: Path
     ports: tuple
     driven: dict = field(default_factory=dict)
+    note: str = ""              # told apart from another instance of its cell
+
+    @property
+    def title(self):
+        return "%s%s" % (self.part.cell, " " + self.note if self.note else "")
 
     def node(self, pin):
         return "%s_%s" % (self.label, pin.lower())
@@ -309,8 +314,9 @@ def netlist_ports(netlist, part):
     return ports
 
 
-def member(label, part, netlist, driven=None):
-    return Member(label, part, Path(netlist), netlist_ports(netlist, part), dict(driven or {}))
+def member(label, part, netlist, driven=None, note=""):
+    return Member(label, part, Path(netlist), netlist_ports(netlist, part), dict(driven or {}),
+                  note)
 
 
 def _changes(m, pin, stim):
@@ -492,9 +498,9 @@ def flop_followed(wave, m, stim, vdd):
         if bad:
             k = bad[0]
             return False, ("%s %s at %.2f ns is %s, %s expected (%d of %d samples differ)"
-                           % (m.part.cell, out, times[k] * 1e9, got[k], want[k], len(bad),
+                           % (m.title, out, times[k] * 1e9, got[k], want[k], len(bad),
                               len(times)))
-    return True, "every output of %s follows (%d samples each)" % (m.part.cell, len(times))
+    return True, "every output of %s follows (%d samples each)" % (m.title, len(times))
 
 
 @dataclass(frozen=True)
@@ -520,7 +526,8 @@ def make_bench(flop, shifter, kit, netlists):
         member("f", flop, netlists[flop.cell]),
         member("k", kit, netlists[kit.cell]),
         member("s", shifter, netlists[shifter.cell]),
-        member("c", kit, netlists[kit.cell], {kit.pins("data input")[0]: "s_%s" % s_out.lower()}),
+        member("c", kit, netlists[kit.cell], {kit.pins("data input")[0]: "s_%s" % s_out.lower()},
+               "after %s" % shifter.cell),
     )
     rows = ((flop.cell, ("f",)), (kit.cell, ("k",)),
             ("%s + %s" % (shifter.cell, kit.cell), ("s", "c")))
@@ -567,8 +574,7 @@ def table(bench, figs, corner, vddl, stim):
             for label in labels:
                 m = bench.by_label(label)
                 e = figs["members"][label]
-                lines.append(fmt % ("    %s%s" % (m.part.cell, " (D from %s)" % ", ".join(
-                    sorted(m.driven.values())) if m.driven else ""),
+                lines.append(fmt % ("    %s" % m.title,
                     "%.3f" % (e["VDD"] * 1e15), "%.3f" % (e["VDDL"] * 1e15),
                     "%.3f" % ((e["VDD"] + e["VDDL"]) * 1e15), "", "%.3f" % (e["inputs"] * 1e15)))
     r = figs["flop_to_composite"]
@@ -684,7 +690,7 @@ def main(argv=None):
             if not all(ok for ok, _ in f["checks"]):
                 status = 1
             report["corners"][name] = {
-                "rows": f["rows"], "members": {m.part.cell + "/" + m.label: f["members"][m.label]
+                "rows": f["rows"], "members": {m.title: f["members"][m.label]
                                                for m in b.members},
                 "ratio_to_kit": f["ratio_to_kit"], "flop_to_composite": f["flop_to_composite"],
                 "target_met": f["flop_to_composite"] < 1,
