@@ -11,11 +11,16 @@ CI log.  A missing netlist or kit cell fails.  The stimulus (exactly 10% of
 the cycles change D, the same pattern every time) and the energy integral
 (a known current gives the known energy, a VDDL current is charged to VDDL
 alone, the ratio's direction, a flop that does not follow fails) are
-checked on synthetic waveforms, whatever the cells.
+checked on synthetic waveforms, whatever the cells.  The Liberty replay
+(internal power and leakage over the same stimulus) is checked on the kit's
+Liberty for sg13g2_dfrbp_1: data activity and load cost more, its `when`
+expressions, the 15% verdict just inside and just outside, one garbled file
+of two and a Liberty without the cell fail.
 """
 
 import contextlib
 import io
+import re
 import shutil
 
 import common
@@ -200,10 +205,90 @@ def test_flop_that_does_not_follow_fails(stuck):
     assert all(ok for ok, _ in good["checks"])
 
 
-def test_liberty_replay_is_not_a_figure_yet():
-    with pytest.raises(en.EnergyError, match="not written yet"):
-        en.liberty_replay(common.LIB / "axle_typ_1p20V_25C.lib", "axle_lsdfrbp_1",
-                          en.stimulus(), TT, VDDL)
+# --- the Liberty replay ----------------------------------------------------------
+
+@pytest.mark.parametrize("expr, state, holds", [
+    ("(D * RESET_B * !Q * Q_N)", {"D": 1, "RESET_B": 1, "Q": 0, "Q_N": 1}, True),
+    ("(D * RESET_B * !Q * Q_N)", {"D": 1, "RESET_B": 1, "Q": 1, "Q_N": 0}, False),
+    ("!CLK&!D&RESET_B&!Q*Q_N", {"CLK": 0, "D": 0, "RESET_B": 1, "Q": 0, "Q_N": 1}, True),
+    ("!CLK&!D&RESET_B&!Q*Q_N", {"CLK": 1, "D": 0, "RESET_B": 1, "Q": 0, "Q_N": 1}, False),
+    ("(!CLK * RESET_B) + D", {"CLK": 1, "RESET_B": 1, "D": 1}, True),
+    ("(!CLK * RESET_B) + D", {"CLK": 1, "RESET_B": 1, "D": 0}, False),
+    ("CLK'", {"CLK": 0}, True),
+])
+def test_when_expressions(expr, state, holds):
+    assert en.when_holds(expr, state) is holds
+
+
+@pytest.mark.parametrize("expr", ["CLK * X", "CLK * (D", "CLK ** D"])
+def test_when_that_cannot_be_read_fails(expr):
+    with pytest.raises(en.EnergyError):
+        en.when_holds(expr, {"CLK": 1, "D": 0})
+
+
+def test_kit_liberty_replay_counts_data_activity():
+    kit = en.kit_part(en.KIT_FLOP)
+    lib = en.kit_views()[1]
+    quiet = en.liberty_replay(lib, kit, en.stimulus((0,) * en.MEASURED_CYCLES), 1.2)
+    busy = en.liberty_replay(lib, kit, en.stimulus(), 1.2)
+    assert quiet["VDDL"] == busy["VDDL"] == 0.0
+    # D changes, Q and Q_N follow, a load charged per rise: more than the clock alone
+    assert busy["VDD"] > quiet["VDD"] + 10 * 2 * en.LOAD_F * 1.2 ** 2 / en.MEASURED_CYCLES > 0
+    # a heavier load costs more
+    assert en.liberty_replay(lib, kit, en.stimulus(), 1.2, load_f=4 * en.LOAD_F)["VDD"] > busy["VDD"]
+
+
+def test_liberty_without_the_cell_fails(tmp_path):
+    kit = en.kit_part(en.KIT_FLOP)
+    text = en.kit_views()[1].read_text()
+    bad = tmp_path / "renamed.lib"
+    bad.write_text(text.replace("cell (%s)" % en.KIT_FLOP, "cell (%s_x)" % en.KIT_FLOP))
+    with pytest.raises(en.EnergyError, match="cell %s: 0 found" % en.KIT_FLOP):
+        en.liberty_replay(bad, kit, en.stimulus(), 1.2)
+    with pytest.raises(en.libcheck.CheckError, match="no such file"):
+        en.liberty_replay(tmp_path / "none.lib", kit, en.stimulus(), 1.2)
+
+
+@pytest.mark.parametrize("replayed, ok", [(114.9, True), (115.1, False), (85.1, True),
+                                          (84.9, False)])
+def test_liberty_within_fifteen_percent(replayed, ok):
+    within, rel = en.liberty_within({"VDD": replayed * 0.9e-15, "VDDL": replayed * 0.1e-15},
+                                    100e-15)
+    assert within is ok and rel == pytest.approx(replayed / 100 - 1)
+
+
+@pytest.mark.parametrize("case", ["inside", "outside", "first garbled", "second garbled"])
+def test_replay_verdict_on_the_flop_row(case, tmp_path):
+    # the kit flop stands in as the judged flop, its Liberty given twice; the
+    # bench figure set so the replay lies just inside 15% or just outside,
+    # or one file of the two garbled (a power table's values cut)
+    kit = en.kit_part(en.KIT_FLOP)
+    lib = en.kit_views()[1]
+    r = sum(en.liberty_replay(lib, kit, en.stimulus(), 1.2).values())
+    bench = en.Bench((_member("f", kit), _member("k", kit), _member("s", SHIFTER),
+                      _member("c", kit, {"D": "s_x"}, "after sh")),
+                     (("ff", ("f",)), ("kit", ("k",)), ("sh + kit", ("s", "c"))))
+    figs = {"rows": {"ff": {"total": r / (1.16 if case == "outside" else 1.14)},
+                     "kit": {"total": r}}}
+    libs = [lib, lib]
+    if case.endswith("garbled"):
+        text = lib.read_text()
+        at = text.index("rise_power (passive_POWER_7x1ds1)", text.index("cell (%s)" % en.KIT_FLOP))
+        at = text.index('"', text.index("values", at)) + 1
+        bad = tmp_path / "garbled.lib"
+        bad.write_text(text[:at] + "x" + text[at:])
+        libs[0 if case.startswith("first") else 1] = bad
+    ok, lines = en.replay_lines(bench, figs, TT, en.stimulus(), libs, lib)
+    print("\n".join(lines))
+    assert ok is (case == "inside")
+    judged = [line for line in lines if line.startswith("  ff ")]
+    assert sum("within 15%: pass" in line for line in judged) == {
+        "inside": 2, "outside": 0}.get(case, 1)
+    assert sum("within 15%: FAIL" in line for line in judged) == (2 if case == "outside" else 0)
+    assert sum(line.startswith("  FAIL: ff's Liberty") for line in lines) == (
+        1 if case.endswith("garbled") else 0)
+    # the kit's own row: printed, never judged
+    assert [line.endswith("not judged") for line in lines if line.startswith("  kit ")] == [True]
 
 
 # --- the kit flop's pins and netlist ------------------------------------------
@@ -308,8 +393,13 @@ def test_bench_prints_every_row(cell, kit_netlist, tmp_path):
     assert rc == 0, text
     lines = text.splitlines()
     pair = "%s + %s" % (en.REFERENCE_SHIFTER, en.KIT_FLOP)
+    number = r"\s+-?\d+\.\d{3}"
     for row in (cell.name, en.KIT_FLOP, pair):
-        assert sum(line.startswith("  %s " % row) for line in lines) == 1, row
+        # VDD, VDDL, total, ratio to the kit flop, inputs
+        assert sum(bool(re.match(r"^  %s%s$" % (re.escape(row), number * 5), line))
+                   for line in lines) == 1, row
+    assert [line.endswith("not judged") for line in lines
+            if line.startswith("  %s from its Liberty " % en.KIT_FLOP)] == [True]
     assert any(line.startswith("      %s " % en.REFERENCE_SHIFTER) for line in lines)
     assert any(line.startswith("      %s after %s " % (en.KIT_FLOP, en.REFERENCE_SHIFTER))
                for line in lines)

@@ -45,9 +45,12 @@ the composite, with the target (C below the composite) met or missed.  It
 and a JSON report go to the workdir (energy.txt, energy.json), by default
 <build>/energy/<cell>.
 
-liberty_replay() is the second half of the issue's check (the Liberty's
-internal power and leakage replayed over the same stimulus, within
-LIBERTY_TOLERANCE of the bench); it needs the flop's Liberty (see there).
+With --liberty L (the flop's Liberty, repeatable), each L made at a
+corner's VDD and temperature (its nom_voltage, nom_temperature) is replayed
+over the same stimulus (liberty_replay: internal power and leakage) and must
+lie within LIBERTY_TOLERANCE of the bench's figure, else the run fails.  The
+kit's own Liberty (KIT_LIBERTY, typical corner) is replayed for the kit
+flop and printed beside its bench figure, not judged.
 """
 
 from __future__ import annotations
@@ -562,7 +565,7 @@ def table(bench, figs, corner, vddl, stim):
              "output, %g ps ramps" % (corner.name, corner.models, corner.vdd, vddl, corner.temp_c,
                                       cycles, CLOCK_HZ / 1e6, WARMUP_CYCLES, toggles(data),
                                       100.0 * toggles(data) / cycles, LOAD_F * 1e15, EDGE_S * 1e12)]
-    fmt = "  %-34s %10s %10s %10s %10s %12s"
+    fmt = "  %-38s %10s %10s %10s %10s %12s"
     lines.append(fmt % ("cell", "VDD fJ", "VDDL fJ", "total fJ", "/ %s" % bench.rows[1][0],
                         "inputs fJ"))
     for name, labels in bench.rows:
@@ -588,25 +591,243 @@ def table(bench, figs, corner, vddl, stim):
 
 # --- Liberty replay ---------------------------------------------------------------
 
-def liberty_replay(lib_path, cell, stim, corner, vddl, load_f=LOAD_F, slew_s=EDGE_S):
-    """Energy per cycle the cell's Liberty gives for the bench's stimulus, to
-    set beside the bench's (within LIBERTY_TOLERANCE): {"VDD", "VDDL"} J.
+_LEAKAGE_UNITS = {"1pw": 1e-12, "1nw": 1e-9, "1uw": 1e-6, "1mw": 1e-3}
+_VOLTAGE_UNITS = {"1v": 1.0, "1mv": 1e-3}
 
-    What it will need of the flop's Liberty, at the corner's VDD, VDDL and
-    temperature: internal_power groups with related_pg_pin VDD or VDDL for
-    CLK (rise_power/fall_power over the clock's transition, with `when`
-    separating D quiet from D toggling), for D (over its transition) and for
-    Q/Q_N (related_pin CLK, over the clock's transition and the output
-    load), and leakage_power per state with related_pg_pin.  The replay sums,
-    over the measured cycles, each clock edge's CLK energy (D quiet or
-    toggling), each D change's D energy, each output change's output energy
-    at load_f, plus load_f x VDD^2 per output rise (the load's charge comes
-    from VDD, and the bench counts it), plus the leakage of the state held
-    times the time held, divided by the cycles.  Not written yet: the flop
-    has no Liberty to read, so this fails rather than give a number.
+
+def when_holds(expr, state):
+    """A Liberty `when` expression (pins; ! or a trailing ' for not, * & or
+    space for and, + | for or, ^ for xor, parentheses) on state {pin: 0/1}."""
+    tokens = re.findall(r"[A-Za-z_][\w\[\]]*|[!*&|+^()']|\S", expr)
+    out, prev_operand = [], False
+    for tok in tokens:
+        if tok in ("*", "&"):
+            out.append(" and "); prev_operand = False
+        elif tok in ("+", "|"):
+            out.append(" or "); prev_operand = False
+        elif tok == "^":
+            out.append(" != "); prev_operand = False
+        elif tok == "!":
+            if prev_operand:
+                out.append(" and ")
+            out.append(" not "); prev_operand = False
+        elif tok == "'":
+            out.insert(len(out) - 1, " not ")
+        elif tok == "(":
+            if prev_operand:
+                out.append(" and ")
+            out.append("("); prev_operand = False
+        elif tok == ")":
+            out.append(")"); prev_operand = True
+        elif tok in state:
+            if prev_operand:
+                out.append(" and ")
+            out.append("(%d == 1)" % state[tok]); prev_operand = True
+        else:
+            raise EnergyError("when %r: %r is no pin of the state %s" % (expr, tok, sorted(state)))
+    try:
+        return bool(eval("".join(out), {"__builtins__": {}}, {}))
+    except SyntaxError:
+        raise EnergyError("when %r is not understood" % expr) from None
+
+
+def _table_at(group, x, y=None):
+    """A power table at (x, y) or (x), linear within the index and from its two
+    last points beyond it; a scalar table is its value."""
+    rows = [libcheck.numbers(r) for r in (group.get("values") or [])]
+    i1 = group.get_attributes("index_1")
+    if not i1:
+        if len(rows) != 1 or len(rows[0]) != 1:
+            raise EnergyError("a power table without index is not one value")
+        return rows[0][0]
+    idx1 = libcheck.numbers(i1[0])
+    i2 = group.get_attributes("index_2")
+    if not i2:
+        return float(_interp(idx1, rows[0] if len(rows) == 1 else [r[0] for r in rows], x))
+    idx2 = libcheck.numbers(i2[0])
+    if y is None:
+        raise EnergyError("a two-index power table needs a load")
+    column = [_interp(idx2, row, y) for row in rows]
+    return float(_interp(idx1, column, x))
+
+
+def _interp(index, values, x):
+    if len(index) != len(values) or not index:
+        raise EnergyError("power table: %d index points, %d values" % (len(index), len(values)))
+    if len(index) == 1:
+        return values[0]
+    k = int(np.clip(np.searchsorted(index, x) - 1, 0, len(index) - 2))
+    x0, x1, v0, v1 = index[k], index[k + 1], values[k], values[k + 1]
+    return v0 + (v1 - v0) * (x - x0) / (x1 - x0)
+
+
+def _lib_text(g, name, default=""):
+    return str(libcheck._text(g.get(name)) if g.get_attributes(name) else default).strip().strip('"')
+
+
+def liberty_replay(lib_path, part, stim, vdd, load_f=LOAD_F, slew_s=EDGE_S,
+                   warmup=WARMUP_CYCLES):
+    """Energy per measured cycle that the cell's Liberty gives for the bench's
+    stimulus: {"VDD", "VDDL"} in J, to set beside the bench's (within
+    LIBERTY_TOLERANCE).  part: the cell's Part (pins by role); vdd: the VDD
+    of the Liberty's corner.
+
+    Read from the Liberty (liberty-parser): internal_power groups of the
+    input pins (CLK, D: rise_power/fall_power over the pin's transition, the
+    group whose `when` holds in the state just before the edge, else one
+    without `when`), of the outputs (related_pin the clock, over the clock's
+    transition and load_f), leakage_power per state (`when`, else
+    cell_leakage_power), each charged to its related_pg_pin (power role:
+    VDD, low supply: VDDL; without it, the cell's one power pin); units from
+    the library; the ramps' 0-100% time converted to the library's slew
+    thresholds and derate.  The replay sums over the measured cycles each
+    clock edge's energy, each D change's, each output change's, load_f x
+    VDD^2 per output rise (the load's charge comes from VDD and the bench
+    counts it), and the leakage of the state held over each half-period.
+    The flop's Liberty must give these at the bench's corner; a cell absent
+    from it, a table it cannot read or a `when` it cannot evaluate fails.
     """
-    raise EnergyError("Liberty replay of %s: not written yet (the flop has no Liberty; "
-                      "%s)" % (cell, lib_path))
+    lib = libcheck.read_library(lib_path)
+    try:
+        g = libcheck.lib_cell(lib, part.cell)
+        cap_f = libcheck.cap_unit_f(lib)
+        time_s = libcheck.time_unit_s(lib)
+    except libcheck.CheckError as exc:
+        raise EnergyError("%s: %s" % (lib_path, exc)) from exc
+    volt = _VOLTAGE_UNITS.get(_lib_text(lib, "voltage_unit", "1V").lower())
+    leak_w = _LEAKAGE_UNITS.get(_lib_text(lib, "leakage_power_unit").lower())
+    if volt is None or leak_w is None:
+        raise EnergyError("%s: voltage_unit or leakage_power_unit not understood" % lib_path)
+    energy_j = volt * cap_f
+    lo = float(lib.get("slew_lower_threshold_pct_rise") or 20)
+    hi = float(lib.get("slew_upper_threshold_pct_rise") or 80)
+    derate = float(lib.get("slew_derate_from_library") or 1)
+    slew = slew_s * (hi - lo) / 100 / derate / time_s
+    load = load_f / cap_f
+    (clock,), (data,) = part.pins("clock"), part.pins("data input")
+    (reset,) = part.pins("reset")
+    power = part.pins("power")
+    if len(power) != 1:
+        raise EnergyError("%s: one power pin needed, has %s" % (part.cell, power))
+    supply_of = {p: "VDD" for p in power}
+    supply_of.update({p: "VDDL" for p in part.pins("low supply")})
+    totals = {"VDD": 0.0, "VDDL": 0.0}
+    pins = {str(p.args[0]): p for p in g.get_groups("pin")}
+    missing = [p for p in (clock, data) + part.pins("data output") if p not in pins]
+    if missing:
+        raise EnergyError("%s: no Liberty pin %s" % (part.cell, missing))
+
+    def charge(grp, joules):
+        pg = _lib_text(grp, "related_pg_pin") or power[0]
+        if pg not in supply_of:
+            raise EnergyError("%s: related_pg_pin %s is no supply pin" % (part.cell, pg))
+        totals[supply_of[pg]] += joules
+
+    def outputs_of(q):
+        return {o: (q if part.functions[o].replace(" ", "") == "IQ" else 1 - q)
+                for o in part.pins("data output")}
+
+    def pin_event(pin, rising, state, related=None, y=None):
+        groups = [x for x in pins[pin].get_groups("internal_power")
+                  if _lib_text(x, "related_pin") == (related or "")]
+        chosen = [x for x in groups if _lib_text(x, "when") and when_holds(_lib_text(x, "when"), state)]
+        chosen = chosen or [x for x in groups if not _lib_text(x, "when")]
+        if len(chosen) > 1 and len({_lib_text(x, "related_pg_pin") for x in chosen}) != len(chosen):
+            raise EnergyError("%s pin %s: %d internal_power groups hold in %s"
+                              % (part.cell, pin, len(chosen), state))
+        for x in chosen:
+            tables = x.get_groups("rise_power" if rising else "fall_power")
+            if len(tables) != 1:
+                raise EnergyError("%s pin %s: no %s_power" % (part.cell, pin,
+                                                               "rise" if rising else "fall"))
+            charge(x, _table_at(tables[0], slew, y) * energy_j)
+
+    leak = [(x, _lib_text(x, "when")) for x in g.get_groups("leakage_power")]
+    cell_leak = g.get("cell_leakage_power")
+    half = stim.period_s / 2
+    n = stim.cycles - warmup
+    for k in range(warmup, stim.cycles):
+        q_old, q_new, d_old, d_new = (stim.data[k - 1], stim.data[k], stim.data[k - 1],
+                                      stim.data[k])
+        st = {clock: 1, data: d_old, reset: 1, **outputs_of(q_old)}
+        pin_event(clock, False, st)
+        st[clock] = 0
+        if d_new != d_old:
+            pin_event(data, bool(d_new), st)
+            st[data] = d_new
+        low_state = dict(st)
+        pin_event(clock, True, st)
+        st[clock] = 1
+        if q_new != q_old:
+            for o, v in outputs_of(q_new).items():
+                pin_event(o, bool(v), st, related=clock, y=load)
+                if v:
+                    totals["VDD"] += load_f * vdd ** 2
+            st.update(outputs_of(q_new))
+        for held in (low_state, st):
+            hits = [x for x, w in leak if w and when_holds(w, held)]
+            if hits:
+                for x in hits:
+                    charge(x, float(x.get("value")) * leak_w * half)
+            elif cell_leak is not None:
+                totals["VDD"] += float(cell_leak) * leak_w * half
+            else:
+                raise EnergyError("%s: no leakage for state %s" % (part.cell, held))
+    return {key: value / n for key, value in totals.items()}
+
+
+def liberty_within(replayed, measured, tolerance=LIBERTY_TOLERANCE):
+    """(ok, relative difference) of the replayed total against the bench's."""
+    a, b = sum(replayed.values()), measured
+    if not b > 0:
+        raise EnergyError("bench energy %g J is not positive" % b)
+    rel = (a - b) / b
+    return abs(rel) <= tolerance, rel
+
+
+def liberty_corner(lib_path):
+    """(nom_voltage V, nom_temperature C) of a Liberty file."""
+    lib = libcheck.read_library(lib_path)
+    try:
+        return float(lib.get("nom_voltage")), float(lib.get("nom_temperature"))
+    except (TypeError, ValueError):
+        raise EnergyError("%s: nom_voltage or nom_temperature missing" % lib_path) from None
+
+
+def for_corner(libs, corner):
+    """The Liberty files of `libs` made at the corner's VDD and temperature."""
+    return [lib for lib in libs if all(abs(a - b) < 1e-6 for a, b in zip(
+        liberty_corner(lib), (corner.vdd, corner.temp_c)))]
+
+
+def replay_lines(bench, figs, corner, stim, flop_libs, kit_lib):
+    """(ok, lines): the flop's Liberty files of this corner replayed against
+    the bench (each within LIBERTY_TOLERANCE), and the kit flop's Liberty,
+    printed beside its bench figure with no verdict.  A Liberty file that
+    cannot be replayed fails."""
+    ok, lines = True, []
+    (flop_row, (flop_label,)), (kit_row, (kit_label,)), _ = bench.rows
+    pairs = [(lib, flop_row, flop_label, True) for lib in flop_libs]
+    if kit_lib is not None:
+        pairs.append((kit_lib, kit_row, kit_label, False))
+    for lib, row, label, judged in pairs:
+        part = bench.by_label(label).part
+        try:
+            r = liberty_replay(lib, part, stim, corner.vdd)
+            within, rel = liberty_within(r, figs["rows"][row]["total"])
+        except (EnergyError, libcheck.CheckError) as exc:
+            ok = False
+            lines.append("  FAIL: %s's Liberty %s cannot be replayed: %s" % (row, lib, exc))
+            continue
+        verdict = (("within %g%%: %s" % (LIBERTY_TOLERANCE * 100, "pass" if within else "FAIL"))
+                   if judged else "not judged")
+        lines.append("  %s from its Liberty %s: VDD %.3f fJ, VDDL %.3f fJ, total %.3f fJ; bench "
+                     "%.3f fJ, %+.1f%%, %s" % (row, Path(lib).name, r["VDD"] * 1e15,
+                                               r["VDDL"] * 1e15, sum(r.values()) * 1e15,
+                                               figs["rows"][row]["total"] * 1e15, rel * 100,
+                                               verdict))
+        ok = ok and (within or not judged)
+    return ok, lines
 
 
 # --- driver -------------------------------------------------------------------
@@ -655,6 +876,9 @@ def main(argv=None):
     ap.add_argument("--corner", action="append", choices=sorted(ng.CORNERS))
     ap.add_argument("--vddl", type=float, default=VDDL)
     ap.add_argument("--workdir", help="default <build>/energy/<cell>")
+    ap.add_argument("--liberty", action="append", default=[],
+                    help="the cell's Liberty, replayed at the corner of its nom_voltage and "
+                    "nom_temperature (repeatable)")
     args = ap.parse_args(argv)
     workdir = Path(args.workdir) if args.workdir else BUILD / "energy" / args.cell
     corners = tuple(args.corner or DEFAULT_CORNERS)
@@ -689,6 +913,17 @@ def main(argv=None):
                 say(line)
             if not all(ok for ok, _ in f["checks"]):
                 status = 1
+            corner = ng.CORNERS[name]
+            try:
+                mine = for_corner(args.liberty, corner)
+                kit_lib = next(iter(for_corner([kit_views()[1]], corner)), None)
+            except (EnergyError, libcheck.CheckError) as exc:
+                say("  FAIL: Liberty: %s" % exc)
+                status, mine, kit_lib = 1, [], None
+            replay_ok, lines = replay_lines(b, f, corner, stim, mine, kit_lib)
+            for line in lines:
+                say(line)
+            status = status if replay_ok else 1
             report["corners"][name] = {
                 "rows": f["rows"], "members": {m.title: f["members"][m.label]
                                                for m in b.members},
