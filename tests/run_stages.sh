@@ -52,7 +52,7 @@ CELL_TESTS=(tests/test_cells.py tests/test_template.py tests/test_rows.py tests/
             tests/test_lef.py tests/test_pex.py tests/test_postlayout.py
             tests/test_postlayout_flop.py tests/test_char.py tests/test_liberty.py
             tests/test_verilog.py tests/test_release.py tests/test_release_verilog.py
-            tests/test_kit_compare.py)
+            tests/test_kit_compare.py tests/test_energy.py)
 
 # one pytest process: run_part NAME STAGE_DIR pytest-args...
 run_part() {
@@ -66,9 +66,10 @@ run_part() {
 
 # stage_cells NAME FOLDER LIBRARY FIGURES CELL...: one process per cell, and
 # one for the library part when LIBRARY is yes; then each cell's sweep report
-# under the heading FIGURES
+# under the heading FIGURES, and a clocked cell's energy report (energy per
+# clock beside the kit's flop, tests/test_energy.py)
 stage_cells() {
-    local name=$1 dir=$OUT/$2 library=$3 figures=$4; shift 4
+    local name=$1 folder=$2 dir=$OUT/$2 library=$3 figures=$4; shift 4
     local cells=("$@")
     local t0=$SECONDS
     echo "=== stage: $name (${#cells[@]} cells, $CELL_WORKERS at once)"
@@ -106,6 +107,10 @@ stage_cells() {
         local sweep=build/postlayout/$c/sweep.txt
         echo "--- $c"
         if [ -f "$sweep" ]; then cat "$sweep"; else echo "no sweep report for $c"; rc=1; fi
+        if [ "$folder" = sequential ]; then
+            local energy=build/energy/$c/energy.txt
+            if [ -f "$energy" ]; then cat "$energy"; else echo "no energy report for $c"; rc=1; fi
+        fi
     done
     echo "=== stage: $name rc=$rc time=$((SECONDS - t0)) s"
     [ $rc -eq 0 ] || status=$rc

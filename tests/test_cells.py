@@ -207,7 +207,9 @@ GATES = {
 # the post-layout gate of a cell with the extraction view, by its role: the
 # clocked bench for a cell with a clock pin
 POST_LAYOUT = {True: "test_postlayout_flop", False: "test_postlayout"}
-PER_CELL = sorted(set(EVERY_CELL).union(*GATES.values(), POST_LAYOUT.values()))
+# a level-shifting flip-flop's energy per clock beside the kit's flop
+ENERGY = "test_energy"
+PER_CELL = sorted(set(EVERY_CELL).union(*GATES.values(), POST_LAYOUT.values(), (ENERGY,)))
 TEST_MODULES = sorted(p.stem for p in (ROOT / "tests").glob("test_*.py"))
 
 
@@ -218,6 +220,8 @@ def called_for(cell):
         out |= set(GATES.get(view, ()))
     if "extraction" in cell.views:
         out.add(POST_LAYOUT[clocked(cell)])
+        if clocked(cell) and cell.pins_of("low supply"):
+            out.add(ENERGY)
     return out
 
 

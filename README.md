@@ -188,8 +188,29 @@ VDDL 0.6 V, and
 | mos_sf | 1.32 V | 0 C | 0.52 V | 249 ps / 257 ps | 293 ps / 286 ps | 166 ps |
 
 (delays at VDDL 0.6 V, the greatest over the bench's edges; axle_lsup_1's
-minimum at 1 MHz, printed beside it, is 0.26 V tt and 0.34 V sf). Its energy
-per clock and its setup and hold are not measured yet (UNMET.md).
+minimum at 1 MHz, printed beside it, is 0.26 V tt and 0.34 V sf). Its setup
+and hold are not measured yet (UNMET.md).
+
+Energy per clock at 10% data activity ("Use case 2"), from one ngspice run per
+corner in which axle_lsdfrbp_1 (extracted), the kit's sg13g2_dfrbp_1 (its own
+layout extracted by the same klayout-pex path) and axle_lsup_1 feeding a
+second sg13g2_dfrbp_1 play one stimulus: 100 MHz clock, 100 measured cycles
+after 2 warm-up cycles, D changing in exactly 10 of them by a fixed pattern,
+100 ps ramps, 2 fF on each free output, VDDL 0.6 V; each cell's VDD and VDDL
+energy integrated from its own supply sources (`python -m axle.char.energy
+--cell axle_lsdfrbp_1 --corner tt --corner sf`, run by `tests/test_energy.py`
+at tt and printed by the sequential stage; the figures below from that command
+on commit dab96dc's bench and this drawing):
+
+| corner | axle_lsdfrbp_1 (VDD + VDDL) | sg13g2_dfrbp_1 | axle_lsup_1 + sg13g2_dfrbp_1 | flop / kit flop | flop / (shifter + kit flop) |
+|---|---|---|---|---|---|
+| mos_tt, 1.2 V, 25 C | 27.16 fJ (27.02 + 0.14) | 28.20 fJ | 30.31 fJ | 0.963 | 0.896 |
+| mos_sf, 1.32 V, 0 C | 32.66 fJ (32.52 + 0.14) | 34.10 fJ | 36.67 fJ | 0.958 | 0.891 |
+
+The flop spends less per clock than the shifter and the kit flop side by side
+(the aim) and than the kit flop alone. The kit's own Liberty replayed over the
+same stimulus gives 32.72 fJ for sg13g2_dfrbp_1 (printed, not judged);
+the same check on the flop's Liberty waits for that Liberty (UNMET.md).
 
 At four times the load, axle_lsup_4 is 8% (rise) and 6% (fall) slower than
 axle_lsup_1 at its load, and 1.3 times its area. The reference shifters the
@@ -209,6 +230,7 @@ specification wants printed beside these figures are not laid out yet
 | Liberty | `lib/axle_typ_1p20V_25C.lib` (the shifters; mos_tt, VDD 1.2 V, VDDL 0.6 V, 25 C) | `axle/views/liberty.py`, from the per-cell characterisations |
 | Verilog | `lib/axle.v` (a module per cell) | `axle/views/verilog.py`; function from the description, specify delays from the Liberty; a cell with no Liberty yet: its hand model `cells/<cell>/<cell>.v` |
 | kit comparison | printed | `axle/views/kit_compare.py` |
+| energy per clock (flip-flops) | printed, `build/energy/<cell>/` | `axle/char/energy.py` (ngspice on the extracted flop, the kit's sg13g2_dfrbp_1 extracted from its layout, and axle_lsup_1 + sg13g2_dfrbp_1) |
 | block | `build/block/` (generated chain, not committed) | `axle/signoff/block.py` with `block/` |
 
 `axle/template.py` holds the double-height geometry (site, height, rails,
@@ -261,7 +283,10 @@ result files and has planted faults that must be caught (`tests/faults/`,
   phase, Q and Q_N sampled before every clock edge against its model in
   Icarus; its planted schematic faults (Q stuck, reset ignored, the wrong
   clock edge) must fail at both corners; its minimum working VDDL at 100 MHz
-  is printed beside axle_lsup_1's at 1 MHz.
+  is printed beside axle_lsup_1's at 1 MHz, and its energy per clock at 10%
+  data activity beside sg13g2_dfrbp_1's and axle_lsup_1 + sg13g2_dfrbp_1's
+  (`tests/test_energy.py`: the pattern, the integral on synthetic currents,
+  each rail charged apart, every flop's outputs following the stimulus).
 - Liberty: committed figures within 1% (or 0.5 ps) of the rebuilt ones (one
   cell off while the other is right must fail), both arcs of each cell
   re-simulated independently on its extracted netlist within 5% or 2 ps.

@@ -15,7 +15,7 @@ expected failure names its row by key (`tests/test_unmet.py` checks that).
 - `flop-lsedfrbp-1`: axle_lsedfrbp_1 (enable) of "Use case 2" is not built.
 - `flop-lssdfrbp-1`: axle_lssdfrbp_1 (scan) of "Use case 2" is not built.
 - `flop-1p2v-variants`: the 1.2 V double-height edfrbp and sedfrbp variants of "Use case 2" are not built, and no flop is set beside the nearest kit flop.
-- `flop-energy-per-clock`: the energy per clock at 10% data activity against the kit's dfrbp_1 ("Use case 2") is not measured for axle_lsdfrbp_1.
+- `flop-energy-per-clock`: axle_lsdfrbp_1's energy per clock at 10% data activity is measured beside sg13g2_dfrbp_1 and axle_lsup_1 + sg13g2_dfrbp_1 ("Use case 2"; printed by CI), but not checked against the flop's Liberty (internal power and leakage replayed over the same stimulus within 15%): the flop has no Liberty yet.
 - `next-release`: drives _2 and _4 for every flop, the two-bit shifting flop and the clock shifter with matched edges ("Next release") are not built.
 - `datasheet`: the one-page datasheet per cell named in the specification's opening paragraph is not written.
 
