@@ -27,8 +27,21 @@ def pex(cell):
 
 
 def clocked(cell):
-    """A cell with a clock pin (a flip-flop): the gates of clocked cells apply."""
-    return bool(cell.pins_of("clock"))
+    """A cell with a clock pin (a flip-flop): the gates of clocked cells apply
+    (the post-layout gate's own test, not a second one)."""
+    from axle.signoff import postlayout
+    return postlayout.clocked_cell(cell)
+
+
+def verilog_model(cell, path):
+    """`path`, a Verilog model that holds the cell's module; missing or without it fails."""
+    import re
+
+    import pytest
+    need(path, "Verilog model")
+    if not re.search(r"^\s*module\s+%s\b" % re.escape(cell.name), Path(path).read_text(), re.M):
+        pytest.fail("Verilog model %s has no module %s" % (path, cell.name))
+    return path
 
 
 def has_view(view):

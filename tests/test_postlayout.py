@@ -94,10 +94,8 @@ def extracted(cell):
 
 @pytest.fixture(scope="module")
 def model(cell):
-    common.need(MODEL, "Verilog model (set AXLE_VERILOG or build lib)")
-    if not re.search(r"^\s*module\s+%s\b" % re.escape(cell.name), MODEL.read_text(), re.M):
-        pytest.fail("Verilog model %s has no module %s" % (MODEL, cell.name))
-    return MODEL
+    # MODEL: $AXLE_VERILOG or lib/axle.v (build lib first)
+    return common.verilog_model(cell, MODEL)
 
 
 @pytest.fixture(scope="module")

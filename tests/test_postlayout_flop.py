@@ -67,10 +67,7 @@ def model(cell):
         path = pl.default_verilog(cell.name)
     except pl.GateError as exc:
         pytest.fail(str(exc))
-    common.need(path, "Verilog model")
-    if not re.search(r"^\s*module\s+%s\b" % re.escape(cell.name), path.read_text(), re.M):
-        pytest.fail("Verilog model %s has no module %s" % (path, cell.name))
-    return path
+    return common.verilog_model(cell, path)
 
 
 @pytest.fixture(scope="module")
